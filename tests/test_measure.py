@@ -1,0 +1,273 @@
+# ------------------------------------------------------------------------------
+# test_measure.py    Figures of merit against hand-worked answers
+# ------------------------------------------------------------------------------
+
+import math
+
+import numpy as np
+import pytest
+
+from vartwa.measure import (
+    MeasureError, band_max, band_min, compression_point, db, dbm_from_amplitude,
+    mu, mu_min, noise_figure_db, ripple, tone_amplitude, transducer_gain_db,
+)
+
+GHZ   = 1e9
+FREQ  = np.arange(1, 21) * GHZ
+KT0   = 1.380649e-23 * 290.0
+TONE  = 10 * GHZ
+
+
+# ------------------------------------------------------------------------------
+# Levels
+# ------------------------------------------------------------------------------
+
+def test_db():
+    assert db(10) == pytest.approx(20.0, abs=1e-12)
+    assert db(0.5j) == pytest.approx(-6.0206, abs=1e-4)
+    assert db(np.array([1.0, -100.0, 3 + 4j])) == pytest.approx([0.0, 40.0, 13.9794], abs=1e-4)
+
+
+@pytest.mark.parametrize("value", [math.nan, [1.0, math.inf], "10", None, [], [[1.0], [2.0, 3.0]]])
+def test_db_rejects(value):
+    with pytest.raises(MeasureError):
+        db(value)
+
+
+def test_dbm_from_amplitude():
+    assert dbm_from_amplitude(0.316227766, 50) == pytest.approx(0.0, abs=1e-6)
+    assert dbm_from_amplitude(1.0) == pytest.approx(10.0, abs=1e-9)
+    assert dbm_from_amplitude(1.0, 25.0) == pytest.approx(13.0103, abs=1e-4)
+    with pytest.raises(MeasureError):
+        dbm_from_amplitude(1.0, 0.0)
+
+
+def test_transducer_gain():
+    assert transducer_gain_db(1, 1) == pytest.approx(6.0206, abs=1e-4)
+    assert transducer_gain_db(0.5, 1.0) == pytest.approx(0.0, abs=1e-12)
+    assert transducer_gain_db([2.0, 0.25], 1.0) == pytest.approx([12.0412, -6.0206], abs=1e-4)
+    for emf in (0.0, math.nan, [1.0, 1.0, 1.0]):
+        with pytest.raises(MeasureError):
+            transducer_gain_db([2.0, 0.25], emf)
+
+
+# ------------------------------------------------------------------------------
+# Band figures
+# ------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("worst", [1, 10, 18])
+@pytest.mark.parametrize("slope", [+0.1, -0.1])
+def test_band_min_and_max(worst, slope):
+    # Band 2..19 GHz is indices 1..18; the outer points hold extremes that must be ignored.
+    base = 10.0 + slope * np.arange(20)
+    low, high = base.copy(), base.copy()
+    low[worst], low[0], low[19] = 1.0, -5.0, -5.0
+    high[worst], high[0], high[19] = 30.0, 50.0, 50.0
+
+    assert band_min(FREQ, low, 2 * GHZ, 19 * GHZ) == (1.0, FREQ[worst])
+    assert band_max(FREQ, high, 2 * GHZ, 19 * GHZ) == (30.0, FREQ[worst])
+
+
+def test_band_min_ramp_both_directions():
+    ramp = np.linspace(5.0, 7.0, 20)
+    assert band_min(FREQ, ramp, 3 * GHZ, 12 * GHZ) == (pytest.approx(ramp[2]), 3 * GHZ)
+    assert band_min(FREQ, ramp[::-1], 3 * GHZ, 12 * GHZ) == (pytest.approx(ramp[::-1][11]), 12 * GHZ)
+    assert band_max(FREQ, ramp, 3 * GHZ, 12 * GHZ) == (pytest.approx(ramp[11]), 12 * GHZ)
+    assert band_max(FREQ, ramp[::-1], 3 * GHZ, 12 * GHZ) == (pytest.approx(ramp[::-1][2]), 3 * GHZ)
+
+
+def test_band_edges_within_tolerance():
+    values = np.arange(20.0)
+    assert band_max(FREQ, values, 1 * GHZ * (1 - 1e-10), 20 * GHZ * (1 + 1e-10)) == (19.0, 20 * GHZ)
+    assert band_min(FREQ, values, 1 * GHZ * (1 - 1e-10), 20 * GHZ) == (0.0, 1 * GHZ)
+
+
+@pytest.mark.parametrize("f_lo, f_hi", [(0.5 * GHZ, 20 * GHZ), (1 * GHZ, 21 * GHZ),
+                                        (1 * GHZ * (1 - 1e-8), 20 * GHZ), (12 * GHZ, 3 * GHZ),
+                                        (10.2 * GHZ, 10.8 * GHZ), (math.nan, 20 * GHZ), ("1e9", 20 * GHZ)])
+def test_band_not_covered(f_lo, f_hi):
+    with pytest.raises(MeasureError):
+        band_min(FREQ, np.arange(20.0), f_lo, f_hi)
+
+
+def test_band_rejects_garbled_vectors():
+    values = np.arange(20.0)
+    with_nan = values.copy()
+    with_nan[7] = math.nan
+    repeated = FREQ.copy()
+    repeated[5] = repeated[4]
+    cases = [
+        (FREQ, with_nan),
+        (FREQ, values[:-1]),
+        (repeated, values),
+        (FREQ[::-1], values),
+        (FREQ, None),
+        (FREQ, values.astype(str)),
+        (FREQ.reshape(4, 5), values.reshape(4, 5)),
+    ]
+    for freq, curve in cases:
+        for function in (band_min, band_max, ripple):
+            with pytest.raises(MeasureError):
+                function(freq, curve, 1 * GHZ, 20 * GHZ)
+
+
+def test_ripple():
+    curve = np.array([20.0] + [9.0, 10.5, 12.0, 11.0, 9.5] * 3 + [10.0, 11.0, 9.0, 20.0])
+    assert ripple(FREQ, curve, 2 * GHZ, 19 * GHZ) == pytest.approx(1.5, abs=1e-12)
+
+
+# ------------------------------------------------------------------------------
+# Stability
+# ------------------------------------------------------------------------------
+
+def mu_by_hand(s11, s12, s21, s22):
+    delta = s11 * s22 - s12 * s21
+    return (1 - abs(s11) ** 2) / (abs(s22 - delta * s11.conjugate()) + abs(s12 * s21))
+
+
+def test_mu_matched_unilateral_is_infinite():
+    assert mu(0, 0, 3, 0) == math.inf
+
+
+def test_mu_unilateral():
+    # Delta = 0.25, |S22 - Delta S11*| = |0.5 - 0.125| = 0.375, mu = 0.75 / 0.375
+    assert mu(0.5, 0, 2, 0.5) == pytest.approx(2.0, abs=1e-12)
+
+
+def test_mu_with_feedback():
+    # Delta = 0.12 - 0.2 = -0.08, |0.4 + 0.024| + 0.2 = 0.624, mu = 0.91 / 0.624
+    assert mu(0.3, 0.1, 2.0, 0.4) == pytest.approx(1.4583333333, abs=1e-9)
+
+
+def test_mu_is_not_symmetric():
+    s11, s12, s21, s22 = 0.2 - 0.3j, 0.05 + 0.02j, -3.0 + 1.5j, 0.6 + 0.25j
+    forward = mu(s11, s12, s21, s22)
+    swapped = mu(s22, s12, s21, s11)
+    assert forward == pytest.approx(mu_by_hand(s11, s12, s21, s22), rel=1e-12)
+    assert swapped == pytest.approx(mu_by_hand(s22, s12, s21, s11), rel=1e-12)
+    assert abs(forward - swapped) > 0.05
+
+    # Real-valued check: 0.96 / 0.912 forward, 0.51 / 0.442 with the ports swapped
+    assert mu(0.2, 0.05, 4.0, 0.7) == pytest.approx(0.96 / 0.912, rel=1e-12)
+    assert mu(0.7, 0.05, 4.0, 0.2) == pytest.approx(0.51 / 0.442, rel=1e-12)
+
+
+def test_mu_rejects():
+    with pytest.raises(MeasureError):
+        mu(1.0, 0.0, 2.0, 0.3)
+    with pytest.raises(MeasureError):
+        mu([0.1, 0.2], [0.0], [2.0, 2.0], [0.1, 0.1])
+    with pytest.raises(MeasureError):
+        mu(0.1, math.nan, 2.0, 0.1)
+
+
+def test_mu_min():
+    s11 = np.full(20, 0.2 + 0j)
+    s12 = np.full(20, 0.05 + 0j)
+    s21 = np.full(20, 4.0 + 0j)
+    s22 = np.full(20, 0.2 + 0j)
+    s22[6], s22[0] = 0.7, 0.95
+    value, where = mu_min(FREQ, s11, s12, s21, s22, 2 * GHZ, 20 * GHZ)
+    assert value == pytest.approx(0.96 / 0.912, rel=1e-12)
+    assert where == 7 * GHZ
+    with pytest.raises(MeasureError):
+        mu_min(FREQ[:-1], s11, s12, s21, s22, 2 * GHZ, 19 * GHZ)
+
+
+# ------------------------------------------------------------------------------
+# Noise
+# ------------------------------------------------------------------------------
+
+def test_noise_figure():
+    source = 50.0
+    unit   = 4 * KT0 * source
+    assert noise_figure_db(unit, source) == pytest.approx(3.0103, abs=1e-4)
+    assert noise_figure_db(0.0, source) == 0.0
+    assert noise_figure_db(3 * unit, source) == pytest.approx(6.0206, abs=1e-4)
+    assert noise_figure_db([unit, 9 * unit], source) == pytest.approx([3.0103, 10.0], abs=1e-4)
+    assert noise_figure_db(unit, source, t_ref=145.0) == pytest.approx(10 * math.log10(3), abs=1e-9)
+
+
+@pytest.mark.parametrize("density, source", [(-1e-18, 50.0), (math.nan, 50.0), (None, 50.0),
+                                             (1e-18, 0.0), (1e-18, -50.0), (1e-18, "50")])
+def test_noise_figure_rejects(density, source):
+    with pytest.raises(MeasureError):
+        noise_figure_db(density, source)
+
+
+# ------------------------------------------------------------------------------
+# Large signal
+# ------------------------------------------------------------------------------
+
+def uneven_time(periods=10, seed=3):
+    steps = np.random.default_rng(seed).uniform(0.3, 1.7, size=100 * periods) / (100 * TONE)
+    time  = np.concatenate(([0.0], np.cumsum(steps)))
+    return time[time <= periods / TONE]
+
+
+@pytest.mark.parametrize("phase", [0.0, math.pi / 2, 1.0])
+def test_tone_amplitude(phase):
+    time   = uneven_time()
+    signal = 0.1 + 0.25 * np.sin(2 * np.pi * TONE * time + phase) + 0.05 * np.sin(4 * np.pi * TONE * time)
+    assert tone_amplitude(time, signal, TONE, 4) == pytest.approx(0.25, abs=1e-3)
+
+
+def test_tone_amplitude_uses_last_periods():
+    time   = uneven_time()
+    level  = np.where(time < 5 / TONE, 0.1, 0.25)
+    signal = level * np.cos(2 * np.pi * TONE * time)
+    assert tone_amplitude(time, signal, TONE, 4) == pytest.approx(0.25, abs=1e-3)
+
+
+def test_tone_amplitude_rejects():
+    time   = uneven_time(periods=3)
+    signal = 0.25 * np.sin(2 * np.pi * TONE * time)
+    for periods in (4, 0, 2.5, True):
+        with pytest.raises(MeasureError):
+            tone_amplitude(time, signal, TONE, periods)
+    with pytest.raises(MeasureError):
+        tone_amplitude(time, signal[:-1], TONE, 2)
+    with pytest.raises(MeasureError):
+        tone_amplitude(time, signal, 0.0, 2)
+    signal[5] = math.nan
+    with pytest.raises(MeasureError):
+        tone_amplitude(time, signal, TONE, 2)
+
+
+def test_compression_point_piecewise():
+    # 10 dB gain up to 0 dBm in, then gain falls 0.5 dB per dB: 1 dB down at 2 dBm in, 11 dBm out
+    p_in  = np.array([-20.0, -12.0, -6.0, -3.0, -1.0, 0.0, 0.7, 1.3, 2.6, 4.0, 7.0])
+    p_out = p_in + 10.0 - 0.5 * np.maximum(p_in, 0.0)
+    op1db, ip1db = compression_point(p_in, p_out)
+    assert op1db == pytest.approx(11.0, abs=1e-9)
+    assert ip1db == pytest.approx(2.0, abs=1e-9)
+    assert compression_point(p_in, p_out, drop_db=3.0) == pytest.approx((13.0, 6.0), abs=1e-9)
+
+
+def test_compression_point_smooth():
+    # Rapp limiter in power: Pout = G Pin / (1 + (G Pin / Psat)^2)^(1/2).
+    # Gain is 1 dB down where (G Pin / Psat)^2 = 10^0.2 - 1.
+    gain, p_sat = 10.0, 15.0
+    ip1db = p_sat - gain + 5 * math.log10(10 ** 0.2 - 1)
+    op1db = ip1db + gain - 1.0
+    p_in  = np.arange(-20.0, 15.0, 0.25)
+    linear = 10 ** ((p_in + gain - p_sat) / 10)
+    p_out  = p_in + gain - 5 * np.log10(1 + linear ** 2)
+    assert compression_point(p_in, p_out) == pytest.approx((op1db, ip1db), abs=0.05)
+    assert (op1db, ip1db) == pytest.approx((12.835, 3.835), abs=1e-3)
+
+
+def test_compression_point_rejects():
+    p_in = np.arange(-20.0, 0.0, 1.0)
+    with pytest.raises(MeasureError, match="never"):
+        compression_point(p_in, p_in + 10.0 - 0.01 * (p_in + 20.0))
+    with pytest.raises(MeasureError):
+        compression_point(p_in[::-1], p_in[::-1] + 10.0)
+    with pytest.raises(MeasureError):
+        compression_point(p_in, (p_in + 10.0)[:-1])
+    with pytest.raises(MeasureError):
+        compression_point(p_in, p_in + 10.0, drop_db=0.0)
+    broken = p_in + 10.0
+    broken[3] = math.nan
+    with pytest.raises(MeasureError):
+        compression_point(p_in, broken)

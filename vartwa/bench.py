@@ -1,0 +1,294 @@
+# ------------------------------------------------------------------------------
+# bench.py    Trimmed command benches of the VARTWA macro
+# ------------------------------------------------------------------------------
+
+import math
+import os
+import re
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from . import measure, trim
+from .ngspice import Session, SimulationError
+
+ROOT = Path(__file__).resolve().parent.parent
+MACRO = [ROOT / "design/spice/vartwa_inductors.spice", ROOT / "design/spice/vartwa.spice"]
+
+# ---------------------------------------------------------------- trim conditions
+TRIM_VDD      = 2.5
+TRIM_TEMP     = 25.0
+IREP_VOLTS    = 2.5
+NOMINAL_CODE  = 7
+REPLICA_TARGET = 1.661e-3     # nominal replica current, typical corner, code 7
+REREAD_TOLERANCE = 1e-6
+
+# ---------------------------------------------------------------- measurement
+BAND       = (1e9, 20e9)
+MU_BAND    = (0.1e9, 60e9)
+PASS_S21   = 8.0
+TONE_DBM   = -25.0
+TONE_HZ    = 10e9
+P1DB_HZ    = 5e9
+SOURCE_OHM = 50.0
+CELLS      = 6
+
+
+class Bench:
+    """One ngspice session: trim at 2.5 V and 25 C, then the measurement at the corner."""
+
+    def __init__(self, ports, extra=""):
+        self.vdd = float(os.environ["SIGNOFF_VDD"])
+        self.temp = float(os.environ["SIGNOFF_TEMP"])
+        self.iref = float(os.environ.get("SIGNOFF_IREF", "100e-6"))
+        self.folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+        self.netlists = [Path(os.environ["SIGNOFF_NETLIST"]), *MACRO]
+        self.log = open(self.folder / "ngspice.log", "w")
+        self.session = Session(self.log)
+        self.code = None
+        deck = [
+            "* vartwa bench",
+            f'.include "{os.environ["SIGNOFF_HEADER"]}"',
+            *(f'.include "{path}"' for path in self.netlists),
+            f"VCC   vcc 0 dc {self.vdd} {extra}",
+            f"VREF  vref 0 dc {self.vdd}",
+            f"IIREF vref iref dc {self.iref}",
+            *(f"VT{bit}   trim{bit} 0 dc 0" for bit in range(4)),
+            "VTEST test 0 dc 0",
+            f"VIREP irep 0 dc {IREP_VOLTS}",
+            "XDUT rfin rfout vcc 0 iref trim3 trim2 trim1 trim0 test irep vartwa",
+            ports,
+        ]
+        self.session.load("\n".join(deck))
+
+    # ---------------------------------------------------------------- conditions
+    def set(self, vdd, temp, code, test):
+        self.session.command(f"alter vcc dc={vdd}")
+        self.session.command(f"alter vref dc={vdd}")
+        self.session.command(f"option temp={temp}")
+        for bit in range(4):
+            self.session.command(f"alter vt{bit} dc={vdd if code >> bit & 1 else 0}")
+        self.session.command(f"alter vtest dc={vdd if test else 0}")
+
+    def save(self, *names):
+        self.session.command("delete all")
+        if names:
+            self.session.command("save " + " ".join(names))
+
+    def replica(self, code):
+        self.set(TRIM_VDD, TRIM_TEMP, code, True)
+        self.save("i(virep)")
+        self.session.command("op")
+        return -self.session.value("i(virep)")
+
+    def at_corner(self):
+        self.set(self.vdd, self.temp, self.code, False)
+
+    # ---------------------------------------------------------------- trim
+    def trim(self):
+        self.readings = {code: self.replica(code) for code in range(16)}
+        forced = os.environ.get("SIGNOFF_TRIM_CODE", "").strip()
+        result = trim.pick_code(self.readings, REPLICA_TARGET)
+        self.code = int(forced) if forced else result.code
+        if self.code not in range(16):
+            raise SimulationError(f"SIGNOFF_TRIM_CODE={forced} is not a code")
+        report(trim_code=self.code, trim_residual=result.residual, trim_out_of_range=int(result.out_of_range),
+               trim_forced=int(bool(forced)), irep_before_trim_ma=self.readings[NOMINAL_CODE] * 1e3)
+        self.at_corner()
+
+    def reread(self):
+        """The same sample and netlist must give the trim reading again."""
+        again = self.replica(self.code)
+        first = self.readings[self.code]
+        error = abs(again - first) / first
+        report(reread_error=error)
+        if error > REREAD_TOLERANCE:
+            raise SimulationError(f"replica re-read {again:.9e} A differs from the trim reading {first:.9e} A")
+
+    def cell_current(self):
+        """Mean collector current of the gain cells' common-emitter devices, from an operating point."""
+        names = [f"@q.xdut.xc{cell}.xq1.qnpn13g2[ic]" for cell in range(1, CELLS + 1)]
+        self.save(*names)
+        self.session.command("op")
+        currents = [self.session.value(name) for name in names]
+        return float(np.mean(currents))
+
+
+def report(**figures):
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    sys.stdout.flush()
+
+
+# ---------------------------------------------------------------- sp
+def run_sp():
+    bench = Bench("VP1 rfin 0 dc 0 ac 1 portnum 1 z0 50\nVP2 rfout 0 dc 0 ac 0 portnum 2 z0 50")
+    bench.trim()
+    report(cell_current_ma=bench.cell_current() * 1e3)
+    bench.save()
+    bench.session.command(f"sp lin 600 {MU_BAND[0]} {MU_BAND[1]}")
+    freq = np.real(bench.session.vector("frequency"))
+    s = {name: bench.session.vector(name) for name in ("s_1_1", "s_1_2", "s_2_1", "s_2_2")}
+    s21 = measure.db(s["s_2_1"])
+    s21_min, _ = measure.band_min(freq, s21, *BAND)
+    s11_max, _ = measure.band_max(freq, measure.db(s["s_1_1"]), *BAND)
+    s22_max, _ = measure.band_max(freq, measure.db(s["s_2_2"]), *BAND)
+    mu_min, mu_freq = measure.mu_min(freq, s["s_1_1"], s["s_1_2"], s["s_2_1"], s["s_2_2"], *MU_BAND)
+    s11_1ghz = float(np.interp(1e9, freq, measure.db(s["s_1_1"])))
+    report(s21_min_db=s21_min, s21_ripple_db=measure.ripple(freq, s21, *BAND), s11_max_db=s11_max,
+           s22_max_db=s22_max, mu_min=mu_min, mu_min_ghz=mu_freq / 1e9, s11_1ghz_db=s11_1ghz,
+           s21_8db_pass=int(s21_min >= PASS_S21))
+    bench.reread()
+
+
+# ---------------------------------------------------------------- noise
+def run_noise():
+    bench = Bench(f"VSRC src 0 dc 0 ac 1\nRSRC src rfin {SOURCE_OHM} noisy=0\nRLOAD rfout 0 {SOURCE_OHM} noisy=0")
+    bench.trim()
+    bench.save()
+    bench.session.command(f"noise v(rfout) vsrc lin 2 {TONE_HZ} {TONE_HZ * 1.001}")
+    density = bench.session.vector(spectrum_plot(bench.session) + ".inoise_spectrum")[0] ** 2
+    report(nf_10ghz_db=measure.noise_figure_db(density, SOURCE_OHM))
+    bench.reread()
+
+
+def spectrum_plot(session):
+    """ngspice leaves the integrated noise as the current plot, one after the spectrum."""
+    current = session.plot()
+    match = re.fullmatch(r"noise(\d+)", current)
+    if not match:
+        raise SimulationError(f"the noise analysis left plot {current}")
+    return f"noise{int(match[1]) - 1}"
+
+
+# ---------------------------------------------------------------- tran
+def emf(dbm):
+    """Open-circuit amplitude of a 50 ohm source whose available power is dbm."""
+    return math.sqrt(8 * SOURCE_OHM * 1e-3 * 10 ** (dbm / 10))
+
+
+def tone_gain(bench, frequency, amplitude, periods=8, settle=16):
+    bench.session.command(f"alter @vsrc[sin] = [ 0 {amplitude} {frequency} ]")
+    bench.save("v(rfout)")
+    step = 1 / frequency / 64
+    bench.session.command(f"tran {step} {(settle + periods) / frequency} 0 {step}")
+    time = bench.session.vector("time")
+    out = measure.tone_amplitude(time, bench.session.vector("v(rfout)"), frequency, periods)
+    return out
+
+
+def tone_ports(frequency):
+    return (f"VSRC src 0 dc 0 sin(0 {emf(TONE_DBM)} {frequency})\nRSRC src rfin {SOURCE_OHM}\n"
+            f"RLOAD rfout 0 {SOURCE_OHM}")
+
+
+def run_tran():
+    bench = Bench(tone_ports(TONE_HZ))
+    bench.trim()
+    out = tone_gain(bench, TONE_HZ, emf(TONE_DBM))
+    report(gain_db=measure.transducer_gain_db(out, emf(TONE_DBM)), tone_out_dbm=measure.dbm_from_amplitude(out))
+    bench.reread()
+
+
+# ---------------------------------------------------------------- p1db
+def run_p1db():
+    bench = Bench(tone_ports(P1DB_HZ))
+    bench.trim()
+    powers, outputs = [], []
+    for dbm in np.arange(-25.0, 10.01, 2.5):
+        powers.append(dbm)
+        outputs.append(measure.dbm_from_amplitude(tone_gain(bench, P1DB_HZ, emf(dbm), periods=4, settle=6)))
+        gains = np.array(outputs) - np.array(powers)
+        if gains[0] - gains[-1] > 1.5:
+            break
+    op1db, ip1db = measure.compression_point(np.array(powers), np.array(outputs))
+    report(op1db_dbm=op1db, ip1db_dbm=ip1db)
+    bench.reread()
+
+
+# ---------------------------------------------------------------- dc
+def hbts(paths, top="vartwa", instance="xdut", ports=None):
+    """Every npn13G2 under the macro, as (path, collector node, base node, emitter node)."""
+    circuits, name = {}, None
+    text = "\n".join(Path(path).read_text() for path in paths)
+    for line in re.sub(r"\n\+", " ", text).split("\n"):
+        words = line.split()
+        if not words or words[0].startswith("*"):
+            continue
+        if words[0].lower() == ".subckt":
+            name = words[1].lower()
+            circuits[name] = ([word.lower() for word in words[2:] if "=" not in word], [])
+        elif words[0].lower().startswith(".ends"):
+            name = None
+        elif name and words[0][0] in "xX":
+            nodes = [word.lower() for word in words[1:] if "=" not in word]
+            circuits[name][1].append((words[0].lower(), nodes[:-1], nodes[-1]))
+    found = []
+
+    def walk(cell, path, mapping):
+        for element, nodes, model in circuits[cell][1]:
+            full = [mapping.get(node, f"{path}.{node}") for node in nodes]
+            if model == "npn13g2":
+                found.append((f"{path}.{element}", *full[:3]))
+            elif model in circuits:
+                walk(model, f"{path}.{element}", dict(zip(circuits[model][0], full)))
+
+    if top not in circuits:
+        raise SimulationError(f"no .subckt {top} in the netlists")
+    walk(top, instance, dict(zip(circuits[top][0], ports or circuits[top][0])))
+    return found
+
+
+def run_dc():
+    ramp = 1e-6
+    bench = Bench("RSRC rfin 0 50\nRLOAD rfout 0 50", extra=f"pwl(0 0 {ramp} {float(os.environ['SIGNOFF_VDD'])})")
+    bench.trim()
+    ports = "rfin rfout vcc 0 iref trim3 trim2 trim1 trim0 test irep".split()
+    devices = hbts(bench.netlists, ports=ports)
+    nodes = sorted({node for device in devices for node in device[1:] if node != "0"})
+    bench.save("i(vcc)", "v(iref)", *(f"v({node})" for node in nodes))
+    bench.session.command("option method=gear")
+    bench.session.command(f"tran 10n {5 * ramp} 0 20n")
+
+    def volts(node):
+        return 0.0 if node == "0" else bench.session.value(f"v({node})")
+
+    time = bench.session.vector("time")
+    window = time >= 4 * ramp
+    supply = -bench.session.vector("i(vcc)")[window]
+    power = bench.vdd * float(np.mean(supply))
+    vce = {path: volts(c) - volts(e) for path, c, b, e in devices}
+    vbc = {path: volts(b) - volts(c) for path, c, b, e in devices}
+    worst = max(vce, key=vce.get)
+    rf = {path: value for path, value in vce.items() if ".xc" in path}
+    report(power_mw=power * 1e3, vce_max_v=vce[worst], hbt_count=len(devices),
+           vce_min_rf_v=min(rf.values()), vbc_max_v=max(vbc.values()),
+           iref_pin_v=volts("iref"), iref_headroom_v=bench.vdd - volts("iref"))
+    print(f"vce_max_device: {worst}")
+    print(f"vbc_max_device: {max(vbc, key=vbc.get)}")
+    for cell in range(1, CELLS + 1):
+        report(**{f"collector{cell}_v": volts(f"xdut.d{cell}")})
+    report(**{f"replica_vce{index}_v": value for index, value in
+              enumerate(value for path, value in sorted(vce.items()) if ".xrep." in path)})
+    bench.reread()
+
+
+BENCHES = {"sp": run_sp, "noise": run_noise, "tran": run_tran, "dc": run_dc, "p1db": run_p1db}
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    if len(argv) != 1 or argv[0] not in BENCHES:
+        print(f"usage: python3 -m vartwa.bench {{{'|'.join(BENCHES)}}}", file=sys.stderr)
+        return 2
+    try:
+        BENCHES[argv[0]]()
+    except (SimulationError, trim.TrimError, measure.MeasureError, KeyError, OSError) as error:
+        print(f"Error: {type(error).__name__}: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

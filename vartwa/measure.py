@@ -1,0 +1,199 @@
+# ------------------------------------------------------------------------------
+# measure.py    Figures of merit from simulation vectors
+# ------------------------------------------------------------------------------
+
+import math
+import numbers
+
+import numpy as np
+
+BOLTZMANN  = 1.380649e-23   # J/K
+T_REF      = 290.0          # K
+BAND_RTOL  = 1e-9
+MIN_POINTS = 64             # per period
+S_NAMES    = ("s11", "s12", "s21", "s22")
+
+
+class MeasureError(ValueError):
+    pass
+
+
+# ------------------------------------------------------------------------------
+# Input checks
+# ------------------------------------------------------------------------------
+
+def _array(values, name, complex_ok=False, vector=False):
+    try:
+        array = np.asarray(values)
+    except (TypeError, ValueError) as exc:
+        raise MeasureError(f"{name}: {exc}") from None
+    if array.dtype.kind not in ("iufc" if complex_ok else "iuf"):
+        raise MeasureError(f"{name}: {array.dtype} data is not numeric")
+    if array.size == 0 or not np.all(np.isfinite(array)):
+        raise MeasureError(f"{name}: empty, NaN or infinite data")
+    if vector and array.ndim != 1:
+        raise MeasureError(f"{name}: expected a 1-D vector, got shape {array.shape}")
+    return array.astype(complex if array.dtype.kind == "c" else float)
+
+
+def _scalar(value, name, positive=False):
+    if isinstance(value, (bool, np.bool_)) or not isinstance(value, numbers.Real):
+        raise MeasureError(f"{name}: {value!r} is not a number")
+    number = float(value)
+    if not math.isfinite(number) or (positive and number <= 0.0):
+        raise MeasureError(f"{name}: {number!r} is out of range")
+    return number
+
+
+def _axis(axis, name, *columns):
+    axis = _array(axis, name, vector=True)
+    if any(len(column) != len(axis) for column in columns):
+        raise MeasureError(f"{name}: vector lengths differ")
+    if np.any(np.diff(axis) <= 0.0):
+        raise MeasureError(f"{name}: not strictly increasing")
+    return axis
+
+
+def _in_band(freq, f_lo, f_hi, *columns):
+    freq       = _axis(freq, "frequency", *columns)
+    f_lo, f_hi = _scalar(f_lo, "f_lo"), _scalar(f_hi, "f_hi")
+
+    slack_lo, slack_hi = BAND_RTOL * abs(f_lo), BAND_RTOL * abs(f_hi)
+    if freq[0] > f_lo + slack_lo or freq[-1] < f_hi - slack_hi:
+        raise MeasureError(f"data {freq[0]:g}..{freq[-1]:g} Hz does not cover {f_lo:g}..{f_hi:g} Hz")
+
+    inside = (freq >= f_lo - slack_lo) & (freq <= f_hi + slack_hi)
+    if not np.any(inside):
+        raise MeasureError(f"no frequency point within {f_lo:g}..{f_hi:g} Hz")
+    return (freq[inside],) + tuple(column[inside] for column in columns)
+
+
+def _extreme(pick, freq, values, f_lo, f_hi):
+    freq, values = _in_band(freq, f_lo, f_hi, values)
+    index = pick(values)
+    return float(values[index]), float(freq[index])
+
+
+def _result(array):
+    return float(array) if np.ndim(array) == 0 else array
+
+
+# ------------------------------------------------------------------------------
+# Small signal
+# ------------------------------------------------------------------------------
+
+def db(x):
+    magnitude = np.abs(_array(x, "x", complex_ok=True))
+    with np.errstate(divide="ignore"):
+        return _result(20.0 * np.log10(magnitude))
+
+
+def noise_figure_db(input_noise_v2, source_resistance, t_ref=T_REF):
+    density    = _array(input_noise_v2, "input_noise_v2")
+    resistance = _scalar(source_resistance, "source_resistance", positive=True)
+    t_ref      = _scalar(t_ref, "t_ref", positive=True)
+    if np.any(density < 0.0):
+        raise MeasureError("input_noise_v2: negative noise density")
+    return _result(10.0 * np.log10(1.0 + density / (4.0 * BOLTZMANN * t_ref * resistance)))
+
+
+def band_min(freq, values, f_lo, f_hi):
+    return _extreme(np.argmin, freq, _array(values, "values", vector=True), f_lo, f_hi)
+
+
+def band_max(freq, values, f_lo, f_hi):
+    return _extreme(np.argmax, freq, _array(values, "values", vector=True), f_lo, f_hi)
+
+
+def ripple(freq, values_db, f_lo, f_hi):
+    _, values = _in_band(freq, f_lo, f_hi, _array(values_db, "values_db", vector=True))
+    return float(values.max() - values.min()) / 2.0
+
+
+def mu(s11, s12, s21, s22):
+    s11, s12, s21, s22 = (_array(s, n, complex_ok=True) for s, n in zip((s11, s12, s21, s22), S_NAMES))
+    if not s11.shape == s12.shape == s21.shape == s22.shape:
+        raise MeasureError("s-parameters differ in shape")
+
+    delta       = s11 * s22 - s12 * s21
+    numerator   = 1.0 - np.abs(s11) ** 2
+    denominator = np.abs(s22 - delta * np.conj(s11)) + np.abs(s12 * s21)
+
+    # A matched unilateral stage has a zero denominator and an infinite mu;
+    # only |S11| = 1 on top of that leaves the factor undefined.
+    with np.errstate(divide="ignore", invalid="ignore"):
+        value = numerator / denominator
+    if np.any(np.isnan(value)):
+        raise MeasureError("mu is undefined where |S11| = 1 and the denominator is zero")
+    return _result(value)
+
+
+def mu_min(freq, s11, s12, s21, s22, f_lo, f_hi):
+    vectors = [_array(s, n, complex_ok=True, vector=True) for s, n in zip((s11, s12, s21, s22), S_NAMES)]
+    return _extreme(np.argmin, freq, mu(*vectors), f_lo, f_hi)
+
+
+# ------------------------------------------------------------------------------
+# Large signal
+# ------------------------------------------------------------------------------
+
+def tone_amplitude(time, signal, frequency, periods):
+    signal    = _array(signal, "signal", vector=True)
+    time      = _axis(time, "time", signal)
+    frequency = _scalar(frequency, "frequency", positive=True)
+    if isinstance(periods, bool) or not isinstance(periods, numbers.Integral) or periods < 1:
+        raise MeasureError(f"periods: {periods!r} is not a positive whole number")
+
+    # last whole periods
+    window = periods / frequency
+    start  = time[-1] - window
+    if time[0] > start + BAND_RTOL * window:
+        raise MeasureError(f"record of {time[-1] - time[0]:.4g} s is shorter than {window:.4g} s")
+
+    # Resample onto a uniform grid before the Fourier sum; the simulator's
+    # time step varies, and raw samples would be weighted unevenly.
+    per_period = max(MIN_POINTS, math.ceil(np.count_nonzero(time >= start) / periods))
+    grid       = start + window * np.arange(per_period * periods) / (per_period * periods)
+    samples    = np.interp(grid, time, signal)
+
+    phasor = np.exp(-2j * np.pi * frequency * (grid - start))
+    return float(2.0 * np.abs(np.mean(samples * phasor)))
+
+
+def compression_point(p_in_dbm, p_out_dbm, drop_db=1.0):
+    """Return (output, input) power in dBm where gain has fallen by drop_db."""
+    p_out = _array(p_out_dbm, "p_out_dbm", vector=True)
+    p_in  = _axis(p_in_dbm, "p_in_dbm", p_out)
+    drop  = _scalar(drop_db, "drop_db", positive=True)
+
+    gain    = p_out - p_in
+    deficit = gain[0] - gain
+    beyond  = np.flatnonzero(deficit >= drop)
+    if beyond.size == 0:
+        raise MeasureError(f"gain never falls by {drop:g} dB over the sweep")
+
+    # interpolate the crossing
+    i        = beyond[0]
+    fraction = (drop - deficit[i - 1]) / (deficit[i] - deficit[i - 1])
+    p_in_x   = p_in[i - 1] + fraction * (p_in[i] - p_in[i - 1])
+    return float(p_in_x + gain[0] - drop), float(p_in_x)
+
+
+def dbm_from_amplitude(amplitude_v, resistance=50.0):
+    amplitude  = np.abs(_array(amplitude_v, "amplitude_v", complex_ok=True))
+    resistance = _scalar(resistance, "resistance", positive=True)
+    with np.errstate(divide="ignore"):
+        return _result(10.0 * np.log10(amplitude ** 2 / (2.0 * resistance) / 1e-3))
+
+
+def transducer_gain_db(v_out_amplitude, v_source_emf_amplitude):
+    out = np.abs(_array(v_out_amplitude, "v_out_amplitude", complex_ok=True))
+    emf = np.abs(_array(v_source_emf_amplitude, "v_source_emf_amplitude", complex_ok=True))
+    if emf.size != 1 and emf.shape != out.shape:
+        raise MeasureError(f"v_source_emf_amplitude: shape {emf.shape} against {out.shape}")
+    if np.any(emf == 0.0):
+        raise MeasureError("v_source_emf_amplitude: zero source voltage")
+
+    # A matched load sees half the source EMF, hence the factor of two.
+    with np.errstate(divide="ignore"):
+        return _result(20.0 * np.log10(2.0 * out / emf))
