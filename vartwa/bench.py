@@ -21,7 +21,7 @@ TRIM_VDD      = 2.5
 TRIM_TEMP     = 25.0
 IREP_VOLTS    = 2.5
 NOMINAL_CODE  = 7
-REPLICA_TARGET = 1.661e-3     # nominal replica current, typical corner, code 7
+REPLICA_TARGET = 1.667e-3     # nominal replica current, typical corner, code 7
 REREAD_TOLERANCE = 1e-6
 
 # ---------------------------------------------------------------- measurement
@@ -60,7 +60,8 @@ class Bench:
             "XDUT rfin rfout vcc 0 iref trim3 trim2 trim1 trim0 test irep vartwa",
             ports,
         ]
-        self.session.load("\n".join(deck))
+        self.deck = "\n".join(deck)
+        self.session.load(self.deck)
 
     # ---------------------------------------------------------------- conditions
     def set(self, vdd, temp, code, test):
@@ -249,7 +250,7 @@ def run_dc():
     nodes = sorted({node for device in devices for node in device[1:] if node != "0"})
     bench.save("i(vcc)", "v(iref)", *(f"v({node})" for node in nodes))
     bench.session.command("option method=gear")
-    bench.session.command(f"tran 10n {5 * ramp} 0 20n")
+    bench.session.command(f"tran 1n {5 * ramp} 0 5n")
 
     def volts(node):
         return 0.0 if node == "0" else bench.session.value(f"v({node})")
@@ -271,6 +272,11 @@ def run_dc():
         report(**{f"collector{cell}_v": volts(f"xdut.d{cell}")})
     report(**{f"replica_vce{index}_v": value for index, value in
               enumerate(value for path, value in sorted(vce.items()) if ".xrep." in path)})
+
+    quiet = bench.cell_current()
+    bench.session.command(f"alter vtest dc={bench.vdd}")
+    testing = bench.cell_current()
+    report(cell_current_ma=quiet * 1e3, test_shift_pct=100 * abs(testing - quiet) / quiet)
     bench.reread()
 
 

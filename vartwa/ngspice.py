@@ -11,10 +11,12 @@ import numpy as np
 
 LIBRARY = os.environ.get("VARTWA_LIBNGSPICE", "/usr/local/lib/libngspice.so")
 
-# Lines that void a run. ngspice keeps going after most of them.
-FAULT = re.compile(r"(?i)^(stderr )?(error|fatal)|singular matrix|timestep too small|"
+# Lines that void a run. ngspice keeps going after most of them. Singular-matrix and
+# gmin-stepping warnings alone are not among them: the kit's rppd model gives them where a
+# resistor carries no DC, and gmin or source stepping then converges.
+FAULT = re.compile(r"(?i)^(stderr )?(error|fatal)|timestep too small|"
                    r"no convergence|could not find a valid modelname|unknown (subckt|model)|"
-                   r"gmin stepping failed|source stepping failed|transient op")
+                   r"source stepping failed|transient op")
 
 
 class SimulationError(RuntimeError):
@@ -53,19 +55,28 @@ _EXIT = ctypes.CFUNCTYPE(ctypes.c_int, ctypes.c_int, ctypes.c_bool, ctypes.c_boo
 class Session:
     """ngspice in this process, so that every analysis of a bench shares one netlist and one mismatch draw."""
 
+    _library = None
+    _active = None
+
     def __init__(self, log=None):
         self.lines = []
         self.log = log
-        self._library = ctypes.CDLL(LIBRARY)
-        self._callbacks = (_SEND_CHAR(self._output), _SEND_STAT(lambda *_: 0), _EXIT(self._exit))
-        self._library.ngSpice_Init(*self._callbacks, None, None, None)
-        self._library.ngGet_Vec_Info.restype = ctypes.POINTER(_Vector)
-        self._library.ngSpice_CurPlot.restype = ctypes.c_char_p
-        for line in start_up():
-            self.command(line)
+        Session._active = self
+        if Session._library is None:
+            # ngspice can be initialised once in a process, and the OSDI models loaded once.
+            library = ctypes.CDLL(LIBRARY)
+            Session._callbacks = (_SEND_CHAR(Session._output), _SEND_STAT(lambda *_: 0), _EXIT(Session._exit))
+            library.ngSpice_Init(*Session._callbacks, None, None, None)
+            library.ngGet_Vec_Info.restype = ctypes.POINTER(_Vector)
+            library.ngSpice_CurPlot.restype = ctypes.c_char_p
+            Session._library = library
+            for line in start_up():
+                self.command(line)
         self.command("set num_threads=1")
 
-    def _output(self, text, _id, _user):
+    @staticmethod
+    def _output(text, _id, _user):
+        self = Session._active
         line = text.decode(errors="replace")
         line = line[7:] if line.startswith("stdout ") else line
         self.lines.append(line)
@@ -74,8 +85,9 @@ class Session:
             self.log.flush()
         return 0
 
-    def _exit(self, status, *_):
-        self.lines.append(f"Error: ngspice exited with status {status}")
+    @staticmethod
+    def _exit(status, *_):
+        Session._active.lines.append(f"Error: ngspice exited with status {status}")
         return 0
 
     def command(self, text):

@@ -1,0 +1,47 @@
+# ------------------------------------------------------------------------------
+# Makefile    Build, test and sign off the VARTWA macro
+# ------------------------------------------------------------------------------
+
+PDK_ROOT ?= /opt/pdk
+XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+CELLS    := vartwa_cell vartwa_bterm vartwa_cterm vartwa_bias vartwa_dac vartwa_replica vartwa_dcblock
+NETLISTS := $(CELLS:%=build/netlist/%.spice)
+BENCH    ?= sp
+CORNER   ?= typ
+
+.PHONY: all netlists test signoff sim sizing results clean
+
+all: netlists
+
+# ---------------------------------------------------------------- netlists
+# xschem writes the top cell's .subckt and .ends as comments and closes with .end.
+# Both are undone so that a bench can include the file as it is.
+netlists: $(NETLISTS)
+
+build/netlist/%.spice: design/xschem/%.sch
+	@mkdir -p build/netlist/raw $(HOME)/.xschem
+	xschem -n -s -q -x --tcl 'set undo_type memory' --rcfile $(XSCHEMRC) -o build/netlist/raw $< > build/netlist/raw/$*.log 2>&1
+	@test -s build/netlist/raw/$*.spice || { cat build/netlist/raw/$*.log; exit 1; }
+	sed -e 's/^\*\*\.subckt/.subckt/' -e 's/^\*\*\.ends/.ends/' -e '/^\.end$$/d' build/netlist/raw/$*.spice > $@
+	@grep -q '^\.subckt $* ' $@ || { echo "$@ has no .subckt $*"; exit 1; }
+
+# ---------------------------------------------------------------- tests
+test: netlists
+	python3 -m pytest -q tests
+
+# ---------------------------------------------------------------- sign-off
+signoff: netlists
+	signoff run signoff/vartwa.toml
+
+sim: netlists
+	signoff sim signoff/vartwa.toml $(BENCH) --corner $(CORNER)
+
+# ---------------------------------------------------------------- design aids
+sizing: netlists
+	python3 -m vartwa.sizing --out build/sizing/sizing.csv
+
+results:
+	python3 doc/results_table.py build/signoff/vartwa/spec/table.md README.md
+
+clean:
+	rm -rf build

@@ -1,0 +1,114 @@
+=====================
+VARTWA design review
+=====================
+
+1. Faults found in the plan
+===========================
+
+The plan was reviewed before any circuit work, by reading and hand calculation, for
+ordinary operation, for limits, errors and mode changes, and for budgets. A second
+reading of the plan and the specification added S1 and S2. Each fault below names the
+case in which it fails, the fix, and the test or run that covers it. Figures quoted as
+met come from the schematic runs named in the design notes.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R1
+     - Replica off with no defined state: at 2.75 V and 85 C its middle node floats and
+       one HBT sees about 2 V; keeping it on from VCC instead costs 9 to 13 mW.
+     - high
+     - With TEST low the replica's bases, middle node and collector are pulled to VSS and
+       its collector switch to IREP is open, so every replica HBT sits at 0 V V_CE and it
+       draws nothing from IREP.
+     - dc bench: ``replica_vce*_v`` and ``vce_max_v`` at 2.75 V and 85 C (row vce_max),
+       ``test_shift_pct`` at every corner (row test_shift), rows at both temperature ends
+       (vce_budget).
+   * - R2
+     - A design centred on 10.5 dB typical gives 8.6 to 8.8 dB least S21 at the slow
+       corner.
+     - high
+     - Cells sized at the slow corner: six cells, 8 emitters, 16 ohm degeneration.
+     - ``make sizing`` corner table in the design notes; sp bench at slow; rows s21 and
+       flatness.
+   * - R3
+     - NPN legs switched at their emitters give uneven steps, and legs sourced into the
+       reference node leave the switches 0.47 V of gate drive at 2.25 V and -40 C.
+     - high
+     - Binary NMOS mirror legs built from equal fingers, each switched at its source next
+       to VSS, so a static pin gives full drive.
+     - dac bench at every corner and at the slow corner at -40 C and 85 C (rows
+       dac_span_low, dac_span_high, dac_step, dac_step_least, dac_monotonic_ends).
+   * - R4
+     - The collector-line DC drop was budgeted at 80 mV and is about 135 to 180 mV.
+     - high
+     - The real drop is carried, and VCAS = VCC/2 + VBE centres both cascode devices on
+       the supply less that drop.
+     - dc bench prints each cell's collector voltage; rows rf_headroom and vce_budget at
+       2.25 and 2.75 V, -40 and 85 C, at every corner.
+   * - R5
+     - Cell 1 on the port node and unequal line inductance give S11 of -6.8 dB at 20 GHz.
+     - medium
+     - Both lines run Cin, Lg/2, cell 1, Lg, ..., cell 6, Lg/2, termination.
+     - Row s11 at every corner; the macro netlist holds six shunt nodes and 6 L on each
+       line.
+   * - R6
+     - 10 pF DC blocks cap mu near 1.04 at 0.1 GHz and leave S11 at 1 GHz near -10 dB.
+     - medium
+     - Cin, Cout, CB and CD are 22 pF, 19.8 pF at the low capacitor corner.
+     - sp bench prints ``mu_min_ghz`` and ``s11_1ghz_db``; rows mu, mu_code_ends and s11.
+   * - R7
+     - The reference device did not fit the V_CE window, and a reference 13 times below
+       the cells' density drifts the cell current by 10 % over temperature.
+     - medium
+     - The reference HBTs run at the cells' current density with the cells' degeneration
+       scaled by emitter count, diode-connected (V_BC = 0). The IREF pin is an NMOS
+       diode, one gate-source voltage above VSS.
+     - dc bench prints ``vbc_max_v``, ``iref_pin_v`` and ``iref_headroom_v``; row
+       iref_headroom.
+   * - R8
+     - A sample beyond the DAC range silently gets code 15; ties depend on the order of
+       the readings; an out-of-range sample that exits non-zero voids the yield row.
+     - medium
+     - The procedure returns code, residual and a range flag; ties go to the higher
+       reading; only invalid readings are errors; an out-of-range sample is measured.
+     - tests/test_trim.py with the inputs in tests/cases/trim; the sp bench prints
+       ``trim_out_of_range`` and still prints its pass figure.
+   * - R9
+     - Printing the trim and measurement readings proves nothing about sharing a
+       mismatch sample.
+     - medium
+     - Trim and measurement run in one ngspice session on one netlist, and the bench
+       re-reads the replica at 2.5 V and 25 C afterwards and fails unless the reading
+       repeats within 1e-6.
+     - ``reread_error`` in every trimmed run; tests/test_bench.py loads a netlist with one
+       cell fewer after the trim and expects the check to fail.
+   * - R10
+     - One replica instance has 10 % area sigma, which the trim copies onto every cell.
+     - medium
+     - Each replica HBT is four repeated one-emitter instances; the DAC spans 0.70 to
+       1.34 in 4.3 % steps.
+     - sp bench prints the replica current before trim, the code and the mean cell
+       current on each of the 50 yield samples.
+   * - S1
+     - The binding rows sit on schematics with estimated wiring, and a shared ground of
+       1 ohm between the cells would cost about 1 dB at 1 GHz unnoticed.
+     - high
+     - Not built yet. The macro is to be drawn whole, apart from its inductors, with its
+       ground and supply wiring extracted, and every binding row moved to that netlist in
+       a configuration of kind analog.
+     - Listed as ``layout_vartwa_macro`` in signoff/pending.
+   * - S2
+     - A compensation follower in the IREF path puts the pin near 1.96 V at 2.25 V and
+       -40 C, above the 1.75 V that the chip's source allows, and an ideal bench source
+       hides it.
+     - medium
+     - No follower stands in the IREF path. The pin is the gate of an NMOS diode, about
+       1.1 V at that crossing.
+     - Row iref_headroom (at least 0.5 V) at 2.25 V and -40 C at every process corner.
