@@ -81,3 +81,25 @@ def test_reread_of_a_netlist_with_one_cell_fewer_fails(environment):
     run.session.load(run.deck.replace(str(bench.MACRO[1]), str(fewer)))
     with pytest.raises(SimulationError):
         run.reread()
+
+
+# ---------------------------------------------------------------- bench outcomes
+def test_out_of_range_sample_is_measured_and_counted(environment, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_IREF", "50e-6")
+    assert bench.main(["sp"]) == 0
+    out = capsys.readouterr().out
+    assert "trim_code = 15" in out
+    assert "trim_out_of_range = 1" in out
+    assert "s21_8db_pass = " in out
+
+
+def test_garbled_netlist_exits_non_zero(environment, monkeypatch, capsys):
+    garbled = environment / "garbled.spice"
+    garbled.write_text(".subckt vartwa_cell B C VCAS VSS\nXQ1 MID B E VSS npn13G2_typo Nx=8\n.ends\n")
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(garbled))
+    assert bench.main(["sp"]) == 1
+    assert "Error" in capsys.readouterr().err
+
+
+def test_unknown_bench_is_refused(capsys):
+    assert bench.main(["ac"]) == 2
