@@ -17,11 +17,11 @@ ROOT = Path(__file__).resolve().parent.parent
 MACRO = [ROOT / "design/spice/vartwa_inductors.spice", ROOT / "design/spice/vartwa.spice"]
 
 # ---------------------------------------------------------------- trim conditions
-TRIM_VDD      = 2.5
-TRIM_TEMP     = 25.0
-IREP_VOLTS    = 2.5
-NOMINAL_CODE  = 7
-REPLICA_TARGET = 1.667e-3     # nominal replica current, typical corner, code 7
+TRIM_VDD         = 2.5
+TRIM_TEMP        = 25.0
+IREP_VOLTS       = 2.5
+NOMINAL_CODE     = 7
+REPLICA_TARGET   = 1.667e-3     # nominal replica current, typical corner, code 7
 REREAD_TOLERANCE = 1e-6
 
 # ---------------------------------------------------------------- measurement

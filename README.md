@@ -64,6 +64,10 @@ The tests of the trim procedure, the measurement code and the bench driver run w
 
 `make sim BENCH=sp CORNER=typ` runs one bench at one corner, and `make sizing` repeats the cell-count study of the design notes.
 
+## Trim
+
+The tester holds IREP at 2.5 V, sets TEST high and reads the replica current at each of the 16 codes at 2.5 V and 25 C. `python3 -m vartwa.trim READINGS.csv 1.667e-3` then returns the code whose reading lies nearest the target, the residual and a range flag. The target of 1.667 mA is the replica current at code 7 on the typical corner, taken from the schematic in the sp bench of `signoff run`. The code holds across supply and temperature.
+
 ## Ports
 
 The macro's ports are listed below in the order of its SPICE subcircuit.
