@@ -104,7 +104,8 @@ class Session:
         rows = [line for line in deck.split("\n")] + [".end"]
         array = (ctypes.c_char_p * (len(rows) + 1))(*[row.encode() for row in rows], None)
         mark = len(self.lines)
-        self._library.ngSpice_Circ(array)
+        if self._library.ngSpice_Circ(array) != 0:
+            raise SimulationError("ngspice refused the netlist")
         faults = [index for index, line in enumerate(self.lines[mark:], mark) if FAULT.search(line)]
         if faults:
             raise SimulationError("netlist: " + " ".join(line.strip() for line in self.lines[faults[0]:faults[0] + 3]))
@@ -112,7 +113,7 @@ class Session:
     def vector(self, name):
         info = self._library.ngGet_Vec_Info(name.encode())
         if not info:
-            raise SimulationError(f"no vector {name} in plot {self._library.ngSpice_CurPlot().decode()}")
+            raise SimulationError(f"no vector {name} in plot {self.plot()}")
         vector = info.contents
         if vector.length <= 0:
             raise SimulationError(f"vector {name} is empty")
