@@ -28,8 +28,7 @@ def test_rppd_noise_is_four_k_t_r(monkeypatch):
     session.command("op")
     resistance = session.value("v(a)") / 1e-3
     session.command("noise v(a) i1 lin 2 1e9 1.001e9")
-    plot = session.plot()
-    density = session.vector(f"noise{int(plot[5:]) - 1}.onoise_spectrum")[0] ** 2
+    density = session.vector(session.noise_spectrum_plot() + ".onoise_spectrum")[0] ** 2
     expected = 4 * BOLTZMANN * 300.15 * resistance
     assert 1000 < resistance < 1300
     assert density == pytest.approx(expected, rel=0.05)

@@ -149,18 +149,9 @@ def run_noise():
     bench.trim()
     bench.save()
     bench.session.command(f"noise v(rfout) vsrc lin 2 {TONE_HZ} {TONE_HZ * 1.001}")
-    density = bench.session.vector(spectrum_plot(bench.session) + ".inoise_spectrum")[0] ** 2
+    density = bench.session.vector(bench.session.noise_spectrum_plot() + ".inoise_spectrum")[0] ** 2
     report(nf_10ghz_db=measure.noise_figure_db(density, SOURCE_OHM))
     bench.reread()
-
-
-def spectrum_plot(session):
-    """ngspice leaves the integrated noise as the current plot, one after the spectrum."""
-    current = session.plot()
-    match = re.fullmatch(r"noise(\d+)", current)
-    if not match:
-        raise SimulationError(f"the noise analysis left plot {current}")
-    return f"noise{int(match[1]) - 1}"
 
 
 # ---------------------------------------------------------------- tran

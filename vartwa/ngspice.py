@@ -129,5 +129,12 @@ class Session:
     def plot(self):
         return self._library.ngSpice_CurPlot().decode()
 
+    def noise_spectrum_plot(self):
+        """ngspice leaves the integrated noise as the current plot, one after the spectrum."""
+        match = re.fullmatch(r"noise(\d+)", self.plot())
+        if not match:
+            raise SimulationError(f"the noise analysis left plot {self.plot()}")
+        return f"noise{int(match[1]) - 1}"
+
     def value(self, name):
         return float(np.real(self.vector(name)[-1]))
