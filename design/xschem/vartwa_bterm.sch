@@ -10,7 +10,7 @@ vartwa_bterm.sch    Base-line termination and base bias feed
 T {42 ohm: base-line termination,
 a little under 50 ohm
 for flat gain at 1 GHz} 110 -100 0 0 0.25 0.25 {}
-T {22 pF: bypass, at least 18 pF
+T {22 pF as three 7.33 pF units: bypass, at least 18 pF
 at the low cap corner} 240 140 0 0 0.25 0.25 {}
 T {100 ohm: series stabilising
 resistance that carries
@@ -33,12 +33,28 @@ spiceprefix=X
 b=0
 m=1
 }
-C {sg13g2_pr/cap_cmim.sym} 300 60 0 0 {name=CB
+C {sg13g2_pr/cap_cmim.sym} 300 60 0 0 {name=CB1
 model=cap_cmim
-w=121.1u
-l=121.1u
+w=69.9u
+l=69.9u
 m=1
 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 380 60 0 0 {name=CB2
+model=cap_cmim
+w=69.9u
+l=69.9u
+m=1
+spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 460 60 0 0 {name=CB3
+model=cap_cmim
+w=69.9u
+l=69.9u
+m=1
+spiceprefix=X}
+N 300 30 380 30 {lab=BB}
+N 300 90 380 90 {lab=VSS}
+N 380 30 460 30 {lab=BB}
+N 380 90 460 90 {lab=VSS}
 C {sg13g2_pr/rppd.sym} 400 0 3 0 {name=RS
 w=2u
 l=0.565u

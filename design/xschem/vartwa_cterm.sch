@@ -9,8 +9,8 @@ vartwa_cterm.sch    Collector-line termination
 ------------------------------------------------------------} 80 -220 0 0 0.3 0.3 {}
 T {44 ohm: balances the choke's
 reactance at 1 GHz} 110 -80 0 0 0.25 0.25 {}
-T {22 pF: the termination
-carries no DC} 410 40 0 0 0.25 0.25 {}
+T {22 pF as three 7.33 pF units:
+the termination carries no DC} 410 40 0 0 0.25 0.25 {}
 N 100 0 170 0 {lab=DT}
 N 230 0 300 0 {lab=CDX}
 N 300 90 300 110 {lab=VSS}
@@ -26,11 +26,27 @@ spiceprefix=X
 b=0
 m=1
 }
-C {sg13g2_pr/cap_cmim.sym} 300 60 0 0 {name=CD
+C {sg13g2_pr/cap_cmim.sym} 300 60 0 0 {name=CD1
 model=cap_cmim
-w=121.1u
-l=121.1u
+w=69.9u
+l=69.9u
 m=1
 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 380 60 0 0 {name=CD2
+model=cap_cmim
+w=69.9u
+l=69.9u
+m=1
+spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 460 60 0 0 {name=CD3
+model=cap_cmim
+w=69.9u
+l=69.9u
+m=1
+spiceprefix=X}
+N 300 30 380 30 {lab=CDX}
+N 300 90 380 90 {lab=VSS}
+N 380 30 460 30 {lab=CDX}
+N 380 90 460 90 {lab=VSS}
 C {lab_pin.sym} 300 0 2 0 {name=l1 sig_type=std_logic lab=CDX}
 C {lab_pin.sym} 300 110 0 0 {name=l2 sig_type=std_logic lab=VSS}
