@@ -9,7 +9,7 @@ NETLISTS := $(CELLS:%=build/netlist/%.spice)
 BENCH    ?= sp
 CORNER   ?= typ
 
-.PHONY: all netlists test signoff sim sizing results clean
+.PHONY: all netlists layout test signoff sim sizing results clean
 
 all: netlists
 
@@ -24,6 +24,20 @@ build/netlist/%.spice: design/xschem/%.sch
 	@test -s build/netlist/raw/$*.spice || { cat build/netlist/raw/$*.log; exit 1; }
 	sed -e 's/^\*\*\.subckt/.subckt/' -e 's/^\*\*\.ends/.ends/' -e '/^\.end$$/d' build/netlist/raw/$*.spice > $@
 	@grep -q '^\.subckt $* ' $@ || { echo "$@ has no .subckt $*"; exit 1; }
+
+# ---------------------------------------------------------------- layout
+# Each drawn cell has one Magic script under layout/, run in build/layout.
+# Kit devices come from KLayout's PCells through layout/pcells.py.
+MAGICRC      := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+LAYOUT_CELLS :=
+LAYOUTS      := $(LAYOUT_CELLS:%=build/layout/%.mag)
+
+layout: $(LAYOUTS)
+
+build/layout/%.mag: layout/%.tcl layout/pcells.py
+	@mkdir -p build/layout
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../$< > $*.log 2>&1 < /dev/null
+	@test -s $@ || { tail -20 build/layout/$*.log; exit 1; }
 
 # ---------------------------------------------------------------- tests
 test: netlists
