@@ -4,7 +4,7 @@
 
 PDK_ROOT ?= /opt/pdk
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
-CELLS    := vartwa_cell vartwa_bterm vartwa_cterm vartwa_bias vartwa_dac vartwa_replica vartwa_dcblock
+CELLS    := vartwa_cell vartwa_bterm vartwa_cterm vartwa_bias vartwa_dac vartwa_replica vartwa_dcblock vartwa_damp
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 BENCH    ?= sp
 CORNER   ?= typ

@@ -3,14 +3,14 @@
 * ------------------------------------------------------------------------------
 
 .subckt vartwa RFIN RFOUT VCC VSS IREF TRIM3 TRIM2 TRIM1 TRIM0 TEST IREP
-+ lsec=0.4n lchoke=15n
++ lsec=0.4n lendg=0.36n lendd=0.34n lchoke=15n
 
 * ---------------------------------------------------------------- port DC blocks
 XCIN  RFIN  G0    vartwa_dcblock
 XCOUT RFOUT DOUT    vartwa_dcblock
 
 * ---------------------------------------------------------------- base line
-XLG0  G0 G1 vartwa_lline l={lsec/2}
+XLG0  G0 G1 vartwa_lline l={lendg}
 XLG1  G1 G2 vartwa_lline l={lsec}
 XLG2  G2 G3 vartwa_lline l={lsec}
 XLG3  G3 G4 vartwa_lline l={lsec}
@@ -36,7 +36,8 @@ XLD2  D2 D3 vartwa_lline l={lsec}
 XLD3  D3 D4 vartwa_lline l={lsec}
 XLD4  D4 D5 vartwa_lline l={lsec}
 XLD5  D5 D6 vartwa_lline l={lsec}
-XLD6  D6 DOUT vartwa_lline l={lsec/2}
+XLD6  D6 DOUT vartwa_lline l={lendd}
+XDMP  D6 DOUT VSSW vartwa_damp
 
 * ---------------------------------------------------------------- bias, trim and replica
 XBIAS VCC VSSW IREF ISUM VBB VCAS vartwa_bias
@@ -59,5 +60,10 @@ CWD5 D5 VSS 4f
 CWG6 G6 VSS 4f
 CWD6 D6 VSS 4f
 RWSS  VSSW VSS 0.1
+
+* Estimated, not extracted: the DC blocks' Metal5 bottom plates on the line
+* side, about 7 aF/um2 over 15,200 um2 plus their edge.
+CPLG0   G0   VSS 120f
+CPLDOUT DOUT VSS 120f
 
 .ends vartwa
