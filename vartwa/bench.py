@@ -94,7 +94,9 @@ class Bench:
         self.code = int(forced) if forced else result.code
         if self.code not in range(16):
             raise SimulationError(f"SIGNOFF_TRIM_CODE={forced} is not a code")
-        report(trim_code=self.code, trim_residual=result.residual, trim_out_of_range=int(result.out_of_range),
+        report(trim_code=self.code, trim_residual=result.residual,
+               trim_residual_steps=(result.reading - REPLICA_TARGET) / result.step,
+               trim_out_of_range=int(result.out_of_range),
                trim_forced=int(bool(forced)), irep_before_trim_ma=self.readings[NOMINAL_CODE] * 1e3)
         self.at_corner()
 
