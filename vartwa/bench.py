@@ -14,7 +14,7 @@ from . import measure, trim
 from .ngspice import Session, SimulationError
 
 ROOT = Path(__file__).resolve().parent.parent
-MACRO = [ROOT / "design/spice/vartwa_inductors.spice", ROOT / "design/spice/vartwa.spice"]
+MACRO = [ROOT / "design/spice/vartwa_inductors.spice", ROOT / "design/spice/vartwa_core.spice", ROOT / "design/spice/vartwa.spice"]
 
 # ---------------------------------------------------------------- trim conditions
 TRIM_VDD         = 2.5
@@ -111,7 +111,7 @@ class Bench:
 
     def cell_current(self):
         """Mean collector current of the gain cells' common-emitter devices, from an operating point."""
-        names = [f"@q.xdut.xc{cell}.xq1.qnpn13g2[ic]" for cell in range(1, CELLS + 1)]
+        names = [f"@q.xdut.xcore.xc{cell}.xq1.qnpn13g2[ic]" for cell in range(1, CELLS + 1)]
         self.save(*names)
         self.session.command("op")
         currents = [self.session.value(name) for name in names]
@@ -255,7 +255,7 @@ def run_dc():
     vce = {path: volts(c) - volts(e) for path, c, b, e in devices}
     vbc = {path: volts(b) - volts(c) for path, c, b, e in devices}
     worst = max(vce, key=vce.get)
-    rf = {path: value for path, value in vce.items() if ".xc" in path}
+    rf = {path: value for path, value in vce.items() if re.search(r"\.xc\d+\.", path)}
     report(power_mw=power * 1e3, vce_max_v=vce[worst], hbt_count=len(devices),
            vce_min_rf_v=min(rf.values()), vbc_max_v=max(vbc.values()),
            iref_pin_v=volts("iref"), iref_headroom_v=bench.vdd - volts("iref"))

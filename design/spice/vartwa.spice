@@ -5,11 +5,13 @@
 .subckt vartwa RFIN RFOUT VCC VSS IREF TRIM3 TRIM2 TRIM1 TRIM0 TEST IREP
 + lsec=0.4n lendg=0.36n lendd=0.34n lchoke=15n
 
-* ---------------------------------------------------------------- port DC blocks
-XCIN  RFIN  G0    vartwa_dcblock
-XCOUT RFOUT DOUT    vartwa_dcblock
+* ---------------------------------------------------------------- core
+XCORE RFIN RFOUT G0 G1 G2 G3 G4 G5 G6 GT DT D1 D2 D3 D4 D5 D6 DOUT
++     VCC  VSSC IREF TRIM3 TRIM2 TRIM1 TRIM0 TEST IREP vartwa_core
 
 * ---------------------------------------------------------------- base line
+* The end sections are longer than half a section because each absorbs the
+* DC block's bottom plate at its port node.
 XLG0  G0 G1 vartwa_lline l={lendg}
 XLG1  G1 G2 vartwa_lline l={lsec}
 XLG2  G2 G3 vartwa_lline l={lsec}
@@ -17,19 +19,9 @@ XLG3  G3 G4 vartwa_lline l={lsec}
 XLG4  G4 G5 vartwa_lline l={lsec}
 XLG5  G5 G6 vartwa_lline l={lsec}
 XLG6  G6 GT vartwa_lline l={lsec/2}
-XBT   GT VBB VSSW vartwa_bterm
-
-* ---------------------------------------------------------------- gain cells
-XC1   G1 D1 VCAS VSSW vartwa_cell
-XC2   G2 D2 VCAS VSSW vartwa_cell
-XC3   G3 D3 VCAS VSSW vartwa_cell
-XC4   G4 D4 VCAS VSSW vartwa_cell
-XC5   G5 D5 VCAS VSSW vartwa_cell
-XC6   G6 D6 VCAS VSSW vartwa_cell
 
 * ---------------------------------------------------------------- collector line
 XCH   VCC DT vartwa_choke l={lchoke}
-XCT   DT VSSW vartwa_cterm
 XLD0  DT D1 vartwa_lline l={lsec/2}
 XLD1  D1 D2 vartwa_lline l={lsec}
 XLD2  D2 D3 vartwa_lline l={lsec}
@@ -37,33 +29,27 @@ XLD3  D3 D4 vartwa_lline l={lsec}
 XLD4  D4 D5 vartwa_lline l={lsec}
 XLD5  D5 D6 vartwa_lline l={lsec}
 XLD6  D6 DOUT vartwa_lline l={lendd}
-XDMP  D6 DOUT VSSW vartwa_damp
 
-* ---------------------------------------------------------------- bias, trim and replica
-XBIAS VCC VSSW IREF ISUM VBB VCAS vartwa_bias
-XDAC  IREF ISUM TRIM3 TRIM2 TRIM1 TRIM0 VSSW vartwa_dac
-XREP  VCC VSSW VBB VCAS TEST IREP vartwa_replica
+* ---------------------------------------------------------------- supply and ground wiring
+RWSS  VSSC VSS  0.1
 
-* ---------------------------------------------------------------- estimated wire loads
+* ---------------------------------------------------------------- estimated loads
 * Estimated, not extracted: 4 fF on each line node for the cell strap, and the
-* shared ground bus from the cells to the VSS port.
-CWG1 G1 VSS 4f
-CWD1 D1 VSS 4f
-CWG2 G2 VSS 4f
-CWD2 D2 VSS 4f
-CWG3 G3 VSS 4f
-CWD3 D3 VSS 4f
-CWG4 G4 VSS 4f
-CWD4 D4 VSS 4f
-CWG5 G5 VSS 4f
-CWD5 D5 VSS 4f
-CWG6 G6 VSS 4f
-CWD6 D6 VSS 4f
-RWSS  VSSW VSS 0.1
-
-* Estimated, not extracted: the DC blocks' Metal5 bottom plates on the line
-* side, about 7 aF/um2 over 15,200 um2 plus their edge.
-CPLG0   G0   VSS 120f
-CPLDOUT DOUT VSS 120f
+* DC blocks' Metal5 bottom plates on the line side, about 7 aF/um2 over
+* 15,200 um2 plus their edge.
+CWG1  G1   VSS 4f
+CWD1  D1   VSS 4f
+CWG2  G2   VSS 4f
+CWD2  D2   VSS 4f
+CWG3  G3   VSS 4f
+CWD3  D3   VSS 4f
+CWG4  G4   VSS 4f
+CWD4  D4   VSS 4f
+CWG5  G5   VSS 4f
+CWD5  D5   VSS 4f
+CWG6  G6   VSS 4f
+CWD6  D6   VSS 4f
+CPG0  G0   VSS 120f
+CPDO  DOUT VSS 120f
 
 .ends vartwa
