@@ -29,7 +29,7 @@ build/netlist/%.spice: design/xschem/%.sch
 # Each drawn cell has one Magic script under layout/, run in build/layout.
 # Kit devices come from KLayout's PCells through layout/pcells.py.
 MAGICRC      := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
-LAYOUT_CELLS :=
+LAYOUT_CELLS := vartwa_damp
 LAYOUTS      := $(LAYOUT_CELLS:%=build/layout/%.mag)
 
 layout: $(LAYOUTS)
