@@ -1,6 +1,7 @@
 * dac.sp    Trim DAC transfer over codes 0 to 15
 
-.param vdd=2.5 iref=100u b3=0 b2=0 b1=0 b0=0
+* vdd and iref come from the corner alone, so a corner without iref stops the run.
+.param b3=0 b2=0 b1=0 b0=0
 
 VCC   vcc   0 {vdd}
 IIREF vcc   iref {iref}

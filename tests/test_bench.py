@@ -1,8 +1,9 @@
 # ------------------------------------------------------------------------------
-# test_bench.py    HBT netlist walk and the trim re-read check
+# test_bench.py    Bench settings, HBT netlist walk and the trim re-read check
 # ------------------------------------------------------------------------------
 
 import os
+import re
 import shutil
 from pathlib import Path
 
@@ -14,6 +15,58 @@ from vartwa.ngspice import SimulationError
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests/cases/bench"
 MODELS = Path(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2/libs.tech/ngspice/models")
+
+
+# ---------------------------------------------------------------- settings
+@pytest.fixture
+def corner(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_VDD", "2.5")
+    monkeypatch.setenv("SIGNOFF_TEMP", "25")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.delenv("VARTWA_LINE_INDUCTOR", raising=False)
+    return tmp_path
+
+
+@pytest.mark.parametrize("text, value", [("100e-6", 100e-6), ("9e-05", 90e-6), (" 0.00011 ", 110e-6)])
+def test_iref_is_read_in_amperes(corner, monkeypatch, text, value):
+    monkeypatch.setenv("SIGNOFF_IREF", text)
+    assert bench.reference_current() == pytest.approx(value, rel=1e-12)
+
+
+def test_missing_iref_exits_non_zero(corner, monkeypatch, capsys):
+    monkeypatch.delenv("SIGNOFF_IREF", raising=False)
+    assert bench.main(["sp"]) == 1
+    assert "SIGNOFF_IREF is not set" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("text", ["", "100u", "abc", "nan", "inf", "-100e-6", "0", "100"])
+def test_garbled_iref_exits_non_zero(corner, monkeypatch, capsys, text):
+    monkeypatch.setenv("SIGNOFF_IREF", text)
+    assert bench.main(["sp"]) == 1
+    assert "SIGNOFF_IREF is" in capsys.readouterr().err
+
+
+def test_series_line_form_uses_the_product_netlist(corner):
+    assert bench.macro(corner) == bench.MACRO
+
+
+def test_skin_line_form_swaps_every_line_inductor(corner, monkeypatch):
+    monkeypatch.setenv("VARTWA_LINE_INDUCTOR", "skin")
+    inductors, copy = bench.macro(corner)
+    text = copy.read_text()
+    assert inductors == bench.MACRO[0] and copy.parent == corner
+    assert len(re.findall(r"(?m)^XL[GD]\d .* vartwa_lline_skin l=", text)) == 14
+    assert not re.search(r"vartwa_lline(?!_skin)", text)
+    assert "XCH   VCC DT vartwa_choke" in text
+    assert text.replace("vartwa_lline_skin", "vartwa_lline") == bench.MACRO[1].read_text()
+
+
+@pytest.mark.parametrize("form", ["Skin", "parallel", ""])
+def test_unknown_line_form_exits_non_zero(corner, monkeypatch, capsys, form):
+    monkeypatch.setenv("SIGNOFF_IREF", "100e-6")
+    monkeypatch.setenv("VARTWA_LINE_INDUCTOR", form)
+    assert bench.main(["sp"]) == 1
+    assert "VARTWA_LINE_INDUCTOR" in capsys.readouterr().err
 
 
 # ---------------------------------------------------------------- netlist walk
@@ -61,7 +114,9 @@ def environment(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     monkeypatch.setenv("SIGNOFF_VDD", "2.5")
     monkeypatch.setenv("SIGNOFF_TEMP", "25")
+    monkeypatch.setenv("SIGNOFF_IREF", "100e-6")
     monkeypatch.delenv("SIGNOFF_TRIM_CODE", raising=False)
+    monkeypatch.delenv("VARTWA_LINE_INDUCTOR", raising=False)
     monkeypatch.delenv("SPICE_USERINIT_DIR", raising=False)
     return tmp_path
 

@@ -16,6 +16,11 @@ from .ngspice import Session, SimulationError
 ROOT = Path(__file__).resolve().parent.parent
 MACRO = [ROOT / "design/spice/vartwa_inductors.spice", ROOT / "design/spice/vartwa.spice"]
 
+# ---------------------------------------------------------------- settings
+IREF_RANGE   = (1e-6, 1e-3)     # A, catches a value given in uA
+LINE_FORMS   = {"series": "vartwa_lline", "skin": "vartwa_lline_skin"}
+LINE_SETTING = "VARTWA_LINE_INDUCTOR"
+
 # ---------------------------------------------------------------- trim conditions
 TRIM_VDD         = 2.5
 TRIM_TEMP        = 25.0
@@ -35,15 +40,53 @@ SOURCE_OHM = 50.0
 CELLS      = 6
 
 
+class SettingError(ValueError):
+    pass
+
+
+def reference_current():
+    """IREF from the corner's iref parameter, which every corner must give."""
+    text = os.environ.get("SIGNOFF_IREF")
+    if text is None:
+        raise SettingError("SIGNOFF_IREF is not set, so the corner gives no iref")
+    try:
+        value = float(text)
+    except ValueError:
+        raise SettingError(f"SIGNOFF_IREF is '{text}', not a current in A") from None
+    if not IREF_RANGE[0] <= value <= IREF_RANGE[1]:
+        raise SettingError(f"SIGNOFF_IREF is {text} A, outside {IREF_RANGE[0]:g} to {IREF_RANGE[1]:g} A")
+    return value
+
+
+def macro(folder):
+    """The macro's netlists, with the line inductors of the form that VARTWA_LINE_INDUCTOR names.
+
+    The skin form is swapped in on a copy in the run's folder, so the product netlist stays as it is.
+    """
+    form = os.environ.get(LINE_SETTING, "series")
+    if form not in LINE_FORMS:
+        raise SettingError(f"{LINE_SETTING} is '{form}', not one of {', '.join(LINE_FORMS)}")
+    if form == "series":
+        return list(MACRO)
+    text, count = re.subn(r"(?im)^(x\S+\s+\S+\s+\S+\s+)vartwa_lline(?=\s|$)", rf"\g<1>{LINE_FORMS[form]}",
+                          MACRO[1].read_text())
+    if count == 0 or re.search(r"(?im)^x.*\svartwa_lline(\s|$)", text):
+        raise SettingError(f"the line inductors of {MACRO[1].name} could not all be swapped")
+    copy = Path(folder, f"vartwa_{form}.spice")
+    copy.write_text(text)
+    return [MACRO[0], copy]
+
+
 class Bench:
     """One ngspice session: trim at 2.5 V and 25 C, then the measurement at the corner."""
 
     def __init__(self, ports, extra=""):
         self.vdd = float(os.environ["SIGNOFF_VDD"])
         self.temp = float(os.environ["SIGNOFF_TEMP"])
-        self.iref = float(os.environ.get("SIGNOFF_IREF", "100e-6"))
+        self.iref = reference_current()
         self.folder = Path(os.environ.get("SIGNOFF_DIR", "."))
-        self.netlists = [Path(os.environ["SIGNOFF_NETLIST"]), *MACRO]
+        inductors, top = macro(self.folder)
+        self.netlists = [Path(os.environ["SIGNOFF_NETLIST"]), inductors, top]
         self.log = open(self.folder / "ngspice.log", "w")
         self.session = Session(self.log)
         self.code = None
@@ -281,7 +324,7 @@ def main(argv=None):
         return 2
     try:
         BENCHES[argv[0]]()
-    except (SimulationError, trim.TrimError, measure.MeasureError, KeyError, OSError) as error:
+    except (SettingError, SimulationError, trim.TrimError, measure.MeasureError, KeyError, OSError) as error:
         print(f"Error: {type(error).__name__}: {error}", file=sys.stderr)
         return 1
     return 0
