@@ -1,5 +1,5 @@
 # ------------------------------------------------------------------------------
-# test_sizing.py    Gain expression, wrdata reader and candidate choice
+# test_sizing.py    Gain expression, cell deck, wrdata reader and candidate choice
 # ------------------------------------------------------------------------------
 
 import math
@@ -9,8 +9,8 @@ import numpy as np
 import pytest
 
 from vartwa.sizing import (
-    F_CUTOFF, R_SERIES, Candidate, SizingError, attenuation, deck, gain, image_impedance, pick,
-    read_wrdata, rppd_geometry,
+    CELL_NETLIST, F_CUTOFF, R_SERIES, Candidate, SizingError, attenuation, cell, deck, gain, image_impedance,
+    pick, read_wrdata, rppd_geometry,
 )
 
 REPO  = Path(__file__).resolve().parents[1]
@@ -83,13 +83,53 @@ def test_emitter_resistor_geometry():
         rppd_geometry(0.0)
 
 
+def cell_netlist():
+    if not CELL_NETLIST.is_file():
+        pytest.fail("the gain cell's netlist (make netlists) is needed")
+    return CELL_NETLIST.read_text()
+
+
 def test_deck_follows_the_corner(monkeypatch):
+    cell_netlist()
     monkeypatch.setenv("PDK_ROOT", "/opt/pdk")
     text = deck("slow", 8, 6)
     for line in ("mos_ss", "res_wcs", "cap_wcs", "hbt_wcs", ".temp 85", "npn13G2 Nx=8", "l=0.976u"):
         assert line in text
     assert "vcas   vcas  0     1.975" in text
     assert "iref   vcc   rc    0.0004375" in text
+    assert "xcell  b c vcas 0 vartwa_cell" in text
+
+
+def test_cell_is_the_schematic_with_nx_and_re_set():
+    schematic = [line for line in cell_netlist().split("\n") if line and not line.startswith("*")]
+    subcircuit, ports = cell(4, 40.0, 1.234)
+    lines = subcircuit.split("\n")
+    assert ports == "b c vcas 0"
+    assert [line for line in lines if "npn13G2" in line] == [
+        "XQ1 MID BI E VSS npn13G2 Nx=4", "XQ2 C CB MID VSS npn13G2 Nx=4"]
+    assert "XRE E VSS VSS rppd w=40.000u l=1.234u m=1 b=0" in lines
+    assert not [line for line in lines if line.split()[0] in ("XCPB", "XCPC")]
+    untouched = [line for line in schematic if line.split()[0] not in ("XQ1", "XQ2", "XRE", "XCPB", "XCPC")]
+    assert [line for line in lines if line.split()[0] not in ("XQ1", "XQ2", "XRE")] == untouched
+
+
+@pytest.mark.parametrize("change", [
+    ("XRE ", "XRX "),
+    ("XCPB ", "XCPX "),
+    ("Nx=8", ""),
+    (".subckt vartwa_cell B C VCAS VSS", ".subckt vartwa_cell B C VCAS"),
+    (".subckt vartwa_cell", ".subckt other_cell"),
+])
+def test_cell_that_cannot_be_rebuilt_fails(tmp_path, change):
+    netlist = tmp_path / "vartwa_cell.spice"
+    netlist.write_text(cell_netlist().replace(*change))
+    with pytest.raises(SizingError):
+        cell(8, 20.0, 0.976, netlist)
+
+
+def test_missing_cell_netlist_fails(tmp_path):
+    with pytest.raises(SizingError):
+        cell(8, 20.0, 0.976, tmp_path / "absent.spice")
 
 
 # ------------------------------------------------------------------------------

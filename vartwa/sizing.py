@@ -39,6 +39,14 @@ HEAD           = 35.0           # rppd ohm um of contact
 MIN_LENGTH     = 0.5
 WIDTH          = 20.0
 
+# ---------------------------------------------------------------- gain cell
+# The padding caps are left out, so that Cin and Cout are the cell's own and the
+# choice can keep them below the section capacitance.
+CELL_NETLIST = ROOT / "build" / "netlist" / "vartwa_cell.spice"
+CELL_NODES   = {"b": "b", "c": "c", "vcas": "vcas", "vss": "0"}
+PADDING      = ("xcpb", "xcpc")
+EMITTER      = "xre"
+
 # ---------------------------------------------------------------- analysis
 FREQUENCIES = np.arange(1, 21) * 1e9
 K_REPORT    = 9                 # 10 GHz
@@ -80,14 +88,9 @@ ccol   p2    c     1u
 vp1    p1    0     dc 0 ac 1 portnum 1 z0 50
 vp2    p2    0     dc 0 ac 0 portnum 2 z0 50
 
-* gain cell without padding
-xrb    b     bi    0     rppd w=10u l=1.592u b=0 m=1
-xq1    mid   bi    e     0     npn13G2 Nx={nx}
-xre    e     0     0     rppd w={re_w:.3f}u l={re_l:.3f}u b=0 m=1
-xq2    c     cb    mid   0     npn13G2 Nx={nx}
-xrcb   vcas  cb    0     rppd w=1u l=1.592u b=0 m=1
-xccb   cb    cbd   cap_cmim w=20u l=20u m=1
-xrdmp  cbd   0     0     rppd w=20u l=0.565u b=0 m=1
+* gain cell from its schematic, without padding
+{cell}
+xcell  {ports} vartwa_cell
 
 .control
 op
@@ -169,16 +172,58 @@ def rppd_geometry(resistance):
     return width, (resistance - HEAD / width) * width / SHEET
 
 
-def deck(corner, nx, n):
+def cell(nx, re_w, re_l, path=CELL_NETLIST):
+    """The gain cell's subcircuit from its netlist, with Nx and RE set and the padding left out."""
+    try:
+        text = Path(path).read_text()
+    except (OSError, UnicodeDecodeError) as exc:
+        raise SizingError(f"{path}: {exc}") from None
+    match = re.search(r"(?ims)^\.subckt\s+vartwa_cell\s.*?^\.ends\b[^\n]*", text)
+    if not match:
+        raise SizingError(f"{path}: no .subckt vartwa_cell")
+    lines = re.sub(r"\n\+", " ", match[0]).split("\n")
+
+    ports = [word.lower() for word in lines[0].split()[2:] if "=" not in word]
+    if sorted(ports) != sorted(CELL_NODES):
+        raise SizingError(f"{path}: vartwa_cell has ports {' '.join(ports)}, expected {' '.join(CELL_NODES)}")
+
+    kept, seen, devices = [], set(), 0
+    for line in lines:
+        words = line.split()
+        name = words[0].lower() if words else ""
+        if name in PADDING:
+            seen.add(name)
+            continue
+        if re.search(r"(?i)\snpn13g2(\s|$)", line):
+            line, count = re.subn(r"(?i)\bnx=\S+", f"Nx={nx}", line)
+            if count != 1:
+                raise SizingError(f"{path}: {words[0]} gives no Nx")
+            devices += 1
+        if name == EMITTER:
+            line, count = re.subn(r"(?i)\bw=\S+(\s+)l=\S+", rf"w={re_w:.3f}u\g<1>l={re_l:.3f}u", line)
+            if count != 1:
+                raise SizingError(f"{path}: {words[0]} gives no w and l")
+            seen.add(name)
+        kept.append(line)
+
+    missing = [name.upper() for name in (*PADDING, EMITTER) if name not in seen]
+    if missing or devices != 2:
+        raise SizingError(f"{path}: expected {', '.join(name.upper() for name in (*PADDING, EMITTER))} "
+                          f"and two npn13G2, missing {' '.join(missing) or 'none'}, {devices} npn13G2")
+    return "\n".join(line for line in kept if not line.startswith("*")), " ".join(CELL_NODES[port] for port in ports)
+
+
+def deck(corner, nx, n, cell_netlist=CELL_NETLIST):
     mos, passive, vcc, temp = CORNERS[corner]
     current    = BUDGET / n
     resistance = DEGENERATION / current
     re_w, re_l   = rppd_geometry(resistance)
     ref_w, ref_l = rppd_geometry(resistance * nx)
+    subcircuit, ports = cell(nx, re_w, re_l, cell_netlist)
     models = Path(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.tech/ngspice/models")
     return DECK.format(corner=corner, nx=nx, n=n, models=models, mos=mos, passive=passive, temp=temp,
                        vcc=vcc, vcas=vcc / 2 + 0.85, vcol=V_COLLECTOR, iref=current / nx,
-                       re_w=re_w, re_l=re_l, ref_w=ref_w, ref_l=ref_l)
+                       ref_w=ref_w, ref_l=ref_l, cell=subcircuit, ports=ports)
 
 
 def read_wrdata(path):
