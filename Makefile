@@ -8,8 +8,9 @@ CELLS    := vartwa_cell vartwa_bterm vartwa_cterm vartwa_bias vartwa_dac vartwa_
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 BENCH    ?= sp
 CORNER   ?= typ
+JOBS     ?= 2
 
-.PHONY: all netlists layout test signoff sim sizing results clean
+.PHONY: all netlists layout test signoff sim sizing skin crossings results clean
 
 all: netlists
 
@@ -52,7 +53,18 @@ sim: netlists
 
 # ---------------------------------------------------------------- design aids
 sizing: netlists
-	python3 -m vartwa.sizing --out build/sizing/sizing.csv
+	python3 -m vartwa.sizing --jobs $(JOBS) --out build/sizing/sizing.csv
+
+# signoff sim exits non-zero on a missed row, which these runs are there to show.
+# The table step fails instead when a run left no figures.
+skin: netlists
+	-signoff sim signoff/vartwa.toml sp --corner typ,slow,fast --samples 0 -j $(JOBS) --out build/skin/series
+	-VARTWA_LINE_INDUCTOR=skin signoff sim signoff/vartwa.toml sp --corner typ,slow,fast --samples 0 -j $(JOBS) --out build/skin/skin
+	python3 -m vartwa.crossings skin build/skin/series build/skin/skin
+
+crossings: netlists
+	-signoff sim benches/crossings.toml sp dc dac --samples 0 -j $(JOBS) --out build/crossings
+	python3 -m vartwa.crossings corners benches/crossings.toml build/crossings
 
 results:
 	python3 doc/results_table.py build/signoff/vartwa/spec/table.md README.md

@@ -1,0 +1,87 @@
+# ------------------------------------------------------------------------------
+# test_crossings.py    Run conditions, figure logs and misses of the corner tables
+# ------------------------------------------------------------------------------
+
+from pathlib import Path
+
+import pytest
+
+from vartwa import crossings
+from vartwa.crossings import RunError, check_limits, conditions, misses, read_figures, run_folder
+
+ROOT = Path(__file__).resolve().parent.parent
+
+CONFIG = {"corner": [{"name": "slow_cold", "vdd": 2.25, "temp": -40}, {"name": "fast_hot", "vdd": 2.25, "temp": 85}]}
+
+
+# ---------------------------------------------------------------- conditions
+def test_conditions_name_every_corner_and_combination():
+    assert conditions(CONFIG, {}) == ["slow_cold", "fast_hot"]
+    assert conditions(CONFIG, {"corners": ["fast_hot"], "at": {"vdd": 2.75, "temp": -40}}) == [
+        "fast_hot temp=-40 vdd=2.75"]
+    assert conditions(CONFIG, {"corners": ["slow_cold"], "at": {"temp": [-40, 85]}}) == [
+        "slow_cold temp=-40", "slow_cold temp=85"]
+    assert run_folder("out", "sp", "fast_hot temp=-40 vdd=2.75") == Path("out/spec/sp/fast_hot_temp_-40_vdd_2.75")
+
+
+# ---------------------------------------------------------------- misses
+def test_misses_respect_the_side_of_the_limit():
+    assert misses({"min": 9}, 8.99)
+    assert not misses({"min": 9}, 9.0)
+    assert misses({"max": -8}, -7.9)
+    assert not misses({"max": -8}, -8.1)
+    assert not misses({"max": -8}, 8.1 - 16.2)
+    assert misses({"min": -0.05, "max": 0.05}, 0.06)
+
+
+def test_limits_must_be_locked_ones():
+    check_limits([{"name": "s21", "figure": "sp.s21_min_db", "min": 9}])
+    check_limits([{"name": "vce", "figure": "dc.vce_max_v", "max": 1.4}])
+    with pytest.raises(RunError):
+        check_limits([{"name": "s21", "figure": "sp.s21_min_db", "min": 8}])
+    with pytest.raises(RunError):
+        check_limits([{"name": "s21", "figure": "sp.s21_min_db", "max": 9}])
+
+
+def test_crossings_configuration_holds_only_locked_limits():
+    config = crossings.load(ROOT / "benches/crossings.toml")
+    check_limits(config["spec"])
+    assert len(config["corner"]) <= 5
+
+
+# ---------------------------------------------------------------- logs
+def test_figures_are_read_from_the_run_log(tmp_path):
+    (tmp_path / "command.log").write_text("trim_code = 7\ns21_min_db = 12.755\nvce_max_device: xdut.xc1.xq2\n")
+    assert read_figures(tmp_path) == {"trim_code": 7.0, "s21_min_db": 12.755}
+    (tmp_path / "command.log").unlink()
+    (tmp_path / "run.log").write_text("dac_span_low = 6.9856e-01\n")
+    assert read_figures(tmp_path) == {"dac_span_low": pytest.approx(0.69856)}
+
+
+@pytest.mark.parametrize("text", ["", "Error: SimulationError: no convergence\n", "s21_min_db = nan\n"])
+def test_failed_run_is_an_error(tmp_path, text):
+    (tmp_path / "command.log").write_text(text)
+    with pytest.raises(RunError):
+        read_figures(tmp_path)
+
+
+def test_missing_run_is_an_error(tmp_path):
+    with pytest.raises(RunError):
+        read_figures(tmp_path / "absent")
+
+
+def test_table_lists_a_miss_and_a_trim_out_of_range(tmp_path):
+    config = tmp_path / "corners.toml"
+    config.write_text('[[corner]]\nname = "hot"\nvdd = 2.25\ntemp = 85\n\n'
+                      '[[spec]]\nname = "s21"\nfigure = "sp.s21_min_db"\nmin = 9\n')
+    logs = {"sp": ("command.log", {name: 1.0 for bench, name in crossings.CROSSING_FIGURES if bench == "sp"}),
+            "dc": ("command.log", {name: 1.0 for bench, name in crossings.CROSSING_FIGURES if bench == "dc"}),
+            "dac": ("run.log", {name: 1.0 for bench, name in crossings.CROSSING_FIGURES if bench == "dac"})}
+    logs["sp"][1].update(s21_min_db=8.5, trim_code=15)
+    for bench, (log, figures) in logs.items():
+        folder = tmp_path / "out/spec" / bench / "hot"
+        folder.mkdir(parents=True)
+        (folder / log).write_text("".join(f"{name} = {value}\n" for name, value in figures.items()))
+    text, found = crossings.crossings_table(config, tmp_path / "out")
+    assert "2.25 V 85 C" in text
+    assert found == ["s21: s21_min_db = 8.5 (>= 9) at hot", "trim: code 15 out of range at hot"]

@@ -64,6 +64,8 @@ The tests of the trim procedure, the measurement code and the bench driver run w
 
 `make sim BENCH=sp CORNER=typ` runs one bench at one corner, and `make sizing` repeats the cell-count study of the design notes.
 
+Two checks outside CI are recorded in the design notes. `make skin` runs the sp bench at the three corners with the fixed-resistance line inductors and again with their skin-effect form (the bench takes the form from `VARTWA_LINE_INDUCTOR`, `series` or `skin`), and prints both sets of figures. `make crossings` runs the sp, dc and dac benches at the crossings of the specification's ranges set in `benches/crossings.toml`, and prints their figures against the limits with every miss. `JOBS` sets the number of simulations run at once (default 2).
+
 ## Trim
 
 The tester holds IREP at 2.5 V, sets TEST high and reads the replica current at each of the 16 codes at 2.5 V and 25 C. `python3 -m vartwa.trim READINGS.csv 1.667e-3` then returns the code whose reading lies nearest the target, the residual and a range flag. The target of 1.667 mA is the replica current at code 7 on the typical corner, taken from the schematic in the sp bench of `signoff run`. The code holds across supply and temperature.
