@@ -26,7 +26,9 @@ share the supply less the collector-line drop.
 The cell count and emitter size come from the gain expression of Y. Ayasli et al.,
 "2-20-GHz GaAs Traveling-Wave Amplifier", Sec. II, eq. 1, with the transconductance and
 the line attenuations taken from Y-parameters of one cell at its bias (``vartwa/sizing.py``).
-The cell current is 21 mA shared over n cells, and the degeneration voltage is held at
+The script builds the cell from its schematic netlist, sets Nx and RE for each candidate
+and leaves out the two padding capacitors, so that the study follows the schematic. The
+cell current is 21 mA shared over n cells, and the degeneration voltage is held at
 56 mV. The table below gives the least gain from 1 to 20 GHz at the slow corner, from the
 run ``python3 -m vartwa.sizing`` (model, on block simulations of the cell schematic).
 
@@ -186,3 +188,313 @@ SPICE_USERINIT_DIR, so the kit's OSDI models were missing and every rppd was unk
 driver now sends the lines of that file as commands. A second session in one process lost
 the models again, because ngspice can be initialised once, so the library and its models
 are now loaded once a process.
+
+5. Simulator messages
+=====================
+
+Two messages appear in the ngspice logs of most runs. Both come from Newton iterates
+of an operating point that has not converged yet, and neither changes a figure. The
+findings below were made on the schematic at the typical corner, for all 16 codes with
+TEST high and low, with ngspice 45 run on the bench's deck.
+
+5.1 Temperature limiting function received NaN
+----------------------------------------------
+
+The kit's npn13G2 is a VBIC model (level 9) with self-heating on (selft = 1, thermal
+resistance 3.26 kohm (4/Nx)^0.9). ngspice limits the change of each device's temperature
+rise between Newton iterations, and prints this message when the rise or its previous
+value is NaN. It then sets the rise to zero and marks the iteration as not converged.
+The message is printed once a process, so a bench shows it at its first operating point
+only.
+
+It arises in the operating point that starts every analysis (op, and the one that sp,
+noise and tran run first), at the first Newton iterate after the junction-initialised
+load, before gmin stepping starts. At that starting point every MOS device is off, and
+two nodes have no other DC path: the IREF pin, into which the chip's current flows
+towards the diode-connected sg13_hv_nmos of the bias generator, and the replica's
+inverted TEST node. The first solution puts them far out of range, the device equations
+overflow, and the next iterate is NaN at every node, so the message does not point at a
+device. It appears with self-heating on in any single HBT of the macro and disappears
+with selft = 0 on all of them. The direct Newton attempt then fails, and dynamic gmin
+stepping converges.
+
+The converged point does not depend on that path. With a .nodeset on the two nodes,
+the same operating points converge directly and without the message, and differ from
+the gmin-stepped ones by less than 0.5 uV at every electrical node, 5e-6 of every branch
+current and 0.3 mK of any HBT's temperature rise. The benches keep the plain path,
+because a nodeset on the replica's internal node would have to follow both the TEST
+state and the replica's schematic. A run still fails where gmin or source stepping
+fails (section 4.7).
+
+5.2 V(i2,c) voltage is greater than specified by vmax
+-----------------------------------------------------
+
+The kit's rppd is the r3_cmc model, whose vmax the kit leaves at its default of
+9.9e9 V, so the check fires only where an end of the resistor body sits more than
+9.9 GV from its control node. The lines come from the same failed direct Newton attempt
+as in section 5.1. They appear with that attempt cut to one iteration (itl1 = 1), never
+with ``option noopiter``, and never in a transient step or at an AC, sp or noise
+frequency point, where the model is evaluated at the converged point. The resistors
+named change with the trim code and with any small change of the netlist (the
+cascode-base resistors XRCB of cells 1 and 2, the reference emitter resistors XRR1 to
+XRR4, and with an added probe resistor the RE and RB resistors of every cell), which
+marks a diverging iterate rather than a stressed device. At every converged point each
+rppd lies between VSS and VCC.
+
+6. Line inductor loss form
+==========================
+
+The line inductors carry a fixed series resistance that gives a Q of 12 at 10 GHz, so
+their Q rises linearly with frequency. A spiral's series resistance rises with frequency
+instead. The skin-effect form ``vartwa_lline_skin`` keeps the Q of 12 at 10 GHz and lets
+the series resistance rise as the square root of frequency, within 6 % from 1 to 60 GHz.
+It is an inductance of 0.939 l in series with 0.292 R10 and two parallel R-L sections
+(0.623 R10 with 0.136 l, and 1.844 R10 with 0.048 l), where R10 = 2 pi (10 GHz) l / 12.
+The sections break at 3.8 and 32 GHz, and the form holds in transient because every
+element is ideal. Its Q against the square-root form is given below, from ngspice AC on
+the subcircuit alone (``tests/test_inductors.py``).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Frequency
+     - Fixed R
+     - Skin form
+     - Square-root target
+   * - 1 GHz
+     - 1.2
+     - 4.0
+     - 3.8
+   * - 10 GHz
+     - 12.0
+     - 12.0
+     - 12.0
+   * - 20 GHz
+     - 24.0
+     - 16.6
+     - 17.0
+
+As in a real conductor, the effective inductance falls with frequency, from 1.11 l at
+1 GHz to l at 10 GHz and 0.98 l at 20 GHz. The DC resistance of a 0.4 nH section is
+0.61 ohm instead of 2.09 ohm, which lowers the collector-line drop.
+
+The table below gives the trimmed sp figures with both forms at the three corners, from
+``make skin`` (``signoff sim`` of the sp bench at typ, slow and fast, with the variable
+VARTWA_LINE_INDUCTOR set to skin for the second run), on the schematic.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Form
+     - Least S21 (dB)
+     - Flatness (dB)
+     - S11 (dB)
+     - S22 (dB)
+     - mu
+   * - typ
+     - fixed R
+     - 12.76
+     - 0.38
+     - -18.00
+     - -17.73
+     - 1.027
+   * - typ
+     - skin
+     - 12.13
+     - 0.85
+     - -19.01
+     - -18.35
+     - 1.059
+   * - slow
+     - fixed R
+     - 10.49
+     - 0.91
+     - -17.18
+     - -16.40
+     - 1.026
+   * - slow
+     - skin
+     - 9.84
+     - 1.33
+     - -18.88
+     - -17.45
+     - 1.057
+   * - fast
+     - fixed R
+     - 13.97
+     - 0.80
+     - -16.64
+     - -15.71
+     - 1.028
+   * - fast
+     - skin
+     - 14.03
+     - 0.86
+     - -16.13
+     - -15.28
+     - 1.063
+
+With both forms the least S21 lies at 20 GHz. At the slow corner the skin form adds
+0.16 dB at 1 GHz, leaves 10 GHz unchanged and takes 0.65 dB at 20 GHz, which costs 0.66 dB
+of least S21 and adds 0.42 dB of flatness. Every row of the specification is still met,
+but the flatness of 1.33 dB at the slow corner misses the design target of 1.0 dB by
+0.33 dB, and the least S21 of 9.84 dB keeps 0.14 dB above the target of 9.7 dB. mu
+rises by about 0.03 at every corner, and the trimmed codes 0 and 15 give the same mu
+within 0.001.
+
+7. Crossings of the specification's ranges
+==========================================
+
+The locked corners put slow devices at the low supply and the hot end, and fast devices
+at the high supply and the cold end. ``make crossings`` runs the sp, dc and dac benches
+once at four more corners, set in ``benches/crossings.toml``, where IREF follows the
+poly resistors as in the locked corners (90 uA with res wcs, 110 uA with res bcs).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - MOS and HBT
+     - rppd and cap_cmim
+     - IREF (uA)
+     - Supply and temperature
+   * - slow_cold
+     - ss, wcs
+     - wcs
+     - 90
+     - 2.25 V, -40 C
+   * - fast_hot
+     - ff, bcs
+     - bcs
+     - 110
+     - 2.25 V, 85 C
+   * - slow_transistors
+     - ss, wcs
+     - bcs
+     - 110
+     - 2.25 V, 85 C and 2.75 V, -40 C
+   * - fast_transistors
+     - ff, bcs
+     - wcs
+     - 90
+     - 2.25 V, 85 C and 2.75 V, -40 C
+
+The figures below come from the first such run on the schematic. The trim is taken at
+2.5 V and 25 C as in every bench, so each corner keeps its code at both of its supply
+and temperature points.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - slow_cold
+     - fast_hot
+     - slow_transistors 2.25 V 85 C
+     - fast_transistors 2.25 V 85 C
+     - slow_transistors 2.75 V -40 C
+     - fast_transistors 2.75 V -40 C
+   * - Least S21 (dB)
+     - at least 9
+     - 12.19
+     - 12.60
+     - 11.70
+     - 12.04
+     - 13.23
+     - 13.54
+   * - Flatness (dB)
+     - at most 1.5
+     - 0.68
+     - 0.77
+     - 0.67
+     - 0.53
+     - 0.65
+     - 0.39
+   * - S11 (dB)
+     - at most -8
+     - -16.93
+     - -17.36
+     - -18.17
+     - -17.14
+     - -18.25
+     - -17.07
+   * - S22 (dB)
+     - at most -8
+     - -16.26
+     - -15.69
+     - -16.33
+     - -16.32
+     - -16.33
+     - -16.18
+   * - mu
+     - at least 1
+     - 1.025
+     - 1.029
+     - 1.032
+     - 1.024
+     - 1.031
+     - 1.023
+   * - Trim code
+     - in range
+     - 11
+     - 4
+     - 6
+     - 9
+     - 6
+     - 9
+   * - Largest V_CE (V)
+     - at most 1.4
+     - 1.10
+     - 1.08
+     - 1.11
+     - 1.09
+     - 1.32
+     - 1.31
+   * - Power (mW)
+     - at most 65 at typ
+     - 51.7
+     - 48.7
+     - 48.2
+     - 49.5
+     - 66.1
+     - 64.9
+   * - DAC code 0 over code 7
+     - at most 0.7
+     - 0.6996
+     - 0.6991
+     - 0.6998
+     - 0.6985
+     - 0.6990
+     - 0.6983
+   * - DAC code 15 over code 7
+     - at least 1.3
+     - 1.342
+     - 1.343
+     - 1.342
+     - 1.343
+     - 1.343
+     - 1.344
+   * - Largest DAC step
+     - at most 0.05
+     - 0.0430
+     - 0.0431
+     - 0.0430
+     - 0.0431
+     - 0.0430
+     - 0.0431
+   * - Smallest DAC step
+     - at least 0.03
+     - 0.0427
+     - 0.0427
+     - 0.0426
+     - 0.0428
+     - 0.0428
+     - 0.0429
+
+No trim ends out of range, and every DAC transfer is monotonic. The one figure over its
+limit is the supply power at slow transistors with fast passives, 2.75 V and -40 C, at
+66.1 mW against 65 mW. The specification sets the power at the typical corner only, so
+no row misses. The cell current there is 3.60 mA, against 3.20 mA at 2.25 V and 85 C on
+the same code, so the power follows the drift of the bias at a fixed code as well as the
+supply. The other skewed corner reaches 64.9 mW at the same point.
