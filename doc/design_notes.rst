@@ -209,7 +209,8 @@ only.
 
 It arises in the operating point that starts every analysis (op, and the one that sp,
 noise and tran run first), at the first Newton iterate after the junction-initialised
-load, before gmin stepping starts. At that starting point every MOS device is off, and
+load, before gmin stepping starts (in the DAC deck at the slow corner, in the first
+gmin steps, see section 5.2). At that starting point every MOS device is off, and
 two nodes have no other DC path: the IREF pin, into which the chip's current flows
 towards the diode-connected sg13_hv_nmos of the bias generator, and the replica's
 inverted TEST node. The first solution puts them far out of range, the device equations
@@ -231,15 +232,20 @@ fails (section 4.7).
 
 The kit's rppd is the r3_cmc model, whose vmax the kit leaves at its default of
 9.9e9 V, so the check fires only where an end of the resistor body sits more than
-9.9 GV from its control node. The lines come from the same failed direct Newton attempt
-as in section 5.1. They appear with that attempt cut to one iteration (itl1 = 1), never
-with ``option noopiter``, and never in a transient step or at an AC, sp or noise
-frequency point, where the model is evaluated at the converged point. The resistors
-named change with the trim code and with any small change of the netlist (the
-cascode-base resistors XRCB of cells 1 and 2, the reference emitter resistors XRR1 to
-XRR4, and with an added probe resistor the RE and RB resistors of every cell), which
-marks a diverging iterate rather than a stressed device. At every converged point each
-rppd lies between VSS and VCC.
+9.9 GV from its control node. In the macro the lines come from the same failed direct
+Newton attempt as in section 5.1. They appear with that attempt cut to one iteration
+(itl1 = 1) and not at all with ``option noopiter``. The resistors named change with the
+trim code and with any small change of the netlist (the cascode-base resistors XRCB of
+cells 1 and 2, the reference emitter resistors XRR1 to XRR4, and with an added probe
+resistor the RE and RB resistors of every cell), which marks a diverging iterate rather
+than a stressed device. At every converged point each rppd lies between VSS and VCC.
+
+A scan of the 96 ngspice logs of a full ``signoff run`` (1808 analyses, 1338 of them with
+one of the two messages) places every message in an operating point before it converged.
+None appears in a transient step, at an AC, sp or noise frequency point, or anywhere else
+after the operating point.
+In the DAC deck at the slow corner, the direct attempt stops at once on a singular matrix,
+and the messages come from the first steps of gmin stepping instead.
 
 6. Line inductor loss form
 ==========================
