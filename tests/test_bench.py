@@ -52,13 +52,13 @@ def test_series_line_form_uses_the_product_netlist(corner):
 
 def test_skin_line_form_swaps_every_line_inductor(corner, monkeypatch):
     monkeypatch.setenv("VARTWA_LINE_INDUCTOR", "skin")
-    inductors, copy = bench.macro(corner)
+    inductors, core, copy = bench.macro(corner)
     text = copy.read_text()
-    assert inductors == bench.MACRO[0] and copy.parent == corner
+    assert (inductors, core) == (bench.INDUCTORS, bench.CORE) and copy.parent == corner
     assert len(re.findall(r"(?m)^XL[GD]\d .* vartwa_lline_skin l=", text)) == 14
     assert not re.search(r"vartwa_lline(?!_skin)", text)
     assert "XCH   VCC DT vartwa_choke" in text
-    assert text.replace("vartwa_lline_skin", "vartwa_lline") == bench.MACRO[1].read_text()
+    assert text.replace("vartwa_lline_skin", "vartwa_lline") == bench.TOP.read_text()
 
 
 @pytest.mark.parametrize("form", ["Skin", "parallel", ""])

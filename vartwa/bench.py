@@ -14,7 +14,10 @@ from . import measure, trim
 from .ngspice import Session, SimulationError
 
 ROOT = Path(__file__).resolve().parent.parent
-MACRO = [ROOT / "design/spice/vartwa_inductors.spice", ROOT / "design/spice/vartwa_core.spice", ROOT / "design/spice/vartwa.spice"]
+INDUCTORS = ROOT / "design/spice/vartwa_inductors.spice"
+CORE      = ROOT / "design/spice/vartwa_core.spice"
+TOP       = ROOT / "design/spice/vartwa.spice"
+MACRO     = [INDUCTORS, CORE, TOP]
 
 # ---------------------------------------------------------------- settings
 IREF_RANGE   = (1e-6, 1e-3)     # A, catches a value given in uA
@@ -69,12 +72,12 @@ def macro(folder):
     if form == "series":
         return list(MACRO)
     text, count = re.subn(r"(?im)^(x\S+\s+\S+\s+\S+\s+)vartwa_lline(?=\s|$)", rf"\g<1>{LINE_FORMS[form]}",
-                          MACRO[1].read_text())
+                          TOP.read_text())
     if count == 0 or re.search(r"(?im)^x.*\svartwa_lline(\s|$)", text):
-        raise SettingError(f"the line inductors of {MACRO[1].name} could not all be swapped")
+        raise SettingError(f"the line inductors of {TOP.name} could not all be swapped")
     copy = Path(folder, f"vartwa_{form}.spice")
     copy.write_text(text)
-    return [MACRO[0], copy]
+    return [INDUCTORS, CORE, copy]
 
 
 class Bench:
@@ -85,8 +88,8 @@ class Bench:
         self.temp = float(os.environ["SIGNOFF_TEMP"])
         self.iref = reference_current()
         self.folder = Path(os.environ.get("SIGNOFF_DIR", "."))
-        inductors, top = macro(self.folder)
-        self.netlists = [Path(os.environ["SIGNOFF_NETLIST"]), inductors, top]
+        macro_netlists = macro(self.folder)
+        self.netlists = [Path(os.environ["SIGNOFF_NETLIST"]), *macro_netlists]
         self.log = open(self.folder / "ngspice.log", "w")
         self.session = Session(self.log)
         self.code = None
