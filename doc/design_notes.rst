@@ -7,12 +7,12 @@ VARTWA design notes
 
 VARTWA holds six cascode cells on two lumped 50-ohm lines of 0.40 nH and 160 fF per
 section, with half sections at both ends of each line. Each cell is an npn13G2 of eight
-emitters with 16 ohm of rppd emitter degeneration and a 50 ohm series base resistor,
-under an equal cascode device whose base is bypassed by 600 fF and 10 ohm. cap_cmim
-padding brings the base node to 160 fF (45 fF of cell, 115 fF of padding) and the
-collector node likewise (about 20 fF of cell, 130 fF of padding). The lines end in 42 ohm
-(base, bypassed by 22 pF and fed from VBB through 100 ohm) and 44 ohm in series with
-22 pF (collector). The port DC blocks are 22 pF.
+emitters with 16 ohm of rppd emitter degeneration and a 48 ohm series base resistor,
+under an equal cascode device whose base is bypassed by 600 fF and 11 ohm. cap_cmim
+padding of 103 fF brings the base node to about 157 fF and 114 fF brings the collector
+node to about 151 fF at 10 GHz, counting the drawn cell's own wiring (13 fF and 17 fF).
+The lines end in 42 ohm (base, bypassed by 22 pF and fed from VBB through 108 ohm) and
+44 ohm in series with 22 pF (collector). The port DC blocks are 22 pF.
 
 Each cell runs at 3.4 mA. The bias generator copies IREF through an NMOS DAC and a PMOS
 mirror of 17.5 into four one-emitter reference HBTs, each with 128 ohm, which sets VBB at

@@ -44,20 +44,22 @@ XDAC  IREF ISUM TRIM3 TRIM2 TRIM1 TRIM0 VSSW vartwa_dac
 XREP  VCC VSSW VBB VCAS TEST IREP vartwa_replica
 
 * ---------------------------------------------------------------- estimated wire loads
-* Estimated, not extracted: 4 fF on each line node for the cell strap, and the
-* shared ground bus from the cells to the VSS port.
-CWG1 G1 VSS 4f
-CWD1 D1 VSS 4f
-CWG2 G2 VSS 4f
-CWD2 D2 VSS 4f
-CWG3 G3 VSS 4f
-CWD3 D3 VSS 4f
-CWG4 G4 VSS 4f
-CWD4 D4 VSS 4f
-CWG5 G5 VSS 4f
-CWD5 D5 VSS 4f
-CWG6 G6 VSS 4f
-CWD6 D6 VSS 4f
+* Lumped loads that stand in for wiring until the macro is extracted: the shared
+* ground bus from the cells to the VSS port, and on each line node 4 fF for the
+* cell strap plus the gain cell's own wiring (13 fF on the base and 17 fF on the
+* collector, taken from the drawn cell's extraction).
+CWG1 G1 VSS 17f
+CWD1 D1 VSS 21f
+CWG2 G2 VSS 17f
+CWD2 D2 VSS 21f
+CWG3 G3 VSS 17f
+CWD3 D3 VSS 21f
+CWG4 G4 VSS 17f
+CWD4 D4 VSS 21f
+CWG5 G5 VSS 17f
+CWD5 D5 VSS 21f
+CWG6 G6 VSS 17f
+CWD6 D6 VSS 21f
 RWSS  VSSW VSS 0.1
 
 .ends vartwa

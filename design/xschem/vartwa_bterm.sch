@@ -10,9 +10,9 @@ vartwa_bterm.sch    Base-line termination and base bias feed
 T {42 ohm: base-line termination,
 a little under 50 ohm
 for flat gain at 1 GHz} 110 -100 0 0 0.25 0.25 {}
-T {22 pF as three 7.33 pF units: bypass, at least 18 pF
+T {22 pF as three 7.34 pF units: bypass, at least 18 pF
 at the low cap corner} 240 140 0 0 0.25 0.25 {}
-T {100 ohm: series stabilising
+T {108 ohm: series stabilising
 resistance that carries
 the base bias from VBB} 350 -100 0 0 0.25 0.25 {}
 N 100 0 170 0 {lab=GT}
@@ -26,7 +26,7 @@ C {ipin.sym} 500 0 0 1 {name=p2 lab=VBB}
 C {iopin.sym} 100 180 0 1 {name=p3 lab=VSS}
 C {sg13g2_pr/rppd.sym} 200 0 3 0 {name=RT
 w=8u
-l=1.031u
+l=1.030u
 model=rppd
 body=VSS
 spiceprefix=X

@@ -7,18 +7,18 @@ E {}
 T {------------------------------------------------------------
 vartwa_cell.sch    Cascode gain cell for one line section
 ------------------------------------------------------------} 160 -260 0 0 0.3 0.3 {}
-T {500 ohm: isolates each cascode base
+T {480 ohm: isolates each cascode base
 from the shared VCAS} 250 -80 0 0 0.25 0.25 {}
-T {600 fF + 10 ohm:
+T {600 fF + 11 ohm:
 cascode base bypass with damping} 480 120 0 1 0.25 0.25 {}
 T {cascode, same size as Q1} 690 30 0 0 0.25 0.25 {}
-T {130 fF: pads the collector node
-to the 160 fF section} 860 -70 0 0 0.25 0.25 {}
-T {50 ohm: keeps mu above 1
+T {114 fF: pads the collector node to about
+151 fF with the drawn wiring (17 fF)} 860 -70 0 0 0.25 0.25 {}
+T {48 ohm: keeps mu above 1
 near the line cutoff} 360 230 0 0 0.25 0.25 {}
-T {115 fF: pads the base node to the 160 fF section} 160 440 0 0 0.25 0.25 {}
-T {8 emitters: 3.5 mA cell current
-at 0.44 mA per emitter} 750 280 0 0 0.25 0.25 {}
+T {103 fF: pads the base node to about 157 fF with the drawn wiring (13 fF)} 160 440 0 0 0.25 0.25 {}
+T {8 emitters: 3.37 mA cell current
+at 0.42 mA per emitter} 750 280 0 0 0.25 0.25 {}
 T {16 ohm: gm near 1/(re+RE),
 20 um wide for the current} 750 370 0 0 0.25 0.25 {}
 N 160 300 240 300 {lab=B}
@@ -48,13 +48,13 @@ C {ipin.sym} 160 0 0 0 {name=p3 lab=VCAS}
 C {iopin.sym} 160 540 0 1 {name=p4 lab=VSS}
 C {sg13g2_pr/cap_cmim.sym} 240 360 0 0 {name=CPB
 model=cap_cmim
-w=8.76u
-l=8.76u
+w=8.25u
+l=8.25u
 m=1
 spiceprefix=X}
 C {sg13g2_pr/rppd.sym} 420 300 3 0 {name=RB
 w=10u
-l=1.592u
+l=1.590u
 model=rppd
 body=VSS
 spiceprefix=X
@@ -68,7 +68,7 @@ Nx=8
 }
 C {sg13g2_pr/rppd.sym} 620 390 0 0 {name=RE
 w=20u
-l=0.976u
+l=0.975u
 model=rppd
 body=VSS
 spiceprefix=X
@@ -82,7 +82,7 @@ Nx=8
 }
 C {sg13g2_pr/rppd.sym} 360 0 3 0 {name=RCB
 w=1u
-l=1.592u
+l=1.590u
 model=rppd
 body=VSS
 spiceprefix=X
@@ -106,8 +106,8 @@ m=1
 }
 C {sg13g2_pr/cap_cmim.sym} 760 -40 0 0 {name=CPC
 model=cap_cmim
-w=9.31u
-l=9.31u
+w=8.66u
+l=8.66u
 m=1
 spiceprefix=X}
 C {lab_pin.sym} 520 300 0 0 {name=l1 sig_type=std_logic lab=BI}

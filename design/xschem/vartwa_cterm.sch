@@ -9,7 +9,7 @@ vartwa_cterm.sch    Collector-line termination
 ------------------------------------------------------------} 80 -220 0 0 0.3 0.3 {}
 T {44 ohm: balances the choke's
 reactance at 1 GHz} 110 -80 0 0 0.25 0.25 {}
-T {22 pF as three 7.33 pF units:
+T {22 pF as three 7.34 pF units:
 the termination carries no DC} 410 40 0 0 0.25 0.25 {}
 N 100 0 170 0 {lab=DT}
 N 230 0 300 0 {lab=CDX}
@@ -19,7 +19,7 @@ C {iopin.sym} 100 0 0 1 {name=p1 lab=DT}
 C {iopin.sym} 100 180 0 1 {name=p2 lab=VSS}
 C {sg13g2_pr/rppd.sym} 200 0 3 0 {name=RD
 w=8u
-l=1.086u
+l=1.085u
 model=rppd
 body=VSS
 spiceprefix=X

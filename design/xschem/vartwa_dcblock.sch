@@ -7,7 +7,7 @@ E {}
 T {------------------------------------------------------------
 vartwa_dcblock.sch    Port DC block capacitor
 ------------------------------------------------------------} -60 -220 0 0 0.3 0.3 {}
-T {22 pF as three 7.33 pF units of 69.9 um square: the
+T {22 pF as three 7.34 pF units of 69.9 um square: the
 kit's cap_cmim PCell stops at 8 pF and rule MIM.g at 5625 um2.
 At least 18 pF at the low corner} 220 -20 0 0 0.25 0.25 {}
 T {top plate to the port} 220 0 0 0 0.25 0.25 {}
