@@ -9,7 +9,7 @@ NETLISTS := $(CELLS:%=build/netlist/%.spice)
 BENCH    ?= sp
 CORNER   ?= typ
 
-.PHONY: all netlists layout test signoff sim sizing results clean
+.PHONY: all netlists layout pictures test signoff sim sizing results clean
 
 all: netlists
 
@@ -29,7 +29,7 @@ build/netlist/%.spice: design/xschem/%.sch
 # Each drawn cell has one Magic script under layout/, run in build/layout.
 # Kit devices come from KLayout's PCells through layout/pcells.py.
 MAGICRC      := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
-LAYOUT_CELLS :=
+LAYOUT_CELLS := vartwa_cell vartwa_bterm vartwa_cterm vartwa_dcblock
 LAYOUTS      := $(LAYOUT_CELLS:%=build/layout/%.mag)
 
 layout: $(LAYOUTS)
@@ -38,6 +38,14 @@ build/layout/%.mag: layout/%.tcl layout/pcells.py
 	@mkdir -p build/layout
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../$< > $*.log 2>&1 < /dev/null
 	@test -s $@ || { tail -20 build/layout/$*.log; exit 1; }
+
+# The committed picture beside each script; remade with `make pictures`.
+pictures: $(LAYOUT_CELLS:%=layout/%.png)
+
+layout/%.png: build/layout/%.mag layout/picture.py
+	cd build/layout && printf 'load %s\ngds write %s.gds\nquit -noprompt\n' $* $* | magic -dnull -noconsole -rcfile $(MAGICRC) > $*.gds.log 2>&1
+	@test -s build/layout/$*.gds || { tail -20 build/layout/$*.gds.log; exit 1; }
+	klayout -zz -r layout/picture.py -rd gds=build/layout/$*.gds -rd png=$@
 
 # ---------------------------------------------------------------- tests
 test: netlists

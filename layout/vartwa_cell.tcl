@@ -1,0 +1,177 @@
+# ------------------------------------------------------------------------------
+# vartwa_cell.tcl    Cascode gain cell of one line section
+# ------------------------------------------------------------------------------
+
+set leaf   vartwa_cell
+set width  22.8
+set height 72.0
+
+proc rect {layers x1 y1 x2 y2} {
+    box values $x1 $y1 $x2 $y2
+    foreach layer $layers { paint $layer }
+}
+
+# A via stack from metal $low to metal $high on one pad, cut out of the
+# ground plane with 1 um of clearance.
+proc stack {low high x1 y1 x2 y2} {
+    box values [expr {$x1 - 1.0}] [expr {$y1 - 1.0}] [expr {$x2 + 1.0}] [expr {$y2 + 1.0}]
+    erase metal3
+    erase metal4
+    for {set level $low} {$level <= $high} {incr level} {
+        rect metal$level $x1 $y1 $x2 $y2
+    }
+    for {set level $low} {$level < $high} {incr level} {
+        set inset [expr {$level == 5 ? 0.5 : $level == 6 ? 0.0 : 0.15}]
+        rect via$level [expr {$x1 + $inset}] [expr {$y1 + $inset}] \
+            [expr {$x2 - $inset}] [expr {$y2 - $inset}]
+    }
+}
+
+proc place {name x y} {
+    box values $x $y $x $y
+    getcell $name child 0 0
+}
+
+# ---------------------------------------------------------------- kit devices
+set devices [join [list \
+    "${leaf}_npn npn13G2 Nx=8" \
+    "${leaf}_rb rppd w=10u l=1.590u b=0" \
+    "${leaf}_re rppd w=20u l=0.975u b=0" \
+    "${leaf}_rcb rppd w=1u l=1.590u b=0" \
+    "${leaf}_rdmp rppd w=20u l=0.565u b=0" \
+    "${leaf}_cpb cmim w=8.25u l=8.25u" \
+    "${leaf}_ccb cmim w=20u l=20u" \
+    "${leaf}_cpc cmim w=8.66u l=8.66u" \
+    "${leaf}_tap ptap1 w=18.25u l=0.5u"] {; }]
+exec env KLAYOUT_PATH=$env(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz \
+    -r ../../layout/pcells.py -rd out=${leaf}_dev.gds -rd devices=$devices
+
+# A .mag left by an earlier run would be loaded and painted over.
+foreach old [glob -nocomplain ${leaf}.mag ${leaf}_*.mag] { file delete $old }
+
+gds readonly true
+gds rescale false
+gds read ${leaf}_dev.gds
+load $leaf -silent
+
+# ---------------------------------------------------------------- placement
+# Q1 and Q2 share one side of their substrate rings, and the ptap1 on
+# that side ties both (the PCell's ring has no contacts).
+set qx  4.925
+set q1y 20.33
+set q2y [expr {$q1y + 6.21}]
+
+place ${leaf}_cpb  1.0  1.0
+place ${leaf}_re   1.4  11.5
+place ${leaf}_rb   6.4  14.4
+place ${leaf}_npn  $qx  $q1y
+place ${leaf}_npn  $qx  $q2y
+place ${leaf}_tap  [expr {$qx - 2.65}] [expr {$q1y + 3.08}]
+place ${leaf}_rdmp 1.4  33.0
+place ${leaf}_rcb  20.0 35.2
+place ${leaf}_ccb  1.4  40.0
+place ${leaf}_cpc  7.07 62.0
+
+# ---------------------------------------------------------------- ground plane
+# The cell carries its share of the macro's ground plane on Metal3 and
+# Metal4, cut open around each via stack of another net.
+rect {metal3 metal4} 0 0 $width $height
+
+# ---------------------------------------------------------------- base input B
+rect metal6 1.0 0 9.25 9.25
+rect metal6 1.0 9.0 5.4 17.6
+stack 1 6 1.4 13.6 4.8 17.0
+rect metal1 4.6 13.9 6.6 14.3
+
+# ---------------------------------------------------------------- base node BI
+rect metal1 6.5 16.15 16.3 19.3
+
+# ---------------------------------------------------------------- emitter E
+rect metal2 1.42 12.55 21.38 13.2
+rect metal2 6.2 13.2 16.6 18.3
+rect metal2 4.0 18.3 18.8 19.9
+rect via1 1.6 12.655 21.2 12.855
+
+# ---------------------------------------------------------------- cascode node MID
+# The vias sit 1 um above the emitter stripe, to keep MID's Metal2 off E.
+rect metal1 4.0 21.35 18.8 22.9
+rect metal2 4.0 22.35 18.8 26.0
+rect via1 4.2 22.5 18.6 22.7
+
+# ---------------------------------------------------------------- collector C
+# C leaves on TopMetal2, which passes over the cascode-base bypass.
+rect metal1 4.0 27.56 18.8 29.3
+rect metal2 4.0 28.75 18.8 30.8
+rect via1 4.2 28.9 18.6 29.1
+stack 2 7 9.1 28.75 13.7 32.2
+rect metal7 9.1 28.75 13.7 $height
+rect metal6 7.4 62.3 15.4 70.3
+rect via6 9.47 64.4 13.33 68.26
+
+# ---------------------------------------------------------------- cascode base CB
+rect metal1 18.8 25.28 22.4 25.52
+rect metal1 21.8 25.28 22.4 37.3
+rect metal1 17.6 36.85 22.4 37.3
+stack 1 6 14.4 35.6 17.8 39.0
+rect metal6 14.4 35.6 17.8 45.0
+
+# ---------------------------------------------------------------- damping node CBD
+# A tall Metal1 strap feeds RDMP's contact row over its whole width.
+rect metal1 1.42 33.7 19.4 35.3
+rect metal1 7.0 35.3 10.4 35.6
+stack 1 5 7.0 35.6 10.4 39.0
+rect metal5 7.0 39.0 10.4 39.6
+
+# ---------------------------------------------------------------- cascode bias VCAS
+# A full-width Metal2 track, so that the row's VCAS bus runs straight through.
+rect metal2 0 34.6 $width 35.2
+rect via1 20.15 34.82 20.85 35.02
+
+# ---------------------------------------------------------------- ground VSS
+# RE and RDMP contact rows
+rect {metal1 metal2} 1.42 11.0 21.38 11.45
+rect via1 1.6 11.12 21.2 11.32
+rect via2 1.6 11.12 21.2 11.32
+rect via3 1.6 11.12 21.2 11.32
+
+rect {metal1 metal2} 1.42 32.52 21.38 32.92
+rect via1 1.6 32.62 21.2 32.82
+rect via2 1.6 32.62 7.5 32.82
+rect via2 15.3 32.62 21.2 32.82
+
+# substrate tie
+rect metal1 0.3 23.5 2.5 23.82
+rect {metal1 metal2} 0.3 22.9 1.3 24.4
+rect via1 0.45 23.05 1.15 24.25
+rect via2 0.45 23.05 1.15 24.25
+
+# MIM bottom plates
+rect metal5 9.2 0.4 13.8 9.85
+rect via4 10.4 1.0 13.4 9.25
+rect via3 10.4 1.0 13.4 9.25
+
+rect metal5 1.0 61.4 6.6 71.26
+rect via4 1.4 62.0 5.0 70.66
+rect via3 1.4 62.0 5.0 70.66
+
+# ---------------------------------------------------------------- ports
+rect metal6 1.0 0 9.25 0.5
+label B c metal6
+port make
+rect metal7 9.1 [expr {$height - 0.5}] 13.7 $height
+label C c metal7
+port make
+rect metal2 [expr {$width - 0.5}] 34.6 $width 35.2
+label VCAS c metal2
+port make
+rect metal3 0 0 1.0 1.0
+label VSS c metal3
+port make
+
+# ---------------------------------------------------------------- save
+save $leaf
+foreach device {npn rb re rcb rdmp cpb ccb cpc tap} {
+    load ${leaf}_$device
+    save ${leaf}_$device
+}
+quit -noprompt

@@ -1,0 +1,74 @@
+# ------------------------------------------------------------------------------
+# vartwa_dcblock.tcl    Port DC block, three MIM units
+# ------------------------------------------------------------------------------
+
+set leaf  vartwa_dcblock
+set unit  69.9
+set pitch [expr {$unit + 1.2}]
+set right [expr {2 * $pitch + $unit}]
+
+proc rect {layers x1 y1 x2 y2} {
+    box values $x1 $y1 $x2 $y2
+    foreach layer $layers { paint $layer }
+}
+
+proc place {name x y} {
+    box values $x $y $x $y
+    getcell $name child 0 0
+}
+
+# ---------------------------------------------------------------- kit devices
+set devices [join [list \
+    "${leaf}_c1 cmim w=${unit}u l=${unit}u" \
+    "${leaf}_c2 cmim w=${unit}u l=${unit}u" \
+    "${leaf}_c3 cmim w=${unit}u l=${unit}u"] {; }]
+exec env KLAYOUT_PATH=$env(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz \
+    -r ../../layout/pcells.py -rd out=${leaf}_dev.gds -rd devices=$devices
+
+# A .mag left by an earlier run would be loaded and painted over.
+foreach old [glob -nocomplain ${leaf}.mag ${leaf}_*.mag] { file delete $old }
+
+gds readonly true
+gds rescale false
+gds read ${leaf}_dev.gds
+load $leaf -silent
+
+# ---------------------------------------------------------------- MIM units
+# The bottom plates abut into one Metal5 plate on node B, the line side.
+foreach index {1 2 3} {
+    place ${leaf}_c$index [expr {($index - 1) * $pitch}] 0
+}
+
+# ---------------------------------------------------------------- top plate bridges
+# TopMetal1 inside a unit reads 0.3 um in from the MIM edge, so every
+# TopMetal1 joint overlaps a unit by 1 um.
+foreach index {1 2} {
+    set x [expr {$index * $pitch - 1.2}]
+    rect metal6 [expr {$x - 1.0}] 0 [expr {$x + 2.2}] $unit
+}
+
+# ---------------------------------------------------------------- port A
+rect metal6 -2.0 0 1.0 $unit
+
+# ---------------------------------------------------------------- port B
+# The bottom plate runs on past the last unit to a TopVia1 field, which
+# keeps 1.64 um of TopMetal1 space from the top plate.
+rect metal5 [expr {$right + 0.6}] -0.6 [expr {$right + 8.0}] [expr {$unit + 0.6}]
+rect metal6 [expr {$right + 1.7}] 0 [expr {$right + 8.0}] $unit
+rect via5 [expr {$right + 2.2}] 0.5 [expr {$right + 7.5}] [expr {$unit - 0.5}]
+
+# ---------------------------------------------------------------- ports
+rect metal6 -2.0 0 -1.5 $unit
+label A c metal6
+port make
+rect metal6 [expr {$right + 7.5}] 0 [expr {$right + 8.0}] $unit
+label B c metal6
+port make
+
+# ---------------------------------------------------------------- save
+save $leaf
+foreach index {1 2 3} {
+    load ${leaf}_c$index
+    save ${leaf}_c$index
+}
+quit -noprompt
