@@ -34,21 +34,22 @@ XLD6  D6 DOUT vartwa_lline l={lendd}
 RWSS  VSSC VSS  0.1
 
 * ---------------------------------------------------------------- estimated loads
-* Estimated, not extracted: 4 fF on each line node for the cell strap, and the
-* DC blocks' Metal5 bottom plates on the line side, about 7 aF/um2 over
-* 15,200 um2 plus their edge.
-CWG1  G1   VSS 4f
-CWD1  D1   VSS 4f
-CWG2  G2   VSS 4f
-CWD2  D2   VSS 4f
-CWG3  G3   VSS 4f
-CWD3  D3   VSS 4f
-CWG4  G4   VSS 4f
-CWD4  D4   VSS 4f
-CWG5  G5   VSS 4f
-CWD5  D5   VSS 4f
-CWG6  G6   VSS 4f
-CWD6  D6   VSS 4f
+* Estimated, not extracted: on each line node 4 fF for the cell strap plus the
+* gain cell's own wiring (13 fF on the base and 17 fF on the collector, from the
+* drawn cell's extraction), and the DC blocks' Metal5 bottom plates on the line
+* side, about 7 aF/um2 over 15,200 um2 plus their edge.
+CWG1  G1   VSS 17f
+CWD1  D1   VSS 21f
+CWG2  G2   VSS 17f
+CWD2  D2   VSS 21f
+CWG3  G3   VSS 17f
+CWD3  D3   VSS 21f
+CWG4  G4   VSS 17f
+CWD4  D4   VSS 21f
+CWG5  G5   VSS 17f
+CWD5  D5   VSS 21f
+CWG6  G6   VSS 17f
+CWD6  D6   VSS 21f
 CPG0  G0   VSS 120f
 CPDO  DOUT VSS 120f
 
