@@ -6,34 +6,10 @@ set leaf   vartwa_cell
 set width  22.8
 set height 72.0
 
-proc rect {layers x1 y1 x2 y2} {
-    box values $x1 $y1 $x2 $y2
-    foreach layer $layers { paint $layer }
-}
-
-# A via stack from metal $low to metal $high on one pad, cut out of the
-# ground plane with 1 um of clearance.
-proc stack {low high x1 y1 x2 y2} {
-    box values [expr {$x1 - 1.0}] [expr {$y1 - 1.0}] [expr {$x2 + 1.0}] [expr {$y2 + 1.0}]
-    erase metal3
-    erase metal4
-    for {set level $low} {$level <= $high} {incr level} {
-        rect metal$level $x1 $y1 $x2 $y2
-    }
-    for {set level $low} {$level < $high} {incr level} {
-        set inset [expr {$level == 5 ? 0.5 : $level == 6 ? 0.0 : 0.15}]
-        rect via$level [expr {$x1 + $inset}] [expr {$y1 + $inset}] \
-            [expr {$x2 - $inset}] [expr {$y2 - $inset}]
-    }
-}
-
-proc place {name x y} {
-    box values $x $y $x $y
-    getcell $name child 0 0
-}
+source ../../layout/common.tcl
 
 # ---------------------------------------------------------------- kit devices
-set devices [join [list \
+set devices [list \
     "${leaf}_npn npn13G2 Nx=8" \
     "${leaf}_rb rppd w=10u l=1.590u b=0" \
     "${leaf}_re rppd w=20u l=0.975u b=0" \
@@ -42,17 +18,8 @@ set devices [join [list \
     "${leaf}_cpb cmim w=8.25u l=8.25u" \
     "${leaf}_ccb cmim w=20u l=20u" \
     "${leaf}_cpc cmim w=8.66u l=8.66u" \
-    "${leaf}_tap ptap1 w=18.25u l=0.5u"] {; }]
-exec env KLAYOUT_PATH=$env(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz \
-    -r ../../layout/pcells.py -rd out=${leaf}_dev.gds -rd devices=$devices
-
-# A .mag left by an earlier run would be loaded and painted over.
-foreach old [glob -nocomplain ${leaf}.mag ${leaf}_*.mag] { file delete $old }
-
-gds readonly true
-gds rescale false
-gds read ${leaf}_dev.gds
-load $leaf -silent
+    "${leaf}_tap ptap1 w=18.25u l=0.5u"]
+devices $leaf $devices
 
 # ---------------------------------------------------------------- placement
 # Q1 and Q2 share one side of their substrate rings, and the ptap1 on
@@ -169,9 +136,5 @@ label VSS c metal3
 port make
 
 # ---------------------------------------------------------------- save
-save $leaf
-foreach device {npn rb re rcb rdmp cpb ccb cpc tap} {
-    load ${leaf}_$device
-    save ${leaf}_$device
-}
+finish $leaf {npn rb re rcb rdmp cpb ccb cpc tap}
 quit -noprompt

@@ -11,49 +11,16 @@ set right  [expr {$left + 3 * $pitch - 1.2}]
 set width  [expr {$right + 0.6}]
 set height [expr {$bottom + $unit + 1.0}]
 
-proc rect {layers x1 y1 x2 y2} {
-    box values $x1 $y1 $x2 $y2
-    foreach layer $layers { paint $layer }
-}
-
-# A via stack from metal $low to metal $high on one pad, cut out of the
-# ground plane with 1 um of clearance.
-proc stack {low high x1 y1 x2 y2} {
-    box values [expr {$x1 - 1.0}] [expr {$y1 - 1.0}] [expr {$x2 + 1.0}] [expr {$y2 + 1.0}]
-    erase metal3
-    erase metal4
-    for {set level $low} {$level <= $high} {incr level} {
-        rect metal$level $x1 $y1 $x2 $y2
-    }
-    for {set level $low} {$level < $high} {incr level} {
-        set inset [expr {$level == 5 ? 0.5 : 0.15}]
-        rect via$level [expr {$x1 + $inset}] [expr {$y1 + $inset}] \
-            [expr {$x2 - $inset}] [expr {$y2 - $inset}]
-    }
-}
-
-proc place {name x y} {
-    box values $x $y $x $y
-    getcell $name child 0 0
-}
+source ../../layout/common.tcl
 
 # ---------------------------------------------------------------- kit devices
-set devices [join [list \
+set devices [list \
     "${leaf}_rd rppd w=8u l=1.085u b=0" \
     "${leaf}_tap ptap1 w=3u l=1u" \
     "${leaf}_c1 cmim w=${unit}u l=${unit}u" \
     "${leaf}_c2 cmim w=${unit}u l=${unit}u" \
-    "${leaf}_c3 cmim w=${unit}u l=${unit}u"] {; }]
-exec env KLAYOUT_PATH=$env(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz \
-    -r ../../layout/pcells.py -rd out=${leaf}_dev.gds -rd devices=$devices
-
-# A .mag left by an earlier run would be loaded and painted over.
-foreach old [glob -nocomplain ${leaf}.mag ${leaf}_*.mag] { file delete $old }
-
-gds readonly true
-gds rescale false
-gds read ${leaf}_dev.gds
-load $leaf -silent
+    "${leaf}_c3 cmim w=${unit}u l=${unit}u"]
+devices $leaf $devices
 
 # ---------------------------------------------------------------- placement
 place ${leaf}_rd  1.5 23.0
@@ -107,9 +74,5 @@ label VSS c metal3
 port make
 
 # ---------------------------------------------------------------- save
-save $leaf
-foreach device {rd tap c1 c2 c3} {
-    load ${leaf}_$device
-    save ${leaf}_$device
-}
+finish $leaf {rd tap c1 c2 c3}
 quit -noprompt

@@ -2,53 +2,42 @@
 # vartwa_damp.tcl    Output end-section damping resistor
 # ------------------------------------------------------------------------------
 
-# ---------------------------------------------------------------- devices
-exec env KLAYOUT_PATH=$::env(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout \
-    klayout -zz -r ../../layout/pcells.py -rd out=vartwa_damp_dev.gds \
-    -rd "devices=vartwa_damp_r rppd w=1u l=2.84u b=0; vartwa_damp_tap ptap1 w=2u l=0.8u"
-gds readonly true
-gds rescale false
-gds read vartwa_damp_dev.gds
+set leaf vartwa_damp
 
-load vartwa_damp -silent
-snap internal
+source ../../layout/common.tcl
 
-# Resistor body runs up the cell, A at its foot and B at its head
-box 0 0 0 0
-getcell vartwa_damp_r child 0 0
-box -0.5um -3um -0.5um -3um
-getcell vartwa_damp_tap child 0 0
+# ---------------------------------------------------------------- kit devices
+devices $leaf [list \
+    "${leaf}_r rppd w=1u l=2.84u b=0" \
+    "${leaf}_tap ptap1 w=2u l=0.8u"]
 
-# ---------------------------------------------------------------- wiring
-box 0.02um -1.5um 0.98um -0.13um
-paint metal1
-box 0.02um -1.5um 0.98um -0.6um
-paint via1
-box -0.2um -1.7um 1.2um -0.5um
-paint metal2
-box 0.02um 2.97um 0.98um 4.4um
-paint metal1
-box 0.02um 3.5um 0.98um 4.4um
-paint via1
-box -0.2um 3.4um 1.2um 4.6um
-paint metal2
+# ---------------------------------------------------------------- placement
+# The body runs up the cell: A at its foot, B at its head.
+place ${leaf}_r   1.5 5.5
+place ${leaf}_tap 4.0 6.0
+
+# ---------------------------------------------------------------- ends
+# Both ends rise to TopMetal2, where the line taps run.
+rect metal1 1.52 2.5 2.48 5.37
+stack 1 7 0.5 -0.0 3.5 3.0
+rect metal1 1.52 8.47 2.48 10.5
+stack 1 7 0.5 10.5 3.5 13.5
+
+# ---------------------------------------------------------------- ground
+rect {metal1 metal2 metal3} 4.0 0.0 6.0 13.5
+rect via1 4.3 0.3 5.7 13.2
+rect via2 4.3 0.3 5.7 13.2
 
 # ---------------------------------------------------------------- pins
-box -0.2um -1.7um 1.2um -0.5um
-label A FreeSans 0.3um 0 0 0 c metal2
-port make 1
-box -0.2um 3.4um 1.2um 4.6um
-label B FreeSans 0.3um 0 0 0 c metal2
-port make 2
-box -0.43um -2.9um 1.43um -2.35um
-paint metal1
-label VSS FreeSans 0.3um 0 0 0 c metal1
-port make 3
+rect metal7 0.5 0.0 3.5 0.5
+label A c metal7
+port make
+rect metal7 0.5 13.0 3.5 13.5
+label B c metal7
+port make
+rect metal3 4.0 0.0 6.0 0.5
+label VSS c metal3
+port make
 
-# ---------------------------------------------------------------- save
-save vartwa_damp
-foreach device {vartwa_damp_r vartwa_damp_tap} {
-    load $device
-    save $device
-}
+finish $leaf {r tap}
 quit -noprompt

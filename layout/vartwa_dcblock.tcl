@@ -7,31 +7,14 @@ set unit  69.9
 set pitch [expr {$unit + 1.2}]
 set right [expr {2 * $pitch + $unit}]
 
-proc rect {layers x1 y1 x2 y2} {
-    box values $x1 $y1 $x2 $y2
-    foreach layer $layers { paint $layer }
-}
-
-proc place {name x y} {
-    box values $x $y $x $y
-    getcell $name child 0 0
-}
+source ../../layout/common.tcl
 
 # ---------------------------------------------------------------- kit devices
-set devices [join [list \
+set devices [list \
     "${leaf}_c1 cmim w=${unit}u l=${unit}u" \
     "${leaf}_c2 cmim w=${unit}u l=${unit}u" \
-    "${leaf}_c3 cmim w=${unit}u l=${unit}u"] {; }]
-exec env KLAYOUT_PATH=$env(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz \
-    -r ../../layout/pcells.py -rd out=${leaf}_dev.gds -rd devices=$devices
-
-# A .mag left by an earlier run would be loaded and painted over.
-foreach old [glob -nocomplain ${leaf}.mag ${leaf}_*.mag] { file delete $old }
-
-gds readonly true
-gds rescale false
-gds read ${leaf}_dev.gds
-load $leaf -silent
+    "${leaf}_c3 cmim w=${unit}u l=${unit}u"]
+devices $leaf $devices
 
 # ---------------------------------------------------------------- MIM units
 # The bottom plates abut into one Metal5 plate on node B, the line side.
@@ -66,9 +49,5 @@ label B c metal6
 port make
 
 # ---------------------------------------------------------------- save
-save $leaf
-foreach index {1 2 3} {
-    load ${leaf}_c$index
-    save ${leaf}_c$index
-}
+finish $leaf {c1 c2 c3}
 quit -noprompt

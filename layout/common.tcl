@@ -1,0 +1,52 @@
+# ------------------------------------------------------------------------------
+# common.tcl    Drawing procedures shared by the layout scripts
+# ------------------------------------------------------------------------------
+
+proc rect {layers x1 y1 x2 y2} {
+    box values $x1 $y1 $x2 $y2
+    foreach layer $layers { paint $layer }
+}
+
+# A via stack from metal $low to metal $high on one pad, cut out of the
+# ground plane with 1 um of clearance.
+proc stack {low high x1 y1 x2 y2} {
+    box values [expr {$x1 - 1.0}] [expr {$y1 - 1.0}] [expr {$x2 + 1.0}] [expr {$y2 + 1.0}]
+    erase metal3
+    erase metal4
+    for {set level $low} {$level <= $high} {incr level} {
+        rect metal$level $x1 $y1 $x2 $y2
+    }
+    for {set level $low} {$level < $high} {incr level} {
+        set inset [expr {$level == 5 ? 0.5 : $level == 6 ? 0.0 : 0.15}]
+        rect via$level [expr {$x1 + $inset}] [expr {$y1 + $inset}] \
+            [expr {$x2 - $inset}] [expr {$y2 - $inset}]
+    }
+}
+
+proc place {name x y} {
+    box values $x $y $x $y
+    getcell $name child 0 0
+}
+
+# Kit devices from KLayout's PCells, read back as read-only cells. Each
+# entry is "NAME PCELL k=v ...". A .mag left by an earlier run would be
+# loaded and painted over, so the leaf's old files go first.
+proc devices {leaf entries} {
+    exec env KLAYOUT_PATH=$::env(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz \
+        -r ../../layout/pcells.py -rd out=${leaf}_dev.gds -rd devices=[join $entries {; }]
+    foreach old [glob -nocomplain ${leaf}.mag ${leaf}_*.mag] { file delete $old }
+    gds readonly true
+    gds rescale false
+    gds read ${leaf}_dev.gds
+    load $leaf -silent
+}
+
+# Saves the leaf and then each device cell on its own: a plain save of
+# another name would rename the edit cell.
+proc finish {leaf names} {
+    save $leaf
+    foreach name $names {
+        load ${leaf}_$name
+        save ${leaf}_$name
+    }
+}
