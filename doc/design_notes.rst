@@ -14,11 +14,13 @@ collector node likewise (about 20 fF of cell, 130 fF of padding). The lines end 
 (base, bypassed by 22 pF and fed from VBB through 100 ohm) and 44 ohm in series with
 22 pF (collector). The port DC blocks are 22 pF.
 
-Each cell runs at 3.4 mA. The bias generator copies IREF through an NMOS DAC and a PMOS
-mirror of 17.5 into four one-emitter reference HBTs, each with 128 ohm, which sets VBB at
-the cells' current density and degeneration. VCAS comes from two 1.2 kohm resistors over
-two diodes, VCC/2 + VBE, so the middle node of every cell sits at VCC/2 and both devices
-share the supply less the collector-line drop.
+Each cell runs at 3.4 mA. The bias generator copies IREF through an NMOS DAC of 4 um
+long fingers and a PMOS mirror of 16.5 into four one-emitter reference HBTs, each with
+129 ohm, which sets VBB at the cells' current density and degeneration. The reference
+bases are fed from VBB through 2.7 kohm, which compensates the cells' base current
+(section 3). VCAS comes from two 1095 ohm resistors over two diodes, VCC/2 + VBE, so the
+middle node of every cell sits at VCC/2 and both devices share the supply less the
+collector-line drop.
 
 2. Cell count and emitter size
 ==============================
@@ -107,16 +109,23 @@ The whole circuit after trim gives 12.7 dB typical, 10.5 dB slow and 14.0 dB fas
 S21 (``signoff run signoff/vartwa.toml``, schematic), so the expression reads 0.3 to
 0.9 dB high against the transistors, mostly from the terminations and the DC blocks.
 
-3. Departure from the plan
-==========================
+3. Base-current compensation
+============================
 
-The plan asks for base-current compensation in the bias generator. A follower from the
-reference collector to VBB puts the reference collector one gate-source or base-emitter
-voltage above VBB, about 2.1 V at 2.25 V and -40 C, which leaves the PMOS mirror 0.15 V and
-puts the reference V_CE near 1.8 V. The reference devices are therefore diode-connected
-(V_BC = 0). The cells' base current, about 3 % of the reference current, is carried
-instead by the trim, since the replica sees VBB through a resistor that gives it the same
-base-current drop as the cells.
+A follower from the reference collector to VBB would put the reference collector one
+gate-source or base-emitter voltage above VBB, about 2.1 V at 2.25 V and -40 C, which
+leaves the PMOS mirror 0.15 V and puts the reference V_CE near 1.8 V. The reference
+devices therefore stay diode-connected, and their bases are fed from VBB through one
+resistor RBR of 2.7 kohm, which costs no headroom (V_BC is a few mV negative).
+
+The cells' base current acts on their current in two ways. It drops about 2.9 mV at 25 C
+across R_S and the base resistors (5.2 kohm times one emitter's base current), and it is
+taken from the reference current (13 emitter base currents out of each reference
+device's share). Both terms scale with 1/beta, which falls from about 1400 at -40 C to
+520 at 85 C, so together they moved the cell current by about 4.5 % over temperature.
+RBR gives each reference device 4 times 2.7 kohm of base drop, 5.2 kohm to match the first
+term and the rest to cancel the second. The replica still sees VBB through RRB, so the
+trim absorbs what is left at 2.5 V and 25 C.
 
 4. Failures met and their fixes
 ===============================
@@ -152,14 +161,16 @@ and the sum node sits at 1.1 to 1.8 V over the supply range.
 
 Legs of one finger each, from 0.86 um to 13.98 um wide, gave steps from 2.9 % to 5.1 % at
 -40 C through the narrow-width effect. Every leg and the input diode are now built from
-fingers of about 0.86 um, which gives 4.3 % steps within 0.05 % at every corner.
+fingers of exactly 0.86 um (15 in the always-on leg, 22 in the input diode), which gives
+4.5 % steps within 0.05 % at every corner. A 16-finger always-on leg left the code-0
+ratio at 0.700, on its limit, because the switched legs lose a few mV in their switches.
 
 4.5 TEST moved the cells' current by 0.54 %
 -------------------------------------------
 
 At the slow corner the replica's base current through VBB's 94 ohm source moved the
 cells' current by 0.54 % when TEST went high. Four reference devices in place of two halve
-that impedance, and the change is now 0.29 %.
+that impedance, and the change is now at most 0.36 % (slow, 2.75 V, 85 C).
 
 4.6 Supply ramp stalled at the fast corner
 ------------------------------------------
@@ -186,3 +197,77 @@ SPICE_USERINIT_DIR, so the kit's OSDI models were missing and every rppd was unk
 driver now sends the lines of that file as commands. A second session in one process lost
 the models again, because ngspice can be initialised once, so the library and its models
 are now loaded once a process.
+
+4.9 Replica stress at power-up
+------------------------------
+
+With IREP held at 2.5 V while VCC ramped from 0, the IREP switch S5 was on (its gate came
+from the unpowered TEST inverter), so the replica's cascode HBTs sat near 2.5 V V_CE with
+a floating base, and S5 fought the collector pull-down S6 once VCC came up. S5 and S6 are
+now driven by IREP_OFF, a NAND of TEST and VCC powered from IREP, so the path is open and
+the collector is held at VSS whenever VCC or TEST is low. The figures below are from the
+dc bench, whose transient starts at VCC of 0 V with IREP held, and from its ramp to the
+corner's supply.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Before
+     - After
+   * - Largest V_CE, VCC at 0 V, IREP at 2.5 V
+     - 2.38 to 2.50 V (replica Q2)
+     - below 2 uV
+   * - IREP current, VCC at 0 V
+     - 28 to 57 pA
+     - at most 0.47 nA (fast, 85 C)
+   * - Largest V_CE over the ramp to 2.75 V
+     - 2.50 V (replica Q2)
+     - 1.36 V (gain cell, quiescent, slow, 85 C)
+
+The pull-downs of the NAND are 10 um long, so they overcome the pull-ups only once VCC is
+near 1.8 V. With TEST tied to VCC through the ramp, the replica's HBTs then stay at or
+below 1.43 V (slow, -40 C), where equal pull-downs let S5 open at about 1.1 V and gave
+1.80 V.
+
+4.10 Bias drift at a fixed code
+-------------------------------
+
+At the trimmed code the cell current moved by -3.9 to +5.1 % (typ) and -5.3 to +6.9 %
+(slow) between 2.25 and 2.75 V and -40 and 85 C, against its value at 2.5 V and 25 C.
+Splitting the drift at the typical corner gave, for 2.25 to 2.75 V at -40 C, +1.9 % from
+the DAC legs' V_DS (their drains follow VCC through the PMOS diode), +0.4 % from the PMOS
+mirror and +1.7 % from the cells' own V_CE (Early effect and self-heating), since the middle
+node follows VCC/2 while the reference is diode-connected. Over -40 to 85 C the base current gave about
+-4.5 % and the mirrors -0.5 %. The DAC legs and the input diode are now 4 um long in
+place of 2 um, which takes the first term to 0.8 %, and RBR compensates the base current
+(section 3). The PMOS mirror was left at 1 um: a 2 um mirror would double the 660 um
+output device for about 0.2 %. The table below gives the drift at the trimmed code, from the
+dc bench at both supply and temperature ends (row bias_drift, at most 4 % either way).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Code before
+     - Drift before (%)
+     - Code after
+     - Drift after (%)
+   * - typ
+     - 7
+     - -3.92 to +5.06
+     - 7
+     - -1.30 to +1.49
+   * - slow
+     - 11
+     - -5.34 to +6.94
+     - 10
+     - -1.40 to +1.51
+   * - fast
+     - 4
+     - -3.01 to +3.95
+     - 5
+     - -1.47 to +1.61
+
+The IREF pin rose from 1.04 V to 1.30 V with the longer diode, which leaves 0.93 V of
+headroom at the worst corner (row iref_headroom, at least 0.5 V).

@@ -92,8 +92,8 @@ met come from the schematic runs named in the design notes.
    * - R10
      - One replica instance has 10 % area sigma, which the trim copies onto every cell.
      - medium
-     - Each replica HBT is four repeated one-emitter instances; the DAC spans 0.70 to
-       1.34 in 4.3 % steps.
+     - Each replica HBT is four repeated one-emitter instances; the DAC spans 0.69 to
+       1.36 in 4.5 % steps.
      - sp bench prints the replica current before trim, the code and the mean cell
        current on each of the 50 yield samples.
    * - S1
@@ -110,5 +110,46 @@ met come from the schematic runs named in the design notes.
        hides it.
      - medium
      - No follower stands in the IREF path. The pin is the gate of an NMOS diode, about
-       1.1 V at that crossing.
+       1.3 V at that crossing.
      - Row iref_headroom (at least 0.5 V) at 2.25 V and -40 C at every process corner.
+
+2. Review of the first cut
+==========================
+
+The first cut was reviewed on its schematic netlists, its benches and its own sign-off
+run. The faults below are those of the bias side, with the fix and the test or run that
+covers each.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - T2
+     - With IREP held at 2.5 V while VCC ramps from 0, the replica's cascode HBTs sit
+       near 2.5 V V_CE with a floating base, and S5 and S6 fight once VCC comes up.
+     - high
+     - S5 and S6 are driven by a NAND of TEST and VCC powered from IREP, so the path
+       from IREP is open and the replica collector is held at VSS unless both are high.
+     - dc bench prints ``vce_ramp_peak_v`` over the ramp from VCC at 0 V with IREP held
+       (row ramp_vce, at most 1.5 V at 2.75 V and both temperature ends, every corner),
+       and ``unpowered_vce_max_v`` and ``unpowered_irep_ua`` at VCC of 0 V.
+   * - T3
+     - At a fixed code the cell current drifts by -3.9 to +5.1 % (typ) and -5.3 to +6.9 %
+       (slow) over 2.25 to 2.75 V and -40 to 85 C.
+     - medium
+     - DAC legs and input diode 4 um long, and the reference bases fed through 2.7 kohm,
+       which compensates the cells' base current. The drift is now -1.5 to +1.6 %.
+     - dc bench prints ``cell_drift_pct`` against 2.5 V and 25 C at the same code (row
+       bias_drift, within 4 % either way at both supply and temperature ends, every
+       corner).
+   * - T8
+     - Comments in the bias, DAC and replica schematics disagree with the kit.
+     - low
+     - R1 and R2 read 1095 ohm, RRB 1623 ohm, the reference emitter resistors 129 ohm,
+       and every DAC finger is 0.86 um.
+     - Checked against the kit's models by operating point.

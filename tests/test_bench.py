@@ -1,5 +1,5 @@
 # ------------------------------------------------------------------------------
-# test_bench.py    HBT netlist walk and the trim re-read check
+# test_bench.py    HBT netlist walk, ramp peaks, drift and re-read check
 # ------------------------------------------------------------------------------
 
 import os
@@ -9,6 +9,7 @@ from pathlib import Path
 import pytest
 
 from vartwa import bench
+from vartwa.measure import MeasureError
 from vartwa.ngspice import SimulationError
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -36,6 +37,44 @@ def test_walk_without_top_cell_fails(tmp_path):
 def test_walk_of_missing_file_fails():
     with pytest.raises(OSError):
         bench.hbts([CASES / "absent.spice"])
+
+
+# ---------------------------------------------------------------- ramp peaks and drift
+RAMP = {"c": [0.5, 1.2, 2.4, 1.0], "e": [0.1, 0.2, 0.4, 0.1], "b": [0.0, 0.5, 0.9, 0.8]}
+
+
+def test_ramp_peak_is_the_largest_collector_emitter_difference():
+    peaks = bench.ramp_peaks([("xq1", "c", "b", "e"), ("xq2", "b", "c", "0")],
+                             lambda node: [0.0] * 4 if node == "0" else RAMP[node])
+    assert peaks == pytest.approx({"xq1": 2.0, "xq2": 0.9})
+
+
+def test_ramp_peak_keeps_the_sign_of_collector_less_emitter():
+    peaks = bench.ramp_peaks([("xq1", "e", "b", "c")], RAMP.get)
+    assert peaks["xq1"] == pytest.approx(-0.4)
+
+
+@pytest.mark.parametrize("trace", [[], [0.0, float("nan")], ["0.1", "0.2"]])
+def test_ramp_peak_of_a_garbled_trace_fails(trace):
+    with pytest.raises(MeasureError):
+        bench.ramp_peaks([("xq1", "c", "b", "e")], lambda node: trace if node == "c" else [0.0, 0.0])
+
+
+def test_ramp_peak_without_devices_fails():
+    with pytest.raises(MeasureError):
+        bench.ramp_peaks([], RAMP.get)
+
+
+def test_drift_is_the_change_in_percent():
+    assert bench.drift_pct(3.5e-3, 3.37e-3) == pytest.approx(3.857566, rel=1e-6)
+    assert bench.drift_pct(2.0, 1.0) == pytest.approx(100.0)
+    assert bench.drift_pct(0.96, 1.0) == pytest.approx(-4.0)
+
+
+@pytest.mark.parametrize("current, reference", [(1.0, 0.0), (-1.0, 1.0), (float("nan"), 1.0), ("1", 1.0)])
+def test_drift_of_a_garbled_current_fails(current, reference):
+    with pytest.raises(MeasureError):
+        bench.drift_pct(current, reference)
 
 
 # ---------------------------------------------------------------- re-read check

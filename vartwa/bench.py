@@ -232,6 +232,33 @@ def hbts(paths, top="vartwa", instance="xdut", ports=None):
     return found
 
 
+def samples(values, name):
+    array = np.asarray(values)
+    if array.dtype.kind not in "iuf" or array.size == 0 or not np.all(np.isfinite(array)):
+        raise measure.MeasureError(f"{name}: empty, non-numeric or not finite")
+    return array.astype(float)
+
+
+def ramp_peaks(devices, vector):
+    """Largest V_CE of each HBT over a transient, with vector(node) giving a node's samples."""
+    peaks = {}
+    for path, collector, _base, emitter in devices:
+        vce = samples(vector(collector), collector) - samples(vector(emitter), emitter)
+        peaks[path] = float(np.max(vce))
+    if not peaks:
+        raise measure.MeasureError("no HBT to judge")
+    return peaks
+
+
+def drift_pct(current, reference):
+    """Change of a current from its reference value, in percent."""
+    current = samples(current, "current")
+    reference = samples(reference, "reference")
+    if np.any(current <= 0.0) or np.any(reference <= 0.0):
+        raise measure.MeasureError("drift: currents must be positive")
+    return float(100.0 * (current / reference - 1.0))
+
+
 def run_dc():
     ramp = 1e-6
     bench = Bench("RSRC rfin 0 50\nRLOAD rfout 0 50", extra=f"pwl(0 0 {ramp} {float(os.environ['SIGNOFF_VDD'])})")
@@ -239,14 +266,25 @@ def run_dc():
     ports = "rfin rfout vcc 0 iref trim3 trim2 trim1 trim0 test irep".split()
     devices = hbts(bench.netlists, ports=ports)
     nodes = sorted({node for device in devices for node in device[1:] if node != "0"})
-    bench.save("i(vcc)", "v(iref)", *(f"v({node})" for node in nodes))
+    bench.save("i(vcc)", "i(virep)", "v(iref)", *(f"v({node})" for node in nodes))
     bench.session.command("option method=gear")
     bench.session.command(f"tran 1n {5 * ramp} 0 5n")
 
     def volts(node):
         return 0.0 if node == "0" else bench.session.value(f"v({node})")
 
+    def trace(node):
+        return np.zeros(len(time)) if node == "0" else bench.session.vector(f"v({node})")
+
     time = bench.session.vector("time")
+
+    # ramp from VCC at 0 V, with IREP held from the start
+    peaks = ramp_peaks(devices, trace)
+    unpowered = ramp_peaks(devices, lambda node: trace(node)[:1])
+    report(vce_ramp_peak_v=max(peaks.values()), unpowered_vce_max_v=max(unpowered.values()),
+           unpowered_irep_ua=-bench.session.vector("i(virep)")[0] * 1e6)
+    print(f"vce_ramp_peak_device: {max(peaks, key=peaks.get)}")
+
     window = time >= 4 * ramp
     supply = -bench.session.vector("i(vcc)")[window]
     power = bench.vdd * float(np.mean(supply))
@@ -268,6 +306,11 @@ def run_dc():
     bench.session.command(f"alter vtest dc={bench.vdd}")
     testing = bench.cell_current()
     report(cell_current_ma=quiet * 1e3, test_shift_pct=100 * abs(testing - quiet) / quiet)
+
+    # drift at the trimmed code against 2.5 V and 25 C
+    bench.set(TRIM_VDD, TRIM_TEMP, bench.code, False)
+    reference = bench.cell_current()
+    report(cell_current_trim_ma=reference * 1e3, cell_drift_pct=drift_pct(quiet, reference))
     bench.reread()
 
 

@@ -9,19 +9,20 @@ vartwa_bias.sch    Base and cascode bias generator
 ------------------------------------------------------------} 100 -400 0 0 0.3 0.3 {}
 T {MOS junction areas and perimeters: the kit subcircuit
 derives them from w and ng while as=0} 100 -320 0 0 0.25 0.25 {}
-T {19.8 um / 2 um in 23 fingers: input diode,
-the DAC legs' finger, so code 7 copies IREF} 310 80 0 0 0.25 0.25 {}
+T {18.92 um / 4 um in 22 fingers: input diode,
+the DAC legs' finger, so code 7 copies IREF;
+4 um length holds the legs' current over VCC} 310 80 0 0 0.25 0.25 {}
 T {40 um / 1 um diode,
-MP1 = 17.5 x MP0:
+MP1 = 16.5 x MP0:
 DAC sum mirrored
 to the reference} 300 -180 0 1 0.25 0.25 {}
-T {700 um / 1 um: 17.5 x MP0, four
+T {660 um / 1 um: 16.5 x MP0, four
 reference devices halve VBB's impedance} 720 -160 0 0 0.25 0.25 {}
 T {QR1 to QR4: one emitter each,
 at the cells' current density} 1100 330 0 0 0.25 0.25 {}
-T {RR1 to RR4: 128 ohm = 8 x 16 ohm,
-the cells' degeneration} 1100 380 0 0 0.25 0.25 {}
-T {1.2 kohm, R1 = R2:
+T {RR1 to RR4: 129 ohm, 8 x the cells'
+16.1 ohm degeneration} 1100 380 0 0 0.25 0.25 {}
+T {1095 ohm, R1 = R2:
 VCAS = VCC/2 + VBE} 1640 -170 0 0 0.25 0.25 {}
 T {2 VBE stack: cell MID near VCC/2,
 so both cascode devices share the supply} 1640 110 0 0 0.25 0.25 {}
@@ -57,17 +58,15 @@ N 780 0 980 0 {lab=VBB}
 N 980 0 1060 0 {lab=VBB}
 N 780 0 780 30 {lab=VBB}
 N 780 30 780 50 {lab=VBB}
-N 720 30 780 30 {lab=VBB}
-N 720 30 720 80 {lab=VBB}
-N 720 80 740 80 {lab=VBB}
+N 720 30 720 80 {lab=BR}
+N 720 80 740 80 {lab=BR}
 N 780 110 780 140 {lab=ER1}
 N 780 200 780 300 {lab=VSS}
 N 780 80 820 80 {lab=VSS}
 N 980 0 980 30 {lab=VBB}
 N 980 30 980 50 {lab=VBB}
-N 920 30 980 30 {lab=VBB}
-N 920 30 920 80 {lab=VBB}
-N 920 80 940 80 {lab=VBB}
+N 920 30 920 80 {lab=BR}
+N 920 80 940 80 {lab=BR}
 N 980 110 980 140 {lab=ER2}
 N 980 200 980 300 {lab=VSS}
 N 980 80 1020 80 {lab=VSS}
@@ -100,17 +99,15 @@ N 1520 300 1620 300 {lab=VSS}
 N 1060 0 1380 0 {lab=VBB}
 N 1180 0 1180 30 {lab=VBB}
 N 1180 30 1180 50 {lab=VBB}
-N 1120 30 1180 30 {lab=VBB}
-N 1120 30 1120 80 {lab=VBB}
-N 1120 80 1140 80 {lab=VBB}
+N 1120 30 1120 80 {lab=BR}
+N 1120 80 1140 80 {lab=BR}
 N 1180 110 1180 140 {lab=ER3}
 N 1180 200 1180 300 {lab=VSS}
 N 1180 80 1220 80 {lab=VSS}
 N 1380 0 1380 30 {lab=VBB}
 N 1380 30 1380 50 {lab=VBB}
-N 1320 30 1380 30 {lab=VBB}
-N 1320 30 1320 80 {lab=VBB}
-N 1320 80 1340 80 {lab=VBB}
+N 1320 30 1320 80 {lab=BR}
+N 1320 80 1340 80 {lab=BR}
 N 1380 110 1380 140 {lab=ER4}
 N 1380 200 1380 300 {lab=VSS}
 N 1380 80 1420 80 {lab=VSS}
@@ -121,9 +118,9 @@ C {iopin.sym} 300 -80 0 1 {name=p4 lab=ISUM}
 C {opin.sym} 1060 0 0 0 {name=p5 lab=VBB}
 C {opin.sym} 1720 -80 0 0 {name=p6 lab=VCAS}
 C {sg13g2_pr/sg13_hv_nmos.sym} 200 100 0 0 {name=MN0
-l=2u
-w=19.8u
-ng=23
+l=4u
+w=18.92u
+ng=22
 m=1
 model=sg13_hv_nmos
 spiceprefix=X
@@ -138,8 +135,8 @@ spiceprefix=X
 }
 C {sg13g2_pr/sg13_hv_pmos.sym} 600 -140 0 0 {name=MP1
 l=1u
-w=700u
-ng=70
+w=660u
+ng=66
 m=1
 model=sg13_hv_pmos
 spiceprefix=X
@@ -246,3 +243,22 @@ m=1
 }
 C {lab_pin.sym} 1380 140 0 0 {name=l24 sig_type=std_logic lab=ER4}
 C {lab_pin.sym} 1420 80 2 0 {name=l34 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 720 30 0 0 {name=lbr720 sig_type=std_logic lab=BR}
+C {lab_pin.sym} 920 30 0 0 {name=lbr920 sig_type=std_logic lab=BR}
+C {lab_pin.sym} 1120 30 0 0 {name=lbr1120 sig_type=std_logic lab=BR}
+C {lab_pin.sym} 1320 30 0 0 {name=lbr1320 sig_type=std_logic lab=BR}
+C {sg13g2_pr/rppd.sym} 860 -100 0 0 {name=RBR
+w=1u
+l=10.2u
+model=rppd
+body=VSS
+spiceprefix=X
+b=0
+m=1
+}
+C {lab_pin.sym} 860 -130 2 0 {name=lrbr1 sig_type=std_logic lab=VBB}
+C {lab_pin.sym} 860 -70 2 0 {name=lrbr2 sig_type=std_logic lab=BR}
+T {RBR: 2.7 kohm to the reference bases. It matches
+the cells' base-current drop (5.2 kohm x one emitter's
+base current) and adds about as much again to cancel
+the base current that the cells draw from VBB} 700 -330 0 0 0.25 0.25 {}

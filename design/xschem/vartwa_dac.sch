@@ -7,16 +7,16 @@ E {}
 T {------------------------------------------------------------
 vartwa_dac.sch    Four-bit current trim DAC
 ------------------------------------------------------------} 100 -300 0 0 0.3 0.3 {}
-T {13.5 um in 16 fingers: always-on leg,
-0.70 of nominal, fingers equal the LSB's} 300 -10 0 0 0.25 0.25 {}
+T {12.9 um in 15 fingers of 0.86 um:
+always-on leg, 15/22 of code 7} 300 -10 0 0 0.25 0.25 {}
 T {0.86 um: binary leg,
-4.3 % step each LSB} 700 -10 0 0 0.25 0.25 {}
+1/22 of code 7} 700 -10 0 0 0.25 0.25 {}
 T {1.72 um in 2 fingers: binary leg,
-4.3 % step each LSB} 1100 -10 0 0 0.25 0.25 {}
+2/22 of code 7} 1100 -10 0 0 0.25 0.25 {}
 T {3.44 um in 4 fingers: binary leg,
-4.3 % step each LSB} 1500 -10 0 0 0.25 0.25 {}
+4/22 of code 7} 1500 -10 0 0 0.25 0.25 {}
 T {6.88 um in 8 fingers: binary leg,
-4.3 % step each LSB} 1900 -10 0 0 0.25 0.25 {}
+8/22 of code 7} 1900 -10 0 0 0.25 0.25 {}
 T {2 um: within a few mV
 of VSS at the leg current} 700 90 0 0 0.25 0.25 {}
 T {4 um: within a few mV
@@ -94,15 +94,15 @@ C {ipin.sym} 960 100 0 0 {name=p5 lab=TRIM1}
 C {ipin.sym} 560 100 0 0 {name=p6 lab=TRIM0}
 C {iopin.sym} 100 180 0 1 {name=p7 lab=VSS}
 C {sg13g2_pr/sg13_hv_nmos.sym} 200 0 0 0 {name=MB
-l=2u
-w=13.5u
-ng=16
+l=4u
+w=12.9u
+ng=15
 m=1
 model=sg13_hv_nmos
 spiceprefix=X
 }
 C {sg13g2_pr/sg13_hv_nmos.sym} 600 0 0 0 {name=M0
-l=2u
+l=4u
 w=0.86u
 ng=1
 m=1
@@ -118,7 +118,7 @@ model=sg13_hv_nmos
 spiceprefix=X
 }
 C {sg13g2_pr/sg13_hv_nmos.sym} 1000 0 0 0 {name=M1
-l=2u
+l=4u
 w=1.72u
 ng=2
 m=1
@@ -134,7 +134,7 @@ model=sg13_hv_nmos
 spiceprefix=X
 }
 C {sg13g2_pr/sg13_hv_nmos.sym} 1400 0 0 0 {name=M2
-l=2u
+l=4u
 w=3.44u
 ng=4
 m=1
@@ -150,7 +150,7 @@ model=sg13_hv_nmos
 spiceprefix=X
 }
 C {sg13g2_pr/sg13_hv_nmos.sym} 1800 0 0 0 {name=M3
-l=2u
+l=4u
 w=6.88u
 ng=8
 m=1

@@ -13,17 +13,17 @@ replica cascode base} 650 -180 0 0 0.25 0.25 {}
 T {200 fF: replica cascode
 base bypass} 740 50 0 0 0.25 0.25 {}
 T {10 um: VBB pass switch} 650 180 0 0 0.25 0.25 {}
-T {1.8 kohm: same
-base-current drop
-as the cells} 700 260 0 0 0.25 0.25 {}
+T {1623 ohm: about the
+cells' base-current
+drop} 700 260 0 0 0.25 0.25 {}
 T {Q2A..Q2D: cascode, one emitter each} 880 -160 0 0 0.25 0.25 {}
 T {Q1A..Q1D: one emitter each, four repeated instances make a half-size replica of the cell
-RE1A..RE1D: 128 ohm each, 8 x 16 ohm as in the cell} 880 470 0 0 0.25 0.25 {}
+RE1A..RE1D: 129 ohm each, 8 x the cell's 16.1 ohm} 880 470 0 0 0.25 0.25 {}
 T {40 um: collector switch to IREP,
 bulk on IREP} 1910 -190 0 0 0.25 0.25 {}
 T {S2, S4, S6, S7, 1 um: standby
-pull-downs on RB, CBR, COL, MID;
-with TEST low every replica HBT
+pull-downs on RB, CBR, COL, MID.
+With TEST low every replica HBT
 sits at zero V_CE} 1910 -50 0 0 0.25 0.25 {}
 N 100 -360 280 -360 {lab=VCC}
 N 280 -360 290 -360 {lab=VCC}
@@ -120,10 +120,10 @@ N 1820 -160 1830 -160 {lab=IREP}
 N 1830 -160 1830 -240 {lab=IREP}
 N 1820 -240 1830 -240 {lab=IREP}
 N 1830 -240 1940 -240 {lab=IREP}
-N 1740 -160 1780 -160 {lab=TESTB}
+N 1740 -160 1780 -160 {lab=IREP_OFF}
 N 1820 -100 1820 -130 {lab=COL}
 N 1820 -100 1820 -70 {lab=COL}
-N 1740 -40 1780 -40 {lab=TESTB}
+N 1740 -40 1780 -40 {lab=IREP_OFF}
 N 1820 -10 1820 20 {lab=VSS}
 N 1820 -40 1830 -40 {lab=VSS}
 N 1830 -40 1830 20 {lab=VSS}
@@ -342,7 +342,62 @@ C {lab_pin.sym} 1460 200 0 0 {name=l30 sig_type=std_logic lab=RB}
 C {lab_pin.sym} 1560 0 2 0 {name=l31 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1560 200 2 0 {name=l32 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1520 260 0 0 {name=l33 sig_type=std_logic lab=E1D}
-C {lab_pin.sym} 1740 -160 0 0 {name=l34 sig_type=std_logic lab=TESTB}
-C {lab_pin.sym} 1740 -40 0 0 {name=l35 sig_type=std_logic lab=TESTB}
+C {lab_pin.sym} 1740 -160 0 0 {name=l34 sig_type=std_logic lab=IREP_OFF}
+C {lab_pin.sym} 1740 -40 0 0 {name=l35 sig_type=std_logic lab=IREP_OFF}
 C {lab_pin.sym} 1820 20 0 0 {name=l36 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1740 130 0 0 {name=l37 sig_type=std_logic lab=TESTB}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2200 -360 0 0 {name=MPG1
+l=0.45u
+w=2u
+ng=1
+m=1
+model=sg13_hv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 2220 -390 2 0 {name=lmpg10 sig_type=std_logic lab=IREP}
+C {lab_pin.sym} 2180 -360 0 0 {name=lmpg11 sig_type=std_logic lab=TEST}
+C {lab_pin.sym} 2220 -330 2 0 {name=lmpg12 sig_type=std_logic lab=IREP_OFF}
+C {lab_pin.sym} 2220 -360 2 0 {name=lmpg13 sig_type=std_logic lab=IREP}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2400 -360 0 0 {name=MPG2
+l=0.45u
+w=2u
+ng=1
+m=1
+model=sg13_hv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 2420 -390 2 0 {name=lmpg20 sig_type=std_logic lab=IREP}
+C {lab_pin.sym} 2380 -360 0 0 {name=lmpg21 sig_type=std_logic lab=VCC}
+C {lab_pin.sym} 2420 -330 2 0 {name=lmpg22 sig_type=std_logic lab=IREP_OFF}
+C {lab_pin.sym} 2420 -360 2 0 {name=lmpg23 sig_type=std_logic lab=IREP}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2200 -200 0 0 {name=MNG1
+l=10u
+w=1u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 2220 -230 2 0 {name=lmng10 sig_type=std_logic lab=IREP_OFF}
+C {lab_pin.sym} 2180 -200 0 0 {name=lmng11 sig_type=std_logic lab=TEST}
+C {lab_pin.sym} 2220 -170 2 0 {name=lmng12 sig_type=std_logic lab=IREP_MID}
+C {lab_pin.sym} 2220 -200 2 0 {name=lmng13 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2200 -80 0 0 {name=MNG2
+l=10u
+w=1u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 2220 -110 2 0 {name=lmng20 sig_type=std_logic lab=IREP_MID}
+C {lab_pin.sym} 2180 -80 0 0 {name=lmng21 sig_type=std_logic lab=VCC}
+C {lab_pin.sym} 2220 -50 2 0 {name=lmng22 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 2220 -80 2 0 {name=lmng23 sig_type=std_logic lab=VSS}
+T {MPG1, MPG2, MNG1, MNG2: NAND of TEST and VCC
+powered from IREP. IREP_OFF follows IREP unless
+both are high, so S5 stays off and S6 holds COL
+at VSS while VCC is absent and the tester holds IREP.
+The 10 um pull-downs lose to the pull-ups until VCC
+is near 1.8 V, so a TEST tied to VCC cannot open
+the path while VCAS is still low} 2100 -520 0 0 0.25 0.25 {}
