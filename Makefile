@@ -29,7 +29,7 @@ build/netlist/%.spice: design/xschem/%.sch
 # Each drawn cell has one Magic script under layout/, run in build/layout.
 # Kit devices come from KLayout's PCells through layout/pcells.py.
 MAGICRC      := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
-LAYOUT_CELLS :=
+LAYOUT_CELLS := vartwa_dac vartwa_bias vartwa_replica vartwa_biasgen
 LAYOUTS      := $(LAYOUT_CELLS:%=build/layout/%.mag)
 
 layout: $(LAYOUTS)
@@ -38,6 +38,9 @@ build/layout/%.mag: layout/%.tcl layout/pcells.py
 	@mkdir -p build/layout
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../$< > $*.log 2>&1 < /dev/null
 	@test -s $@ || { tail -20 build/layout/$*.log; exit 1; }
+
+# The bias side is drawn whole: its parts are subcells of vartwa_biasgen.
+build/layout/vartwa_biasgen.mag: build/layout/vartwa_dac.mag build/layout/vartwa_bias.mag build/layout/vartwa_replica.mag
 
 # ---------------------------------------------------------------- tests
 test: netlists

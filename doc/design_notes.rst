@@ -271,3 +271,97 @@ dc bench at both supply and temperature ends (row bias_drift, at most 4 % either
 
 The IREF pin rose from 1.04 V to 1.30 V with the longer diode, which leaves 0.93 V of
 headroom at the worst corner (row iref_headroom, at least 0.5 V).
+
+4.11 Replica base fed from the far end of VBB
+---------------------------------------------
+
+On the first extraction the replica read 2 to 4 % above the schematic. Its base path
+took VBB from the far end of the reference collectors' track, which carries 1.8 mA and
+stood 2.6 mV above the point where the reference bases and the VBB pin take it, so the
+trim would have set the cells about 3 % low. The replica's base path now starts at RBR
+on a line of its own, and the extraction agrees with the schematic within 0.6 %.
+
+4.12 Layout rules met on the first drawings
+-------------------------------------------
+
+The emitter resistors of 0.976 um length put the rppd PCell off the 5 nm grid, so they
+are 0.975 um long in the schematic and the layout. Single-finger HV devices closer than
+0.86 um in thick oxide break TGO.e, which sets the DAC's unit pitch at 6.1 um, and an
+ntap1 PCell inside the PMOS thick oxide breaks NW.e1, so the well taps are painted as HV
+taps. The collector switch S5 and the VBB switch S1 are drawn in 8 and 2 fingers (now
+also in the schematic), so that no 0.16 um source or drain strip carries more than the
+kit's 1 mA/um of Metal1.
+
+5. Layout of the bias side
+==========================
+
+The bias generator, the DAC and the replica are drawn as one block, vartwa_biasgen
+(160 um by 88.2 um), whose schematic is the subcircuit in ``design/spice/vartwa_biasgen.spice``
+over the three leaves. One block is needed because the matched devices belong to
+different leaves: the four reference HBTs and the replica's four common-emitter and four
+cascode HBTs sit in one row of shared substrate rings, in the order R E C C E R R E C C E
+R, so that each kind is centred on the middle, with their 129 ohm emitter resistors below
+them. The DAC's legs, the always-on leg and the IREF diode are 0.86 um by 4 um unit
+fingers in a point-symmetric array of four rows with a dummy at each end of every row.
+The three leaf scripts draw the DAC array, the PMOS mirror with the VCAS divider, and the
+replica's switches. The block's script draws the matched row, RBR, the two MIM
+capacitors and the wiring between the parts, and the flat extraction of the whole block
+is compared with the subcircuit by LVS.
+
+Signals run on Metal1 and Metal2. Metal3 carries VSS only, as a plane with slits over
+the DAC and the matched row, so the core's ground plane can be drawn over the block. The
+two MIM top plates come down to Metal2 through stacks, and the plane must keep clear of
+their Metal3 and Metal4 pads, 2 um squares centred at (131, 44) for VCAS and (143.5,
+18.5) for CBR. The wires that carry DC are sized to the kit's current densities (1 mA/um
+on Metal1, 2 mA/um on Metal2 to Metal5, 0.4 mA a via): 2.4 um for the VCC bus, 1.2 and
+1.0 um for VBB, 1.0 um for MID, COL and IREP, and 0.6 um for each HBT's collector and
+emitter.
+
+The block's pins are listed below, in its own coordinates with the origin at the lower
+left corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Layer
+     - Label (um)
+     - Edge
+   * - VCC
+     - Metal2, bus from x = 1 to 157, y = 85.8 to 88.2
+     - (61.0, 88.0)
+     - top
+   * - VBB
+     - Metal2
+     - (0.2, 72.5)
+     - left
+   * - IREF
+     - Metal2
+     - (1.0, 0.2)
+     - bottom
+   * - TRIM0, TRIM1, TRIM2, TRIM3
+     - Metal2
+     - (80.97, 0.2), (83.97, 0.2), (86.97, 0.2), (90.38, 0.2)
+     - bottom
+   * - TEST
+     - Metal2
+     - (159.8, 65.4)
+     - right
+   * - IREP
+     - Metal2
+     - (159.8, 54.5)
+     - right
+   * - VCAS
+     - Metal2
+     - (159.8, 79.0)
+     - right
+   * - VSS
+     - Metal3
+     - (10.5, 52.5), (40.5, 52.5), (70.5, 52.5), (50.5, 30.5)
+     - plane from x = 2.8 to 96.4, y = 6 to 67.8
+
+The block is signed off by ``signoff run signoff/vartwa_biasgen.toml`` (DRC, LVS,
+extraction with wiring resistance, and rows on the replica current and the trim span
+from ``benches/biasgen.sp``). On the extraction the replica reads 1.69 mA (typ),
+1.50 mA (slow) and 1.88 mA (fast) at code 7 with VBB unloaded, and codes 0 and 15 give
+0.687 to 0.689 and 1.350 to 1.354 of it.

@@ -148,7 +148,7 @@ Nx=1
 }
 C {sg13g2_pr/rppd.sym} 780 170 0 0 {name=RR1
 w=2.5u
-l=0.976u
+l=0.975u
 model=rppd
 body=VSS
 spiceprefix=X
@@ -162,7 +162,7 @@ Nx=1
 }
 C {sg13g2_pr/rppd.sym} 980 170 0 0 {name=RR2
 w=2.5u
-l=0.976u
+l=0.975u
 model=rppd
 body=VSS
 spiceprefix=X
@@ -218,7 +218,7 @@ Nx=1
 }
 C {sg13g2_pr/rppd.sym} 1180 170 0 0 {name=RR3
 w=2.5u
-l=0.976u
+l=0.975u
 model=rppd
 body=VSS
 spiceprefix=X
@@ -234,7 +234,7 @@ Nx=1
 }
 C {sg13g2_pr/rppd.sym} 1380 170 0 0 {name=RR4
 w=2.5u
-l=0.976u
+l=0.975u
 model=rppd
 body=VSS
 spiceprefix=X

@@ -12,15 +12,15 @@ T {4 um: VCAS pass to the
 replica cascode base} 650 -180 0 0 0.25 0.25 {}
 T {200 fF: replica cascode
 base bypass} 740 50 0 0 0.25 0.25 {}
-T {10 um: VBB pass switch} 650 180 0 0 0.25 0.25 {}
+T {10 um in 2 fingers: VBB pass switch} 650 180 0 0 0.25 0.25 {}
 T {1623 ohm: about the
 cells' base-current
 drop} 700 260 0 0 0.25 0.25 {}
 T {Q2A..Q2D: cascode, one emitter each} 880 -160 0 0 0.25 0.25 {}
 T {Q1A..Q1D: one emitter each, four repeated instances make a half-size replica of the cell
 RE1A..RE1D: 129 ohm each, 8 x the cell's 16.1 ohm} 880 470 0 0 0.25 0.25 {}
-T {40 um: collector switch to IREP,
-bulk on IREP} 1910 -190 0 0 0.25 0.25 {}
+T {40 um in 8 fingers: collector
+switch to IREP, bulk on IREP} 1910 -190 0 0 0.25 0.25 {}
 T {S2, S4, S6, S7, 1 um: standby
 pull-downs on RB, CBR, COL, MID.
 With TEST low every replica HBT
@@ -165,7 +165,7 @@ spiceprefix=X
 C {sg13g2_pr/sg13_hv_nmos.sym} 560 200 0 0 {name=S1
 l=0.45u
 w=10u
-ng=1
+ng=2
 m=1
 model=sg13_hv_nmos
 spiceprefix=X
@@ -194,7 +194,7 @@ Nx=1
 }
 C {sg13g2_pr/rppd.sym} 920 290 0 0 {name=RE1A
 w=2.5u
-l=0.976u
+l=0.975u
 model=rppd
 body=VSS
 spiceprefix=X
@@ -208,7 +208,7 @@ Nx=1
 }
 C {sg13g2_pr/rppd.sym} 1120 290 0 0 {name=RE1B
 w=2.5u
-l=0.976u
+l=0.975u
 model=rppd
 body=VSS
 spiceprefix=X
@@ -222,7 +222,7 @@ Nx=1
 }
 C {sg13g2_pr/rppd.sym} 1320 290 0 0 {name=RE1C
 w=2.5u
-l=0.976u
+l=0.975u
 model=rppd
 body=VSS
 spiceprefix=X
@@ -236,7 +236,7 @@ Nx=1
 }
 C {sg13g2_pr/rppd.sym} 1520 290 0 0 {name=RE1D
 w=2.5u
-l=0.976u
+l=0.975u
 model=rppd
 body=VSS
 spiceprefix=X
@@ -288,7 +288,7 @@ spiceprefix=X
 C {sg13g2_pr/sg13_hv_pmos.sym} 1800 -160 0 0 {name=S5
 l=0.45u
 w=40u
-ng=4
+ng=8
 m=1
 model=sg13_hv_pmos
 spiceprefix=X
