@@ -65,12 +65,8 @@ set pitch 5.8
 set x0    9.0
 set yq    64.0
 
-set upper(R) VBB_G
-set upper(E) MID
-set upper(C) COL
-set lower(R) BR
-set lower(E) RB
-set lower(C) CBR
+array set upper {R VBB_G  E MID  C COL}
+array set lower {R BR     E RB   C CBR}
 array set track {
     VBB_G 68.6  MID 69.85  COL 71.1  VBB 72.5
     BR 59.4  RB 58.4  CBR 57.4  MID_LOW 56.1  VBB_S 54.4
@@ -113,7 +109,6 @@ for {set side 0} {$side <= 12} {incr side} {
 }
 
 # emitter resistors' ground ends
-set right [expr {$x0 + 11 * $pitch + 3.35}]
 rect metal1 [expr {$x0 - 1.3}] [expr {$yq - 11.4}] [expr {$x0 + 11 * $pitch + 1.3}] [expr {$yq - 10.35}]
 
 # group tracks
@@ -156,7 +151,7 @@ via 2.0 $track(VBB)
 
 # The replica's base path starts from VBB at RBR, where the pin and the
 # reference bases take it, on a line of its own. Taken from the far end of
-# the reference collectors' track it read 3 % high against the cells.
+# the reference collectors' track it would read 3 % high against the cells.
 rect metal1 2.48 70.01 3.2 70.31
 rect metal1 2.9 $track(VBB_S) 3.2 70.31
 via 3.05 $track(VBB_S)
@@ -181,7 +176,8 @@ rect metal5 136.5 5.0 142.0 10.0
 vias {3 4} 97.25 6.25 98.95 38.25
 rect metal3 96.0 6.0 99.2 38.5
 
-foreach {name x y top} {cv 131.0 44.0 40.5 cbr 143.5 18.5 15.5} {
+# top-plate stacks of CV and CBR
+foreach {x y top} {131.0 44.0 40.5 143.5 18.5 15.5} {
     rect metal6 [expr {$x - 1.0}] [expr {$top - 0.5}] [expr {$x + 1.0}] [expr {$y + 1.0}]
     rect metal5 [expr {$x - 1.0}] [expr {$y - 1.0}] [expr {$x + 1.0}] [expr {$y + 1.0}]
     rect via5 [expr {$x - 0.5}] [expr {$y - 0.5}] [expr {$x + 0.5}] [expr {$y + 0.5}]
