@@ -1,5 +1,5 @@
 # ------------------------------------------------------------------------------
-# test_bench.py    Bench settings, HBT netlist walk and the trim re-read check
+# test_bench.py    Bench settings, HBT netlist walk, ramp peaks, drift and re-read
 # ------------------------------------------------------------------------------
 
 import os
@@ -10,6 +10,7 @@ from pathlib import Path
 import pytest
 
 from vartwa import bench
+from vartwa.measure import MeasureError
 from vartwa.ngspice import SimulationError
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -52,9 +53,9 @@ def test_series_line_form_uses_the_product_netlist(corner):
 
 def test_skin_line_form_swaps_every_line_inductor(corner, monkeypatch):
     monkeypatch.setenv("VARTWA_LINE_INDUCTOR", "skin")
-    inductors, core, copy = bench.macro(corner)
+    *product, copy = bench.macro(corner)
     text = copy.read_text()
-    assert (inductors, core) == (bench.INDUCTORS, bench.CORE) and copy.parent == corner
+    assert product == bench.MACRO[:-1] and copy.parent == corner
     assert len(re.findall(r"(?m)^XL[GD]\d .* vartwa_lline_skin l=", text)) == 14
     assert not re.search(r"vartwa_lline(?!_skin)", text)
     assert "XCH   VCC DT vartwa_choke" in text
@@ -89,6 +90,44 @@ def test_walk_without_top_cell_fails(tmp_path):
 def test_walk_of_missing_file_fails():
     with pytest.raises(OSError):
         bench.hbts([CASES / "absent.spice"])
+
+
+# ---------------------------------------------------------------- ramp peaks and drift
+RAMP = {"c": [0.5, 1.2, 2.4, 1.0], "e": [0.1, 0.2, 0.4, 0.1], "b": [0.0, 0.5, 0.9, 0.8]}
+
+
+def test_ramp_peak_is_the_largest_collector_emitter_difference():
+    peaks = bench.ramp_peaks([("xq1", "c", "b", "e"), ("xq2", "b", "c", "0")],
+                             lambda node: [0.0] * 4 if node == "0" else RAMP[node])
+    assert peaks == pytest.approx({"xq1": 2.0, "xq2": 0.9})
+
+
+def test_ramp_peak_keeps_the_sign_of_collector_less_emitter():
+    peaks = bench.ramp_peaks([("xq1", "e", "b", "c")], RAMP.get)
+    assert peaks["xq1"] == pytest.approx(-0.4)
+
+
+@pytest.mark.parametrize("trace", [[], [0.0, float("nan")], ["0.1", "0.2"]])
+def test_ramp_peak_of_a_garbled_trace_fails(trace):
+    with pytest.raises(MeasureError):
+        bench.ramp_peaks([("xq1", "c", "b", "e")], lambda node: trace if node == "c" else [0.0, 0.0])
+
+
+def test_ramp_peak_without_devices_fails():
+    with pytest.raises(MeasureError):
+        bench.ramp_peaks([], RAMP.get)
+
+
+def test_drift_is_the_change_in_percent():
+    assert bench.drift_pct(3.5e-3, 3.37e-3) == pytest.approx(3.857566, rel=1e-6)
+    assert bench.drift_pct(2.0, 1.0) == pytest.approx(100.0)
+    assert bench.drift_pct(0.96, 1.0) == pytest.approx(-4.0)
+
+
+@pytest.mark.parametrize("current, reference", [(1.0, 0.0), (-1.0, 1.0), (float("nan"), 1.0), ("1", 1.0)])
+def test_drift_of_a_garbled_current_fails(current, reference):
+    with pytest.raises(MeasureError):
+        bench.drift_pct(current, reference)
 
 
 # ---------------------------------------------------------------- re-read check
@@ -132,8 +171,8 @@ def test_reread_of_a_netlist_with_one_cell_fewer_fails(environment):
     run = bench.Bench("RSRC rfin 0 50\nRLOAD rfout 0 50")
     run.trim()
     fewer = environment / "vartwa_fewer.spice"
-    fewer.write_text("\n".join(line for line in bench.MACRO[1].read_text().split("\n") if not line.startswith("XC6 ")))
-    run.session.load(run.deck.replace(str(bench.MACRO[1]), str(fewer)))
+    fewer.write_text("\n".join(line for line in bench.CORE.read_text().split("\n") if not line.startswith("XC6 ")))
+    run.session.load(run.deck.replace(str(bench.CORE), str(fewer)))
     with pytest.raises(SimulationError):
         run.reread()
 

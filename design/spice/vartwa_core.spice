@@ -23,8 +23,6 @@ XCT   DT VSS          vartwa_cterm
 XDMP  D6 DOUT VSS     vartwa_damp
 
 * ---------------------------------------------------------------- bias, trim and replica
-XBIAS VCC VSS IREF ISUM VBB VCAS              vartwa_bias
-XDAC  IREF ISUM TRIM3 TRIM2 TRIM1 TRIM0 VSS   vartwa_dac
-XREP  VCC VSS VBB VCAS TEST IREP              vartwa_replica
+XBG   VCC VSS IREF TRIM3 TRIM2 TRIM1 TRIM0 TEST IREP VBB VCAS vartwa_biasgen
 
 .ends vartwa_core
