@@ -30,7 +30,7 @@ build/netlist/%.spice: design/xschem/%.sch
 # Each drawn cell has one Magic script under layout/, run in build/layout.
 # Kit devices come from KLayout's PCells through layout/pcells.py.
 MAGICRC      := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
-LAYOUT_CELLS := vartwa_cell vartwa_bterm vartwa_cterm vartwa_dcblock vartwa_damp vartwa_dac vartwa_bias vartwa_replica vartwa_biasgen
+LAYOUT_CELLS := vartwa_cell vartwa_bterm vartwa_cterm vartwa_dcblock vartwa_damp vartwa_dac vartwa_bias vartwa_replica vartwa_biasgen vartwa_core
 LAYOUTS      := $(LAYOUT_CELLS:%=build/layout/%.mag)
 
 layout: $(LAYOUTS)
@@ -40,7 +40,17 @@ build/layout/%.mag: layout/%.tcl layout/pcells.py
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../$< > $*.log 2>&1 < /dev/null
 	@test -s $@ || { tail -20 build/layout/$*.log; exit 1; }
 
-LAYOUT_CELLS := vartwa_cell vartwa_bterm vartwa_cterm vartwa_dcblock vartwa_damp vartwa_dac vartwa_bias vartwa_replica vartwa_biasgen
+# The core places every drawn leaf; the bias side's parts are subcells of vartwa_biasgen.
+build/layout/vartwa_biasgen.mag: build/layout/vartwa_dac.mag build/layout/vartwa_bias.mag build/layout/vartwa_replica.mag
+build/layout/vartwa_core.mag: $(filter-out build/layout/vartwa_core.mag,$(LAYOUTS))
+
+# The committed picture beside each script; remade with `make pictures`.
+pictures: $(LAYOUT_CELLS:%=layout/%.png)
+
+layout/%.png: build/layout/%.mag layout/picture.py
+	cd build/layout && printf 'load %s\ngds write %s.gds\nquit -noprompt\n' $* $* | magic -dnull -noconsole -rcfile $(MAGICRC) > $*.gds.log 2>&1
+	@test -s build/layout/$*.gds || { tail -20 build/layout/$*.gds.log; exit 1; }
+	klayout -zz -r layout/picture.py -rd gds=build/layout/$*.gds -rd png=$@
 
 # ---------------------------------------------------------------- tests
 test: netlists

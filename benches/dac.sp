@@ -1,4 +1,4 @@
-* dac.sp    Trim DAC transfer over codes 0 to 15
+* dac.sp    Trim transfer over codes 0 to 15, read at the replica
 
 * vdd and iref come from the corner alone, so a corner without iref stops the run.
 .param b3=0 b2=0 b1=0 b0=0
@@ -9,10 +9,31 @@ VT3   trim3 0 {b3*vdd}
 VT2   trim2 0 {b2*vdd}
 VT1   trim1 0 {b1*vdd}
 VT0   trim0 0 {b0*vdd}
-VSUM  isumb isumd 0
+VTEST test  0 {vdd}
+VIREP irep  0 2.5
 
-XBIAS vcc 0 iref isumb vbb vcas vartwa_bias
-XDAC  iref isumd trim3 trim2 trim1 trim0 0 vartwa_dac
+* DC paths of the lines: the base taps join through the line inductors, the
+* collector taps reach the supply through the choke.
+VCH   vcc dt 0
+RD1   dt d1 1m
+RD2   dt d2 1m
+RD3   dt d3 1m
+RD4   dt d4 1m
+RD5   dt d5 1m
+RD6   dt d6 1m
+RDO   dt dout 1m
+RG0   g0 g1 1m
+RG1   g1 g2 1m
+RG2   g2 g3 1m
+RG3   g3 g4 1m
+RG4   g4 g5 1m
+RG5   g5 g6 1m
+RG6   g6 gt 1m
+RIN   rfin  0 50
+ROUT  rfout 0 50
+
+XDUT rfin rfout g0 g1 g2 g3 g4 g5 g6 gt dt d1 d2 d3 d4 d5 d6 dout vcc 0 iref
++ trim3 trim2 trim1 trim0 test irep vartwa_core
 
 .control
 let current = vector(16)
@@ -27,7 +48,7 @@ foreach b3 0 1
         alterparam b0=$b0
         reset
         op
-        let current[code] = i(vsum)
+        let current[code] = -i(virep)
         let code = code + 1
       end
     end
@@ -40,8 +61,8 @@ let dac_span_high = current[15] / nominal
 let dac_step_max = maximum(steps)
 let dac_step_min = minimum(steps)
 let dac_monotonic = dac_step_min gt 0
-let dac_nominal_ua = nominal * 1e6
-print dac_span_low dac_span_high dac_step_max dac_step_min dac_monotonic dac_nominal_ua
+let dac_nominal_ma = nominal * 1e3
+print dac_span_low dac_span_high dac_step_max dac_step_min dac_monotonic dac_nominal_ma
 .endc
 
 .end

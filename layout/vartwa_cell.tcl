@@ -11,7 +11,7 @@ source ../../layout/common.tcl
 # ---------------------------------------------------------------- kit devices
 set devices [list \
     "${leaf}_npn npn13G2 Nx=8" \
-    "${leaf}_rb rppd w=10u l=1.590u b=0" \
+    "${leaf}_rb rppd w=10u l=1.200u b=0" \
     "${leaf}_re rppd w=20u l=0.975u b=0" \
     "${leaf}_rcb rppd w=1u l=1.590u b=0" \
     "${leaf}_rdmp rppd w=20u l=0.565u b=0" \
@@ -51,7 +51,7 @@ stack 1 6 1.4 13.6 4.8 17.0
 rect metal1 4.6 13.9 6.6 14.3
 
 # ---------------------------------------------------------------- base node BI
-rect metal1 6.5 16.15 16.3 19.3
+rect metal1 6.5 15.73 16.3 19.3
 
 # ---------------------------------------------------------------- emitter E
 rect metal2 1.42 12.55 21.38 13.2

@@ -92,6 +92,36 @@ def test_walk_of_missing_file_fails():
         bench.hbts([CASES / "absent.spice"])
 
 
+# ---------------------------------------------------------------- cell and replica devices
+def cell_list(names):
+    return [(f"xdut.xcore.{name}", f"xdut.xcore.c{index}", "b", "e") for index, name in enumerate(names)]
+
+
+@pytest.mark.parametrize("form", ["xc{}.xq1", "xc{}_xq1"])
+def test_cell_devices_in_cell_order_in_either_netlist(form):
+    names = [form.format(cell) for cell in (3, 1, 2, 6, 5, 4)] + ["xc1.xq2", "xbg_x233"]
+    found = bench.cell_devices(cell_list(names), "xq1")
+    assert found == [f"xdut.xcore.{form.format(cell)}" for cell in range(1, 7)]
+
+
+def test_cell_devices_with_a_cell_missing_fail():
+    with pytest.raises(SimulationError):
+        bench.cell_devices(cell_list([f"xc{cell}.xq1" for cell in range(1, 6)]), "xq1")
+
+
+def test_cell_devices_do_not_take_the_core_for_a_cell():
+    names = [f"xc{cell}.xq1" for cell in range(1, 7)] + ["xcore.xq1"]
+    assert len(bench.cell_devices(cell_list(names), "xq1")) == 6
+
+
+def test_replica_devices_are_found_by_their_nodes():
+    devices = [("x1", "xdut.xcore.xbg_xrep_mid", "b", "e"), ("x2", "xdut.xcore.xc1_mid", "b", "e"),
+               ("x3", "c", "xdut.xcore.xbg.xrep.rb", "e")]
+    assert [path for path, *_nodes in bench.replica_devices(devices)] == ["x1", "x3"]
+    with pytest.raises(SimulationError):
+        bench.replica_devices(devices[1:2])
+
+
 # ---------------------------------------------------------------- ramp peaks and drift
 RAMP = {"c": [0.5, 1.2, 2.4, 1.0], "e": [0.1, 0.2, 0.4, 0.1], "b": [0.0, 0.5, 0.9, 0.8]}
 
@@ -144,7 +174,8 @@ def kit_header(folder, seed):
 @pytest.fixture
 def environment(tmp_path, monkeypatch):
     cells = sorted((ROOT / "build/netlist").glob("vartwa_*.spice"))
-    if not cells or not MODELS.is_dir():
+    cells += [ROOT / "design/spice/vartwa_biasgen.spice", ROOT / "design/spice/vartwa_core.spice"]
+    if len(cells) < 3 or not MODELS.is_dir():
         pytest.fail("the leaf netlists (make netlists) and the kit's models are needed")
     netlist = tmp_path / "cells.spice"
     netlist.write_text("\n".join(path.read_text() for path in cells))
@@ -170,9 +201,10 @@ def test_reread_of_the_same_netlist_passes(environment, capsys):
 def test_reread_of_a_netlist_with_one_cell_fewer_fails(environment):
     run = bench.Bench("RSRC rfin 0 50\nRLOAD rfout 0 50")
     run.trim()
+    netlist = environment / "cells.spice"
     fewer = environment / "vartwa_fewer.spice"
-    fewer.write_text("\n".join(line for line in bench.CORE.read_text().split("\n") if not line.startswith("XC6 ")))
-    run.session.load(run.deck.replace(str(bench.CORE), str(fewer)))
+    fewer.write_text("\n".join(line for line in netlist.read_text().split("\n") if not line.startswith("XC6 ")))
+    run.session.load(run.deck.replace(str(netlist), str(fewer)))
     with pytest.raises(SimulationError):
         run.reread()
 

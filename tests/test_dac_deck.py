@@ -1,5 +1,5 @@
 # ------------------------------------------------------------------------------
-# test_dac_deck.py    The DAC deck takes IREF from the corner alone
+# test_dac_deck.py    The trim deck takes IREF from the corner alone
 # ------------------------------------------------------------------------------
 
 import os
@@ -13,7 +13,8 @@ from vartwa.ngspice import start_up
 
 ROOT   = Path(__file__).resolve().parent.parent
 MODELS = Path(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2/libs.tech/ngspice/models")
-CELLS  = [ROOT / "build/netlist/vartwa_bias.spice", ROOT / "build/netlist/vartwa_dac.spice"]
+CELLS  = [*sorted((ROOT / "build/netlist").glob("vartwa_*.spice")),
+          ROOT / "design/spice/vartwa_biasgen.spice", ROOT / "design/spice/vartwa_core.spice"]
 
 
 def run_deck(folder, params):
@@ -33,8 +34,8 @@ def run_deck(folder, params):
     return result.returncode, result.stdout + result.stderr
 
 
-def nominal_ua(log):
-    match = re.search(r"^dac_nominal_ua\s*=\s*(\S+)", log, re.M)
+def nominal_ma(log):
+    match = re.search(r"^dac_nominal_ma\s*=\s*(\S+)", log, re.M)
     assert match, log[-2000:]
     return float(match[1])
 
@@ -43,14 +44,14 @@ def test_deck_without_iref_stops(tmp_path):
     status, log = run_deck(tmp_path, {"vdd": 2.5})
     assert status != 0
     assert "Undefined parameter [iref]" in log
-    assert "dac_nominal_ua" not in log
+    assert "dac_nominal_ma" not in log
 
 
 def test_deck_follows_the_corner_iref(tmp_path):
     status, log = run_deck(tmp_path, {"vdd": 2.5, "iref": 100e-6})
     assert status == 0
-    typical = nominal_ua(log)
-    assert typical == pytest.approx(99.8, abs=1.0)
+    typical = nominal_ma(log)
+    assert typical == pytest.approx(1.67, abs=0.1)
     status, log = run_deck(tmp_path, {"vdd": 2.5, "iref": 90e-6})
     assert status == 0
-    assert nominal_ua(log) == pytest.approx(0.9 * typical, rel=0.01)
+    assert nominal_ma(log) == pytest.approx(0.9 * typical, rel=0.02)

@@ -15,10 +15,8 @@ from .ngspice import Session, SimulationError
 
 ROOT = Path(__file__).resolve().parent.parent
 INDUCTORS = ROOT / "design/spice/vartwa_inductors.spice"
-CORE      = ROOT / "design/spice/vartwa_core.spice"
-BIASGEN   = ROOT / "design/spice/vartwa_biasgen.spice"
 TOP       = ROOT / "design/spice/vartwa.spice"
-MACRO     = [INDUCTORS, BIASGEN, CORE, TOP]
+MACRO     = [INDUCTORS, TOP]
 
 # ---------------------------------------------------------------- settings
 IREF_RANGE   = (1e-6, 1e-3)     # A, catches a value given in uA
@@ -42,6 +40,7 @@ TONE_HZ    = 10e9
 P1DB_HZ    = 5e9
 SOURCE_OHM = 50.0
 CELLS      = 6
+PORTS      = "rfin rfout vcc 0 iref trim3 trim2 trim1 trim0 test irep".split()
 
 
 class SettingError(ValueError):
@@ -78,7 +77,7 @@ def macro(folder):
         raise SettingError(f"the line inductors of {TOP.name} could not all be swapped")
     copy = Path(folder, f"vartwa_{form}.spice")
     copy.write_text(text)
-    return [INDUCTORS, BIASGEN, CORE, copy]
+    return [INDUCTORS, copy]
 
 
 class Bench:
@@ -158,7 +157,7 @@ class Bench:
 
     def cell_current(self):
         """Mean collector current of the gain cells' common-emitter devices, from an operating point."""
-        names = [f"@q.xdut.xcore.xc{cell}.xq1.qnpn13g2[ic]" for cell in range(1, CELLS + 1)]
+        names = [f"@q.{path}.qnpn13g2[ic]" for path in cell_devices(hbts(self.netlists, ports=PORTS), "xq1")]
         self.save(*names)
         self.session.command("op")
         currents = [self.session.value(name) for name in names]
@@ -281,6 +280,28 @@ def hbts(paths, top="vartwa", instance="xdut", ports=None):
     return found
 
 
+# The schematic keeps the hierarchy (xcore.xc1.xq1) and the extraction
+# flattens it (xcore.xc1_xq1); both keep the cells' device names.
+def cell_devices(devices, device):
+    """Paths of one device of every gain cell, in cell order."""
+    found = {}
+    for path, *_nodes in devices:
+        match = re.search(rf"\.xc(\d+)[._]{device}$", path)
+        if match:
+            found[int(match.group(1))] = path
+    if sorted(found) != list(range(1, CELLS + 1)):
+        raise SimulationError(f"{device} found in cells {sorted(found)}, not in cells 1 to {CELLS}")
+    return [found[cell] for cell in sorted(found)]
+
+
+def replica_devices(devices):
+    """The replica's HBTs, found by their nodes, which keep its name in both netlists."""
+    found = [device for device in devices if any("xrep" in node for node in device[1:])]
+    if not found:
+        raise SimulationError("no replica HBT in the netlists")
+    return found
+
+
 def samples(values, name):
     array = np.asarray(values)
     if array.dtype.kind not in "iuf" or array.size == 0 or not np.all(np.isfinite(array)):
@@ -312,8 +333,7 @@ def run_dc():
     ramp = 1e-6
     bench = Bench("RSRC rfin 0 50\nRLOAD rfout 0 50", extra=f"pwl(0 0 {ramp} {float(os.environ['SIGNOFF_VDD'])})")
     bench.trim()
-    ports = "rfin rfout vcc 0 iref trim3 trim2 trim1 trim0 test irep".split()
-    devices = hbts(bench.netlists, ports=ports)
+    devices = hbts(bench.netlists, ports=PORTS)
     nodes = sorted({node for device in devices for node in device[1:] if node != "0"})
     bench.save("i(vcc)", "i(virep)", "v(iref)", *(f"v({node})" for node in nodes))
     bench.session.command("option method=gear")
@@ -340,7 +360,7 @@ def run_dc():
     vce = {path: volts(c) - volts(e) for path, c, b, e in devices}
     vbc = {path: volts(b) - volts(c) for path, c, b, e in devices}
     worst = max(vce, key=vce.get)
-    rf = {path: value for path, value in vce.items() if re.search(r"\.xc\d+\.", path)}
+    rf = {path: vce[path] for device in ("xq1", "xq2") for path in cell_devices(devices, device)}
     report(power_mw=power * 1e3, vce_max_v=vce[worst], hbt_count=len(devices),
            vce_min_rf_v=min(rf.values()), vbc_max_v=max(vbc.values()),
            iref_pin_v=volts("iref"), iref_headroom_v=bench.vdd - volts("iref"))
@@ -348,8 +368,8 @@ def run_dc():
     print(f"vbc_max_device: {max(vbc, key=vbc.get)}")
     for cell in range(1, CELLS + 1):
         report(**{f"collector{cell}_v": volts(f"xdut.d{cell}")})
-    report(**{f"replica_vce{index}_v": value for index, value in
-              enumerate(value for path, value in sorted(vce.items()) if ".xrep." in path)})
+    report(**{f"replica_vce{index}_v": vce[path] for index, (path, *_nodes) in
+              enumerate(sorted(replica_devices(devices)))})
 
     quiet = bench.cell_current()
     bench.session.command(f"alter vtest dc={bench.vdd}")

@@ -14,8 +14,9 @@ cascode base bypass with damping} 480 120 0 1 0.25 0.25 {}
 T {cascode, same size as Q1} 690 30 0 0 0.25 0.25 {}
 T {114 fF: pads the collector node to about
 151 fF with the drawn wiring (17 fF)} 860 -70 0 0 0.25 0.25 {}
-T {48 ohm: keeps mu above 1
-near the line cutoff} 360 230 0 0 0.25 0.25 {}
+T {38 ohm: keeps mu above 1 near the
+line cutoff at code 15 (fast); 30 ohm
+does not} 360 230 0 0 0.25 0.25 {}
 T {103 fF: pads the base node to about 157 fF with the drawn wiring (13 fF)} 160 440 0 0 0.25 0.25 {}
 T {8 emitters: 3.37 mA cell current
 at 0.42 mA per emitter} 750 280 0 0 0.25 0.25 {}
@@ -54,7 +55,7 @@ m=1
 spiceprefix=X}
 C {sg13g2_pr/rppd.sym} 420 300 3 0 {name=RB
 w=10u
-l=1.590u
+l=1.200u
 model=rppd
 body=VSS
 spiceprefix=X
