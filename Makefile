@@ -35,7 +35,7 @@ LAYOUTS      := $(LAYOUT_CELLS:%=build/layout/%.mag)
 
 layout: $(LAYOUTS)
 
-build/layout/%.mag: layout/%.tcl layout/pcells.py
+build/layout/%.mag: layout/%.tcl layout/common.tcl layout/pcells.py
 	@mkdir -p build/layout
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../$< > $*.log 2>&1 < /dev/null
 	@test -s $@ || { tail -20 build/layout/$*.log; exit 1; }

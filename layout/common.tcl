@@ -23,6 +23,27 @@ proc stack {low high x1 y1 x2 y2} {
     }
 }
 
+# One cut of each listed via level on 0.42 um pads of the metals it joins,
+# two cuts one above the other where cuts = 2.
+proc via {x y {levels 1} {cuts 1}} {
+    set half [expr {$cuts == 2 ? 0.33 : 0.13}]
+    foreach level $levels {
+        set upper [expr {$level + 1}]
+        rect "metal$level metal$upper" [expr {$x - 0.21}] [expr {$y - $half - 0.08}] [expr {$x + 0.21}] [expr {$y + $half + 0.08}]
+        rect via$level [expr {$x - 0.13}] [expr {$y - $half}] [expr {$x + 0.13}] [expr {$y + $half}]
+    }
+}
+
+# Cut region x1 y1 x2 y2 of each listed via level, with both metals 0.08 um
+# beyond it.
+proc vias {levels x1 y1 x2 y2} {
+    foreach level $levels {
+        set upper [expr {$level + 1}]
+        rect "metal$level metal$upper" [expr {$x1 - 0.08}] [expr {$y1 - 0.08}] [expr {$x2 + 0.08}] [expr {$y2 + 0.08}]
+        rect via$level $x1 $y1 $x2 $y2
+    }
+}
+
 proc place {name x y} {
     box values $x $y $x $y
     getcell $name child 0 0

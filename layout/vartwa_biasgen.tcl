@@ -4,51 +4,17 @@
 
 set leaf vartwa_biasgen
 
-proc rect {layers x1 y1 x2 y2} {
-    box values $x1 $y1 $x2 $y2
-    foreach layer $layers { paint $layer }
-}
-
-proc place {name x y} {
-    box values $x $y $x $y
-    getcell $name child 0 0
-}
-
-# Cut region x1 y1 x2 y2 of each listed via level, with both metals 0.08 um
-# beyond it.
-proc vias {levels x1 y1 x2 y2} {
-    foreach level $levels {
-        set upper [expr {$level + 1}]
-        rect "metal$level metal$upper" [expr {$x1 - 0.08}] [expr {$y1 - 0.08}] [expr {$x2 + 0.08}] [expr {$y2 + 0.08}]
-        rect via$level $x1 $y1 $x2 $y2
-    }
-}
-
-proc via {x y {levels 1}} {
-    vias $levels [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
-}
+source ../../layout/common.tcl
 
 # ---------------------------------------------------------------- kit devices
-set devices [join [list \
+set devices [list \
     "${leaf}_npn npn13G2 Nx=1" \
     "${leaf}_re rppd w=2.5u l=0.975u b=0" \
     "${leaf}_ptap ptap1 w=0.5u l=5u" \
     "${leaf}_rbr rppd w=1u l=10.2u b=0" \
     "${leaf}_cv cmim w=36.5u l=36.5u" \
-    "${leaf}_cbr cmim w=11.5u l=11.5u"] {; }]
-exec env KLAYOUT_PATH=$env(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz \
-    -r ../../layout/pcells.py -rd out=${leaf}_dev.gds -rd devices=$devices
-
-# A .mag left by an earlier run would be loaded and painted over.
-foreach old [glob -nocomplain ${leaf}.mag ${leaf}_npn.mag ${leaf}_re.mag ${leaf}_ptap.mag \
-        ${leaf}_rbr.mag ${leaf}_cv.mag ${leaf}_cbr.mag] {
-    file delete $old
-}
-
-gds readonly true
-gds rescale false
-gds read ${leaf}_dev.gds
-load $leaf -silent
+    "${leaf}_cbr cmim w=11.5u l=11.5u"]
+devices $leaf $devices
 
 # ---------------------------------------------------------------- parts
 place vartwa_dac      3.0 25.0
@@ -242,9 +208,5 @@ foreach {x y} {10 52 40 52 70 52 50 30} {
 }
 
 # ---------------------------------------------------------------- save
-save $leaf
-foreach device {npn re ptap rbr cv cbr} {
-    load ${leaf}_$device
-    save ${leaf}_$device
-}
+finish $leaf {npn re ptap rbr cv cbr}
 quit -noprompt

@@ -4,43 +4,17 @@
 
 set leaf vartwa_dac
 
-proc rect {layers x1 y1 x2 y2} {
-    box values $x1 $y1 $x2 $y2
-    foreach layer $layers { paint $layer }
-}
-
-proc place {name x y} {
-    box values $x $y $x $y
-    getcell $name child 0 0
-}
-
-# One cut of each listed via level, on 0.42 um pads of the metals it joins.
-proc via {x y {levels 1}} {
-    foreach level $levels {
-        set upper [expr {$level + 1}]
-        rect "metal$level metal$upper" [expr {$x - 0.21}] [expr {$y - 0.21}] [expr {$x + 0.21}] [expr {$y + 0.21}]
-        rect via$level [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
-    }
-}
+source ../../layout/common.tcl
 
 # ---------------------------------------------------------------- kit devices
-set devices [join [list \
+set devices [list \
     "${leaf}_unit nmosHV w=0.86u l=4u ng=1" \
     "${leaf}_s0 nmosHV w=2u l=0.45u ng=1" \
     "${leaf}_s1 nmosHV w=4u l=0.45u ng=1" \
     "${leaf}_s2 nmosHV w=8u l=0.45u ng=1" \
     "${leaf}_s3 nmosHV w=16u l=0.45u ng=2" \
-    "${leaf}_tap ptap1 w=88u l=1u"] {; }]
-exec env KLAYOUT_PATH=$env(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz \
-    -r ../../layout/pcells.py -rd out=${leaf}_dev.gds -rd devices=$devices
-
-# A .mag left by an earlier run would be loaded and painted over.
-foreach old [glob -nocomplain ${leaf}.mag ${leaf}_*.mag] { file delete $old }
-
-gds readonly true
-gds rescale false
-gds read ${leaf}_dev.gds
-load $leaf -silent
+    "${leaf}_tap ptap1 w=88u l=1u"]
+devices $leaf $devices
 
 # ---------------------------------------------------------------- unit array
 # Unit fingers of 0.86 um / 4 um: A is the IREF diode MN0, B the always-on
@@ -200,9 +174,5 @@ label VSS c metal3
 port make
 
 # ---------------------------------------------------------------- save
-save $leaf
-foreach device {unit s0 s1 s2 s3 tap} {
-    load ${leaf}_$device
-    save ${leaf}_$device
-}
+finish $leaf {unit s0 s1 s2 s3 tap}
 quit -noprompt

@@ -4,29 +4,10 @@
 
 set leaf vartwa_replica
 
-proc rect {layers x1 y1 x2 y2} {
-    box values $x1 $y1 $x2 $y2
-    foreach layer $layers { paint $layer }
-}
-
-proc place {name x y} {
-    box values $x $y $x $y
-    getcell $name child 0 0
-}
-
-# Cuts of each listed via level on pads of the metals it joins, two of them
-# one above the other where cuts = 2.
-proc via {x y {levels 1} {cuts 1}} {
-    set half [expr {$cuts == 2 ? 0.33 : 0.13}]
-    foreach level $levels {
-        set upper [expr {$level + 1}]
-        rect "metal$level metal$upper" [expr {$x - 0.21}] [expr {$y - $half - 0.08}] [expr {$x + 0.21}] [expr {$y + $half + 0.08}]
-        rect via$level [expr {$x - 0.13}] [expr {$y - $half}] [expr {$x + 0.13}] [expr {$y + $half}]
-    }
-}
+source ../../layout/common.tcl
 
 # ---------------------------------------------------------------- kit devices
-set devices [join [list \
+set devices [list \
     "${leaf}_n1 nmosHV w=1u l=0.45u ng=1" \
     "${leaf}_s1 nmosHV w=10u l=0.45u ng=2" \
     "${leaf}_ng nmosHV w=1u l=10u ng=1" \
@@ -34,17 +15,8 @@ set devices [join [list \
     "${leaf}_s3 pmosHV w=4u l=0.45u ng=1" \
     "${leaf}_s5 pmosHV w=40u l=0.45u ng=8" \
     "${leaf}_rrb rppd w=1u l=6.045u b=0" \
-    "${leaf}_tap ptap1 w=40u l=1u"] {; }]
-exec env KLAYOUT_PATH=$env(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz \
-    -r ../../layout/pcells.py -rd out=${leaf}_dev.gds -rd devices=$devices
-
-# A .mag left by an earlier run would be loaded and painted over.
-foreach old [glob -nocomplain ${leaf}.mag ${leaf}_*.mag] { file delete $old }
-
-gds readonly true
-gds rescale false
-gds read ${leaf}_dev.gds
-load $leaf -silent
+    "${leaf}_tap ptap1 w=40u l=1u"]
+devices $leaf $devices
 
 # ---------------------------------------------------------------- tracks
 # Drains and gates go up to the upper tracks and sources down to the lower
@@ -170,9 +142,5 @@ label VSS c metal3
 port make
 
 # ---------------------------------------------------------------- save
-save $leaf
-foreach device {n1 s1 ng p2 s3 s5 rrb tap} {
-    load ${leaf}_$device
-    save ${leaf}_$device
-}
+finish $leaf {n1 s1 ng p2 s3 s5 rrb tap}
 quit -noprompt
