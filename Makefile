@@ -57,10 +57,10 @@ test: netlists
 	python3 -m pytest -q tests
 
 # ---------------------------------------------------------------- sign-off
-signoff: netlists
+signoff: netlists layout
 	signoff run signoff/vartwa.toml
 
-sim: netlists
+sim: netlists layout
 	signoff sim signoff/vartwa.toml $(BENCH) --corner $(CORNER)
 
 # ---------------------------------------------------------------- design aids
@@ -69,12 +69,12 @@ sizing: netlists
 
 # signoff sim exits non-zero on a missed row, which these runs are there to show.
 # The table step fails instead when a run left no figures.
-skin: netlists
+skin: netlists layout
 	-signoff sim signoff/vartwa.toml sp --corner typ,slow,fast --samples 0 -j $(JOBS) --out build/skin/series
 	-VARTWA_LINE_INDUCTOR=skin signoff sim signoff/vartwa.toml sp --corner typ,slow,fast --samples 0 -j $(JOBS) --out build/skin/skin
 	python3 -m vartwa.crossings skin build/skin/series build/skin/skin
 
-crossings: netlists
+crossings: netlists layout
 	-signoff sim benches/crossings.toml sp dc dac --samples 0 -j $(JOBS) --out build/crossings
 	python3 -m vartwa.crossings corners benches/crossings.toml build/crossings
 
