@@ -44,13 +44,13 @@ build/layout/%.mag: layout/%.tcl layout/common.tcl layout/pcells.py
 build/layout/vartwa_biasgen.mag: build/layout/vartwa_dac.mag build/layout/vartwa_bias.mag build/layout/vartwa_replica.mag
 build/layout/vartwa_core.mag: $(filter-out build/layout/vartwa_core.mag,$(LAYOUTS))
 
-# The committed picture beside each script; remade with `make pictures`.
-pictures: $(LAYOUT_CELLS:%=layout/%.png)
+# The committed picture of the core; remade with `make pictures`.
+pictures: layout/vartwa_core.png
 
 layout/%.png: build/layout/%.mag layout/picture.py
 	cd build/layout && printf 'load %s\ngds write %s.gds\nquit -noprompt\n' $* $* | magic -dnull -noconsole -rcfile $(MAGICRC) > $*.gds.log 2>&1
 	@test -s build/layout/$*.gds || { tail -20 build/layout/$*.gds.log; exit 1; }
-	klayout -zz -r layout/picture.py -rd gds=build/layout/$*.gds -rd png=$@
+	klayout -zz -r layout/picture.py -rd gds=build/layout/$*.gds -rd png=$@ -rd size=1400
 
 # ---------------------------------------------------------------- tests
 test: netlists

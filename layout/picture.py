@@ -2,7 +2,7 @@
 # picture.py    Small PNG of a drawn cell with the kit's layer colours
 # ------------------------------------------------------------------------------
 #
-# Run by KLayout: klayout -zz -r layout/picture.py -rd gds=CELL.gds -rd png=CELL.png
+# Run by KLayout: klayout -zz -r layout/picture.py -rd gds=CELL.gds -rd png=CELL.png [-rd size=PIXELS]
 
 import os
 
@@ -26,5 +26,5 @@ view.set_config("background-color", "#ffffff")
 view.zoom_fit()
 
 box = view.active_cellview().cell.dbbox()
-scale = 600 / max(box.width(), box.height())
+scale = float(globals().get("size", 600)) / max(box.width(), box.height())
 view.save_image(png, max(120, round(box.width() * scale)), max(120, round(box.height() * scale)))  # noqa: F821  given by -rd
