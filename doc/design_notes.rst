@@ -5,14 +5,17 @@ VARTWA design notes
 1. Design
 =========
 
-VARTWA holds six cascode cells on two lumped 50-ohm lines of 0.40 nH and 160 fF per
-section, with half sections at both ends of each line. Each cell is an npn13G2 of eight
-emitters with 16 ohm of rppd emitter degeneration and a 48 ohm series base resistor,
-under an equal cascode device whose base is bypassed by 600 fF and 11 ohm. cap_cmim
-padding of 103 fF brings the base node to about 157 fF and 114 fF brings the collector
-node to about 151 fF at 10 GHz, counting the drawn cell's own wiring (13 fF and 17 fF).
-The lines end in 42 ohm (base, bypassed by 22 pF and fed from VBB through 108 ohm) and
-44 ohm in series with 22 pF (collector). The port DC blocks are 22 pF.
+VARTWA holds six cascode cells on two lumped 50-ohm lines of 0.40 nH and about 160 fF
+per section. Each cell is an npn13G2 of eight emitters with 16 ohm of rppd emitter
+degeneration and a 38 ohm series base resistor, under an equal cascode device whose base
+is bypassed by 600 fF and 11 ohm. cap_cmim padding of 103 fF on the base node and 114 fF
+on the collector node brings each line node to about 160 fF with the drawn wiring. The
+end sections are 0.40 nH (base line, input end) and 0.42 nH (collector line, output end)
+rather than half sections, because each absorbs the bottom plate of the DC block on its
+port node (158 and 162 fF drawn). An 800 ohm rppd across the output end section lifts mu
+above 40 GHz. The lines end in 42 ohm (base, bypassed by 22 pF and fed from VBB through
+108 ohm) and 44 ohm in series with 22 pF (collector). Every 22 pF capacitor, the port
+DC blocks included, is three cap_cmim units of 69.9 um square.
 
 Each cell runs at 3.4 mA. The bias generator copies IREF through an NMOS DAC of 4 um
 long fingers and a PMOS mirror of 16.5 into four one-emitter reference HBTs, each with
@@ -21,6 +24,11 @@ bases are fed from VBB through 2.7 kohm, which compensates the cells' base curre
 (section 3). VCAS comes from two 1095 ohm resistors over two diodes, VCC/2 + VBE, so the
 middle node of every cell sits at VCC/2 and both devices share the supply less the
 collector-line drop.
+
+Everything but the line inductors and the choke is drawn in Magic as one cell,
+vartwa_core (section 5), and every row of ``signoff/vartwa.toml`` simulates its
+extraction with the inductor models of ``design/spice/vartwa_inductors.spice`` attached
+by ``design/spice/vartwa.spice``.
 
 2. Cell count and emitter size
 ==============================
@@ -294,8 +302,172 @@ taps. The collector switch S5 and the VBB switch S1 are drawn in 8 and 2 fingers
 also in the schematic), so that no 0.16 um source or drain strip carries more than the
 kit's 1 mA/um of Metal1.
 
-5. Layout of the bias side
-==========================
+4.13 DC-block bottom plate on the line ends
+-------------------------------------------
+
+With the DC blocks' Metal5 bottom plates carried as 120 fF on G0 and DOUT, S11 and S22
+at fast read -8.6 and -8.2 dB and flatness at slow 1.44 dB, because the half sections at
+the port ends met a shunt capacitance that a half section does not have. Lengthening both
+end inductors turns each end into a section that absorbs the plate. At 0.36 and 0.32 nH
+on the schematic mu fell to 1.006 at 60 GHz, where the collector line is a stopband and
+the output reflects almost without loss; 800 ohm across the output end section restores
+1.04 for 0.2 dB of S21 at slow. On the extraction the plates read 158 and 162 fF, and
+the ends were re-centred at 0.40 and 0.42 nH.
+
+4.14 Gain and flatness lost to the drawn wiring
+-----------------------------------------------
+
+The first extraction of the core gave 9.36 dB least S21 and 1.49 dB flatness at slow,
+0.5 dB and 0.35 dB worse than the schematic with its estimated loads, and S22 of -9.3 dB
+at fast. The collector taps carry 29 fF of wiring in place of the 21 fF estimated, and the
+base line loses more at 20 GHz than the estimate allowed. Trimming the collector padding
+by 10 fF gained 0.1 dB. The base series resistor, whose loss grows as the square of
+frequency, was the lever: 30 ohm gave 10.1 dB and 1.12 dB at slow but mu of 0.94 at
+39.5 GHz at the fast corner on code 15, and mu falls off a cliff between 30 and 33 ohm
+(0.94, 1.01 and above 1.06 at 0.90, 0.95 and 1.00 um). It is now 38 ohm (l = 1.2 um),
+which keeps mu from 30 to 50 GHz at 1.047 or more at every corner and at codes 0 and
+15, and gives 9.73 dB and 1.29 dB at slow with the re-centred ends.
+
+4.15 Circuit faults no longer reached the rows
+----------------------------------------------
+
+Once the rows moved to the extraction, the two planted circuit faults patched only the
+schematics, which the rows no longer simulate, and neither was caught. Each patch now
+also draws the slip into the layout script (the 2 um emitter resistor in the cell's
+device list, and the 1.99 um upper divider resistor in the bias script), as the layout
+would follow the schematic, and both are caught again.
+
+5. Layout
+=========
+
+5.1 The core
+------------
+
+The core is one row, 635.7 um by 180 um (``make layout``, drawn by
+``layout/vartwa_core.tcl``). The six gain cells sit at a pitch of 30 um in one
+orientation at the bottom middle, with their base taps G1 to G6 on the bottom edge and
+their collector taps D1 to D6 rising on TopMetal2 to the top edge. The bias side sits
+above the cells, between the collector taps, with the matched reference and replica row
+at its bottom edge next to the cells. The input DC block (bottom left) and the collector
+termination (top left, mirrored) sit at the left end, and the base termination (bottom
+right) and the output DC block (top right, mirrored) at the right end, so that G0 and GT
+join the bottom edge and DT and DOUT the top edge. IREF and TRIM3 to TRIM0 run under the
+bias side to a column beside the collector termination and leave on the top edge, and
+TEST and IREP leave on the top edge beside DOUT. The picture of the core is
+``layout/vartwa_core.png`` (``make pictures``).
+
+The core's pins are listed below, with their positions in the core's own um.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Layer
+     - Edge and position
+   * - RFIN
+     - TopMetal1
+     - left, y = 0.6 to 70.5
+   * - RFOUT
+     - TopMetal1
+     - right, y = 109.5 to 179.4
+   * - G0, G1 to G6, GT
+     - TopMetal1
+     - bottom, x = 215.8, 233 + 30 (k - 1), 406.5
+   * - DT, D1 to D6, DOUT
+     - TopMetal1, TopMetal2, TopMetal1
+     - top, x = 218.3, 241.1 + 30 (k - 1), 412
+   * - VCC
+     - TopMetal1
+     - top, x = 278.4 to 308.4
+   * - IREF, TRIM0 to TRIM3
+     - Metal2
+     - top, x = 229.5, 228.5, 227.5, 226.5, 225.5
+   * - TEST, IREP
+     - Metal2
+     - top, x = 409.0, 410.2
+   * - VSS
+     - TopMetal2, Metal3
+     - bottom at x = 224.5 and right edge (TopMetal2), left edge at y = 107.5 (Metal3)
+
+The core is signed off alone by ``signoff run signoff/vartwa_core.toml``: zero DRC
+errors in the kit's deck, an LVS match against ``design/spice/vartwa_core.spice`` over
+the leaves, and rows on the core's quiescent currents from ``benches/core.sp`` (cells
+17.9 to 22.8 mA untrimmed at code 7, bias side 1.98 to 2.55 mA against its 3 mA budget).
+The planted layout fault ``tests/faults/core_vcas_bridge.patch`` leaves one Metal2
+bridge of the VCAS bus out and is caught by LVS.
+
+5.2 Ground and supply
+---------------------
+
+Ground is a Metal3 and Metal4 plane. Each leaf carries its own share, and the core joins
+them in bands of 18 um, because rule Slt.c allows no metal wider than 30 um without a
+slit. A TopMetal2 strap 25 um wide runs over the cells and the base termination, tied to
+the plane by a via stack under each cell (where the cell leaves Metal5 and TopMetal1
+free) and in each gap. VSS pins sit on the strap at both ends of the row of cells and at
+the core's right edge, and on the collector termination's plane at its left edge.
+
+Magic gives no resistance to a wire that reaches an npn13G2, so the extraction sees the
+ground and supply wiring as ideal. The core's script therefore works out the shared
+ground resistance from the drawn widths and lengths and the kit's typical sheet and via
+resistances, by nodal analysis of the plane and the strap with each cell's current
+injected under it, and prints it (``make layout``, in build/layout/vartwa_core.log).
+The table below gives the figures of that run. The macro's SPICE carries both as
+resistors between the core's pins and the ports, so that every row sees them.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Path
+     - Resistance
+     - Note
+   * - Shared ground, worst cell to the VSS pins
+     - 0.0194 ohm
+     - 0.39 mV at 20.2 mA; the cells see 17.1 to 19.4 mohm
+   * - Supply, VCC pin to the bias side's bus
+     - 0.1325 ohm
+     - TopMetal1 strap and a 30 um via stack
+
+The wires that carry DC are sized to the kit's average current-density limits as its
+tech LEF gives them (Metal2 to Metal5 2 mA/um, TopMetal1 15 mA/um, TopMetal2 16 mA/um).
+The process specification's figures at 85 C were not available here, so the table below
+compares with the LEF's.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Wire
+     - Layer
+     - Narrowest width
+     - Current
+     - Density (mA/um)
+   * - Ground strap
+     - TopMetal2
+     - 25 um
+     - 20.2 mA
+     - 0.81
+   * - Collector tap
+     - TopMetal2
+     - 4.6 um
+     - 4.5 mA (code 15)
+     - 0.98
+   * - VCC strap
+     - TopMetal1
+     - 30 um
+     - 3.0 mA
+     - 0.10
+   * - IREP line
+     - Metal2
+     - 1.5 um
+     - 1.9 mA
+     - 1.27
+   * - VBB line
+     - Metal3
+     - 2.0 um
+     - 0.1 mA
+     - 0.05
+
+5.3 The bias side
+-----------------
 
 The bias generator, the DAC and the replica are drawn as one block, vartwa_biasgen
 (160 um by 88.2 um), whose schematic is the subcircuit in ``design/spice/vartwa_biasgen.spice``
@@ -367,6 +539,17 @@ extraction with wiring resistance, and rows on the replica current and the trim 
 from ``benches/biasgen.sp``). On the extraction the replica reads 1.69 mA (typ),
 1.50 mA (slow) and 1.88 mA (fast) at code 7 with VBB unloaded, and codes 0 and 15 give
 0.687 to 0.689 and 1.350 to 1.354 of it.
+
+5.4 The RF leaves
+-----------------
+
+The gain cell (22.8 um by 72 um), the two terminations (223.7 um by 74.5 um) and the
+DC block (222.1 um by 71.1 um) are signed off alone by ``signoff run
+signoff/vartwa_rf.toml``, with rows from ``benches/cell.sp``, ``bterm.sp``, ``cterm.sp``
+and ``dcblock.sp`` on the extraction. Each cell carries a full-area ground plane on
+Metal3 and Metal4 with holes for its via stacks, the base input on TopMetal1 at the
+bottom edge and the collector output on TopMetal2 at the top edge. The damping resistor
+is a leaf of its own (vartwa_damp) with both ends on TopMetal2.
 
 6. Simulator messages
 =====================
@@ -465,7 +648,7 @@ As in a real conductor, the effective inductance falls with frequency, from 1.11
 
 The table below gives the trimmed sp figures with both forms at the three corners, from
 ``make skin`` (``signoff sim`` of the sp bench at typ, slow and fast, with the variable
-VARTWA_LINE_INDUCTOR set to skin for the second run), on the schematic.
+VARTWA_LINE_INDUCTOR set to skin for the second run), on the extracted core.
 
 .. list-table::
    :header-rows: 1
@@ -479,54 +662,57 @@ VARTWA_LINE_INDUCTOR set to skin for the second run), on the schematic.
      - mu
    * - typ
      - fixed R
-     - 12.76
-     - 0.38
-     - -18.00
-     - -17.73
-     - 1.027
+     - 11.65
+     - 0.71
+     - -11.57
+     - -10.30
+     - 1.023
    * - typ
      - skin
-     - 12.13
-     - 0.85
-     - -19.01
-     - -18.35
-     - 1.059
-   * - slow
-     - fixed R
-     - 10.49
-     - 0.91
-     - -17.18
-     - -16.40
+     - 10.92
+     - 1.29
+     - -11.41
+     - -10.21
      - 1.026
    * - slow
+     - fixed R
+     - 9.73
+     - 1.29
+     - -12.18
+     - -10.44
+     - 1.021
+   * - slow
      - skin
-     - 9.84
-     - 1.33
-     - -18.88
-     - -17.45
-     - 1.057
+     - 8.96
+     - 1.82
+     - -12.02
+     - -10.33
+     - 1.024
    * - fast
      - fixed R
-     - 13.97
-     - 0.80
-     - -16.64
-     - -15.71
-     - 1.028
+     - 13.73
+     - 0.55
+     - -10.32
+     - -10.09
+     - 1.026
    * - fast
      - skin
-     - 14.03
-     - 0.86
-     - -16.13
-     - -15.28
-     - 1.063
+     - 13.07
+     - 1.01
+     - -10.41
+     - -10.16
+     - 1.029
 
-With both forms the least S21 lies at 20 GHz. At the slow corner the skin form adds
-0.16 dB at 1 GHz, leaves 10 GHz unchanged and takes 0.65 dB at 20 GHz, which costs 0.66 dB
-of least S21 and adds 0.42 dB of flatness. Every row of the specification is still met,
-but the flatness of 1.33 dB at the slow corner misses the design target of 1.0 dB by
-0.33 dB, and the least S21 of 9.84 dB keeps 0.14 dB above the target of 9.7 dB. mu
-rises by about 0.03 at every corner, and the trimmed codes 0 and 15 give the same mu
-within 0.001.
+With both forms the least S21 lies at 20 GHz. The skin form takes 0.67 to 0.77 dB of
+least S21 at every corner and adds 0.46 to 0.58 dB of flatness, because its lower loss
+at low frequencies raises the gain at 1 GHz while its higher loss at 20 GHz lowers it
+there. At the slow corner the least S21 falls to 8.96 dB and the flatness rises to
+1.82 dB, both beyond the specification's limits, and the flatness at typ (1.29 dB) passes
+the design target of 1.0 dB. The rows are met with the inductor model of the
+specification, and the case stands in signoff/pending with these figures. mu rises by
+about 0.003 at every corner, and codes 0 and 15 give the same mu within 0.001. On the
+schematic before the drawn core (first run of ``make skin``), the same form took 0.65 dB
+of least S21 at slow and left 9.84 dB.
 
 8. Crossings of the specification's ranges
 ==========================================
@@ -565,9 +751,10 @@ poly resistors as in the locked corners (90 uA with res wcs, 110 uA with res bcs
      - 90
      - 2.25 V, 85 C and 2.75 V, -40 C
 
-The figures below come from the first such run on the schematic. The trim is taken at
-2.5 V and 25 C as in every bench, so each corner keeps its code at both of its supply
-and temperature points.
+The figures below come from ``make crossings`` on the extracted core, after the repairs
+of the review and the re-centring of section 4.14. The trim is taken at 2.5 V and 25 C as
+in every bench, so each corner keeps its code at both of its supply and temperature
+points. The trim transfer is read at the replica (``benches/dac.sp``).
 
 .. list-table::
    :header-rows: 1
@@ -582,104 +769,112 @@ and temperature points.
      - fast_transistors 2.75 V -40 C
    * - Least S21 (dB)
      - at least 9
-     - 12.19
-     - 12.60
-     - 11.70
-     - 12.04
-     - 13.23
-     - 13.54
+     - 11.18
+     - 12.25
+     - 10.66
+     - 11.03
+     - 12.33
+     - 12.47
    * - Flatness (dB)
      - at most 1.5
-     - 0.68
-     - 0.77
-     - 0.67
-     - 0.53
-     - 0.65
-     - 0.39
+     - 1.09
+     - 0.64
+     - 0.92
+     - 0.95
+     - 0.71
+     - 0.80
    * - S11 (dB)
      - at most -8
-     - -16.93
-     - -17.36
-     - -18.17
-     - -17.14
-     - -18.25
-     - -17.07
+     - -11.71
+     - -10.82
+     - -11.79
+     - -11.58
+     - -11.28
+     - -11.17
    * - S22 (dB)
      - at most -8
-     - -16.26
-     - -15.69
-     - -16.33
-     - -16.32
-     - -16.33
-     - -16.18
+     - -10.35
+     - -10.09
+     - -10.52
+     - -10.28
+     - -10.50
+     - -10.19
    * - mu
      - at least 1
-     - 1.025
-     - 1.029
-     - 1.032
-     - 1.024
-     - 1.031
-     - 1.023
+     - 1.021
+     - 1.026
+     - 1.026
+     - 1.021
+     - 1.026
+     - 1.021
    * - Trim code
      - in range
-     - 11
-     - 4
-     - 6
+     - 10
+     - 5
+     - 5
      - 9
-     - 6
+     - 5
      - 9
    * - Largest V_CE (V)
      - at most 1.4
      - 1.10
      - 1.08
-     - 1.11
+     - 1.12
      - 1.09
      - 1.32
-     - 1.31
+     - 1.32
    * - Power (mW)
      - at most 65 at typ
-     - 51.7
-     - 48.7
-     - 48.2
-     - 49.5
-     - 66.1
-     - 64.9
-   * - DAC code 0 over code 7
+     - 50.2
+     - 50.2
+     - 49.0
+     - 49.1
+     - 62.3
+     - 61.9
+   * - Trim code 0 over code 7
      - at most 0.7
-     - 0.6996
-     - 0.6991
-     - 0.6998
-     - 0.6985
-     - 0.6990
-     - 0.6983
-   * - DAC code 15 over code 7
+     - 0.688
+     - 0.688
+     - 0.691
+     - 0.687
+     - 0.687
+     - 0.686
+   * - Trim code 15 over code 7
      - at least 1.3
-     - 1.342
-     - 1.343
-     - 1.342
-     - 1.343
-     - 1.343
-     - 1.344
-   * - Largest DAC step
+     - 1.353
+     - 1.353
+     - 1.345
+     - 1.355
+     - 1.354
+     - 1.356
+   * - Largest trim step
      - at most 0.05
-     - 0.0430
-     - 0.0431
-     - 0.0430
-     - 0.0431
-     - 0.0430
-     - 0.0431
-   * - Smallest DAC step
+     - 0.0448
+     - 0.0447
+     - 0.0445
+     - 0.0448
+     - 0.0448
+     - 0.0449
+   * - Smallest trim step
      - at least 0.03
+     - 0.0440
+     - 0.0439
      - 0.0427
-     - 0.0427
-     - 0.0426
-     - 0.0428
-     - 0.0428
-     - 0.0429
+     - 0.0442
+     - 0.0441
+     - 0.0444
 
-No trim ends out of range, and every DAC transfer is monotonic. The one figure over its
-limit is the supply power at slow transistors with fast passives, 2.75 V and -40 C, at
-66.1 mW against 65 mW. The specification sets the power at the typical corner only, so
-no row misses. The cell current there is 3.60 mA, against 3.20 mA at 2.25 V and 85 C on
-the same code, so the power follows the drift of the bias at a fixed code as well as the
-supply. The other skewed corner reaches 64.9 mW at the same point.
+No figure misses its limit, no trim ends out of range, and every trim transfer is
+monotonic. The supply power at slow transistors with fast passives, 2.75 V and -40 C,
+was 66.1 mW in the first run on the schematic, over the 65 mW that the specification
+sets at the typical corner only. With the bias drift reduced (section 4.10) it is
+62.3 mW.
+
+9. Mismatch
+===========
+
+The yield row runs 50 fixed-seed mismatch samples at the slow corner, 2.25 V and 85 C,
+each trimmed on its own replica. In the last ``signoff run signoff/vartwa.toml`` on the
+extracted core the trimmed cell current had a mean of 3.326 mA and a standard deviation
+of 0.096 mA (2.9 %), from 3.081 to 3.504 mA, with codes 8 to 11. The least S21 of the
+samples was 9.45 dB, so all 50 pass the 8 dB bar.

@@ -100,10 +100,10 @@ met come from the schematic runs named in the design notes.
      - The binding rows sit on schematics with estimated wiring, and a shared ground of
        1 ohm between the cells would cost about 1 dB at 1 GHz unnoticed.
      - high
-     - Not built yet. The macro is to be drawn whole, apart from its inductors, with its
-       ground and supply wiring extracted, and every binding row moved to that netlist in
-       a configuration of kind analog.
-     - Listed as ``layout_vartwa_macro`` in signoff/pending.
+     - The macro is drawn whole apart from its inductors (vartwa_core), with its ground
+       and supply wiring, and every binding row runs on its extraction.
+     - ``signoff run signoff/vartwa_core.toml`` (DRC, LVS, extraction and a row on the
+       core alone) and ``signoff run signoff/vartwa.toml`` on the extraction.
    * - S2
      - A compensation follower in the IREF path puts the pin near 1.96 V at 2.25 V and
        -40 C, above the 1.75 V that the chip's source allows, and an ideal bench source
@@ -117,8 +117,9 @@ met come from the schematic runs named in the design notes.
 ==========================
 
 The first cut was reviewed on its schematic netlists, its benches and its own sign-off
-run. The faults below are those of the bias side, with the fix and the test or run that
-covers each.
+run, with runs at the crossings of the specification's ranges. Each fault below names the
+failing case, the fix and the test or run that covers it. Figures quoted as met come from
+the extracted core (``signoff run signoff/vartwa.toml``) unless a row says otherwise.
 
 .. list-table::
    :header-rows: 1
@@ -129,6 +130,17 @@ covers each.
      - Severity
      - Fix
      - Test or run
+   * - T1
+     - The port DC blocks' bottom plate (about 120 fF on each line end) is left out of the
+       schematic, and a 22 pF cap_cmim is above the PCell's 8 pF maximum. With the plate,
+       S11 and S22 at fast read -8.6 and -8.2 dB and the least S21 at slow 9.39 dB.
+     - high
+     - Every 22 pF capacitor is three 69.9 um units. The plate was carried as a marked
+       120 fF estimate until the extraction replaced it (158 and 162 fF drawn), and the end
+       half-sections are re-centred at 0.40 nH (base) and 0.42 nH (collector), with
+       800 ohm across the output half-section for mu.
+     - Rows s11, s22, s21 and flatness at every corner on the extraction: -10.3, -10.1,
+       9.73 and 1.29 dB worst.
    * - T2
      - With IREP held at 2.5 V while VCC ramps from 0, the replica's cascode HBTs sit
        near 2.5 V V_CE with a floating base, and S5 and S6 fight once VCC comes up.
@@ -143,13 +155,50 @@ covers each.
        (slow) over 2.25 to 2.75 V and -40 to 85 C.
      - medium
      - DAC legs and input diode 4 um long, and the reference bases fed through 2.7 kohm,
-       which compensates the cells' base current. The drift is now -1.5 to +1.6 %.
+       which compensates the cells' base current.
      - dc bench prints ``cell_drift_pct`` against 2.5 V and 25 C at the same code (row
        bias_drift, within 4 % either way at both supply and temperature ends, every
        corner).
+   * - T4
+     - The planted fault vcas_divider_length is caught by 14 mV at one corner only.
+     - medium
+     - The fault is aimed at the 1.4 V budget row, and its patch draws the short resistor
+       into the layout as well, since the rows now simulate the extraction. The design is
+       not changed for it.
+     - The fault check of ``signoff run``: 1.496, 1.467 and 1.513 V at 2.75 V and 85 C
+       (typ, slow, fast) against 1.4 V.
+   * - T5
+     - A replica that reads low trims to code 15 with the range flag set, and every gain
+       row still passes.
+     - medium
+     - Rows on the trim's range flag and on its residual in mean DAC steps.
+     - Rows trim_in_range (flag 0) and trim_residual (within half a step) at every
+       corner; the flag itself has unit cases in ``tests/test_trim.py``.
+   * - T6
+     - The line inductors' Q rises linearly with frequency, so the margins at 20 GHz rest
+       on a loss form kinder than a spiral's.
+     - medium
+     - A skin-effect form with the same Q at 10 GHz, selected by
+       ``VARTWA_LINE_INDUCTOR=skin`` without touching the product netlist.
+     - ``make skin`` on the extraction. With the skin form the least S21 at slow is
+       8.96 dB and the flatness 1.82 dB, both beyond their limits, so the case stands
+       in signoff/pending with its figures.
+   * - T7
+     - One 0.1 ohm resistor joins every ground, and the reference shares it with the
+       cells.
+     - medium
+     - A Metal3 and Metal4 plane under the cells, the bias side and the terminations, a
+       TopMetal2 strap over the row with via stacks under every cell, and VSS pins at both
+       ends of the row and of the core. The shared ground works out at 0.019 ohm.
+     - ``make layout`` prints the shared ground and supply resistances, and the macro
+       carries them. Every row runs on the extraction.
    * - T8
-     - Comments in the bias, DAC and replica schematics disagree with the kit.
+     - A missing SIGNOFF_IREF falls back to 100 uA, two simulator messages go
+       unexplained, comments disagree with the kit, and the sizing deck copies the cell.
      - low
-     - R1 and R2 read 1095 ohm, RRB 1623 ohm, the reference emitter resistors 129 ohm,
-       and every DAC finger is 0.86 um.
-     - Checked against the kit's models by operating point.
+     - A missing or garbled IREF stops every bench. Both messages arise in the first
+       Newton iterates of an operating point and are explained in the design notes.
+       Comments are corrected against the kit's models, and the sizing deck is built from
+       the cell's netlist.
+     - ``tests/test_bench.py``, ``tests/test_dac_deck.py``, ``tests/test_sizing.py`` and
+       the design notes, section 6.

@@ -15,8 +15,9 @@ def splice(table_path, readme_path):
     if not table.startswith("| Row |"):
         raise SystemExit(f"{table_path} is not signoff's spec table")
     report = json.loads(Path(table_path).parent.parent.joinpath("report.json").read_text())
-    source = ("the schematic" if "on the schematic" in table and "extracted" not in table
-              else "the schematic and extracted layouts")
+    # signoff marks a row "met on the schematic" only where no layout stands in.
+    source = ("the schematic" if "on the schematic" in table
+              else "the extracted layout of the core, vartwa_core, with the inductor models")
     lines = [BEGIN, "",
              f"Figures from `signoff run signoff/vartwa.toml` (signoff {report['version']}, verdict "
              f"{report['verdict']}), taken on {source}. Worst is the worst corner or sample of each row.", "",
