@@ -427,6 +427,18 @@ resistors between the core's pins and the ports, so that every row sees them.
      - 0.1325 ohm
      - TopMetal1 strap and a 30 um via stack
 
+Resistance extraction (``parasitics = "rc"``) runs on the core, because it holds MOS
+devices, and was tried once on ``signoff/vartwa_core.toml``. It adds 3,073 resistors, of
+which 2,119 sit on VSS, many of them substrate paths of 0.7 to 1 Mohm between pieces of
+the ground, so that the HBTs' substrate terminals hang on the substrate's own resistance.
+On that netlist one sp run took 95 s in place of 2 s, and the least S21 at typ fell from
+11.65 to 10.26 dB with the cell current 2.7 % under its trimmed value. The run does not
+separate the wiring's resistance from that substrate network, and at 95 s a run the
+50-sample yield row alone would take over an hour, so the core and the macro keep
+capacitance only and carry the computed resistances above. The bias side, which Magic
+extracts with wiring resistance on its own (section 5.3), agrees with its schematic
+within 0.6 %.
+
 The wires that carry DC are sized to the kit's average current-density limits as its
 tech LEF gives them (Metal2 to Metal5 2 mA/um, TopMetal1 15 mA/um, TopMetal2 16 mA/um).
 The process specification's figures at 85 C were not available here, so the table below
