@@ -432,7 +432,7 @@ devices, and was tried once on ``signoff/vartwa_core.toml``. It adds 3,073 resis
 which 2,119 sit on VSS, many of them substrate paths of 0.7 to 1 Mohm between pieces of
 the ground, so that the HBTs' substrate terminals hang on the substrate's own resistance.
 On that netlist one sp run took 95 s in place of 2 s, and the least S21 at typ fell from
-11.65 to 10.26 dB with the cell current 2.7 % under its trimmed value. The run does not
+11.65 to 10.26 dB with the trimmed cell current 2.8 % lower. The run does not
 separate the wiring's resistance from that substrate network, and at 95 s a run the
 50-sample yield row alone would take over an hour, so the core and the macro keep
 capacitance only and carry the computed resistances above. The bias side, which Magic
