@@ -337,6 +337,21 @@ also draws the slip into the layout script (the 2 um emitter resistor in the cel
 device list, and the 1.99 um upper divider resistor in the bias script), as the layout
 would follow the schematic, and both are caught again.
 
+4.16 Layout faults met on the RF leaves
+---------------------------------------
+
+The rppd lengths of 0.976, 1.592, 1.031 and 1.086 um are not multiples of 5 nm, the PCell
+draws them as given, and DRC failed on grid; the schematic lengths were snapped to the
+grid (under 0.2 % change). The first extraction of the gain cell added 13 fF on the base
+and 17 fF on the collector, which pulled the line cutoff under 40 GHz, so the padding
+capacitors were shrunk by as much. A solid Metal3 and Metal4 plane in the terminations
+broke rule Slt.c and is drawn as 20 um strips with 1 um gaps. Magic reads a cmim's
+TopMetal1 about 0.3 um inside the MIM edge, so a strap that met only the GDS edge was
+left open and the DC block's top plate lost its port; every TopMetal1 joint now overlaps
+a unit by 1 um. A .mag left by an earlier run was loaded and painted over, so each script
+deletes its leaf's files first. Metal2 of MID and C 0.24 um from the emitter stripes
+added about 2 fF each, and the via rows were moved 1 um away.
+
 5. Layout
 =========
 
