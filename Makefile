@@ -40,6 +40,8 @@ build/layout/%.mag: layout/%.tcl layout/common.tcl layout/pcells.py
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../$< > $*.log 2>&1 < /dev/null
 	@test -s $@ || { tail -20 build/layout/$*.log; exit 1; }
 
+build/layout/vartwa_bterm.mag build/layout/vartwa_cterm.mag: layout/termination.tcl
+
 # The core places every drawn leaf; the bias side's parts are subcells of vartwa_biasgen.
 build/layout/vartwa_biasgen.mag: build/layout/vartwa_dac.mag build/layout/vartwa_bias.mag build/layout/vartwa_replica.mag
 build/layout/vartwa_core.mag: $(filter-out build/layout/vartwa_core.mag,$(LAYOUTS))
