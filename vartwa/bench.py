@@ -93,6 +93,7 @@ class Bench:
         self.log = open(self.folder / "ngspice.log", "w")
         self.session = Session(self.log)
         self.code = None
+        self.cell_probes = None
         deck = [
             "* vartwa bench",
             f'.include "{os.environ["SIGNOFF_HEADER"]}"',
@@ -157,7 +158,10 @@ class Bench:
 
     def cell_current(self):
         """Mean collector current of the gain cells' common-emitter devices, from an operating point."""
-        names = [f"@q.{path}.qnpn13g2[ic]" for path in cell_devices(hbts(self.netlists, ports=PORTS), "xq1")]
+        if self.cell_probes is None:
+            self.cell_probes = [f"@q.{path}.qnpn13g2[ic]"
+                                for path in cell_devices(hbts(self.netlists, ports=PORTS), "xq1")]
+        names = self.cell_probes
         self.save(*names)
         self.session.command("op")
         currents = [self.session.value(name) for name in names]
