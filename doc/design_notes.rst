@@ -115,9 +115,11 @@ for that choice (model).
      - 0.022
      - 14.42
 
-The whole circuit after trim gives 12.7 dB typical, 10.5 dB slow and 14.0 dB fast least
-S21 (``signoff run signoff/vartwa.toml``, schematic), so the expression reads 0.3 to
-0.9 dB high against the transistors, mostly from the terminations and the DC blocks.
+The first cut of the whole circuit after trim gave 12.7 dB typical, 10.5 dB slow and
+14.0 dB fast least S21 (``signoff run signoff/vartwa.toml``, schematic), so the
+expression read 0.3 to 0.9 dB high against the transistors, mostly from the terminations
+and the DC blocks. The drawn core now gives 11.65, 9.73 and 13.73 dB on its extraction
+(section 4.14).
 
 3. Base-current compensation
 ============================
