@@ -743,6 +743,14 @@ about 0.003 at every corner, and codes 0 and 15 give the same mu within 0.001. O
 schematic before the drawn core (first run of ``make skin``), the same form took 0.65 dB
 of least S21 at slow and left 9.84 dB.
 
+Re-centring on the terminations was tried with the skin form on the extracted core, by
+changing the lengths of R_T and R_D in its netlist (sp bench, three corners). Shorter
+resistors of both (about 34 ohm) bring the flatness at slow to 1.39 dB, but the least
+S21 at slow stays at 9.06 dB, the flatness at fast rises to 1.51 dB and S22 at fast to
+-8.6 dB. A shorter R_D alone, or longer resistors, leave the slow corner at 8.92 to
+8.93 dB and 1.71 to 2.58 dB. None of them meets both limits at every corner, so the
+terminations are left as they are.
+
 8. Crossings of the specification's ranges
 ==========================================
 
