@@ -747,8 +747,8 @@ Re-centring on the terminations was tried with the skin form on the extracted co
 changing the lengths of R_T and R_D in its netlist (sp bench, three corners). Shorter
 resistors of both (about 34 ohm) bring the flatness at slow to 1.39 dB, but the least
 S21 at slow stays at 9.06 dB, the flatness at fast rises to 1.51 dB and S22 at fast to
--8.6 dB. A shorter R_D alone, or longer resistors, leave the slow corner at 8.92 to
-8.93 dB and 1.71 to 2.58 dB. None of them meets both limits at every corner, so the
+-8.6 dB. One shorter and one longer, or both longer (about 50 ohm), leave the slow
+corner at 8.92 to 8.93 dB and 1.71 to 2.58 dB. None of them meets both limits at every corner, so the
 terminations are left as they are.
 
 8. Crossings of the specification's ranges
