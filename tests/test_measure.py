@@ -8,8 +8,9 @@ import numpy as np
 import pytest
 
 from vartwa.measure import (
-    MeasureError, band_max, band_min, compression_point, db, dbm_from_amplitude,
-    mu, mu_min, noise_figure_db, ripple, tone_amplitude, transducer_gain_db,
+    MeasureError, band_max, band_mean, band_min, compression_point, db, dbm_from_amplitude,
+    group_delay, group_delay_spread, lower_corner, mu, mu_min, noise_figure_db, ripple,
+    tone_amplitude, transducer_gain_db,
 )
 
 GHZ   = 1e9
@@ -193,6 +194,132 @@ def test_noise_figure():
 def test_noise_figure_rejects(density, source):
     with pytest.raises(MeasureError):
         noise_figure_db(density, source)
+
+
+# ------------------------------------------------------------------------------
+# Delay and lower band edge
+# ------------------------------------------------------------------------------
+
+SWEEP = np.linspace(0.1, 60.0, 600) * GHZ
+LOW   = np.logspace(7, 9, 101)
+
+
+def delayed(freq, delay, gain=3.0):
+    return gain * np.exp(-2j * np.pi * freq * delay)
+
+
+def high_pass(freq, corner, gain=4.0):
+    ratio = 1j * freq / corner
+    return gain * ratio / (1 + ratio)
+
+
+def test_band_mean():
+    assert band_mean(FREQ, np.arange(20.0), 2 * GHZ, 19 * GHZ) == pytest.approx(9.5, abs=1e-12)
+    with pytest.raises(MeasureError):
+        band_mean(FREQ, np.arange(20.0), 2 * GHZ, 21 * GHZ)
+
+
+@pytest.mark.parametrize("freq", [SWEEP, LOW * 10])
+def test_pure_delay_gives_its_delay(freq):
+    assert group_delay(freq, delayed(freq, 50e-12)) == pytest.approx(np.full(freq.size, 50e-12), rel=1e-9)
+    assert group_delay(freq, delayed(freq, 50e-12, gain=-0.5j)) == pytest.approx(np.full(freq.size, 50e-12),
+                                                                                 rel=1e-9)
+
+
+def test_advance_gives_a_negative_delay():
+    assert group_delay(SWEEP, delayed(SWEEP, -20e-12)) == pytest.approx(np.full(SWEEP.size, -20e-12), rel=1e-9)
+
+
+def test_first_order_low_pass_delay():
+    # 1 / (1 + j f / fp) delays by (1 / (2 pi fp)) / (1 + (f / fp)^2)
+    pole   = 5 * GHZ
+    freq   = np.linspace(0.1, 60.0, 6000) * GHZ
+    theory = 1 / (2 * np.pi * pole) / (1 + (freq / pole) ** 2)
+    assert group_delay(freq, 1 / (1 + 1j * freq / pole)) == pytest.approx(theory, rel=1e-4)
+
+
+def test_group_delay_rejects():
+    response = delayed(SWEEP, 50e-12)
+    coarse   = np.arange(1, 60, 8) * GHZ
+    with pytest.raises(MeasureError, match="coarse"):
+        group_delay(coarse, delayed(coarse, 50e-12))
+    zeroed = response.copy()
+    zeroed[10] = 0.0
+    broken = response.copy()
+    broken[10] = math.nan
+    for freq, values in [(SWEEP, zeroed), (SWEEP, broken), (SWEEP[:-1], response), (SWEEP[::-1], response),
+                         (SWEEP[:2], response[:2]), (SWEEP, None), (SWEEP, response.astype(str))]:
+        with pytest.raises(MeasureError):
+            group_delay(freq, values)
+
+
+@pytest.mark.parametrize("sign", [+1, -1])
+def test_group_delay_spread_in_band(sign):
+    # Phase of 50 ps plus a f^2 term: the delay is linear in f, 10 ps apart at 1 and 20 GHz
+    # and far more at the sweep's ends, which lie outside the band.
+    slope = sign * 10e-12 / (19 * GHZ)
+    phase = 2 * np.pi * (50e-12 * SWEEP + slope / 2 * SWEEP ** 2)
+    spread = group_delay_spread(SWEEP, np.exp(-1j * phase), 1 * GHZ, 20 * GHZ)
+    assert spread == pytest.approx(10e-12, rel=1e-6)
+
+
+@pytest.mark.parametrize("where, height", [(30, 0.2), (150, -0.2)])
+def test_group_delay_spread_of_a_bump_or_a_dip(where, height):
+    # A phase bump near 3 GHz or a dip near 15 GHz, so the delay's peak comes before its trough or after it.
+    delay  = 50e-12 * SWEEP
+    bump   = height * np.exp(-((SWEEP - SWEEP[where]) / (0.8 * GHZ)) ** 2)
+    values = np.exp(-1j * (2 * np.pi * delay + bump))
+    expected = group_delay(SWEEP, values)[(SWEEP >= 1 * GHZ) & (SWEEP <= 20 * GHZ)]
+    spread = group_delay_spread(SWEEP, values, 1 * GHZ, 20 * GHZ)
+    assert spread == pytest.approx(expected.max() - expected.min(), rel=1e-12)
+    assert spread == pytest.approx(2 * 0.2 * math.sqrt(2) * math.exp(-0.5) / (0.8 * GHZ) / (2 * np.pi), rel=0.02)
+
+
+def test_group_delay_spread_rejects():
+    with pytest.raises(MeasureError):
+        group_delay_spread(SWEEP, delayed(SWEEP, 50e-12), 1 * GHZ, 61 * GHZ)
+    with pytest.raises(MeasureError):
+        group_delay_spread(SWEEP[5:], delayed(SWEEP[5:], 50e-12), 0.1 * GHZ, 20 * GHZ)
+
+
+@pytest.mark.parametrize("drop", [3.0, 6.0])
+@pytest.mark.parametrize("corner", [20e6, 40e6, 150e6])
+def test_lower_corner_of_a_first_order_high_pass(corner, drop):
+    # |H| is drop dB under its top where (fc / f)^2 = 10^(drop / 10) - 1.
+    expected = corner / math.sqrt(10 ** (drop / 10) - 1)
+    found = lower_corner(LOW, db(high_pass(LOW, corner)), db(4.0), 1 * GHZ, drop)
+    assert found == pytest.approx(expected, rel=1e-3)
+
+
+def test_lower_corner_is_the_highest_crossing():
+    # Down at 10 MHz and again at 200 MHz: the crossing above 200 MHz, 4 dB down, lies a
+    # quarter of the log step on to 500 MHz.
+    freq = np.array([10, 20, 50, 100, 200, 500, 1000]) * 1e6
+    assert lower_corner(freq, [0, 9, 12, 12, 8, 12, 12], 12.0, 1 * GHZ) == pytest.approx(200e6 * 2.5 ** 0.25)
+    assert lower_corner(freq, [6, 12, 12, 12, 12, 8, 12], 12.0, 1 * GHZ) == pytest.approx(500e6 * 2 ** 0.25)
+    assert lower_corner(freq, [8, 12, 12, 12, 12, 12, 12], 12.0, 1 * GHZ) == pytest.approx(10e6 * 2 ** 0.25)
+
+
+def test_lower_corner_ignores_points_above_the_top():
+    freq = np.array([10, 100, 1000, 2000]) * 1e6
+    assert lower_corner(freq, [0, 12, 12, 0], 12.0, 1 * GHZ) == pytest.approx(10e6 * 10 ** 0.75)
+
+
+def test_lower_corner_rejects():
+    response = db(high_pass(LOW, 40e6))
+    with pytest.raises(MeasureError, match="never"):
+        lower_corner(LOW, response, db(4.0), 1 * GHZ, 40.0)
+    with pytest.raises(MeasureError, match="still"):
+        lower_corner(LOW, response, db(4.0) + 10.0, 1 * GHZ)
+    with pytest.raises(MeasureError, match="ends"):
+        lower_corner(LOW[:-10], response[:-10], db(4.0), 1 * GHZ)
+    broken = response.copy()
+    broken[40] = math.nan
+    for freq, values, reference in [(LOW, broken, 12.0), (LOW[::-1], response, 12.0), (LOW, response[1:], 12.0),
+                                    (LOW - LOW[0], response, 12.0), (LOW, response, "12"),
+                                    (LOW, response, math.nan), (LOW, None, 12.0)]:
+        with pytest.raises(MeasureError):
+            lower_corner(freq, values, reference, 1 * GHZ)
 
 
 # ------------------------------------------------------------------------------

@@ -11,6 +11,7 @@ BOLTZMANN  = 1.380649e-23   # J/K
 T_REF      = 290.0          # K
 BAND_RTOL  = 1e-9
 MIN_POINTS = 64             # per period
+PHASE_STEP = math.pi / 2    # rad, largest phase step that unwraps safely
 S_NAMES    = ("s11", "s12", "s21", "s22")
 
 
@@ -131,6 +132,85 @@ def mu(s11, s12, s21, s22):
 def mu_min(freq, s11, s12, s21, s22, f_lo, f_hi):
     vectors = [_array(s, n, complex_ok=True, vector=True) for s, n in zip((s11, s12, s21, s22), S_NAMES)]
     return _extreme(np.argmin, freq, mu(*vectors), f_lo, f_hi)
+
+
+# ------------------------------------------------------------------------------
+# Delay and lower band edge
+# ------------------------------------------------------------------------------
+
+def band_mean(freq, values, f_lo, f_hi):
+    _, values = _in_band(freq, f_lo, f_hi, _array(values, "values", vector=True))
+    return float(values.mean())
+
+
+def group_delay(freq, values):
+    """Group delay in s of a complex response, minus the phase slope against angular frequency.
+
+    The phase is unwrapped from the step between neighbouring points and differentiated by
+    central differences (one-sided at the ends), so a pure delay gives its delay exactly.
+    A step beyond a quarter turn is refused, because a sweep that coarse cannot be unwrapped
+    without guessing the number of whole turns.
+    """
+    values = _array(values, "values", complex_ok=True, vector=True)
+    freq   = _axis(freq, "frequency", values)
+    if freq.size < 3:
+        raise MeasureError(f"frequency: {freq.size} points, at least 3 are needed")
+    if np.any(values == 0.0):
+        raise MeasureError("values: zero response, so the phase is undefined")
+
+    step = np.angle(values[1:] / values[:-1])
+    if np.any(np.abs(step) > PHASE_STEP):
+        worst = int(np.argmax(np.abs(step)))
+        raise MeasureError(f"phase steps {abs(step[worst]):.3g} rad between {freq[worst]:g} and "
+                           f"{freq[worst + 1]:g} Hz, too coarse to unwrap")
+    phase = np.angle(values[0]) + np.concatenate(([0.0], np.cumsum(step)))
+    return _result(-np.gradient(phase, 2.0 * np.pi * freq))
+
+
+def group_delay_spread(freq, values, f_lo, f_hi):
+    """Largest less smallest group delay within f_lo..f_hi, in s.
+
+    The delay is taken on the whole sweep first, so the band's end points get central
+    differences too.
+    """
+    delay = group_delay(freq, values)
+    _, delay = _in_band(freq, f_lo, f_hi, delay)
+    return float(delay.max() - delay.min())
+
+
+def lower_corner(freq, values_db, reference_db, f_top, drop_db=3.0):
+    """Highest frequency below f_top at which values_db lies drop_db under reference_db.
+
+    For S21 the reference is its mean in dB over the pass band (band_mean over 1 to 20 GHz)
+    and f_top is 1 GHz. The crossing is interpolated linearly in dB against the logarithm of
+    frequency, between the last point at least drop_db down and the point above it. The sweep
+    must reach f_top, and the crossing must lie inside it: a response that never falls that
+    far, or is still down at its top point, raises.
+    """
+    values    = _array(values_db, "values_db", vector=True)
+    freq      = _axis(freq, "frequency", values)
+    reference = _scalar(reference_db, "reference_db")
+    f_top     = _scalar(f_top, "f_top", positive=True)
+    drop      = _scalar(drop_db, "drop_db", positive=True)
+    if freq[0] <= 0.0:
+        raise MeasureError(f"frequency: {freq[0]:g} Hz, the sweep must start above 0 Hz")
+    if freq[-1] < f_top * (1.0 - BAND_RTOL):
+        raise MeasureError(f"data ends at {freq[-1]:g} Hz, below {f_top:g} Hz")
+
+    # points up to f_top
+    keep          = freq <= f_top * (1.0 + BAND_RTOL)
+    freq, deficit = freq[keep], reference - values[keep]
+    down          = np.flatnonzero(deficit >= drop)
+    if down.size == 0:
+        raise MeasureError(f"never {drop:g} dB under {reference:g} dB from {freq[0]:g} to {f_top:g} Hz")
+    i = down[-1]
+    if i == freq.size - 1:
+        raise MeasureError(f"still {deficit[i]:.3g} dB under {reference:g} dB at {freq[i]:g} Hz")
+
+    # interpolate the crossing
+    fraction = (deficit[i] - drop) / (deficit[i] - deficit[i + 1])
+    log_f    = math.log(freq[i]) + fraction * (math.log(freq[i + 1]) - math.log(freq[i]))
+    return math.exp(log_f)
 
 
 # ------------------------------------------------------------------------------
