@@ -12,6 +12,8 @@ import pytest
 from vartwa import bench
 from vartwa.measure import MeasureError
 from vartwa.ngspice import SimulationError
+from vartwa.touchstone import read_sparams
+from vartwa.trim import read_readings
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests/cases/bench"
@@ -25,6 +27,7 @@ def corner(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_TEMP", "25")
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     monkeypatch.delenv("VARTWA_LINE_INDUCTOR", raising=False)
+    monkeypatch.delenv("VARTWA_CURVES", raising=False)
     return tmp_path
 
 
@@ -68,6 +71,25 @@ def test_unknown_line_form_exits_non_zero(corner, monkeypatch, capsys, form):
     monkeypatch.setenv("VARTWA_LINE_INDUCTOR", form)
     assert bench.main(["sp"]) == 1
     assert "VARTWA_LINE_INDUCTOR" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("text, wanted", [("0", False), ("1", True)])
+def test_curve_sweeps_are_asked_for_by_0_or_1(corner, monkeypatch, text, wanted):
+    monkeypatch.setenv("VARTWA_CURVES", text)
+    assert bench.curves() is wanted
+
+
+def test_curve_sweeps_are_off_by_default(corner):
+    assert bench.curves() is False
+
+
+@pytest.mark.parametrize("name", ["sp", "noise"])
+@pytest.mark.parametrize("text", ["yes", "", "2", "true"])
+def test_garbled_curve_setting_exits_non_zero(corner, monkeypatch, capsys, name, text):
+    monkeypatch.setenv("SIGNOFF_IREF", "100e-6")
+    monkeypatch.setenv("VARTWA_CURVES", text)
+    assert bench.main([name]) == 1
+    assert "VARTWA_CURVES" in capsys.readouterr().err
 
 
 # ---------------------------------------------------------------- netlist walk
@@ -187,6 +209,7 @@ def environment(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_IREF", "100e-6")
     monkeypatch.delenv("SIGNOFF_TRIM_CODE", raising=False)
     monkeypatch.delenv("VARTWA_LINE_INDUCTOR", raising=False)
+    monkeypatch.delenv("VARTWA_CURVES", raising=False)
     monkeypatch.delenv("SPICE_USERINIT_DIR", raising=False)
     return tmp_path
 
@@ -196,6 +219,14 @@ def test_reread_of_the_same_netlist_passes(environment, capsys):
     run.trim()
     run.reread()
     assert "reread_error = 0" in capsys.readouterr().out
+
+
+def test_trim_leaves_its_readings_in_the_tester_format(environment):
+    run = bench.Bench("RSRC rfin 0 50\nRLOAD rfout 0 50")
+    run.trim()
+    pairs = dict(read_readings(environment / "trim.csv"))
+    assert sorted(pairs) == list(range(16))
+    assert [pairs[code] for code in range(16)] == pytest.approx([run.readings[code] for code in range(16)], rel=1e-9)
 
 
 def test_reread_of_a_netlist_with_one_cell_fewer_fails(environment):
@@ -217,6 +248,9 @@ def test_out_of_range_sample_is_measured_and_counted(environment, monkeypatch, c
     assert "trim_code = 15" in out
     assert "trim_out_of_range = 1" in out
     assert "s21_8db_pass = " in out
+    freq, _sparams = read_sparams(environment / "sparams.csv")
+    assert freq.size == 600 and freq[0] == pytest.approx(0.1e9) and freq[-1] == pytest.approx(60e9)
+    assert not (environment / "sparams_low.csv").exists()
 
 
 def test_garbled_netlist_exits_non_zero(environment, monkeypatch, capsys):

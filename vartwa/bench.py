@@ -10,7 +10,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import measure, trim
+from . import measure, tables, touchstone, trim
 from .ngspice import Session, SimulationError
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -19,9 +19,10 @@ TOP       = ROOT / "design/spice/vartwa.spice"
 MACRO     = [INDUCTORS, TOP]
 
 # ---------------------------------------------------------------- settings
-IREF_RANGE   = (1e-6, 1e-3)     # A, catches a value given in uA
-LINE_FORMS   = {"series": "vartwa_lline", "skin": "vartwa_lline_skin"}
-LINE_SETTING = "VARTWA_LINE_INDUCTOR"
+IREF_RANGE    = (1e-6, 1e-3)     # A, catches a value given in uA
+LINE_FORMS    = {"series": "vartwa_lline", "skin": "vartwa_lline_skin"}
+LINE_SETTING  = "VARTWA_LINE_INDUCTOR"
+CURVE_SETTING = "VARTWA_CURVES"
 
 # ---------------------------------------------------------------- trim conditions
 TRIM_VDD         = 2.5
@@ -42,6 +43,12 @@ SOURCE_OHM = 50.0
 CELLS      = 6
 PORTS      = "rfin rfout vcc 0 iref trim3 trim2 trim1 trim0 test irep".split()
 
+# ---------------------------------------------------------------- typical curves only
+LOW_BAND   = (10e6, 1e9)
+LOW_POINTS = 50             # a decade
+NOISE_BAND = (1e9, 20e9)
+NOISE_STEP = 0.5e9
+
 
 class SettingError(ValueError):
     pass
@@ -59,6 +66,14 @@ def reference_current():
     if not IREF_RANGE[0] <= value <= IREF_RANGE[1]:
         raise SettingError(f"SIGNOFF_IREF is {text} A, outside {IREF_RANGE[0]:g} to {IREF_RANGE[1]:g} A")
     return value
+
+
+def curves():
+    """True when VARTWA_CURVES asks for the extra sweeps of the typical curves."""
+    text = os.environ.get(CURVE_SETTING, "0")
+    if text not in ("0", "1"):
+        raise SettingError(f"{CURVE_SETTING} is '{text}', not 0 or 1")
+    return text == "1"
 
 
 def macro(folder):
@@ -136,6 +151,8 @@ class Bench:
     # ---------------------------------------------------------------- trim
     def trim(self):
         self.readings = {code: self.replica(code) for code in range(16)}
+        tables.write_table(self.folder / "trim.csv", trim.HEADER,
+                           [np.arange(16), np.array([self.readings[code] for code in range(16)])])
         forced = os.environ.get("SIGNOFF_TRIM_CODE", "").strip()
         result = trim.pick_code(self.readings, REPLICA_TARGET)
         self.code = int(forced) if forced else result.code
@@ -175,14 +192,23 @@ def report(**figures):
 
 
 # ---------------------------------------------------------------- sp
+def sweep_sparams(bench, sweep, table):
+    """Run an sp sweep and leave its S-parameters in the run's folder."""
+    bench.session.command(f"sp {sweep}")
+    freq = np.real(bench.session.vector("frequency"))
+    s = {name: bench.session.vector(name) for name in ("s_1_1", "s_1_2", "s_2_1", "s_2_2")}
+    touchstone.write_sparams(bench.folder / table, freq,
+                             {"s11": s["s_1_1"], "s21": s["s_2_1"], "s12": s["s_1_2"], "s22": s["s_2_2"]})
+    return freq, s
+
+
 def run_sp():
+    wanted = curves()
     bench = Bench("VP1 rfin 0 dc 0 ac 1 portnum 1 z0 50\nVP2 rfout 0 dc 0 ac 0 portnum 2 z0 50")
     bench.trim()
     report(cell_current_ma=bench.cell_current() * 1e3)
     bench.save()
-    bench.session.command(f"sp lin 600 {MU_BAND[0]} {MU_BAND[1]}")
-    freq = np.real(bench.session.vector("frequency"))
-    s = {name: bench.session.vector(name) for name in ("s_1_1", "s_1_2", "s_2_1", "s_2_2")}
+    freq, s = sweep_sparams(bench, f"lin 600 {MU_BAND[0]} {MU_BAND[1]}", "sparams.csv")
     s21 = measure.db(s["s_2_1"])
     s21_min, _ = measure.band_min(freq, s21, *BAND)
     s11_max, _ = measure.band_max(freq, measure.db(s["s_1_1"]), *BAND)
@@ -192,17 +218,28 @@ def run_sp():
     report(s21_min_db=s21_min, s21_ripple_db=measure.ripple(freq, s21, *BAND), s11_max_db=s11_max,
            s22_max_db=s22_max, mu_min=mu_min, mu_min_ghz=mu_freq / 1e9, s11_1ghz_db=s11_1ghz,
            s21_8db_pass=int(s21_min >= PASS_S21))
+    if wanted:
+        sweep_sparams(bench, f"dec {LOW_POINTS} {LOW_BAND[0]} {LOW_BAND[1]}", "sparams_low.csv")
     bench.reread()
 
 
 # ---------------------------------------------------------------- noise
 def run_noise():
+    wanted = curves()
     bench = Bench(f"VSRC src 0 dc 0 ac 1\nRSRC src rfin {SOURCE_OHM} noisy=0\nRLOAD rfout 0 {SOURCE_OHM} noisy=0")
     bench.trim()
     bench.save()
     bench.session.command(f"noise v(rfout) vsrc lin 2 {TONE_HZ} {TONE_HZ * 1.001}")
     density = bench.session.vector(bench.session.noise_spectrum_plot() + ".inoise_spectrum")[0] ** 2
     report(nf_10ghz_db=measure.noise_figure_db(density, SOURCE_OHM))
+    if wanted:
+        points = round((NOISE_BAND[1] - NOISE_BAND[0]) / NOISE_STEP) + 1
+        bench.session.command(f"noise v(rfout) vsrc lin {points} {NOISE_BAND[0]} {NOISE_BAND[1]}")
+        spectrum = bench.session.noise_spectrum_plot()
+        density = bench.session.vector(spectrum + ".inoise_spectrum") ** 2
+        tables.write_table(bench.folder / "noise.csv", ["frequency_hz", "nf_db"],
+                           [np.real(bench.session.vector(spectrum + ".frequency")),
+                            measure.noise_figure_db(density, SOURCE_OHM)])
     bench.reread()
 
 
@@ -246,6 +283,8 @@ def run_p1db():
         gains = np.array(outputs) - np.array(powers)
         if gains[0] - gains[-1] > 1.5:
             break
+    tables.write_table(bench.folder / "compression.csv", ["input_dbm", "output_dbm", "gain_db"],
+                       [np.array(powers), np.array(outputs), np.array(outputs) - np.array(powers)])
     op1db, ip1db = measure.compression_point(np.array(powers), np.array(outputs))
     report(op1db_dbm=op1db, ip1db_dbm=ip1db)
     bench.reread()
@@ -397,7 +436,8 @@ def main(argv=None):
         return 2
     try:
         BENCHES[argv[0]]()
-    except (SettingError, SimulationError, trim.TrimError, measure.MeasureError, KeyError, OSError) as error:
+    except (SettingError, SimulationError, trim.TrimError, measure.MeasureError, tables.TableError, KeyError,
+            OSError) as error:
         print(f"Error: {type(error).__name__}: {error}", file=sys.stderr)
         return 1
     return 0
