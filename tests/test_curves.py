@@ -1,0 +1,109 @@
+# ------------------------------------------------------------------------------
+# test_curves.py    Band figures and plots from made-up run folders
+# ------------------------------------------------------------------------------
+
+import math
+
+import numpy as np
+import pytest
+
+from vartwa import curves
+from vartwa.tables import write_table
+from vartwa.touchstone import write_sparams
+from vartwa.trim import HEADER as TRIM_HEADER
+
+GHZ    = 1e9
+SWEEP  = np.linspace(0.1, 60.0, 600) * GHZ
+LOW    = np.logspace(7, 9, 101)
+CORNER = {"typ": 40e6, "slow": 25e6, "fast": 60e6}
+SPREAD = {"typ": 10e-12, "slow": -16e-12, "fast": 4e-12}
+
+
+def sparams(freq, s21):
+    return {"s11": np.full(freq.size, 0.1 + 0.05j), "s21": s21, "s12": np.full(freq.size, 0.01 + 0j),
+            "s22": np.full(freq.size, 0.2 - 0.1j)}
+
+
+def make_runs(folder):
+    """Runs of the three corners whose answers are known.
+
+    The linear sweep holds S21 at 4 with a delay of 50 ps plus a slope that sets the spread
+    from 1 to 20 GHz. The logarithmic sweep holds a first-order high-pass of gain 4.
+    """
+    for corner in curves.CORNERS:
+        sp = folder / "spec/sp" / corner
+        sp.mkdir(parents=True)
+        slope = SPREAD[corner] / (19 * GHZ)
+        phase = 2 * np.pi * (50e-12 * SWEEP + slope / 2 * SWEEP ** 2)
+        write_sparams(sp / "sparams.csv", SWEEP, sparams(SWEEP, 4 * np.exp(-1j * phase)))
+        ratio = 1j * LOW / CORNER[corner]
+        write_sparams(sp / "sparams_low.csv", LOW, sparams(LOW, 4 * ratio / (1 + ratio)))
+        write_table(sp / "trim.csv", TRIM_HEADER, [np.arange(16), 1.2e-3 + 0.07e-3 * np.arange(16)])
+        (sp / "command.log").write_text("trim_code = 7\n")
+
+        noise = folder / "spec/noise" / corner
+        noise.mkdir(parents=True)
+        write_table(noise / "noise.csv", ["frequency_hz", "nf_db"], [np.arange(1, 21) * GHZ, np.linspace(6, 4, 20)])
+
+        p1db = folder / "spec/p1db" / corner
+        p1db.mkdir(parents=True)
+        p_in = np.arange(-25.0, 0.1, 2.5)
+        p_out = p_in + 13 - 0.05 * (p_in + 25) ** 1.5
+        write_table(p1db / "compression.csv", ["input_dbm", "output_dbm", "gain_db"], [p_in, p_out, p_out - p_in])
+        (p1db / "command.log").write_text("op1db_dbm = 6.9\n")
+
+
+def test_corners_come_from_the_included_limits():
+    settings = curves.corner_settings()
+    assert settings["slow"]["process"] == "ss" and settings["fast"]["temp"] == -40
+    assert curves.label("typ", settings) == "typ (tt, 2.5 V, 25 C)"
+    assert curves.label("slow", settings, at_trim=True) == "slow (ss, IREF 90 uA)"
+
+
+@pytest.mark.parametrize("corner", curves.CORNERS)
+def test_band_figures_of_known_runs(tmp_path, corner):
+    make_runs(tmp_path)
+    mean, edge, spread = curves.band_figures(curves.Run(tmp_path, corner))
+    assert mean == pytest.approx(20 * math.log10(4), abs=1e-9)
+    assert edge == pytest.approx(CORNER[corner] / math.sqrt(10 ** 0.3 - 1), rel=1e-3)
+    assert spread == pytest.approx(abs(SPREAD[corner]), rel=1e-6)
+
+
+def test_plots_and_band_table(tmp_path, capsys):
+    make_runs(tmp_path / "runs")
+    assert curves.main([str(tmp_path / "runs"), str(tmp_path / "png")]) == 0
+    pictures = sorted(path.name for path in (tmp_path / "png").iterdir())
+    assert pictures == sorted(["s21.png", "s11.png", "s22.png", "s21_low.png", "mu.png", "noise_figure.png",
+                               "group_delay.png", "compression.png", "dac.png"])
+    assert all(0 < (tmp_path / "png" / name).stat().st_size < curves.SIZE_LIMIT for name in pictures)
+
+    rows = {line.split()[0]: line.split()[1:] for line in (tmp_path / "runs/figures.txt").read_text().split("\n")
+            if line.split() and line.split()[0] in curves.CORNERS}
+    assert rows["slow"] == ["12.041", f"{25 / math.sqrt(10 ** 0.3 - 1):.2f}", "16.00"]
+    assert rows["fast"][2] == "4.00"
+    assert "lower_corner_mhz" in capsys.readouterr().out
+
+
+@pytest.mark.parametrize("remove", ["spec/noise/slow/noise.csv", "spec/sp/fast/sparams_low.csv",
+                                    "spec/p1db/typ/command.log", "spec/sp/typ/trim.csv"])
+def test_missing_table_fails(tmp_path, capsys, remove):
+    make_runs(tmp_path / "runs")
+    (tmp_path / "runs" / remove).unlink()
+    assert curves.main([str(tmp_path / "runs"), str(tmp_path / "png")]) == 2
+    assert "curves:" in capsys.readouterr().err
+
+
+def test_trim_readings_out_of_order_fail(tmp_path, capsys):
+    make_runs(tmp_path / "runs")
+    path = tmp_path / "runs/spec/sp/slow/trim.csv"
+    write_table(path, TRIM_HEADER, [np.arange(16)[::-1], 1.2e-3 + 0.07e-3 * np.arange(16)])
+    assert curves.main([str(tmp_path / "runs"), str(tmp_path / "png")]) == 2
+    assert "codes are not 0 to 15" in capsys.readouterr().err
+
+
+def test_low_sweep_without_its_corner_fails(tmp_path, capsys):
+    make_runs(tmp_path / "runs")
+    flat = sparams(LOW, np.full(LOW.size, 4.0 + 0j))
+    write_sparams(tmp_path / "runs/spec/sp/typ/sparams_low.csv", LOW, flat)
+    assert curves.main([str(tmp_path / "runs"), str(tmp_path / "png")]) == 2
+    assert "never 3 dB" in capsys.readouterr().err
