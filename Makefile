@@ -10,7 +10,7 @@ BENCH    ?= sp
 CORNER   ?= typ
 JOBS     ?= 2
 
-.PHONY: all netlists layout pictures test signoff sim sizing skin crossings results clean
+.PHONY: all netlists layout pictures test signoff sim sizing skin crossings curves touchstone results clean
 
 all: netlists
 
@@ -79,6 +79,20 @@ skin: netlists layout
 crossings: netlists layout
 	-signoff sim benches/crossings.toml sp dc dac --samples 0 -j $(JOBS) --out build/crossings
 	python3 -m vartwa.crossings corners benches/crossings.toml build/crossings
+
+# ---------------------------------------------------------------- datasheet data
+# The typical curves and the Touchstone files come from trimmed runs on the
+# extracted core, as in sign-off. Old runs are removed first, so a failed corner
+# leaves no stale table, and the plot and file steps fail on a missing one.
+curves: netlists layout
+	rm -rf build/curves
+	-VARTWA_CURVES=1 signoff sim signoff/vartwa.toml sp noise p1db --corner typ,slow,fast --samples 0 -j $(JOBS) --out build/curves
+	python3 -m vartwa.curves build/curves doc/curves
+
+touchstone: netlists layout
+	rm -rf build/touchstone
+	-signoff sim signoff/vartwa.toml sp --corner typ,slow,fast --samples 0 -j $(JOBS) --out build/touchstone/runs
+	python3 -m vartwa.touchstone build/touchstone/runs build/touchstone
 
 results:
 	python3 doc/results_table.py build/signoff/vartwa/spec/table.md README.md

@@ -70,6 +70,10 @@ The tests of the trim procedure, the measurement code and the bench driver run w
 
 Two checks outside CI are recorded in the design notes. `make skin` runs the sp bench at the three corners with the fixed-resistance line inductors and again with their skin-effect form (the bench takes the form from `VARTWA_LINE_INDUCTOR`, `series` or `skin`), and prints both sets of figures. `make crossings` runs the sp, dc and dac benches at the crossings of the specification's ranges set in `benches/crossings.toml`, and prints their figures against the limits with every miss. `JOBS` sets the number of simulations run at once (default 2).
 
+`make curves` runs the sp, noise and p1db benches at the three corners with `VARTWA_CURVES=1`, which adds a logarithmic sp sweep from 10 MHz to 1 GHz and a noise sweep from 1 to 20 GHz, and redraws the typical curves in `doc/curves/` with `python3 -m vartwa.curves`. It prints the lower corner frequency and the group-delay spread of each corner and keeps them in `build/curves/figures.txt`.
+
+`make touchstone` runs the sp bench at the three corners and writes `build/touchstone/vartwa_typ.s2p`, `vartwa_slow.s2p` and `vartwa_fast.s2p` (Touchstone 1, 0.1 to 60 GHz, 50 ohm, trimmed, on the extracted core) with `python3 -m vartwa.touchstone`.
+
 ## Trim
 
 The tester holds IREP at 2.5 V, sets TEST high and reads the replica current at each of the 16 codes at 2.5 V and 25 C. `python3 -m vartwa.trim READINGS.csv 1.667e-3` then returns the code whose reading lies nearest the target, the residual and a range flag. The target of 1.667 mA is the replica current at code 7 on the typical corner, taken from the schematic in the sp bench of `signoff run`; the extracted core reads 1.670 mA there, 0.05 of a step above it. The code holds across supply and temperature.
