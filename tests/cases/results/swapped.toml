@@ -1,0 +1,25 @@
+# ------------------------------------------------------------------------------
+# swapped.toml    Test configuration whose rows the run does not hold
+# ------------------------------------------------------------------------------
+
+name = "amp"
+
+[[spec]]
+name   = "dac_span_low"
+figure = "dac.dac_span_low"
+max    = 0.7
+about  = "Replica current at code 0 over code 7, at a fixed IREF"
+
+[[spec]]
+name   = "s21"
+figure = "sp.s21_min_db"
+min    = 9
+unit   = "dB"
+about  = "S21, least from 1 to 20 GHz"
+
+[[spec]]
+name   = "model_s21"
+figure = "model.s21_error_db"
+max    = 1
+unit   = "dB"
+about  = "Largest S21 difference between the model and the transistors from 1 to 20 GHz"
