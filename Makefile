@@ -10,7 +10,7 @@ BENCH    ?= sp
 CORNER   ?= typ
 JOBS     ?= 2
 
-.PHONY: all netlists layout pictures test signoff sim sizing skin crossings results clean
+.PHONY: all netlists layout pictures test signoff sim sizing skin crossings results pins clean
 
 all: netlists
 
@@ -80,8 +80,15 @@ crossings: netlists layout
 	-signoff sim benches/crossings.toml sp dc dac --samples 0 -j $(JOBS) --out build/crossings
 	python3 -m vartwa.crossings corners benches/crossings.toml build/crossings
 
+# ---------------------------------------------------------------- documents
+# RUN names the sign-off output that the results table is read from.
+RUN ?= build/signoff/vartwa
+
 results:
-	python3 doc/results_table.py build/signoff/vartwa/spec/table.md README.md
+	python3 doc/results_table.py --config signoff/vartwa.toml $(RUN)/spec/table.md README.md doc/datasheet.rst
+
+pins: build/layout/vartwa_core.mag
+	python3 doc/pin_table.py build/layout/vartwa_core.mag doc/datasheet.rst
 
 clean:
 	rm -rf build
