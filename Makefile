@@ -10,7 +10,7 @@ BENCH    ?= sp
 CORNER   ?= typ
 JOBS     ?= 2
 
-.PHONY: all netlists layout pictures test signoff sim sizing skin crossings curves touchstone results clean
+.PHONY: all netlists layout pictures test signoff sim sizing skin crossings curves touchstone results pins clean
 
 all: netlists
 
@@ -94,8 +94,15 @@ touchstone: netlists layout
 	-signoff sim signoff/vartwa.toml sp --corner typ,slow,fast --samples 0 -j $(JOBS) --out build/touchstone/runs
 	python3 -m vartwa.touchstone build/touchstone/runs build/touchstone
 
+# ---------------------------------------------------------------- documents
+# RUN names the sign-off output that the results table is read from.
+RUN ?= build/signoff/vartwa
+
 results:
-	python3 doc/results_table.py build/signoff/vartwa/spec/table.md README.md
+	python3 doc/results_table.py --config signoff/vartwa.toml $(RUN)/spec/table.md README.md doc/datasheet.rst
+
+pins: build/layout/vartwa_core.mag
+	python3 doc/pin_table.py build/layout/vartwa_core.mag doc/datasheet.rst
 
 clean:
 	rm -rf build
