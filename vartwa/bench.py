@@ -10,7 +10,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import measure, tables, touchstone, trim
+from . import blocks, measure, model, tables, touchstone, trim
 from .ngspice import Session, SimulationError
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -98,12 +98,16 @@ def macro(folder):
 class Bench:
     """One ngspice session: trim at 2.5 V and 25 C, then the measurement at the corner."""
 
-    def __init__(self, ports, extra=""):
+    def __init__(self, ports, extra="", taps=()):
         self.vdd = float(os.environ["SIGNOFF_VDD"])
         self.temp = float(os.environ["SIGNOFF_TEMP"])
         self.iref = reference_current()
         self.folder = Path(os.environ.get("SIGNOFF_DIR", "."))
         macro_netlists = macro(self.folder)
+        if taps:
+            copy = self.folder / "vartwa_taps.spice"
+            copy.write_text(blocks.tapped(Path(macro_netlists[-1]).read_text()))
+            macro_netlists[-1] = copy
         self.netlists = [Path(os.environ["SIGNOFF_NETLIST"]), *macro_netlists]
         self.log = open(self.folder / "ngspice.log", "w")
         self.session = Session(self.log)
@@ -119,7 +123,8 @@ class Bench:
             *(f"VT{bit}   trim{bit} 0 dc 0" for bit in range(4)),
             "VTEST test 0 dc 0",
             f"VIREP irep 0 dc {IREP_VOLTS}",
-            "XDUT rfin rfout vcc 0 iref trim3 trim2 trim1 trim0 test irep vartwa",
+            "XDUT rfin rfout vcc 0 iref trim3 trim2 trim1 trim0 test irep "
+            + "".join(f"t_{tap} " for tap in taps) + "vartwa",
             ports,
         ]
         self.deck = "\n".join(deck)
@@ -173,16 +178,18 @@ class Bench:
         if error > REREAD_TOLERANCE:
             raise SimulationError(f"replica re-read {again:.9e} A differs from the trim reading {first:.9e} A")
 
-    def cell_current(self):
-        """Mean collector current of the gain cells' common-emitter devices, from an operating point."""
+    def cell_currents(self):
+        """Collector current of each gain cell's common-emitter device, from an operating point."""
         if self.cell_probes is None:
             self.cell_probes = [f"@q.{path}.qnpn13g2[ic]"
                                 for path in cell_devices(hbts(self.netlists, ports=PORTS), "xq1")]
         names = self.cell_probes
         self.save(*names)
         self.session.command("op")
-        currents = [self.session.value(name) for name in names]
-        return float(np.mean(currents))
+        return np.array([self.session.value(name) for name in names])
+
+    def cell_current(self):
+        return float(np.mean(self.cell_currents()))
 
 
 def report(**figures):
@@ -426,7 +433,78 @@ def run_dc():
     bench.reread()
 
 
-BENCHES = {"sp": run_sp, "noise": run_noise, "tran": run_tran, "dc": run_dc, "p1db": run_p1db}
+# ---------------------------------------------------------------- model
+MODEL_STEP     = 0.1e9
+RECORD_SETTING = "VARTWA_RECORD"
+
+
+def band_figures(freq, s11, s21, s22):
+    s21_db = measure.db(s21)
+    least = measure.band_min(freq, s21_db, *BAND)[0]
+    return {"s21_min_db": least, "s21_ripple_db": measure.ripple(freq, s21_db, *BAND),
+            "s11_max_db": measure.band_max(freq, measure.db(s11), *BAND)[0],
+            "s22_max_db": measure.band_max(freq, measure.db(s22), *BAND)[0], "s21_8db_pass": int(least >= PASS_S21)}
+
+
+def recording():
+    setting = os.environ.get(RECORD_SETTING, "0")
+    if setting not in ("0", "1"):
+        raise SettingError(f"{RECORD_SETTING} is '{setting}', not 0 or 1")
+    return setting == "1"
+
+
+def run_model():
+    """The transistors and the model on one netlist, one trim and one mismatch draw."""
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    _, _, inductors = blocks.macro_parts(Path(macro(folder)[-1]).read_text())
+    ports = blocks.Ports(inductors)
+    bench = Bench(ports.deck(), taps=blocks.TAPS)
+    bench.trim()
+    currents = bench.cell_currents()
+    report(cell_current_ma=float(np.mean(currents)) * 1e3)
+    points = round((BAND[1] - BAND[0]) / MODEL_STEP) + 1
+
+    # whole macro, every hold let go
+    bench.save()
+    bench.session.command(f"sp lin {points} {BAND[0]} {BAND[1]}")
+    freq = np.real(bench.session.vector("frequency"))
+    measured = [bench.session.vector(name) for name in ("s_1_1", "s_2_1", "s_2_2")]
+    bench.save()
+    bench.session.command(f"noise v(rfout) vp1 lin 2 {TONE_HZ} {TONE_HZ * 1.001}")
+    density = bench.session.vector(bench.session.noise_spectrum_plot() + ".inoise_spectrum")[0] ** 2
+    tone = int(np.argmin(np.abs(freq - TONE_HZ)))
+
+    # block simulations, every node held
+    ports.hold(bench.session, True)
+    frequency, admittance = ports.admittance(bench.session, f"ac lin {points} {BAND[0]} {BAND[1]}")
+    if not np.allclose(frequency, freq, rtol=1e-9):
+        raise SimulationError("the block runs and the whole macro differ in frequency")
+    noise = blocks.cell_noise(bench.session, ports, admittance[tone], freq[tone], bench.temp)
+    ports.hold(bench.session, False)
+
+    # model
+    amplifier = model.Amplifier(blocks.blocks(freq, admittance, ports, bench.temp))
+    predicted = [amplifier.s11(), amplifier.s21(), amplifier.s22()]
+    error = np.abs(measure.db(predicted[1]) - measure.db(measured[1]))
+    own, theirs = band_figures(freq, *predicted), band_figures(freq, *measured)
+    report(s21_error_db=float(error.max()), s21_error_ghz=float(freq[np.argmax(error)] / 1e9),
+           **{f"model_{name}": value for name, value in own.items()},
+           model_nf_10ghz_db=amplifier.noise_figure_db(*noise, tone), **theirs,
+           nf_10ghz_db=measure.noise_figure_db(density, SOURCE_OHM),
+           yield_gap=own["s21_8db_pass"] - theirs["s21_8db_pass"])
+
+    tables.write_table(bench.folder / "model.csv", ["frequency_hz", "transistor_s21_db", "model_s21_db"],
+                       [freq, measure.db(measured[1]), measure.db(predicted[1])])
+    if recording():
+        np.savez_compressed(Path(bench.folder, "record.npz"), frequency=freq, admittance=admittance,
+                            base_noise=noise[0], collector_noise=noise[1], cross=noise[2],
+                            readings=np.array([bench.readings[code] for code in range(16)]), code=bench.code,
+                            cell_currents=currents, temperature=bench.temp, model_s21=predicted[1],
+                            transistor_s21=measured[1])
+    bench.reread()
+
+
+BENCHES = {"model": run_model, "sp": run_sp, "noise": run_noise, "tran": run_tran, "dc": run_dc, "p1db": run_p1db}
 
 
 def main(argv=None):
@@ -436,8 +514,8 @@ def main(argv=None):
         return 2
     try:
         BENCHES[argv[0]]()
-    except (SettingError, SimulationError, trim.TrimError, measure.MeasureError, tables.TableError, KeyError,
-            OSError) as error:
+    except (SettingError, SimulationError, trim.TrimError, measure.MeasureError, tables.TableError,
+            model.ModelError, KeyError, OSError) as error:
         print(f"Error: {type(error).__name__}: {error}", file=sys.stderr)
         return 1
     return 0

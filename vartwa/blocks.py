@@ -1,0 +1,249 @@
+# ------------------------------------------------------------------------------
+# blocks.py    Block simulations of the macro for the model
+# ------------------------------------------------------------------------------
+
+import re
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+from .model import BOLTZMANN, KELVIN, Blocks, ModelError
+from .ngspice import SimulationError
+
+# ---------------------------------------------------------------- taps of the core
+BASE_TAPS      = ["g0", "g1", "g2", "g3", "g4", "g5", "g6", "gt"]
+COLLECTOR_TAPS = ["dt", "d1", "d2", "d3", "d4", "d5", "d6", "dout"]
+TAPS           = BASE_TAPS + COLLECTOR_TAPS
+CELLS          = 6
+
+# ---------------------------------------------------------------- bench values
+HOLD_FARAD  = 1e-6      # tap to its port while the blocks are measured
+FREE_FARAD  = 1e-21     # tap let go, 2.6 Gohm at 60 GHz
+SENSE_OHM   = 1e-3      # noiseless, reads a tap's short-circuit noise current
+LOAD_OHMS   = (50.0, 200.0)     # base tap loads that give the cells' noise correlation
+INDUCTOR_MODELS = ("vartwa_lline", "vartwa_lline_skin", "vartwa_choke")
+SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
+
+
+@dataclass(frozen=True)
+class Inductor:
+    name:  str
+    nodes: tuple
+    model: str
+    henry: float
+
+
+def number(text):
+    match = re.fullmatch(r"(?i)([-+]?[0-9.]+(?:e[-+]?\d+)?)(meg|[fpnumkg])?[a-z]*", text.strip())
+    if not match:
+        raise SimulationError(f"'{text}' is not a SPICE number")
+    return float(match[1]) * SCALE.get((match[2] or "").lower(), 1.0)
+
+
+def evaluate(expression, parameters):
+    """A braced value of the macro, such as {lsec/2}, from its parameters."""
+    text = expression.strip().strip("{}")
+    names = re.findall(r"[A-Za-z_]\w*", text)
+    unknown = [name for name in names if name.lower() not in parameters]
+    if unknown or not re.fullmatch(r"[\w.+\-*/() ]+", text):
+        raise SimulationError(f"cannot evaluate '{expression}'")
+    if not names:
+        return number(text)
+    return float(eval(re.sub(r"[A-Za-z_]\w*", lambda m: repr(parameters[m[0].lower()]), text), {"__builtins__": {}}))
+
+
+def macro_parts(text):
+    """The macro's header, its default parameters and its inductor instances."""
+    joined = re.sub(r"\n\+", " ", text)
+    header = re.search(r"(?im)^\.subckt\s+vartwa\s+(.*)$", joined)
+    if not header:
+        raise SimulationError("no .subckt vartwa in the macro")
+    words = header[1].split()
+    ports = [word.lower() for word in words if "=" not in word]
+    parameters = {}
+    for word in words:
+        if "=" in word:
+            name, value = word.split("=", 1)
+            parameters[name.lower()] = number(value)
+
+    body = joined[header.end():joined.lower().index(".ends vartwa")]
+    inductors = []
+    for line in body.split("\n"):
+        words = line.split()
+        if len(words) >= 4 and words[0][0] in "xX" and words[3].lower() in INDUCTOR_MODELS:
+            settings = dict(word.split("=", 1) for word in words[4:] if "=" in word)
+            if "l" not in settings:
+                raise SimulationError(f"{words[0]} gives no l")
+            inductors.append(Inductor(words[0].lower(), (words[1].lower(), words[2].lower()), words[3].lower(),
+                                      evaluate(settings["l"], parameters)))
+    if not inductors:
+        raise SimulationError("no inductor models in the macro")
+    return ports, parameters, inductors
+
+
+def tapped(text):
+    """The macro with the core's taps brought out as ports after its own."""
+    lines = text.split("\n")
+    for index, line in enumerate(lines):
+        if re.match(r"(?i)^\.subckt\s+vartwa\s", line):
+            lines[index] = line.rstrip() + " " + " ".join(tap.upper() for tap in TAPS)
+            return "\n".join(lines)
+    raise SimulationError("no .subckt vartwa in the macro")
+
+
+class Ports:
+    """The nodes that the block simulations hold: RFIN and RFOUT, the core's taps, and a copy
+    of each inductor model of the macro, alone between a node and ground.
+
+    Each node has a hold branch (capacitor, noiseless sense resistor, source) that is let go
+    while the whole macro runs, and otherwise holds it at AC ground or drives it with 1 V.
+    """
+
+    def __init__(self, inductors):
+        self.inductors = inductors
+        self.copies = {}
+        for inductor in inductors:
+            self.copies.setdefault((inductor.model, inductor.henry), f"b{len(self.copies) + 1}")
+        self.nodes = ["rfin", "rfout", *(f"t_{tap}" for tap in TAPS), *self.copies.values()]
+
+    def index(self, name):
+        return self.nodes.index(name if name in ("rfin", "rfout") or name.startswith("b") else f"t_{name}")
+
+    def copy(self, inductor):
+        return self.index(self.copies[(inductor.model, inductor.henry)])
+
+    def deck(self):
+        lines = ["VP1 rfin 0 dc 0 ac 1 portnum 1 z0 50", "VP2 rfout 0 dc 0 ac 0 portnum 2 z0 50"]
+        for (model, henry), node in self.copies.items():
+            lines.append(f"X{node} {node} 0 {model} l={henry:.6g}")
+        for k, node in enumerate(self.nodes):
+            lines += [f"CHOLD{k} {node} q{k} {FREE_FARAD}", f"RSNS{k} q{k} r{k} {SENSE_OHM} noisy=0",
+                      f"VD{k} r{k} 0 dc 0 ac 0"]
+        return "\n".join(lines)
+
+    def hold(self, session, held):
+        for k in range(len(self.nodes)):
+            session.command(f"alter chold{k} = {HOLD_FARAD if held else FREE_FARAD}")
+
+    def admittance(self, session, sweep):
+        """Y-matrix of the held nodes, one AC run for each node driven with the rest held."""
+        count = len(self.nodes)
+        volts, amps = [], []
+        session.command("alter vp1 acmag = 0")
+        for driven in range(count):
+            session.command(f"alter vd{driven} acmag = 1")
+            session.command("delete all")
+            session.command("save " + " ".join(f"v({node}) v(q{k})" for k, node in enumerate(self.nodes)))
+            session.command(sweep)
+            session.command(f"alter vd{driven} acmag = 0")
+            volts.append([session.vector(f"v({node})") for node in self.nodes])
+            amps.append([((k == driven) - session.vector(f"v(q{k})")) / SENSE_OHM for k in range(count)])
+        session.command("alter vp1 acmag = 1")
+        frequency = np.real(session.vector("frequency"))
+        # (F, node, run), so that Y V = I
+        volts = np.transpose(np.array(volts), (2, 1, 0))
+        amps = np.transpose(np.array(amps), (2, 1, 0))
+        return frequency, amps @ np.linalg.inv(volts)
+
+
+def core_admittance(y, ports, z0=50.0):
+    """The Y-matrix of RFIN, RFOUT and the taps with the macro's inductors, the choke and the
+    port sources' own 50 ohm taken out, so that only the drawn core is left."""
+    keep = [ports.index(name) for name in ("rfin", "rfout", *TAPS)]
+    core = y[:, keep][:, :, keep].copy()
+    position = {name: i for i, name in enumerate(("rfin", "rfout", *TAPS))}
+    core[:, 0, 0] -= 1 / z0
+    core[:, 1, 1] -= 1 / z0
+    for inductor in ports.inductors:
+        branch = y[:, ports.copy(inductor), ports.copy(inductor)]
+        inside = [position[node] for node in inductor.nodes if node in position]
+        for a in inside:
+            core[:, a, a] -= branch
+        if len(inside) == 2:
+            core[:, inside[0], inside[1]] += branch
+            core[:, inside[1], inside[0]] += branch
+        elif len(inside) != 1:
+            raise SimulationError(f"{inductor.name} reaches no tap")
+    return core, position
+
+
+def inductor_between(ports, y, a, b=None):
+    """Impedance of the macro's inductor model between two taps, or from a tap to a supply."""
+    for inductor in ports.inductors:
+        if (b is None and inductor.model == "vartwa_choke" and a in inductor.nodes) or \
+           (b is not None and set(inductor.nodes) == {a, b}):
+            return 1 / y[:, ports.copy(inductor), ports.copy(inductor)]
+    raise SimulationError(f"no inductor model between {a} and {b or 'a supply'}")
+
+
+def blocks(frequency, y, ports, temperature):
+    """The model's block parameters from the held-node Y-matrix."""
+    core, at = core_admittance(y, ports)
+
+    def pair(a, b):
+        return core[:, [at[a], at[b]]][:, :, [at[a], at[b]]]
+
+    y_damping = -core[:, at["d6"], at["dout"]]
+    cells = np.stack([pair(f"g{k}", f"d{k}") for k in range(1, CELLS + 1)])
+    cells[-1, :, 1, 1] -= y_damping
+    dc_out = pair("rfout", "dout")
+    dc_out[:, 1, 1] -= y_damping
+
+    sections = [inductor_between(ports, y, f"{line}{k}", f"{line}{k + 1}") for line in "gd" for k in range(1, CELLS)]
+    z_section = np.mean(sections, axis=0)
+    spread = max(np.max(np.abs(z / z_section - 1)) for z in sections)
+    if spread > 1e-6:
+        raise ModelError(f"the line sections differ by {spread:.2g}, so the lines are not uniform")
+
+    return Blocks(frequency=frequency, cells=cells, z_section=z_section,
+                  z_base_end=inductor_between(ports, y, "g0", "g1"),
+                  z_base_half=inductor_between(ports, y, "g6", "gt"),
+                  z_collector_half=inductor_between(ports, y, "dt", "d1"),
+                  z_collector_end=inductor_between(ports, y, "d6", "dout"),
+                  z_choke=inductor_between(ports, y, "dt"), y_damping=y_damping,
+                  dc_in=pair("rfin", "g0"), dc_out=dc_out,
+                  y_base_term=core[:, at["gt"], at["gt"]], y_collector_term=core[:, at["dt"], at["dt"]],
+                  temperature=temperature).check()
+
+
+def noise_density(session, node, source, frequency):
+    session.command(f"noise v({node}) {source} lin 2 {frequency} {frequency * 1.001}")
+    return session.vector(session.noise_spectrum_plot() + ".onoise_spectrum")[0] ** 2
+
+
+def cell_noise(session, ports, y, frequency, temperature):
+    """Short-circuit noise currents of each cell at its base and collector taps, and their
+    correlation, at one frequency with every node held.
+
+    y is the held-node Y-matrix at that frequency. The macro's line inductors stay between
+    the held taps, so their thermal noise is taken out of each tap's reading. The correlation
+    comes from the collector current with the base tap loaded by each of LOAD_OHMS in turn
+    (noiseless): |ic + t ib|^2 with t = -y21 / (y_bb + 1/R). Returns (base, collector, cross),
+    cross = E[ib conj(ic)], in A^2/Hz.
+    """
+    kelvin = temperature + KELVIN
+
+    def inductors(tap):
+        return sum(4 * BOLTZMANN * kelvin * y[ports.copy(inductor), ports.copy(inductor)].real
+                   for inductor in ports.inductors if tap in inductor.nodes)
+
+    base, collector, cross = [], [], []
+    session.command("delete all")
+    for k in range(1, CELLS + 1):
+        g, d = ports.index(f"g{k}"), ports.index(f"d{k}")
+        ib2 = noise_density(session, f"q{g}", "vp1", frequency) / SENSE_OHM**2
+        ic2 = noise_density(session, f"q{d}", "vp1", frequency) / SENSE_OHM**2
+        rows, values = [], []
+        for ohm in LOAD_OHMS:
+            session.command(f"alter rsns{g} = {ohm}")
+            measured = noise_density(session, f"q{d}", "vp1", frequency) / SENSE_OHM**2
+            t = -y[d, g] / (y[g, g] + 1 / ohm)
+            rows.append([2 * t.real, -2 * t.imag])
+            values.append(measured - ic2 - abs(t)**2 * ib2)
+        session.command(f"alter rsns{g} = {SENSE_OHM}")
+        real, imaginary = np.linalg.solve(np.array(rows), np.array(values))
+        base.append(ib2 - inductors(f"g{k}"))
+        collector.append(ic2 - inductors(f"d{k}"))
+        cross.append(real + 1j * imaginary)
+    return np.array(base), np.array(collector), np.array(cross)
