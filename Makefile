@@ -10,7 +10,7 @@ BENCH    ?= sp
 CORNER   ?= typ
 JOBS     ?= 2
 
-.PHONY: all netlists layout pictures test signoff sim sizing skin crossings curves touchstone results pins clean
+.PHONY: all netlists layout pictures test signoff sim sizing skin crossings curves touchstone yield results pins clean
 
 all: netlists
 
@@ -93,6 +93,18 @@ touchstone: netlists layout
 	rm -rf build/touchstone
 	-signoff sim signoff/vartwa.toml sp --corner typ,slow,fast --samples 0 -j $(JOBS) --out build/touchstone/runs
 	python3 -m vartwa.touchstone build/touchstone/runs build/touchstone
+
+# The model's yield study: the model bench at the slow corner (2.25 V, 85 C) at
+# every trim code without mismatch, and on 100 fixed-seed mismatch samples, each
+# leaving its block simulations in record.npz; then thousands of draws on the model.
+YIELD_CODES := 0,1,2,3,4,5,6,7,8,9,10,11,12,13,14,15
+
+yield: netlists layout
+	rm -rf build/yield
+	-VARTWA_RECORD=1 signoff sim signoff/vartwa.toml model --corner slow --samples 0 --at trim_code=$(YIELD_CODES) -j $(JOBS) --out build/yield/codes
+	-VARTWA_RECORD=1 signoff sim signoff/vartwa.toml model --corner slow --samples 100 -j $(JOBS) --out build/yield/samples
+	python3 -m vartwa.yield_study build/yield/codes build/yield/samples --plot doc/curves/yield.png > build/yield/yield.txt
+	cat build/yield/yield.txt
 
 # ---------------------------------------------------------------- documents
 # RUN names the sign-off output that the results table is read from.

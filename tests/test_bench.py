@@ -263,3 +263,17 @@ def test_garbled_netlist_exits_non_zero(environment, monkeypatch, capsys):
 
 def test_unknown_bench_is_refused(capsys):
     assert bench.main(["ac"]) == 2
+
+
+# ---------------------------------------------------------------- forced trim code
+@pytest.mark.parametrize("text, code", [("", None), ("0", 0), ("7", 7), ("15.0", 15)])
+def test_forced_code_reads_a_code(monkeypatch, text, code):
+    monkeypatch.setenv("SIGNOFF_TRIM_CODE", text)
+    assert bench.forced_code() == code
+
+
+@pytest.mark.parametrize("text", ["7.5", "16", "-1", "seven", "nan"])
+def test_forced_code_refuses_a_non_code(monkeypatch, text):
+    monkeypatch.setenv("SIGNOFF_TRIM_CODE", text)
+    with pytest.raises(bench.SettingError):
+        bench.forced_code()

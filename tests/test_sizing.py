@@ -71,8 +71,8 @@ def test_line_constants():
     assert image_impedance(0.0) == pytest.approx(50.0, rel=1e-12)
     assert image_impedance(F_CUTOFF / 2) == pytest.approx(50.0 / math.sqrt(0.75), rel=1e-12)
     assert R_SERIES == pytest.approx(2.0944, rel=1e-4)
-    assert attenuation(R_SERIES, 0.0) == pytest.approx(0.020944, rel=1e-4)
-    assert attenuation(0.0, 4e-3) == pytest.approx(0.1, rel=1e-12)
+    assert attenuation(R_SERIES, 0.0, Z0) == pytest.approx(0.020944, rel=1e-4)
+    assert attenuation(0.0, 4e-3, Z0) == pytest.approx(0.1, rel=1e-12)
 
 
 def test_emitter_resistor_geometry():

@@ -76,6 +76,20 @@ def curves():
     return text == "1"
 
 
+def forced_code():
+    """The code that SIGNOFF_TRIM_CODE forces, or None; a sweep from the command line gives 7.0 for 7."""
+    text = os.environ.get("SIGNOFF_TRIM_CODE", "").strip()
+    if not text:
+        return None
+    try:
+        value = float(text)
+    except ValueError:
+        raise SettingError(f"SIGNOFF_TRIM_CODE is '{text}', not a code") from None
+    if not value.is_integer() or int(value) not in range(16):
+        raise SettingError(f"SIGNOFF_TRIM_CODE is '{text}', not a code from 0 to 15")
+    return int(value)
+
+
 def macro(folder):
     """The macro's netlists, with the line inductors of the form that VARTWA_LINE_INDUCTOR names.
 
@@ -158,15 +172,13 @@ class Bench:
         self.readings = {code: self.replica(code) for code in range(16)}
         tables.write_table(self.folder / "trim.csv", trim.HEADER,
                            [np.arange(16), np.array([self.readings[code] for code in range(16)])])
-        forced = os.environ.get("SIGNOFF_TRIM_CODE", "").strip()
+        forced = forced_code()
         result = trim.pick_code(self.readings, REPLICA_TARGET)
-        self.code = int(forced) if forced else result.code
-        if self.code not in range(16):
-            raise SimulationError(f"SIGNOFF_TRIM_CODE={forced} is not a code")
+        self.code = result.code if forced is None else forced
         report(trim_code=self.code, trim_residual=result.residual,
                trim_residual_steps=(result.reading - REPLICA_TARGET) / result.step,
                trim_out_of_range=int(result.out_of_range),
-               trim_forced=int(bool(forced)), irep_before_trim_ma=self.readings[NOMINAL_CODE] * 1e3)
+               trim_forced=int(forced is not None), irep_before_trim_ma=self.readings[NOMINAL_CODE] * 1e3)
         self.at_corner()
 
     def reread(self):

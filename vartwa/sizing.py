@@ -15,6 +15,7 @@ from pathlib import Path
 
 import numpy as np
 
+from .model import attenuation, constant_k_impedance, gain
 from .ngspice import FAULT, SimulationError, start_up
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -134,26 +135,16 @@ class Candidate:
 # ------------------------------------------------------------------------------
 # Gain expression
 # ------------------------------------------------------------------------------
-
-def gain(gm, z_base, z_collector, a_base, a_collector, n):
-    """Power gain of n cells, Ayasli et al., IEEE Trans. MTT-32, Jan. 1984, Sec. II, eq. 1."""
-    if a_base == a_collector:
-        return gm**2 * z_base * z_collector / 4 * n**2 * math.exp(-2 * a_base * n)
-    return (gm**2 * z_base * z_collector / 4
-            * (math.exp(-a_base * n) - math.exp(-a_collector * n))**2 / (a_base - a_collector)**2)
-
-
-def attenuation(r_series, g_shunt, z_line=Z_LINE):
-    return r_series / (2 * z_line) + g_shunt * z_line / 2
-
+# The study uses the model's gain expression on matched constant-k lines, with
+# the attenuations from the cell's input and output conductance.
 
 def image_impedance(frequency):
-    return Z_LINE / math.sqrt(1 - (frequency / F_CUTOFF)**2)
+    return constant_k_impedance(frequency, SECTION_L, SECTION_C)
 
 
 def least_gain_db(frequency, y11, y21, y22, n):
     gains = [gain(abs(y21[k]), image_impedance(f), image_impedance(f),
-                  attenuation(R_SERIES, y11[k].real), attenuation(R_SERIES, y22[k].real), n)
+                  attenuation(R_SERIES, y11[k].real, Z_LINE), attenuation(R_SERIES, y22[k].real, Z_LINE), n)
              for k, f in enumerate(frequency)]
     return 10 * math.log10(min(gains))
 
@@ -284,7 +275,7 @@ def evaluate(corner, nx, n, current, vectors):
     return Candidate(corner, nx, n, DEGENERATION / (BUDGET / n), current,
                      y11[K_REPORT].imag / omega, y22[K_REPORT].imag / omega, abs(y21[K_REPORT]),
                      image_impedance(frequency[K_REPORT]),
-                     attenuation(R_SERIES, y11[K_EDGE].real), attenuation(R_SERIES, y22[K_EDGE].real),
+                     attenuation(R_SERIES, y11[K_EDGE].real, Z_LINE), attenuation(R_SERIES, y22[K_EDGE].real, Z_LINE),
                      least_gain_db(frequency, y11, y21, y22, n))
 
 

@@ -1,0 +1,207 @@
+# ------------------------------------------------------------------------------
+# yield_study.py    Large yield study on the model
+# ------------------------------------------------------------------------------
+#
+# `make yield` runs the model bench at the slow corner for every trim code
+# without mismatch and on fixed-seed mismatch samples, each with
+# VARTWA_RECORD=1, then this script. It writes doc/curves/yield.png.
+
+import argparse
+import re
+import sys
+from pathlib import Path
+
+import matplotlib.pyplot as plt
+import numpy as np
+
+from . import blocks, measure, model, trim
+from .bench import BAND, PASS_S21, REPLICA_TARGET, TOP
+from .ngspice import SimulationError
+
+plt.switch_backend("Agg")
+
+CODES       = range(16)
+DRAWS       = 10000
+SEED        = 1
+PERCENTILES = (0.1, 1, 5, 50)
+
+
+class StudyError(ValueError):
+    pass
+
+
+# ------------------------------------------------------------------------------
+# Records
+# ------------------------------------------------------------------------------
+
+def load(path):
+    try:
+        with np.load(path) as data:
+            record = {name: data[name] for name in data.files}
+    except (OSError, ValueError, EOFError) as exc:
+        raise StudyError(f"{path}: {exc}") from None
+    needed = ("frequency", "admittance", "readings", "code", "cell_currents", "temperature", "model_s21")
+    missing = [name for name in needed if name not in record]
+    if missing:
+        raise StudyError(f"{path}: no {', '.join(missing)}")
+    if record["readings"].shape != (16,) or not np.all(record["readings"] > 0):
+        raise StudyError(f"{path}: replica readings are not 16 positive currents")
+    if not np.all(record["cell_currents"] > 0):
+        raise StudyError(f"{path}: a cell current is not positive")
+    return record
+
+
+def code_records(folder):
+    """The records of the nominal sweep, by trim code; every code must be there."""
+    found = {}
+    for path in Path(folder).glob("**/record.npz"):
+        match = re.search(r"trim_code_(\d+)(\.0)?$", path.parent.name)
+        if match:
+            found[int(match[1])] = load(path)
+    missing = [code for code in CODES if code not in found]
+    if missing:
+        raise StudyError(f"{folder}: no record for codes {missing}")
+    return [found[code] for code in CODES]
+
+
+def sample_records(folder):
+    paths = sorted(Path(folder).glob("**/*sample_*/record.npz"))
+    if len(paths) < 30:
+        raise StudyError(f"{folder}: {len(paths)} mismatch records, at least 30 needed")
+    return [load(path) for path in paths]
+
+
+# ------------------------------------------------------------------------------
+# Block parameters against the cell current
+# ------------------------------------------------------------------------------
+
+class Sweep:
+    """Nominal blocks at every trim code, with each cell's Y-parameters as a function of its current."""
+
+    def __init__(self, records, ports):
+        self.frequency = records[0]["frequency"]
+        for record in records:
+            if not np.allclose(record["frequency"], self.frequency, rtol=1e-9):
+                raise StudyError("the code sweep's records differ in frequency")
+        self.blocks = [blocks.blocks(self.frequency, record["admittance"], ports, float(record["temperature"]))
+                       for record in records]
+        self.readings = records[0]["readings"]
+        self.currents = np.array([record["cell_currents"] for record in records])     # (code, cell)
+        order = np.argsort(self.currents, axis=0)
+        for cell in range(self.currents.shape[1]):
+            if np.any(np.diff(self.currents[order[:, cell], cell]) <= 0):
+                raise StudyError(f"cell {cell + 1}'s current does not rise with the code")
+
+    def cells(self, currents):
+        """Y-parameters of each cell at the given currents, linear between the codes."""
+        result = []
+        for cell, current in enumerate(currents):
+            axis = self.currents[:, cell]
+            if not axis.min() <= current <= axis.max():
+                raise StudyError(f"cell {cell + 1} at {current * 1e3:.3f} mA lies outside the code sweep")
+            above = int(np.clip(np.searchsorted(np.sort(axis), current), 1, len(axis) - 1))
+            codes = np.argsort(axis)[[above - 1, above]]
+            weight = (current - axis[codes[0]]) / (axis[codes[1]] - axis[codes[0]])
+            result.append((1 - weight) * self.blocks[codes[0]].cells[cell] + weight * self.blocks[codes[1]].cells[cell])
+        return np.array(result)
+
+    def least_s21(self, code, currents):
+        parts = self.blocks[code]
+        varied = model.Blocks(**{**parts.__dict__, "cells": self.cells(currents)})
+        s21_db = measure.db(model.Amplifier(varied).s21())
+        return measure.band_min(self.frequency, s21_db, *BAND)[0]
+
+
+def deviations(sweep, record):
+    """Log deviations of a sample's replica readings and of its cells' currents from nominal."""
+    code = int(record["code"])
+    return np.concatenate([np.log(record["readings"] / sweep.readings),
+                           np.log(record["cell_currents"] / sweep.currents[code])])
+
+
+def trimmed(sweep, deviation):
+    readings = sweep.readings * np.exp(deviation[:16])
+    code = trim.pick_code(dict(zip(CODES, readings)), REPLICA_TARGET).code
+    return code, sweep.currents[code] * np.exp(deviation[16:])
+
+
+# ------------------------------------------------------------------------------
+# Study
+# ------------------------------------------------------------------------------
+
+def study(codes_folder, samples_folder, draws=DRAWS, seed=SEED):
+    _, _, inductors = blocks.macro_parts(TOP.read_text())
+    sweep = Sweep(code_records(codes_folder), blocks.Ports(inductors))
+    samples = sample_records(samples_folder)
+
+    # each sample rebuilt from its deviations against its own block simulations
+    rebuilt = np.array([sweep.least_s21(*trimmed(sweep, deviations(sweep, record))) for record in samples])
+    own = np.array([measure.band_min(record["frequency"], measure.db(record["model_s21"]), *BAND)[0]
+                    for record in samples])
+    codes = [int(record["code"]) for record in samples]
+    if any(trimmed(sweep, deviations(sweep, record))[0] != code for record, code in zip(samples, codes)):
+        raise StudyError("a rebuilt sample trims to another code than its bench run")
+
+    # draws from the samples' spread
+    spread = np.array([deviations(sweep, record) for record in samples])
+    generator = np.random.default_rng(seed)
+    drawn = generator.multivariate_normal(spread.mean(axis=0), np.cov(spread, rowvar=False), size=draws)
+    results = [trimmed(sweep, deviation) for deviation in drawn]
+    least = np.array([sweep.least_s21(code, currents) for code, currents in results])
+    return {"samples": len(samples), "rebuilt": rebuilt, "own": own, "draws": draws, "seed": seed,
+            "least": least, "codes": np.array([code for code, _ in results])}
+
+
+def summary(result):
+    least, draws = result["least"], result["draws"]
+    passed = int(np.sum(least >= PASS_S21))
+    share = passed / draws
+    margin = 1.96 * np.sqrt(share * (1 - share) / draws)
+    error = result["rebuilt"] - result["own"]
+    lines = [f"mismatch samples        {result['samples']}",
+             f"rebuilt less own S21    mean {error.mean():+.4f} dB, largest {np.abs(error).max():.4f} dB",
+             f"draws                   {draws} (seed {result['seed']})",
+             f"yield, S21 >= {PASS_S21:g} dB    {passed} of {draws} ({100 * share:.2f} % +/- {100 * margin:.2f} %)",
+             f"least S21 mean, sigma   {least.mean():.3f} dB, {least.std(ddof=1):.3f} dB",
+             f"least S21 lowest        {least.min():.3f} dB",
+             *(f"least S21 {p:>4g} %       {np.percentile(least, p):.3f} dB" for p in PERCENTILES),
+             f"trim codes              {np.min(result['codes'])} to {np.max(result['codes'])}"]
+    return "\n".join(lines)
+
+
+def plot(result, path):
+    figure, axis = plt.subplots(figsize=(6.4, 4.0))
+    axis.hist(result["least"], bins=40, color="tab:red", alpha=0.8)
+    axis.axvline(PASS_S21, color="black", linestyle="--", linewidth=1)
+    axis.set_xlabel("Least S21 from 1 to 20 GHz (dB)")
+    axis.set_ylabel("Draws")
+    axis.set_title(f"Model yield study, slow corner, 2.25 V, 85 C, {result['draws']} draws")
+    figure.text(0.01, 0.01, "Model on block simulations of the extracted core; made by make yield", fontsize=7)
+    figure.tight_layout(rect=(0, 0.03, 1, 1))
+    figure.savefig(path, dpi=100)
+    plt.close(figure)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m vartwa.yield_study")
+    parser.add_argument("codes", type=Path, help="runs of the model bench at every trim code, no mismatch")
+    parser.add_argument("samples", type=Path, help="runs of the model bench on mismatch samples")
+    parser.add_argument("--draws", type=int, default=DRAWS)
+    parser.add_argument("--seed", type=int, default=SEED)
+    parser.add_argument("--plot", type=Path)
+    args = parser.parse_args(argv)
+    if args.draws < 100:
+        parser.error("--draws must be at least 100")
+    try:
+        result = study(args.codes, args.samples, args.draws, args.seed)
+    except (StudyError, model.ModelError, SimulationError, trim.TrimError, measure.MeasureError, OSError) as error:
+        print(f"yield_study: {error}", file=sys.stderr)
+        return 1
+    print(summary(result))
+    if args.plot:
+        plot(result, args.plot)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
