@@ -1,0 +1,6 @@
+* macro whose top cell has another name
+.subckt vartwa_top RFIN RFOUT VCC VSS
++ lsec=0.4n
+XLG1  G1 G2 vartwa_lline l={lsec}
+XCH   VCC DT vartwa_choke l=15n
+.ends vartwa_top
