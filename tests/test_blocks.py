@@ -60,15 +60,13 @@ def test_evaluate(text, value):
     assert blocks.evaluate(text, PARAMETERS) == close(value)
 
 
-@pytest.mark.xfail(strict=True, reason="evaluate takes the scale suffix or exponent of a literal (15n, 4e-10) "
-                                       "for an unknown parameter name and refuses the value")
 @pytest.mark.parametrize("text, value", [("{0.4n}", 0.4e-9), ("15n", 15e-9), ("4e-10", 4e-10),
-                                         ("{lsec*1e-3}", 0.4e-12)])
+                                         ("{lsec*1e-3}", 0.4e-12), ("{2*3}", 6.0)])
 def test_evaluate_literal_with_suffix_or_exponent(text, value):
     assert blocks.evaluate(text, PARAMETERS) == close(value)
 
 
-@pytest.mark.parametrize("text", ["{lgate}", "{lsec*k}", "{}", "{2*3}", '{__import__("os")}',
+@pytest.mark.parametrize("text", ["{lgate}", "{lsec*k}", "{}", "{lsec/2", '{__import__("os")}',
                                   "{__import__('os').getcwd()}", "{lsec.__class__}", "{().__class__}",
                                   "{[lsec]}", "{lsec if lsec else 0}", "{lsec; lsec}", "{lambda: lsec}"])
 def test_evaluate_refuses_unknown_names_and_code(text):
@@ -118,8 +116,6 @@ def test_garbled_macro_fails(case):
         blocks.macro_parts((CASES / f"{case}.spice").read_text())
 
 
-@pytest.mark.xfail(strict=True, reason="evaluate refuses a literal inductance with a scale suffix, so a macro "
-                                       "with l=15n cannot be parsed")
 def test_macro_with_a_literal_value():
     _ports, _parameters, inductors = blocks.macro_parts((CASES / "literal_value.spice").read_text())
     assert [inductor.henry for inductor in inductors] == close([0.4e-9, 15e-9])
@@ -472,8 +468,6 @@ def test_cell_noise_tells_the_correlation_from_its_conjugate():
     assert np.min(np.abs(found[2] - cross)) > 0.1 * np.min(np.abs(cross))
 
 
-@pytest.mark.xfail(strict=True, reason="cell_noise takes a NaN or infinite noise reading and returns NaN "
-                                       "noise instead of an error")
 @pytest.mark.parametrize("reading, value", [(1, np.nan), (2, np.inf), (3, np.nan), (16, np.nan)])
 def test_cell_noise_refuses_a_garbled_reading(reading, value):
     ports, admittance, base, collector, cross = noise_case(np.random.default_rng(21))

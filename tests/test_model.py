@@ -389,8 +389,6 @@ def test_noiseless_cells_and_parts_give_zero_db():
     assert amplifier.noise_figure_db(zero, zero, zero.astype(complex), 2) == pytest.approx(0.0, abs=1e-12)
 
 
-@pytest.mark.xfail(strict=True, reason="noise_figure_db takes cell noise of the wrong length or with a NaN "
-                                       "and returns a figure or NaN instead of an error")
 @pytest.mark.parametrize("change", ["long", "nan"])
 def test_noise_figure_refuses_garbled_cell_noise(change):
     parts, cell = synthetic()
@@ -432,13 +430,7 @@ def test_blocks_of_the_wrong_shape_are_refused(name, shape):
         Amplifier(blocks)
 
 
-CHECKED = ["frequency", "cells", "dc_in", "dc_out"]
-UNCHECKED = pytest.mark.xfail(strict=True, reason="Blocks.check tests only frequency, cells, dc_in and dc_out "
-                                                  "for NaN, so a NaN impedance or temperature passes")
-
-
-@pytest.mark.parametrize("name", [*CHECKED, *(pytest.param(name, marks=UNCHECKED) for name in VECTORS),
-                                  pytest.param("temperature", marks=UNCHECKED)])
+@pytest.mark.parametrize("name", ["frequency", "cells", "dc_in", "dc_out", *VECTORS, "temperature"])
 def test_blocks_with_a_nan_are_refused(name):
     parts, cell = synthetic()
     blocks = blocks_of(parts, cell)

@@ -34,23 +34,39 @@ class Inductor:
     henry: float
 
 
+NUMBER = r"(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+
+
 def number(text):
-    match = re.fullmatch(r"(?i)([-+]?[0-9.]+(?:e[-+]?\d+)?)(meg|[fpnumkg])?[a-z]*", text.strip())
+    match = re.fullmatch(rf"(?i)([-+]?{NUMBER})(meg|[fpnumkg])?[a-z]*", text.strip())
     if not match:
         raise SimulationError(f"'{text}' is not a SPICE number")
     return float(match[1]) * SCALE.get((match[2] or "").lower(), 1.0)
 
 
 def evaluate(expression, parameters):
-    """A braced value of the macro, such as {lsec/2}, from its parameters."""
-    text = expression.strip().strip("{}")
-    names = re.findall(r"[A-Za-z_]\w*", text)
-    unknown = [name for name in names if name.lower() not in parameters]
-    if unknown or not re.fullmatch(r"[\w.+\-*/() ]+", text):
+    """A value of the macro, plain (15n) or braced ({lsec/2}), from its parameters."""
+    text = expression.strip()
+    if text.startswith("{") != text.endswith("}"):
         raise SimulationError(f"cannot evaluate '{expression}'")
-    if not names:
-        return number(text)
-    return float(eval(re.sub(r"[A-Za-z_]\w*", lambda m: repr(parameters[m[0].lower()]), text), {"__builtins__": {}}))
+    text = text.strip("{}")
+    tokens = re.findall(rf"(?i){NUMBER}(?:meg|[fpnumkg])?[a-z]*|[a-z_]\w*|[-+*/()]|\s+|.", text)
+    python = []
+    for token in tokens:
+        if re.fullmatch(rf"(?i){NUMBER}[a-z]*", token):
+            python.append(repr(number(token)))
+        elif re.fullmatch(r"(?i)[a-z_]\w*", token):
+            if token.lower() not in parameters:
+                raise SimulationError(f"cannot evaluate '{expression}': no parameter {token}")
+            python.append(repr(parameters[token.lower()]))
+        elif re.fullmatch(r"[-+*/()]|\s+", token):
+            python.append(token)
+        else:
+            raise SimulationError(f"cannot evaluate '{expression}'")
+    try:
+        return float(eval("".join(python), {"__builtins__": {}}))
+    except (SyntaxError, ZeroDivisionError, TypeError) as exc:
+        raise SimulationError(f"cannot evaluate '{expression}': {exc}") from None
 
 
 def macro_parts(text):
@@ -67,7 +83,10 @@ def macro_parts(text):
             name, value = word.split("=", 1)
             parameters[name.lower()] = number(value)
 
-    body = joined[header.end():joined.lower().index(".ends vartwa")]
+    end = joined.lower().find(".ends vartwa", header.end())
+    if end < 0:
+        raise SimulationError("the macro has no .ends vartwa")
+    body = joined[header.end():end]
     inductors = []
     for line in body.split("\n"):
         words = line.split()
@@ -209,7 +228,10 @@ def blocks(frequency, y, ports, temperature):
 
 def noise_density(session, node, source, frequency):
     session.command(f"noise v({node}) {source} lin 2 {frequency} {frequency * 1.001}")
-    return session.vector(session.noise_spectrum_plot() + ".onoise_spectrum")[0] ** 2
+    value = session.vector(session.noise_spectrum_plot() + ".onoise_spectrum")[0]
+    if not np.isfinite(value):
+        raise SimulationError(f"noise at {node} reads {value}")
+    return float(np.real(value)) ** 2
 
 
 def cell_noise(session, ports, y, frequency, temperature):

@@ -187,7 +187,7 @@ class Blocks:
         for name in ("dc_in", "dc_out"):
             if getattr(self, name).shape != (count, 2, 2):
                 raise ModelError(f"{name} has shape {getattr(self, name).shape}, not ({count}, 2, 2)")
-        arrays = [self.frequency, self.cells, self.dc_in, self.dc_out]
+        arrays = [getattr(self, name) for name in self.__dataclass_fields__]
         if not all(np.all(np.isfinite(array)) for array in arrays):
             raise ModelError("a block parameter is not finite")
         if np.any(np.diff(self.frequency) <= 0) or self.frequency[0] <= 0:
@@ -274,6 +274,10 @@ class Amplifier:
         temperature.
         """
         b = self.blocks
+        for name, value in (("base_noise", base_noise), ("collector_noise", collector_noise), ("cross", cross)):
+            value = np.asarray(value)
+            if value.shape != (self.n,) or not np.all(np.isfinite(value)):
+                raise ModelError(f"{name} is not {self.n} finite values, one for each cell")
         temperature = b.temperature + KELVIN
         m = self.n - 1
         added = np.zeros(len(b.frequency))
