@@ -112,6 +112,7 @@ RUN ?= build/signoff/vartwa
 
 results:
 	python3 doc/results_table.py --config signoff/vartwa.toml $(RUN)/spec/table.md README.md doc/datasheet.rst
+	python3 doc/model_table.py $(RUN) doc/datasheet.rst
 
 pins: build/layout/vartwa_core.mag
 	python3 doc/pin_table.py build/layout/vartwa_core.mag doc/datasheet.rst

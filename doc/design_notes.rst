@@ -955,3 +955,91 @@ each trimmed on its own replica. In the last ``signoff run signoff/vartwa.toml``
 extracted core the trimmed cell current had a mean of 3.326 mA and a standard deviation
 of 0.096 mA (2.9 %), from 3.081 to 3.504 mA, with codes 8 to 11. The least S21 of the
 samples was 9.45 dB, so all 50 pass the 8 dB bar.
+
+10. Model
+=========
+
+10.1 Form
+---------
+
+The model (``vartwa/model.py``) keeps the gain expression of Y. Ayasli et al.,
+"2-20-GHz GaAs Traveling-Wave Amplifier", Sec. II, but takes every quantity complex and
+at every frequency. Each line is a ladder of pi sections whose reference planes are the
+cells' taps, with the inductor model's impedance z in series and a cell's input or output
+admittance y in shunt, so cosh(gamma) = 1 + z y / 2 and the image impedance is
+z / sinh(gamma). The end networks set reflection coefficients at the end taps, and the
+voltage at each tap for a current into any tap follows from the forward and reflected
+waves. With matched ends the cells' sum is -y21 sqrt(Zb Zc) / 2 times the sum of
+exp(-gamma_b k - gamma_c (n - 1 - k)), and its square is eq. 1 for small real
+attenuations, which is the form that the sizing study of section 2 keeps
+(``vartwa/sizing.py`` calls the model's ``gain``, ``attenuation`` and
+``constant_k_impedance``). The line is uniform in the model, so the cells' mean input
+and output admittance load it, while each cell keeps its own y21.
+
+10.2 Block simulations
+----------------------
+
+The model bench holds all of its block simulations in the whole macro's own session. The
+core's 16 taps are brought out of a copy of the macro, a copy of each distinct inductor
+model stands alone from a node to ground, and every node (the taps, RFIN, RFOUT and the
+inductor copies) has a hold branch of 1 uF, a noiseless 1 mohm sense resistor and a
+source. The holds are let go (1e-21 F) while the whole macro runs. With every node held,
+one AC run for each node driven with 1 V gives the Y-matrix from the sense currents.
+Taking out the inductor copies' admittance, the choke and the ports' own 50 ohm leaves
+the drawn core, from which each cell's Y-parameters at its taps (drawn wiring included),
+the DC blocks, the terminations and the damping resistor are read. A direct nodal solve
+of that matrix with the inductors put back, run once at typ by a scratch script outside
+the project, gave the transistors' S21 to within 0.001 dB, which checked the split; the
+model's own tests compare it with nodal solves of synthetic blocks.
+
+The cells' noise comes from the noise at the sense resistors of each cell's taps with
+every node held, less the thermal noise of the line inductors that reach the tap, and
+from the collector's noise with the base tap loaded by 50 and by 200 ohm (noiseless),
+which gives the correlation of the base and collector noise currents.
+
+10.3 Agreement
+--------------
+
+The model bench at the three corners, on the extracted core in the last
+``signoff run signoff/vartwa.toml``, gives the figures below. The model's least S21 lies within 0.03 dB of
+the transistors' at every corner, and its largest S21 difference from 1 to 20 GHz is
+0.031, 0.031 and 0.043 dB. S11 and S22 lie within 0.4 dB of the transistors', and the
+noise figure within 0.006 dB.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Least S21, model / transistors (dB)
+     - Flatness (dB)
+     - S11 (dB)
+     - S22 (dB)
+     - NF at 10 GHz (dB)
+   * - typ
+     - 11.67 / 11.65
+     - 0.71 / 0.71
+     - -11.76 / -11.57
+     - -10.23 / -10.30
+     - 3.942 / 3.940
+   * - slow
+     - 9.75 / 9.73
+     - 1.28 / 1.29
+     - -12.37 / -12.18
+     - -10.35 / -10.44
+     - 5.042 / 5.041
+   * - fast
+     - 13.71 / 13.73
+     - 0.58 / 0.55
+     - -10.03 / -10.32
+     - -9.76 / -10.09
+     - 2.943 / 2.937
+
+On the 50 mismatch samples of the row yield at typ (``signoff sim ... model --corner
+typ``, 2.25 V and 85 C), the largest S21 difference ranged from 0.022 to 0.137 dB, because
+the model's line takes the cells' mean while the samples' cells differ, and the yield gap
+was 0.
+
+One trial was run on the model bench at slow with the line sections at 0.46 nH instead
+of 0.40 nH. The least S21 rose from 9.73 to 10.34 dB on the transistors (model 10.36 dB)
+and the flatness fell from 1.29 to 1.02 dB, with S11 at -12.3 dB. The other corners and
+mu were not run with that change, so it is recorded here and not adopted.

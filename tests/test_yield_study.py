@@ -85,10 +85,17 @@ def test_cells_interpolate_linearly_between_codes():
     assert cells[:, 0, 0, 0].real == pytest.approx([2.45, 2.4, 3.9, 3.0, 2.75, 3.33], rel=1e-12)
 
 
-def test_a_current_outside_the_sweep_fails():
+def test_cells_extend_past_the_end_codes():
+    fake = sweep(2.4e-3 + 0.1e-3 * np.arange(16))
+    cells = fake.cells(np.array([4.2e-3, 2.2e-3, 3e-3, 3e-3, 3e-3, 3e-3]))
+    assert cells[:2, 0, 0, 0].real == pytest.approx([4.2, 2.2], rel=1e-12)
+
+
+@pytest.mark.parametrize("current", [4.0e-3 * 1.21, 2.4e-3 * 0.79])
+def test_a_current_far_outside_the_sweep_fails(current):
     fake = sweep(2.4e-3 + 0.1e-3 * np.arange(16))
     with pytest.raises(StudyError, match="outside"):
-        fake.cells(np.array([3e-3, 3e-3, 3e-3, 4.0e-3, 3e-3, 3e-3]))
+        fake.cells(np.array([3e-3, 3e-3, 3e-3, current, 3e-3, 3e-3]))
 
 
 def test_trim_picks_the_code_nearest_the_target_in_either_direction():

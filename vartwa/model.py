@@ -124,20 +124,6 @@ def impedance_matrix(admittance):
     return np.linalg.inv(admittance)
 
 
-def input_admittance(y, y_load):
-    """Admittance at port 1 with port 2 loaded."""
-    return y[:, 0, 0] - y[:, 0, 1] * y[:, 1, 0] / (y[:, 1, 1] + y_load)
-
-
-def output_admittance(y, y_source):
-    return y[:, 1, 1] - y[:, 0, 1] * y[:, 1, 0] / (y[:, 0, 0] + y_source)
-
-
-def voltage_gain(y, y_load):
-    """V2 / V1 with port 2 loaded."""
-    return -y[:, 1, 0] / (y[:, 1, 1] + y_load)
-
-
 def passive_noise(z, temperature):
     """Covariance of the open-circuit noise voltages of a passive network, 4 k T Re(Z), per Hz."""
     return 4 * BOLTZMANN * temperature * z.real

@@ -24,6 +24,7 @@ CODES       = range(16)
 DRAWS       = 10000
 SEED        = 1
 PERCENTILES = (0.1, 1, 5, 50)
+EXTEND      = 0.2
 
 
 class StudyError(ValueError):
@@ -93,16 +94,21 @@ class Sweep:
                 raise StudyError(f"cell {cell + 1}'s current does not rise with the code")
 
     def cells(self, currents):
-        """Y-parameters of each cell at the given currents, linear between the codes."""
+        """Y-parameters of each cell at the given currents, linear between the codes.
+
+        A cell's own mismatch can put it beyond the currents of codes 0 and 15, so the
+        end pairs are extended by up to EXTEND of the end current.
+        """
         result = []
         for cell, current in enumerate(currents):
-            axis = self.currents[:, cell]
-            if not axis.min() <= current <= axis.max():
+            order = np.argsort(self.currents[:, cell])
+            axis = self.currents[order, cell]
+            if not axis[0] * (1 - EXTEND) <= current <= axis[-1] * (1 + EXTEND):
                 raise StudyError(f"cell {cell + 1} at {current * 1e3:.3f} mA lies outside the code sweep")
-            above = int(np.clip(np.searchsorted(np.sort(axis), current), 1, len(axis) - 1))
-            codes = np.argsort(axis)[[above - 1, above]]
-            weight = (current - axis[codes[0]]) / (axis[codes[1]] - axis[codes[0]])
-            result.append((1 - weight) * self.blocks[codes[0]].cells[cell] + weight * self.blocks[codes[1]].cells[cell])
+            above = int(np.clip(np.searchsorted(axis, current), 1, len(axis) - 1))
+            low, high = order[above - 1], order[above]
+            weight = (current - self.currents[low, cell]) / (self.currents[high, cell] - self.currents[low, cell])
+            result.append((1 - weight) * self.blocks[low].cells[cell] + weight * self.blocks[high].cells[cell])
         return np.array(result)
 
     def least_s21(self, code, currents):
@@ -156,12 +162,16 @@ def summary(result):
     least, draws = result["least"], result["draws"]
     passed = int(np.sum(least >= PASS_S21))
     share = passed / draws
-    margin = 1.96 * np.sqrt(share * (1 - share) / draws)
+    # all passing gives no spread to the normal interval, so its exact lower bound is used
+    if passed == draws:
+        bound = f"at least {100 * 0.05 ** (1 / draws):.2f} % at 95 % confidence"
+    else:
+        bound = f"+/- {100 * 1.96 * np.sqrt(share * (1 - share) / draws):.2f} %"
     error = result["rebuilt"] - result["own"]
     lines = [f"mismatch samples        {result['samples']}",
              f"rebuilt less own S21    mean {error.mean():+.4f} dB, largest {np.abs(error).max():.4f} dB",
              f"draws                   {draws} (seed {result['seed']})",
-             f"yield, S21 >= {PASS_S21:g} dB    {passed} of {draws} ({100 * share:.2f} % +/- {100 * margin:.2f} %)",
+             f"yield, S21 >= {PASS_S21:g} dB    {passed} of {draws} ({100 * share:.2f} %, {bound})",
              f"least S21 mean, sigma   {least.mean():.3f} dB, {least.std(ddof=1):.3f} dB",
              f"least S21 lowest        {least.min():.3f} dB",
              *(f"least S21 {p:>4g} %       {np.percentile(least, p):.3f} dB" for p in PERCENTILES),

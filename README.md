@@ -1,6 +1,6 @@
 # VARTWA
 
-VARTWA is a 1 to 20 GHz distributed driver amplifier on IHP SG13G2, built as a hard macro for the transmit path of a 25 Gb/s optical link. Six cascode HBT cells load a 50-ohm base line and a 50-ohm collector line, and their currents add in phase towards RFOUT. A mirrored bias generator, fed by a reference current from the chip, sets the cells' current through a 4-bit trim DAC. A replica cell, switched on by the TEST pin, lets a production tester read the cell current and pick the trim code with the Python procedure in `vartwa/trim.py`. The datasheet, `doc/datasheet.rst`, gives the macro's ports, operating conditions, electrical characteristics, trim and power-up procedures and layout.
+VARTWA is a 1 to 20 GHz distributed driver amplifier on IHP SG13G2, built as a hard macro for the transmit path of a 25 Gb/s optical link. Six cascode HBT cells load a 50-ohm base line and a 50-ohm collector line, and their currents add in phase towards RFOUT. A mirrored bias generator, fed by a reference current from the chip, sets the cells' current through a 4-bit trim DAC. A replica cell, switched on by the TEST pin, lets a production tester read the cell current and pick the trim code with the Python procedure in `vartwa/trim.py`. The datasheet, `doc/datasheet.rst`, gives the macro's ports, operating conditions, electrical characteristics, typical curves, trim and power-up procedures, layout, model and yield study.
 
 ```
  RFIN -||Cin-- Lg/2 --+-- Lg --+-- ... --+-- Lg/2 -- RT --+-- RS -- VBB
@@ -72,6 +72,8 @@ Two checks outside CI are recorded in the design notes. `make skin` runs the sp 
 
 `make curves` runs the sp, noise and p1db benches at the three corners with `VARTWA_CURVES=1`, which adds a logarithmic sp sweep from 10 MHz to 1 GHz and a noise sweep from 1 to 20 GHz, and redraws the typical curves in `doc/curves/` with `python3 -m vartwa.curves`. It prints the lower corner frequency and the group-delay spread of each corner and keeps them in `build/curves/figures.txt`.
 
+The model (`vartwa/model.py`) gives S21, S11, S22 and the noise figure from the gain expression, with its parameters from block simulations of the extracted core that the model bench (`python3 -m vartwa.bench model`, the bench `model` of `signoff/vartwa.toml`) makes in the same run as the whole macro. `make yield` runs the large yield study on the model: the model bench at the slow corner for every trim code and on 100 mismatch samples (with `VARTWA_RECORD=1`, which keeps each run's block simulations in `record.npz`), then 10000 draws through the trim procedure with `python3 -m vartwa.yield_study`, which prints the yield and the S21 distribution and redraws `doc/curves/yield.png`.
+
 `make touchstone` runs the sp bench at the three corners and writes `build/touchstone/vartwa_typ.s2p`, `vartwa_slow.s2p` and `vartwa_fast.s2p` (Touchstone 1, 0.1 to 60 GHz, 50 ohm, trimmed, on the extracted core) with `python3 -m vartwa.touchstone`.
 
 ## Trim
@@ -99,7 +101,7 @@ The macro's ports are listed below in the order of its SPICE subcircuit.
 |---|---|
 | design/xschem | leaf cells as xschem schematics |
 | design/spice | the macro, the core, the bias side and the lumped inductor models, hand-written SPICE |
-| vartwa | trim procedure, measurement code, ngspice driver, command benches, sizing study |
+| vartwa | trim procedure, measurement code, ngspice driver, command benches, model and its block simulations, yield and sizing studies, curves and Touchstone writer |
 | benches | plain ngspice decks |
 | layout | Magic scripts of the drawn cells and the core, the PCell placer, the shared drawing procedures and a picture of the core |
 | signoff | sign-off configurations, the locked limits and the list of open items |
