@@ -954,7 +954,11 @@ The yield row runs 50 fixed-seed mismatch samples at the slow corner, 2.25 V and
 each trimmed on its own replica. In the last ``signoff run signoff/vartwa.toml`` on the
 extracted core the trimmed cell current had a mean of 3.326 mA and a standard deviation
 of 0.096 mA (2.9 %), from 3.081 to 3.504 mA, with codes 8 to 11. The least S21 of the
-samples was 9.45 dB, so all 50 pass the 8 dB bar.
+samples was 9.45 dB, so all 50 pass the 8 dB bar. In the same run the model bench on the
+same 50 samples gives the model's pass equal to the transistors' on every sample (row
+model_yield, yield gap 0), and the large yield study on the model (``make yield``,
+datasheet section 10) passes all of its 10000 draws with a least S21 of 9.70 dB mean and
+0.09 dB standard deviation.
 
 10. Model
 =========

@@ -18,8 +18,8 @@ TAPS           = BASE_TAPS + COLLECTOR_TAPS
 CELLS          = 6
 
 # ---------------------------------------------------------------- bench values
-HOLD_FARAD  = 1e-6      # tap to its port while the blocks are measured
-FREE_FARAD  = 1e-21     # tap let go, 2.6 Gohm at 60 GHz
+HOLD_FARAD  = 1e-6      # node to its hold source during the block runs
+FREE_FARAD  = 1e-21     # node let go, 2.6 Gohm at 60 GHz
 SENSE_OHM   = 1e-3      # noiseless, reads a tap's short-circuit noise current
 LOAD_OHMS   = (50.0, 200.0)     # base tap loads that give the cells' noise correlation
 INDUCTOR_MODELS = ("vartwa_lline", "vartwa_lline_skin", "vartwa_choke")
