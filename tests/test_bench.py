@@ -277,3 +277,16 @@ def test_forced_code_refuses_a_non_code(monkeypatch, text):
     monkeypatch.setenv("SIGNOFF_TRIM_CODE", text)
     with pytest.raises(bench.SettingError):
         bench.forced_code()
+
+
+@pytest.mark.parametrize("text, wanted", [("1", True), ("0", False)])
+def test_record_setting_reads_zero_or_one(monkeypatch, text, wanted):
+    monkeypatch.setenv(bench.RECORD_SETTING, text)
+    assert bench.switched_on(bench.RECORD_SETTING) is wanted
+
+
+@pytest.mark.parametrize("text", ["yes", "2", ""])
+def test_record_setting_refuses_other_values(monkeypatch, text):
+    monkeypatch.setenv(bench.RECORD_SETTING, text)
+    with pytest.raises(bench.SettingError):
+        bench.switched_on(bench.RECORD_SETTING)

@@ -68,12 +68,17 @@ def reference_current():
     return value
 
 
+def switched_on(setting):
+    """True when an on-off setting such as VARTWA_CURVES is 1; unset is off, other values fail."""
+    text = os.environ.get(setting, "0")
+    if text not in ("0", "1"):
+        raise SettingError(f"{setting} is '{text}', not 0 or 1")
+    return text == "1"
+
+
 def curves():
     """True when VARTWA_CURVES asks for the extra sweeps of the typical curves."""
-    text = os.environ.get(CURVE_SETTING, "0")
-    if text not in ("0", "1"):
-        raise SettingError(f"{CURVE_SETTING} is '{text}', not 0 or 1")
-    return text == "1"
+    return switched_on(CURVE_SETTING)
 
 
 def forced_code():
@@ -458,13 +463,6 @@ def band_figures(freq, s11, s21, s22):
             "s22_max_db": measure.band_max(freq, measure.db(s22), *BAND)[0], "s21_8db_pass": int(least >= PASS_S21)}
 
 
-def recording():
-    setting = os.environ.get(RECORD_SETTING, "0")
-    if setting not in ("0", "1"):
-        raise SettingError(f"{RECORD_SETTING} is '{setting}', not 0 or 1")
-    return setting == "1"
-
-
 def run_model():
     """The transistors and the model on one netlist, one trim and one mismatch draw."""
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
@@ -507,7 +505,7 @@ def run_model():
 
     tables.write_table(bench.folder / "model.csv", ["frequency_hz", "transistor_s21_db", "model_s21_db"],
                        [freq, measure.db(measured[1]), measure.db(predicted[1])])
-    if recording():
+    if switched_on(RECORD_SETTING):
         np.savez_compressed(Path(bench.folder, "record.npz"), frequency=freq, admittance=admittance,
                             base_noise=noise[0], collector_noise=noise[1], cross=noise[2],
                             readings=np.array([bench.readings[code] for code in range(16)]), code=bench.code,

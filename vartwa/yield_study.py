@@ -16,9 +16,9 @@ import numpy as np
 
 from . import blocks, measure, model, trim
 from .bench import BAND, PASS_S21, REPLICA_TARGET, TOP
+from .crossings import RunError
+from .curves import HEIGHT, WIDTH, save
 from .ngspice import SimulationError
-
-plt.switch_backend("Agg")
 
 CODES       = range(16)
 DRAWS       = 10000
@@ -180,16 +180,16 @@ def summary(result):
 
 
 def plot(result, path):
-    figure, axis = plt.subplots(figsize=(6.4, 4.0))
+    figure, axis = plt.subplots(figsize=(WIDTH, HEIGHT))
     axis.hist(result["least"], bins=40, color="tab:red", alpha=0.8)
     axis.axvline(PASS_S21, color="black", linestyle="--", linewidth=1)
+    axis.grid(True, color="0.85", linewidth=0.6)
     axis.set_xlabel("Least S21 from 1 to 20 GHz (dB)")
     axis.set_ylabel("Draws")
-    axis.set_title(f"Model yield study, slow corner, 2.25 V, 85 C, {result['draws']} draws")
-    figure.text(0.01, 0.01, "Model on block simulations of the extracted core; made by make yield", fontsize=7)
-    figure.tight_layout(rect=(0, 0.03, 1, 1))
-    figure.savefig(path, dpi=100)
-    plt.close(figure)
+    figure.suptitle(f"Model yield study, slow corner, 2.25 V, 85 C, {result['draws']} draws", fontsize=11)
+    figure.text(0.01, 0.01, "Model on block simulations of the extracted core of vartwa_core, after trim.\n"
+                "Made by make yield with python3 -m vartwa.yield_study.", fontsize=6.5, color="0.3", va="bottom")
+    return save(figure, path)
 
 
 def main(argv=None):
@@ -204,12 +204,17 @@ def main(argv=None):
         parser.error("--draws must be at least 100")
     try:
         result = study(args.codes, args.samples, args.draws, args.seed)
-    except (StudyError, model.ModelError, SimulationError, trim.TrimError, measure.MeasureError, OSError) as error:
+    except (StudyError, model.ModelError, SimulationError, trim.TrimError, measure.MeasureError,
+            OSError) as error:
         print(f"yield_study: {error}", file=sys.stderr)
         return 1
     print(summary(result))
     if args.plot:
-        plot(result, args.plot)
+        try:
+            plot(result, args.plot)
+        except (RunError, OSError) as error:
+            print(f"yield_study: {error}", file=sys.stderr)
+            return 1
     return 0
 
 
