@@ -216,6 +216,14 @@ def report(**figures):
 
 
 # ---------------------------------------------------------------- sp
+def band_figures(freq, s11, s21, s22):
+    s21_db = measure.db(s21)
+    least = measure.band_min(freq, s21_db, *BAND)[0]
+    return {"s21_min_db": least, "s21_ripple_db": measure.ripple(freq, s21_db, *BAND),
+            "s11_max_db": measure.band_max(freq, measure.db(s11), *BAND)[0],
+            "s22_max_db": measure.band_max(freq, measure.db(s22), *BAND)[0], "s21_8db_pass": int(least >= PASS_S21)}
+
+
 def sweep_sparams(bench, sweep, table):
     """Run an sp sweep and leave its S-parameters in the run's folder."""
     bench.session.command(f"sp {sweep}")
@@ -233,15 +241,9 @@ def run_sp():
     report(cell_current_ma=bench.cell_current() * 1e3)
     bench.save()
     freq, s = sweep_sparams(bench, f"lin 600 {MU_BAND[0]} {MU_BAND[1]}", "sparams.csv")
-    s21 = measure.db(s["s_2_1"])
-    s21_min, _ = measure.band_min(freq, s21, *BAND)
-    s11_max, _ = measure.band_max(freq, measure.db(s["s_1_1"]), *BAND)
-    s22_max, _ = measure.band_max(freq, measure.db(s["s_2_2"]), *BAND)
     mu_min, mu_freq = measure.mu_min(freq, s["s_1_1"], s["s_1_2"], s["s_2_1"], s["s_2_2"], *MU_BAND)
-    s11_1ghz = float(np.interp(1e9, freq, measure.db(s["s_1_1"])))
-    report(s21_min_db=s21_min, s21_ripple_db=measure.ripple(freq, s21, *BAND), s11_max_db=s11_max,
-           s22_max_db=s22_max, mu_min=mu_min, mu_min_ghz=mu_freq / 1e9, s11_1ghz_db=s11_1ghz,
-           s21_8db_pass=int(s21_min >= PASS_S21))
+    report(**band_figures(freq, s["s_1_1"], s["s_2_1"], s["s_2_2"]), mu_min=mu_min, mu_min_ghz=mu_freq / 1e9,
+           s11_1ghz_db=float(np.interp(1e9, freq, measure.db(s["s_1_1"]))))
     if wanted:
         sweep_sparams(bench, f"dec {LOW_POINTS} {LOW_BAND[0]} {LOW_BAND[1]}", "sparams_low.csv")
     bench.reread()
@@ -453,14 +455,6 @@ def run_dc():
 # ---------------------------------------------------------------- model
 MODEL_STEP     = 0.1e9
 RECORD_SETTING = "VARTWA_RECORD"
-
-
-def band_figures(freq, s11, s21, s22):
-    s21_db = measure.db(s21)
-    least = measure.band_min(freq, s21_db, *BAND)[0]
-    return {"s21_min_db": least, "s21_ripple_db": measure.ripple(freq, s21_db, *BAND),
-            "s11_max_db": measure.band_max(freq, measure.db(s11), *BAND)[0],
-            "s22_max_db": measure.band_max(freq, measure.db(s22), *BAND)[0], "s21_8db_pass": int(least >= PASS_S21)}
 
 
 def run_model():

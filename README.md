@@ -111,4 +111,4 @@ The macro's ports are listed below in the order of its SPICE subcircuit.
 
 ## Tools
 
-The project needs ngspice 45 with its shared library, xschem, Magic, KLayout with its Python module, Python 3 with NumPy and pytest, the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`, the sign-off command of this machine. Only a run whose last line reads SIGNOFF PASS is signed off. Rows and parts that are not met or not built yet stand in `signoff/pending`, which CI prints, and with them the verdict is SIGNOFF OPEN.
+The project needs ngspice 45 with its shared library, xschem, Magic, KLayout with its Python module, Python 3 with NumPy, matplotlib and pytest (`requirements.txt`), the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`, the sign-off command of this machine. Only a run whose last line reads SIGNOFF PASS is signed off. Rows and parts that are not met or not built yet stand in `signoff/pending`, which CI prints, and with them the verdict is SIGNOFF OPEN.
