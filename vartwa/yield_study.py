@@ -141,15 +141,15 @@ def study(codes_folder, samples_folder, draws=DRAWS, seed=SEED):
     samples = sample_records(samples_folder)
 
     # each sample rebuilt from its deviations against its own block simulations
-    rebuilt = np.array([sweep.least_s21(*trimmed(sweep, deviations(sweep, record))) for record in samples])
+    spread = np.array([deviations(sweep, record) for record in samples])
+    again = [trimmed(sweep, deviation) for deviation in spread]
+    if any(code != int(record["code"]) for (code, _), record in zip(again, samples)):
+        raise StudyError("a rebuilt sample trims to another code than its bench run")
+    rebuilt = np.array([sweep.least_s21(code, currents) for code, currents in again])
     own = np.array([measure.band_min(record["frequency"], measure.db(record["model_s21"]), *BAND)[0]
                     for record in samples])
-    codes = [int(record["code"]) for record in samples]
-    if any(trimmed(sweep, deviations(sweep, record))[0] != code for record, code in zip(samples, codes)):
-        raise StudyError("a rebuilt sample trims to another code than its bench run")
 
     # draws from the samples' spread
-    spread = np.array([deviations(sweep, record) for record in samples])
     generator = np.random.default_rng(seed)
     drawn = generator.multivariate_normal(spread.mean(axis=0), np.cov(spread, rowvar=False), size=draws)
     results = [trimmed(sweep, deviation) for deviation in drawn]
