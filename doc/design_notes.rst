@@ -358,19 +358,22 @@ added about 2 fF each, and the via rows were moved 1 um away.
 --------------------------------------------
 
 The first model bench put an ngspice sp port on each of the core's 16 taps and on each
-inductor copy, 33 ports in all. With two frequencies, the analysis took 11 s with ten ports
-and had not finished after 300 s with fourteen, so its cost rises far faster than the port
-count. The whole macro keeps its two sp ports, and the block simulations instead hold every
-node through a hold branch (1 uF, a noiseless 1 mohm sense resistor and a source) and take
-one AC run for each node driven with 1 V, which gives the Y-matrix as I V^-1 in about 5 s
-for 22 nodes and 191 frequencies.
+inductor copy, 33 ports in all, and had not finished its first sp after 12 minutes. In
+stand-alone ngspice runs of that deck with two frequencies, the analysis took 11 s with
+ten ports and had not finished after 300 s with fourteen, so its cost rises far faster
+than the port count. The whole macro keeps its two sp ports, and the block simulations
+instead hold every node through a hold branch (1 uF, a noiseless 1 mohm sense resistor
+and a source) and take one AC run for each node driven with 1 V, which gives the
+Y-matrix as I V^-1. The whole model bench, 22 held nodes and 191 frequencies, took 20 s
+at typ.
 
 4.18 Damping resistor counted twice
 -----------------------------------
 
-The first model read 0.25 to 0.3 dB low at every frequency. A direct nodal solve of the
-same block Y-matrix with the inductors put back matched the transistors exactly, so the
-fault was in how the blocks were split. The reading at DOUT holds the 800 ohm damping
+The model bench's first model read 0.25 to 0.3 dB low at every frequency at typ. A
+direct nodal solve of the same block Y-matrix with the inductors put back (a scratch
+script, run once) matched the transistors exactly, so the fault was in how the blocks
+were split. The reading at DOUT holds the 800 ohm damping
 resistor as well as the DC block, and the model adds the resistor again across the end
 section. It is now taken out of the DC block's DOUT side as it was from cell 6's collector,
 and the model agrees within 0.05 dB.
@@ -378,11 +381,11 @@ and the model agrees within 0.05 dB.
 4.19 Tap noise readings held the line inductors
 -----------------------------------------------
 
-The first model noise figure was 5.60 dB at typ against 3.94 dB from the transistors. The
-line inductors stay between the held taps in the block runs, so each tap's short-circuit
-noise reading held the thermal noise of its two inductors, which at the base taps is
-larger than the cell's own base noise, and the base and collector noise were taken as
-uncorrelated. Each reading now has 4kT Re(y) of its inductors taken out, and the
+The model bench's first noise figure was 5.60 dB at typ against 3.94 dB from the
+transistors. The line inductors stay between the held taps in the block runs, so each
+tap's short-circuit noise reading held the thermal noise of its two inductors, which at
+the base taps is larger than the cell's own base noise, and the base and collector noise
+were taken as uncorrelated. Each reading now has 4kT Re(y) of its inductors taken out, and the
 correlation is solved from the collector reading with the base tap loaded by 50 and by
 200 ohm (noiseless). The model then reads 3.942 dB against 3.940 dB.
 
