@@ -147,7 +147,7 @@ class Blocks:
     blocks are two-ports from the macro's port to the line's end tap.
     """
     frequency:      np.ndarray      # Hz
-    cells:          np.ndarray      # (n, F, 2, 2) S
+    cells:          np.ndarray      # (n, F, 2, 2), siemens
     z_section:      np.ndarray      # full section
     z_base_end:     np.ndarray      # input end section, RFIN side
     z_base_half:    np.ndarray      # base line, termination end
