@@ -10,23 +10,33 @@ foreach old [glob -nocomplain ${leaf}.mag] { file delete $old }
 load $leaf -silent
 
 # ---------------------------------------------------------------- floorplan
-# One row. Base-line taps leave on the bottom edge and collector-line taps
-# on the top edge, one cell pitch apart. The DC blocks and terminations sit
-# at the ends, the bias side above the cells between the collector taps.
-set height 180.0
-set pitch  30.0
-set cellx  232.0
+# The cells stand in one row between the end columns. Base-line taps leave
+# on the row's bottom edge and collector-line taps on its top edge, one cell
+# pitch apart, so the line inductors sit below the row and in the notch
+# above it. The pitch lets a section's spiral (about 65 um across) span one
+# pitch. The bias side sits under the right-hand column, upside down, so no
+# tap crosses it.
+set height 147.0
+set pitch  80.0
+set cellx  268.0
 set cellw  22.8
 set cellh  72.0
-set rightx 412.0
+set rightx 756.0
 set width  [expr {$rightx + 223.7}]
 set termy  [expr {$height - 74.5}]
 set outy   [expr {$height - 71.1}]
-set biasx  238.4
-set biasy  82.0
+set biasx  [expr {$rightx + 2.0}]
+set biasy  -94.7
+set biash  88.2
+set bottom [expr {$biasy - 4.5}]
 
 proc cell_x {index} {
     return [expr {$::cellx + ($index - 1) * $::pitch}]
+}
+
+# A point of the bias side, upside down, in the core's frame.
+proc bias_y {y} {
+    return [expr {$::biasy + $::biash - $y}]
 }
 
 # Magic flips a selected cell inside its own box.
@@ -42,9 +52,12 @@ for {set index 1} {$index <= 6} {incr index} {
     place vartwa_cell [cell_x $index] 0
 }
 place vartwa_biasgen $biasx $biasy
+upsidedown
 place vartwa_bterm $rightx 0
 place_mirrored vartwa_dcblock [expr {$rightx + 2.0}] [expr {$outy + 0.6}]
-place vartwa_damp 399.0 100.0
+set dampx [expr {[cell_x 6] + $cellw + 3.0}]
+set dampy [expr {$cellh - 13.5}]
+place vartwa_damp $dampx $dampy
 
 # ---------------------------------------------------------------- base-line taps
 # G0 is the input DC block's line side, GT the base termination.
@@ -53,29 +66,31 @@ for {set index 1} {$index <= 6} {incr index} {
     set x [cell_x $index]
     rect metal6 [expr {$x + 1.0}] 0 [expr {$x + 9.25}] 0.5
 }
-rect metal6 406.5 0 410.0 29.1
-rect metal6 406.5 24.7 [expr {$rightx + 1.4}] 29.1
+set gtx [expr {$rightx - 5.5}]
+rect metal6 $gtx 0 [expr {$rightx - 2.0}] 29.1
+rect metal6 $gtx 24.7 [expr {$rightx + 1.4}] 29.1
 
 # ---------------------------------------------------------------- collector-line taps
-# Each cell's TopMetal2 runs straight up over the bias side.
-for {set index 1} {$index <= 6} {incr index} {
-    set x [cell_x $index]
-    rect metal7 [expr {$x + 9.1}] [expr {$cellh - 1.0}] [expr {$x + 13.7}] $height
-}
-rect metal6 218.3 [expr {$termy + 24.7}] 223.7 $height
-rect metal6 $rightx [expr {$height - 10.0}] [expr {$rightx + 6.3}] $height
+# Each cell's TopMetal2 ends at the row's top edge. DT is the collector
+# termination's own port on the notch's left wall, DOUT the foot of the
+# output DC block's line-side strip on its right wall.
+set doutx $rightx
+set douty [expr {$outy + 0.6}]
+rect metal6 $doutx $douty [expr {$rightx + 6.3}] [expr {$douty + 10.0}]
 
 # ---------------------------------------------------------------- output damping
-set d6 [expr {[cell_x 6] + 9.1}]
-rect metal7 $d6 100.0 402.5 103.0
-rect metal7 399.5 110.5 [expr {$rightx + 6.3}] 113.5
-rect metal6 [expr {$rightx + 0.5}] 110.5 [expr {$rightx + 6.3}] 113.5
-rect via6 [expr {$rightx + 1.0}] 111.0 [expr {$rightx + 5.8}] 113.0
+# The damping resistor stands beside cell 6: A on D6's TopMetal2, B back
+# along the row's top edge and up into DOUT.
+set d6 [expr {[cell_x 6] + 13.7}]
+rect metal7 [expr {$d6 - 1.0}] $dampy [expr {$dampx + 3.5}] [expr {$dampy + 3.0}]
+rect metal7 [expr {$dampx + 0.5}] [expr {$cellh - 3.0}] [expr {$rightx + 6.3}] $cellh
+rect metal6 [expr {$rightx + 0.5}] [expr {$cellh - 3.0}] [expr {$rightx + 6.3}] [expr {$douty + 2.0}]
+rect via6 [expr {$rightx + 1.0}] [expr {$cellh - 2.5}] [expr {$rightx + 5.8}] [expr {$cellh - 0.5}]
 
 # ---------------------------------------------------------------- ground plane
 # Metal3 and Metal4 join the leaves' own planes. Rule Slt.c allows no metal
 # wider than 30 um without a slit, so each join between two cells is three
-# bands of 18 um in the 7.2 um gap.
+# bands of 18 um.
 set bands {2.0 26.0 50.0}
 for {set index 0} {$index <= 6} {incr index} {
     set x1 [expr {$index == 0 ? 224.5 : [cell_x $index] + $cellw}]
@@ -86,17 +101,18 @@ for {set index 0} {$index <= 6} {incr index} {
     }
 }
 
-# Left column up to the collector termination, clear of its DT stack.
+# Damping resistor's ground onto cell 6's plane.
+rect {metal3 metal4} [expr {[cell_x 6] + $cellw}] 50.0 [expr {$dampx + 6.0}] [expr {$dampy - 2.0}]
+rect metal3 [expr {$dampx + 4.0}] 50.0 [expr {$dampx + 6.0}] [expr {$dampy + 1.0}]
+
+# Left column up to the collector termination.
 rect {metal3 metal4} 224.5 0 230.5 [expr {$termy + 20.0}]
 rect {metal3 metal4} 222.5 [expr {$termy + 2.0}] 224.5 [expr {$termy + 18.0}]
 
-# Bias side: its plane meets the cells' tops in three straps.
-foreach x {248.4 278.4 308.4} {
-    rect {metal3 metal4} $x [expr {$cellh - 1.0}] [expr {$x + 15.0}] [expr {$biasy + 14.0}]
+# Bias side: its plane meets the base termination's in three straps.
+foreach x {10.0 40.0 70.0} {
+    rect {metal3 metal4} [expr {$biasx + $x}] [bias_y 14.0] [expr {$biasx + $x + 15.0}] 1.0
 }
-
-# Damping resistor's ground down to cell 6.
-rect metal3 403.0 [expr {$cellh - 1.0}] 404.5 100.5
 
 # ---------------------------------------------------------------- ground strap
 # TopMetal2 over the cells and the base termination carries the row's
@@ -111,72 +127,74 @@ proc ground_stack {x1 y1 x2 y2} {
     rect via5 [expr {$x1 + 0.5}] [expr {$y1 + 0.5}] [expr {$x2 - 0.5}] [expr {$y2 - 0.5}]
     rect via6 $x1 $y1 $x2 $y2
 }
+set gapstack {3.0 19.0 12.0}
 set stacks {}
 for {set index 1} {$index <= 6} {incr index} {
     set x [cell_x $index]
     lappend stacks [list [expr {$x + 14.4}] 1.0 [expr {$x + 21.8}] 10.0]
 }
 for {set index 0} {$index <= 5} {incr index} {
-    set x1 [expr {$index == 0 ? 226.0 : [cell_x $index] + $cellw + 2.1}]
-    lappend stacks [list $x1 3.0 [expr {$x1 + 3.0}] 19.0]
+    set x1 [expr {$index == 0 ? 226.0 : [cell_x $index] + $cellw + 17.6}]
+    lassign $gapstack y1 y2 wide
+    set wide [expr {$index == 0 ? 3.0 : $wide}]
+    lappend stacks [list $x1 $y1 [expr {$x1 + $wide}] $y2]
 }
 foreach stack $stacks { ground_stack {*}$stack }
 
-# ---------------------------------------------------------------- VCAS
-# The cells' full-width Metal2 tracks become one bus, fed from the bias
-# side's right edge down the gap beside cell 6 on Metal3, under VBB.
+# ---------------------------------------------------------------- VCAS and VBB
+# The cells' full-width Metal2 tracks become one bus. VCAS comes from the
+# bias side's right edge, under it on Metal3, and up the gap beside cell 6;
+# VBB from its left edge up the same gap to the base termination.
 for {set index 1} {$index <= 5} {incr index} {
     set x [expr {[cell_x $index] + $cellw - 0.5}]
     rect metal2 $x 34.6 [expr {[cell_x [expr {$index + 1}]] + 0.5}] 35.2
 }
-rect metal2 [expr {[cell_x 6] + $cellw - 0.5}] 34.6 406.4 35.2
-rect {metal2 metal3} 405.4 34.3 406.6 35.5
-rect via2 405.7 34.6 406.3 35.2
-rect metal3 405.6 34.6 406.4 161.2
-rect {metal2 metal3} 405.4 160.4 406.6 161.6
-rect via2 405.7 160.7 406.3 161.3
-rect metal2 [expr {$biasx + 159.6}] 160.8 406.4 161.2
+set vcasx [expr {$rightx - 8.0}]
+set vbbx  [expr {$rightx - 4.5}]
+rect metal2 [expr {[cell_x 6] + $cellw - 0.5}] 34.6 [expr {$vcasx + 1.0}] 35.2
+rect metal2 $vcasx [expr {$bottom + 2.0}] [expr {$vcasx + 1.0}] 35.2
+set vcasy [bias_y 79.0]
+rect metal2 [expr {$biasx + 159.6}] [expr {$vcasy - 0.21}] [expr {$biasx + 162.5}] [expr {$vcasy + 0.21}]
+rect {metal2 metal3} [expr {$biasx + 161.5}] [expr {$vcasy - 0.5}] [expr {$biasx + 162.5}] [expr {$vcasy + 0.5}]
+rect via2 [expr {$biasx + 161.7}] [expr {$vcasy - 0.3}] [expr {$biasx + 162.3}] [expr {$vcasy + 0.3}]
+rect metal3 [expr {$biasx + 161.5}] [expr {$bottom + 2.0}] [expr {$biasx + 162.5}] $vcasy
+rect metal3 $vcasx [expr {$bottom + 2.0}] [expr {$biasx + 162.5}] [expr {$bottom + 3.0}]
+rect {metal2 metal3} $vcasx [expr {$bottom + 2.0}] [expr {$vcasx + 1.0}] [expr {$bottom + 3.0}]
+rect via2 [expr {$vcasx + 0.2}] [expr {$bottom + 2.2}] [expr {$vcasx + 0.8}] [expr {$bottom + 2.8}]
 
-# ---------------------------------------------------------------- VBB
-# From the base termination along the band between the cells and the
-# bias side, then up its left edge on Metal3 past the control lines.
-rect metal2 [expr {$rightx - 4.5}] 19.45 [expr {$rightx + 1.0}] 19.99
-rect metal2 [expr {$rightx - 4.5}] 19.45 [expr {$rightx - 3.5}] 76.0
-rect metal2 233.5 73.0 [expr {$rightx - 3.5}] 76.0
-rect {metal2 metal3} 233.5 73.0 236.0 76.0
-rect via2 233.8 73.3 235.7 75.7
-rect metal3 234.0 73.0 236.0 [expr {$biasy + 73.5}]
-rect {metal2 metal3} 234.0 [expr {$biasy + 71.5}] 236.0 [expr {$biasy + 73.5}]
-rect via2 234.3 [expr {$biasy + 71.8}] 235.7 [expr {$biasy + 73.2}]
-rect metal2 234.0 [expr {$biasy + 71.9}] [expr {$biasx + 0.5}] [expr {$biasy + 73.1}]
+set vbby [bias_y 72.5]
+rect metal2 $vbbx [expr {$vbby - 0.6}] [expr {$biasx + 0.5}] [expr {$vbby + 0.6}]
+rect metal2 $vbbx [expr {$vbby - 0.6}] [expr {$vbbx + 1.0}] 19.99
+rect metal2 $vbbx 19.45 [expr {$rightx + 1.0}] 19.99
 
 # ---------------------------------------------------------------- control lines
-# IREF and TRIM leave the bias side's bottom edge, run left under it and
-# rise beside the collector termination to the top edge.
-set lines {TRIM3 90.38 77.0 225.5 TRIM2 86.97 78.0 226.5 TRIM1 83.97 79.0 227.5
-           TRIM0 80.97 80.0 228.5 IREF 1.0 81.0 229.5}
-foreach {name offset y x} $lines {
+# IREF and TRIM leave the bias side's top edge into a band under the base
+# termination and run right to the core's edge; the line that starts
+# furthest left runs highest, so no line crosses another's drop.
+set lines {IREF 1.0 -1.0 TRIM0 80.965 -2.0 TRIM1 83.965 -3.0 TRIM2 86.965 -4.0 TRIM3 90.38 -5.0}
+foreach {name offset y} $lines {
     set drop [expr {$biasx + $offset}]
-    rect metal2 [expr {$drop - 0.25}] [expr {$y - 0.25}] [expr {$drop + 0.25}] [expr {$biasy + 0.5}]
-    rect metal2 $x [expr {$y - 0.25}] [expr {$drop + 0.25}] [expr {$y + 0.25}]
-    rect metal2 $x [expr {$y - 0.25}] [expr {$x + 0.5}] $height
+    rect metal2 [expr {$drop - 0.25}] [bias_y 0.5] [expr {$drop + 0.25}] [expr {$y + 0.25}]
+    rect metal2 [expr {$drop - 0.25}] [expr {$y - 0.25}] $width [expr {$y + 0.25}]
 }
 
-# TEST and IREP leave the right edge and rise to the top edge.
-rect metal2 [expr {$biasx + 159.6}] [expr {$biasy + 65.19}] 409.5 [expr {$biasy + 65.61}]
-rect metal2 409.0 [expr {$biasy + 65.19}] 409.5 $height
-rect metal2 [expr {$biasx + 159.6}] [expr {$biasy + 53.75}] 411.7 [expr {$biasy + 55.25}]
-rect metal2 410.2 [expr {$biasy + 53.75}] 411.7 $height
+# TEST and IREP leave the right edge for the core's right edge. IREP is
+# 2 um wide for the test-mode current.
+set testy [bias_y 65.4]
+set irepy [bias_y 54.0]
+rect metal2 [expr {$biasx + 159.6}] [expr {$testy - 0.21}] $width [expr {$testy + 0.21}]
+rect metal2 [expr {$biasx + 159.6}] [expr {$irepy - 1.0}] $width [expr {$irepy + 1.0}]
 
 # ---------------------------------------------------------------- supply
-# VCC reaches the bias side's Metal2 bus through a TopMetal1 strap that
-# crosses under the collector taps.
+# VCC reaches the bias side's Metal2 bus, now at its bottom edge, through a
+# full stack and a TopMetal1 strap down to the core's bottom edge.
 set vccx [expr {$biasx + 40.0}]
 set vccw 30.0
-rect {metal2 metal3 metal4 metal5 metal6} $vccx [expr {$biasy + 85.8}] [expr {$vccx + $vccw}] [expr {$biasy + 88.2}]
-rect {via2 via3 via4} [expr {$vccx + 0.15}] [expr {$biasy + 85.95}] [expr {$vccx + $vccw - 0.15}] [expr {$biasy + 88.05}]
-rect via5 [expr {$vccx + 0.5}] [expr {$biasy + 86.3}] [expr {$vccx + $vccw - 0.5}] [expr {$biasy + 87.7}]
-rect metal6 $vccx [expr {$biasy + 85.8}] [expr {$vccx + $vccw}] $height
+set vcctop [bias_y 85.8]
+rect {metal2 metal3 metal4 metal5 metal6} $vccx $biasy [expr {$vccx + $vccw}] $vcctop
+rect {via2 via3 via4} [expr {$vccx + 0.15}] [expr {$biasy + 0.15}] [expr {$vccx + $vccw - 0.15}] [expr {$vcctop - 0.15}]
+rect via5 [expr {$vccx + 0.5}] [expr {$biasy + 0.5}] [expr {$vccx + $vccw - 0.5}] [expr {$vcctop - 0.5}]
+rect metal6 $vccx $bottom [expr {$vccx + $vccw}] $vcctop
 
 # ---------------------------------------------------------------- pins
 proc pin {name layer x1 y1 x2 y2} {
@@ -191,43 +209,137 @@ pin G0 metal6 215.8 0 222.1 0.5
 for {set index 1} {$index <= 6} {incr index} {
     set x [cell_x $index]
     pin G$index metal6 [expr {$x + 1.0}] 0 [expr {$x + 9.25}] 0.5
-    pin D$index metal7 [expr {$x + 9.1}] [expr {$height - 0.5}] [expr {$x + 13.7}] $height
+    pin D$index metal7 [expr {$x + 9.1}] [expr {$cellh - 0.5}] [expr {$x + 13.7}] $cellh
 }
-pin GT   metal6 406.5 0 410.0 0.5
-pin DT   metal6 218.3 [expr {$height - 0.5}] 223.7 $height
-pin DOUT metal6 $rightx [expr {$height - 0.5}] [expr {$rightx + 6.3}] $height
-pin VCC  metal6 $vccx [expr {$height - 0.5}] [expr {$vccx + $vccw}] $height
-foreach {name offset y x} $lines {
-    pin $name metal2 $x [expr {$height - 0.5}] [expr {$x + 0.5}] $height
+pin GT   metal6 $gtx 0 [expr {$rightx - 2.0}] 0.5
+pin DT   metal6 223.2 [expr {$termy + 24.7}] 223.7 [expr {$termy + 29.1}]
+pin DOUT metal6 $doutx $douty [expr {$doutx + 0.5}] [expr {$douty + 10.0}]
+pin VCC  metal6 $vccx $bottom [expr {$vccx + $vccw}] [expr {$bottom + 0.5}]
+foreach {name offset y} $lines {
+    pin $name metal2 [expr {$width - 0.5}] [expr {$y - 0.25}] $width [expr {$y + 0.25}]
 }
-pin TEST metal2 409.0 [expr {$height - 0.5}] 409.5 $height
-pin IREP metal2 410.2 [expr {$height - 0.5}] 411.7 $height
+pin TEST metal2 [expr {$width - 0.5}] [expr {$testy - 0.21}] $width [expr {$testy + 0.21}]
+pin IREP metal2 [expr {$width - 0.5}] [expr {$irepy - 1.0}] $width [expr {$irepy + 1.0}]
 pin VSS metal7 224.5 0 230.5 0.5
+for {set index 1} {$index <= 5} {incr index} {
+    set x [expr {[cell_x $index] + $cellw + 17.6}]
+    pin VSS metal7 $x 0 [expr {$x + 12.0}] 0.5
+}
 pin VSS metal7 [expr {$width - 0.5}] 0 $width $strap
 pin VSS metal3 0 [expr {$termy + 2.0}] 0.5 [expr {$termy + 18.0}]
 
-# ---------------------------------------------------------------- wiring resistance
-# Magic gives no resistance to wires that reach an npn13G2, so the shared
-# ground and supply resistances are worked out here from the drawn widths
-# and lengths, with the kit's typical sheet and via resistances (Magic's
-# extraction rules). The macro's SPICE carries the results.
-set sheet {plane 0.044 metal2 0.088 metal3 0.088 metal6 0.018 metal7 0.011}
-set cut {via 9.0 via5 2.2 via6 1.1}
+# ---------------------------------------------------------------- wiring
+# Magic's extraction of the core carries capacitance only, so the ground,
+# supply and tap wiring are worked out here from the drawn geometry and
+# carried in the macro's SPICE. Typical sheet and via resistances are the
+# kit's extraction values, high ones its LEF values; the kit gives no low
+# values, so the fast corner takes the typical ones.
+array set sheet {
+    typ,metal1 0.110 typ,metal2 0.088 typ,plane 0.044 typ,metal6 0.018 typ,metal7 0.011
+    high,metal1 0.135 high,metal2 0.103 high,plane 0.0515 high,metal6 0.021 high,metal7 0.0145
+}
+array set cut {
+    typ,via 9.0 typ,via5 2.2 typ,via6 1.1
+    high,via 20.0 high,via5 4.0 high,via6 2.2
+}
+set corners {typ typ slow high fast typ}
+
+# Heights above the substrate (kit's layer stack, um) and the plane's top.
+array set bottomz {metal1 1.04 metal2 2.0 metal6 6.43 metal7 11.23}
+set planez 4.55
+set mu0 [expr {4e-7 * acos(-1)}]
 
 # Cuts of one via level in a box: size, space and enclosure as drawn.
-proc cuts {size space border x1 y1 x2 y2} {
-    set across [expr {int(($x2 - $x1 - 2 * $border + $space) / ($size + $space))}]
-    set along  [expr {int(($y2 - $y1 - 2 * $border + $space) / ($size + $space))}]
+proc cuts {size space border w h} {
+    set across [expr {int(($w - 2 * $border + $space) / ($size + $space))}]
+    set along  [expr {int(($h - 2 * $border + $space) / ($size + $space))}]
     return [expr {max(1, $across) * max(1, $along)}]
 }
 
-proc stack_ohm {x1 y1 x2 y2} {
-    set small [cuts 0.19 0.22 0.15 $x1 $y1 $x2 $y2]
-    set top1  [cuts 0.42 0.42 0.5 $x1 $y1 $x2 $y2]
-    set top2  [cuts 0.9 1.06 0.0 $x1 $y1 $x2 $y2]
-    return [expr {2 * 9.0 / $small + 2.2 / $top1 + 1.1 / $top2}]
+# A stack's resistance from metal $low to metal $high on one w x h pad.
+proc stack_ohm {values low high w h} {
+    global cut
+    set ohm 0.0
+    for {set level $low} {$level < $high} {incr level} {
+        if {$level <= 4} {
+            set ohm [expr {$ohm + $cut($values,via) / [cuts 0.19 0.22 0.15 $w $h]}]
+        } elseif {$level == 5} {
+            set ohm [expr {$ohm + $cut($values,via5) / [cuts 0.42 0.42 0.5 $w $h]}]
+        } else {
+            set ohm [expr {$ohm + $cut($values,via6) / [cuts 0.9 1.06 0.0 $w $h]}]
+        }
+    }
+    return $ohm
 }
 
+# Inductance per metre of a strip over the ground plane. This is the
+# quasi-static microstrip inductance (Hammerstad's closed forms for Z0
+# times sqrt(eps_eff) over c), which holds for a strip much longer than its
+# height over a continuous plane and does not depend on the dielectric.
+proc strip_henry {w h} {
+    global mu0
+    set u [expr {$w / $h}]
+    if {$u <= 1.0} {
+        return [expr {$mu0 / (2 * acos(-1)) * log(8.0 / $u + $u / 4.0)}]
+    }
+    return [expr {$mu0 / ($u + 1.393 + 0.667 * log($u + 1.444))}]
+}
+
+# Partial self-inductance of a straight bar of length l and section w x t
+# (Grover's formula), for a via stack, which has no plane under it.
+proc bar_henry {l w t} {
+    global mu0
+    set l [expr {$l * 1e-6}]
+    set s [expr {($w + $t) * 1e-6}]
+    return [expr {$mu0 / (2 * acos(-1)) * $l * (log(2 * $l / $s) + 0.5 + 0.2235 * $s / $l)}]
+}
+
+# ---------------------------------------------------------------- taps
+# Each tap from the core's pin to its device: strips {layer length width},
+# stacks {low high w h}, and a short Metal1 lead {length width} where one
+# is drawn. Lengths follow the drawn centre lines.
+set taps {
+    G "base tap, cells' TopMetal1 and stack to RB"
+        {{metal6 9.0 8.25} {metal6 6.3 4.4}} {{1 6 3.4 3.4}} {2.0 0.4}
+    D "collector tap, Q2's stack and the cells' TopMetal2"
+        {{metal7 41.5 4.6}} {{2 7 4.6 3.45}} {}
+    GT "base termination, TopMetal1 in the gap and its line-end stack"
+        {{metal6 26.9 3.5} {metal6 10.2 4.4}} {{1 6 3.4 3.4}} {1.0 3.4}
+    DT "collector termination, its line-end stack"
+        {{metal6 3.2 4.4}} {{1 6 3.4 3.4}} {1.0 3.4}
+}
+foreach {name about strips stacks lead} $taps {
+    set henry 0.0
+    foreach strip $strips {
+        lassign $strip layer length w
+        set h [expr {$bottomz($layer) - $planez}]
+        set henry [expr {$henry + [strip_henry $w $h] * $length * 1e-6}]
+    }
+    foreach stack $stacks {
+        lassign $stack low high w h
+        set high_layer [expr {$high == 6 ? "metal6" : "metal7"}]
+        set rise [expr {$bottomz($high_layer) - $bottomz(metal[expr {min($low, 2)}])}]
+        set henry [expr {$henry + [bar_henry $rise $w $h]}]
+    }
+    set figures {}
+    foreach values {typ high} {
+        set ohm 0.0
+        foreach strip $strips {
+            lassign $strip layer length w
+            set ohm [expr {$ohm + $sheet($values,$layer) * $length / $w}]
+        }
+        foreach stack $stacks { set ohm [expr {$ohm + [stack_ohm $values {*}$stack]}] }
+        if {$lead ne ""} {
+            lassign $lead length w
+            set ohm [expr {$ohm + $sheet($values,metal1) * $length / $w}]
+        }
+        lappend figures $ohm
+    }
+    puts [format "tap: %-2s %6.3f ohm typ %6.3f ohm high %5.1f pH  %s" \
+        $name {*}$figures [expr {$henry * 1e12}] $about]
+}
+
+# ---------------------------------------------------------------- ground
 # Node voltages of a resistor network by Gaussian elimination. Each
 # resistor is {a b ohm}, node 0 is the VSS pins, and inject maps a node to
 # the current that enters it.
@@ -262,81 +374,99 @@ proc solve {count resistors inject} {
 }
 
 # The row as a ladder of plane (Metal3 and Metal4) and strap (TopMetal2)
-# nodes at each cell and each gap. The plane's height is the cell's less
-# its via-stack holes, or the gap's three bands.
-set plane [dict get $sheet plane]
-set strapr [dict get $sheet metal7]
-set places {}
-lappend places [list 227.5 [expr {3 * 18.0}] [stack_ohm 226.0 3.0 229.0 19.0] 0.0]
-for {set index 1} {$index <= 6} {incr index} {
-    set x [cell_x $index]
-    lappend places [list [expr {$x + $cellw / 2}] 64.0 [stack_ohm [expr {$x + 14.4}] 1.0 [expr {$x + 21.8}] 10.0] 3.37e-3]
-    if {$index < 6} {
-        set g [expr {$x + $cellw + 2.1}]
-        lappend places [list [expr {$x + $cellw + 3.6}] [expr {3 * 18.0}] [stack_ohm $g 3.0 [expr {$g + 3.0}] 19.0] 0.0]
+# nodes at the left column, at each cell and at each gap stack. The plane's
+# height is the cell's less its via-stack holes, or the gap's three bands.
+# Each cell's current enters its plane node through its emitter resistor's
+# own via rows, one row of Via1 and Via2 cuts the width of the resistor.
+set cell_amp 3.37e-3
+proc ground {values} {
+    global sheet cellw strap width termy cell_amp
+    set plane $sheet($values,plane)
+    set strapr $sheet($values,metal7)
+    set row [expr {2 * [stack_ohm $values 1 2 19.6 0.36]}]
+    set places {}
+    lappend places [list 227.5 54.0 [stack_ohm $values 3 7 3.0 16.0] 0.0]
+    for {set index 1} {$index <= 6} {incr index} {
+        set x [cell_x $index]
+        lappend places [list [expr {$x + $cellw / 2}] 64.0 [stack_ohm $values 3 7 7.4 9.0] $cell_amp]
+        if {$index < 6} {
+            lappend places [list [expr {$x + $cellw + 23.6}] 54.0 [stack_ohm $values 3 7 12.0 16.0] 0.0]
+        }
     }
-}
-lappend places [list 408.4 18.0 0 0.0]
-set count [expr {2 * [llength $places]}]
-set resistors {}
-set inject {}
-set previous {}
-set index 0
-foreach place $places {
-    lassign $place x high stack current
-    incr index
-    set p [expr {2 * $index - 1}]
-    set t [expr {2 * $index}]
-    if {$stack > 0} { lappend resistors [list $p $t $stack] }
-    if {$current > 0} { dict set inject $p $current }
-    if {$previous ne ""} {
-        lassign $previous px phigh pp pt
-        lappend resistors [list $pp $p [expr {$plane * ($x - $px) / min($high, $phigh)}]]
-        lappend resistors [list $pt $t [expr {$strapr * ($x - $px) / $strap}]]
+    set count [expr {3 * [llength $places]}]
+    set resistors {}
+    set inject {}
+    set previous {}
+    set cells {}
+    set index 0
+    foreach place $places {
+        lassign $place x high stack current
+        set p [expr {3 * $index + 1}]
+        set t [expr {3 * $index + 2}]
+        set e [expr {3 * $index + 3}]
+        incr index
+        lappend resistors [list $p $t $stack]
+        if {$current == 0 && $index > 1} { lappend resistors [list $t 0 1e-6] }
+        lappend resistors [list $e $p [expr {$current > 0 ? $row : 1.0}]]
+        if {$current > 0} {
+            dict set inject $e $current
+            lappend cells [list $p $e]
+        }
+        if {$previous ne ""} {
+            lassign $previous px phigh pp pt
+            lappend resistors [list $pp $p [expr {$plane * ($x - $px) / min($high, $phigh)}]]
+            lappend resistors [list $pt $t [expr {$strapr * ($x - $px) / $strap}]]
+        }
+        set previous [list $x $high $p $t]
     }
-    set previous [list $x $high $p $t]
+
+    # VSS pins as drawn: the strap's left end and each gap on the bottom
+    # edge, the strap's right end at the core's right edge, and the collector
+    # termination's plane at the left edge, reached up the left column and
+    # along its first 20 um strip.
+    lappend resistors [list 2 0 1e-6]
+    lassign $previous lastx lasthigh lastp lastt
+    lappend resistors [list $lastt 0 [expr {$strapr * ($width - $lastx) / $strap}]]
+    lappend resistors [list 1 0 [expr {$plane * (($termy + 10.0) / 6.0 + 203.7 / 20.0)}]]
+
+    array set volts [solve $count $resistors $inject]
+    set shared 0.0
+    set spread {}
+    foreach pair $cells {
+        lassign $pair p e
+        set shared [expr {max($shared, $volts($p))}]
+        lappend spread [format %.1f [expr {$volts($e) * 1e3 / $cell_amp}]]
+    }
+    return [list [expr {$shared / (6 * $cell_amp)}] $row $spread]
+}
+foreach {corner values} $corners {
+    lassign [ground $values] shared row spread
+    puts [format "ground: %-4s shared %.4f ohm, each cell's via rows %.3f ohm, cell nodes %s mV/A" \
+        $corner $shared $row [join $spread " "]]
 }
 
-# VSS pins: the strap at the left end of the row (x 227.5), the strap at
-# the right end (x 416) and at the right edge, and the plane through the
-# base termination's strips to the right edge.
-set first 2
-lassign $previous lastx lasthigh lastp lastt
-lappend resistors [list $first 0 1e-6]
-lappend resistors [list $lastt 0 [expr {$strapr * (416.0 - $lastx) / $strap}]]
-lappend resistors [list $lastp 0 [expr {$plane * (($rightx - $lastx) / 18.0 + 223.7 / 77.0)}]]
-
-array set volts [solve $count $resistors $inject]
-set total [expr {6 * 3.37e-3}]
-set worst 0.0
-set spread {}
-for {set index 1} {$index <= 6} {incr index} {
-    set node [expr {2 * (2 * $index) - 1}]
-    set worst [expr {max($worst, $volts($node))}]
-    lappend spread [format %.1f [expr {$volts($node) * 1e3 / 3.37e-3 / 6}]]
+# ---------------------------------------------------------------- supply
+# The TopMetal1 strap from the VCC pin and its stack onto the bias side's
+# Metal2 bus.
+foreach {corner values} $corners {
+    set supply [expr {$sheet($values,metal6) * ($vcctop - $bottom) / $vccw \
+        + [stack_ohm $values 2 6 [expr {$vccw - 0.3}] 2.4]}]
+    puts [format "supply: %-4s %.4f ohm from the VCC pin to the bias side's bus" $corner $supply]
 }
-set shared [expr {$worst / $total}]
-puts [format "ground: shared %.4f ohm (worst cell %.3f mV at %.1f mA), cells %s mohm" \
-    $shared [expr {$worst * 1e3}] [expr {$total * 1e3}] [join $spread " "]]
-
-# Supply: the TopMetal1 strap from the VCC pin and its stack onto the bias
-# side's Metal2 bus.
-set supply [expr {[dict get $sheet metal6] * ($height - $biasy - 85.8) / $vccw \
-    + 3 * 9.0 / [cuts 0.19 0.22 0.15 0 0 [expr {$vccw - 0.3}] 2.1] \
-    + 2.2 / [cuts 0.42 0.42 0.5 0 0 $vccw 2.4]}]
-puts [format "supply: %.4f ohm from the VCC pin to the bias side's bus" $supply]
 
 # Narrowest width of each wire that carries DC, beside its current and the
-# kit's average current density limit (mA/um, tech LEF).
+# kit's average current density limit (mA/um, tech LEF). IREP carries the
+# replica's current in test mode at the fast corner on code 15.
 set limits {metal2 2.0 metal3 2.0 metal6 15.0 metal7 16.0}
-foreach {name layer width current} [list \
-        "ground strap" metal7 $strap [expr {$total * 1e3}] \
+foreach {name layer wide current} [list \
+        "ground strap" metal7 $strap [expr {6 * $cell_amp * 1e3}] \
         "collector tap" metal7 4.6 4.5 \
         "VCC strap" metal6 $vccw 3.0 \
-        "IREP line" metal2 1.5 1.9 \
-        "VBB line" metal3 2.0 0.1] {
+        "IREP line" metal2 2.0 2.6 \
+        "VBB line" metal2 1.0 0.1 \
+        "VCAS line" metal2 0.6 0.1] {
     puts [format "current: %-13s %-6s %5.1f um %5.1f mA %5.2f mA/um (limit %.1f)" \
-        $name $layer $width $current [expr {$current / $width}] [dict get $limits $layer]]
+        $name $layer $wide $current [expr {$current / $wide}] [dict get $limits $layer]]
 }
 
 # ---------------------------------------------------------------- save

@@ -114,6 +114,10 @@ foreach net [array names span] {
     rect metal2 $x1 [expr {$track($net) - $width}] $x2 [expr {$track($net) + $width}]
 }
 
+# IREP carries the whole replica current in test mode, up to 2.6 mA at the
+# fast corner on code 15, so its track is widened to 2 um downwards.
+rect metal2 52.3 [expr {$track(IREP) - 1.5}] 70.0 [expr {$track(IREP) - 0.5}]
+
 # ---------------------------------------------------------------- supply
 rect metal1 69.2 $track(VCC_LOW) 69.5 $track(VCC)
 via 69.35 $track(VCC_LOW)
@@ -133,7 +137,8 @@ foreach net {VBB RB CBR MID COL} {
 }
 foreach {net name} {TEST TEST VCC VCC VCAS VCAS VCC_LOW VCC IREP IREP} {
     set width [expr {$net in $wide ? 0.5 : 0.21}]
-    rect metal2 69.6 [expr {$track($net) - $width}] 70.0 [expr {$track($net) + $width}]
+    set low [expr {$net eq "IREP" ? $track($net) - 1.5 : $track($net) - $width}]
+    rect metal2 69.6 $low 70.0 [expr {$track($net) + $width}]
     label $name c metal2
     port make
 }

@@ -26,6 +26,7 @@ def corner(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_VDD", "2.5")
     monkeypatch.setenv("SIGNOFF_TEMP", "25")
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_PROCESS", "tt")
     monkeypatch.delenv("VARTWA_LINE_INDUCTOR", raising=False)
     monkeypatch.delenv("VARTWA_CURVES", raising=False)
     return tmp_path
@@ -48,6 +49,19 @@ def test_garbled_iref_exits_non_zero(corner, monkeypatch, capsys, text):
     monkeypatch.setenv("SIGNOFF_IREF", text)
     assert bench.main(["sp"]) == 1
     assert "SIGNOFF_IREF is" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("process, wanted", [("ss", 1), ("SS", 1), ("tt", 0), ("ff", 0)])
+def test_wiring_is_high_at_the_slow_process_only(corner, monkeypatch, process, wanted):
+    monkeypatch.setenv("SIGNOFF_PROCESS", process)
+    assert bench.wiring() == wanted
+
+
+def test_missing_process_exits_non_zero(corner, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_IREF", "100e-6")
+    monkeypatch.delenv("SIGNOFF_PROCESS")
+    assert bench.main(["sp"]) == 1
+    assert "SIGNOFF_PROCESS is not set" in capsys.readouterr().err
 
 
 def test_series_line_form_uses_the_product_netlist(corner):
@@ -207,6 +221,7 @@ def environment(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_VDD", "2.5")
     monkeypatch.setenv("SIGNOFF_TEMP", "25")
     monkeypatch.setenv("SIGNOFF_IREF", "100e-6")
+    monkeypatch.setenv("SIGNOFF_PROCESS", "tt")
     monkeypatch.delenv("SIGNOFF_TRIM_CODE", raising=False)
     monkeypatch.delenv("VARTWA_LINE_INDUCTOR", raising=False)
     monkeypatch.delenv("VARTWA_CURVES", raising=False)

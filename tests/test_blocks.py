@@ -85,7 +85,7 @@ def macro():
 def test_macro_ports_and_parameters():
     ports, parameters, _inductors = macro()
     assert ports == PORTS
-    assert parameters == close({"lsec": 0.4e-9, "lendg": 0.40e-9, "lendd": 0.42e-9, "lchoke": 15e-9})
+    assert parameters == close({"lsec": 0.4e-9, "lendg": 0.40e-9, "lendd": 0.42e-9, "lchoke": 15e-9, "wire": 0.0})
 
 
 def test_macro_inductors():

@@ -35,6 +35,7 @@ REREAD_TOLERANCE = 1e-6
 # ---------------------------------------------------------------- measurement
 BAND       = (1e9, 20e9)
 MU_BAND    = (0.1e9, 60e9)
+EDGE_CHECK_HZ = 22e9        # 1.1 times the band edge, where tap inductance shows first
 PASS_S21   = 8.0
 TONE_DBM   = -25.0
 TONE_HZ    = 10e9
@@ -66,6 +67,14 @@ def reference_current():
     if not IREF_RANGE[0] <= value <= IREF_RANGE[1]:
         raise SettingError(f"SIGNOFF_IREF is {text} A, outside {IREF_RANGE[0]:g} to {IREF_RANGE[1]:g} A")
     return value
+
+
+def wiring():
+    """The macro's wire switch: the kit's high sheet and via values at the slow process, typical elsewhere."""
+    process = os.environ.get("SIGNOFF_PROCESS")
+    if process is None:
+        raise SettingError("SIGNOFF_PROCESS is not set, so the wiring values cannot be chosen")
+    return 1 if process.strip().lower() == "ss" else 0
 
 
 def switched_on(setting):
@@ -121,6 +130,7 @@ class Bench:
         self.vdd = float(os.environ["SIGNOFF_VDD"])
         self.temp = float(os.environ["SIGNOFF_TEMP"])
         self.iref = reference_current()
+        self.wire = wiring()
         self.folder = Path(os.environ.get("SIGNOFF_DIR", "."))
         macro_netlists = macro(self.folder)
         if taps:
@@ -143,7 +153,7 @@ class Bench:
             "VTEST test 0 dc 0",
             f"VIREP irep 0 dc {IREP_VOLTS}",
             "XDUT rfin rfout vcc 0 iref trim3 trim2 trim1 trim0 test irep "
-            + "".join(f"t_{tap} " for tap in taps) + "vartwa",
+            + "".join(f"t_{tap} " for tap in taps) + f"vartwa wire={self.wire}",
             ports,
         ]
         self.deck = "\n".join(deck)
@@ -243,7 +253,8 @@ def run_sp():
     freq, s = sweep_sparams(bench, f"lin 600 {MU_BAND[0]} {MU_BAND[1]}", "sparams.csv")
     mu_min, mu_freq = measure.mu_min(freq, s["s_1_1"], s["s_1_2"], s["s_2_1"], s["s_2_2"], *MU_BAND)
     report(**band_figures(freq, s["s_1_1"], s["s_2_1"], s["s_2_2"]), mu_min=mu_min, mu_min_ghz=mu_freq / 1e9,
-           s11_1ghz_db=float(np.interp(1e9, freq, measure.db(s["s_1_1"]))))
+           s11_1ghz_db=float(np.interp(1e9, freq, measure.db(s["s_1_1"]))),
+           s21_22ghz_db=float(np.interp(EDGE_CHECK_HZ, freq, measure.db(s["s_2_1"]))))
     if wanted:
         sweep_sparams(bench, f"dec {LOW_POINTS} {LOW_BAND[0]} {LOW_BAND[1]}", "sparams_low.csv")
     bench.reread()

@@ -1,5 +1,5 @@
 * ------------------------------------------------------------------------------
-* vartwa_inductors.spice    Lumped line inductor and supply choke models
+* vartwa_inductors.spice    Line inductor, choke and tap models
 * ------------------------------------------------------------------------------
 
 * Line inductor: Q of 12 at 10 GHz from a series resistance that stays at DC,
@@ -30,3 +30,9 @@ L1 A M {l}
 RP A M {12*2*3.14159265*10e9*l}
 R1 M B 2
 .ends vartwa_choke
+
+* Drawn tap: wiring inductance and resistance from a line node to its core pin.
+.subckt vartwa_tap A B l=20p r=1
+L1 A M {l}
+R1 M B {r}
+.ends vartwa_tap
