@@ -10,7 +10,7 @@ BENCH    ?= sp
 CORNER   ?= typ
 JOBS     ?= 2
 
-.PHONY: all netlists layout pictures test signoff sim sizing skin crossings curves touchstone yield results pins clean
+.PHONY: all netlists layout spirals pictures test signoff sim sizing skin crossings curves touchstone yield results pins clean
 
 all: netlists
 
@@ -45,6 +45,10 @@ build/layout/vartwa_bterm.mag build/layout/vartwa_cterm.mag: layout/termination.
 # The core places every drawn leaf; the bias side's parts are subcells of vartwa_biasgen.
 build/layout/vartwa_biasgen.mag: build/layout/vartwa_dac.mag build/layout/vartwa_bias.mag build/layout/vartwa_replica.mag
 build/layout/vartwa_core.mag: $(filter-out build/layout/vartwa_core.mag,$(LAYOUTS))
+
+# The spiral each line section needs at the cell pitch, on the kit's PCell.
+spirals:
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/spirals.py -rd macro=design/spice/vartwa.spice
 
 # The committed picture of the core; remade with `make pictures`.
 pictures: layout/vartwa_core.png

@@ -11,13 +11,13 @@ source ../../layout/common.tcl
 # ---------------------------------------------------------------- kit devices
 set devices [list \
     "${leaf}_npn npn13G2 Nx=8" \
-    "${leaf}_rb rppd w=10u l=1.200u b=0" \
+    "${leaf}_rb rppd w=10u l=0.955u b=0" \
     "${leaf}_re rppd w=20u l=0.975u b=0" \
     "${leaf}_rcb rppd w=1u l=1.590u b=0" \
     "${leaf}_rdmp rppd w=20u l=0.565u b=0" \
-    "${leaf}_cpb cmim w=8.25u l=8.25u" \
+    "${leaf}_cpb cmim w=8.8u l=8.8u" \
     "${leaf}_ccb cmim w=20u l=20u" \
-    "${leaf}_cpc cmim w=8.66u l=8.66u" \
+    "${leaf}_cpc cmim w=10.0u l=10.0u" \
     "${leaf}_tap ptap1 w=18.25u l=0.5u"]
 devices $leaf $devices
 

@@ -49,13 +49,13 @@ C {ipin.sym} 160 0 0 0 {name=p3 lab=VCAS}
 C {iopin.sym} 160 540 0 1 {name=p4 lab=VSS}
 C {sg13g2_pr/cap_cmim.sym} 240 360 0 0 {name=CPB
 model=cap_cmim
-w=8.25u
-l=8.25u
+w=8.8u
+l=8.8u
 m=1
 spiceprefix=X}
 C {sg13g2_pr/rppd.sym} 420 300 3 0 {name=RB
 w=10u
-l=1.200u
+l=0.955u
 model=rppd
 body=VSS
 spiceprefix=X
@@ -107,8 +107,8 @@ m=1
 }
 C {sg13g2_pr/cap_cmim.sym} 760 -40 0 0 {name=CPC
 model=cap_cmim
-w=8.66u
-l=8.66u
+w=10.0u
+l=10.0u
 m=1
 spiceprefix=X}
 C {lab_pin.sym} 520 300 0 0 {name=l1 sig_type=std_logic lab=BI}
