@@ -231,18 +231,20 @@ pin VSS metal3 0 [expr {$termy + 2.0}] 0.5 [expr {$termy + 18.0}]
 # ---------------------------------------------------------------- wiring
 # Magic's extraction of the core carries capacitance only, so the ground,
 # supply and tap wiring are worked out here from the drawn geometry and
-# carried in the macro's SPICE. Typical sheet and via resistances are the
-# kit's extraction values, high ones its LEF values; the kit gives no low
-# values, so the fast corner takes the typical ones.
+# carried in the macro's SPICE. Sheet and via resistances are the typical,
+# high and low sets of the kit's extraction rules, taken at the typical,
+# slow and fast corners with the resistor corners.
 array set sheet {
-    typ,metal1 0.110 typ,metal2 0.088 typ,plane 0.044 typ,metal6 0.018 typ,metal7 0.011
-    high,metal1 0.135 high,metal2 0.103 high,plane 0.0515 high,metal6 0.021 high,metal7 0.0145
+    typ,metal1  0.110  typ,metal2  0.088  typ,plane  0.044   typ,metal6  0.018  typ,metal7  0.011
+    high,metal1 0.135  high,metal2 0.103  high,plane 0.0515  high,metal6 0.021  high,metal7 0.0145
+    low,metal1  0.085  low,metal2  0.073  low,plane  0.0365  low,metal6  0.015  low,metal7  0.0075
 }
 array set cut {
-    typ,via 9.0 typ,via5 2.2 typ,via6 1.1
-    high,via 20.0 high,via5 4.0 high,via6 2.2
+    typ,via  9.0  typ,via5  2.2  typ,via6  1.1
+    high,via 20.0 high,via5 4.0  high,via6 2.2
+    low,via  5.0  low,via5  1.0  low,via6  0.5
 }
-set corners {typ typ slow high fast typ}
+set corners {typ typ slow high fast low}
 
 # Heights above the substrate (kit's layer stack, um) and the plane's top.
 array set bottomz {metal1 1.04 metal2 2.0 metal6 6.43 metal7 11.23}
@@ -295,14 +297,13 @@ proc bar_henry {l w t} {
 }
 
 # ---------------------------------------------------------------- taps
-# Each tap from the core's pin to its device: strips {layer length width},
-# stacks {low high w h}, and a short Metal1 lead {length width} where one
-# is drawn. Lengths follow the drawn centre lines.
+# The termination taps from the core's pin to the resistor: strips {layer
+# length width}, stacks {low high w h}, and a short Metal1 lead {length
+# width}. Lengths follow the drawn centre lines. A cell's pin lands on its
+# padding capacitor's plate, so its taps carry no series wiring here; the
+# paths inside the cell, to RB and to Q2's collector, are the cell's own
+# (vartwa/wiring.py).
 set taps {
-    G "base tap, cells' TopMetal1 and stack to RB"
-        {{metal6 9.0 8.25} {metal6 6.3 4.4}} {{1 6 3.4 3.4}} {2.0 0.4}
-    D "collector tap, Q2's stack and the cells' TopMetal2"
-        {{metal7 41.5 4.6}} {{2 7 4.6 3.45}} {}
     GT "base termination, TopMetal1 in the gap and its line-end stack"
         {{metal6 26.9 3.5} {metal6 10.2 4.4}} {{1 6 3.4 3.4}} {1.0 3.4}
     DT "collector termination, its line-end stack"
@@ -322,7 +323,7 @@ foreach {name about strips stacks lead} $taps {
         set henry [expr {$henry + [bar_henry $rise $w $h]}]
     }
     set figures {}
-    foreach values {typ high} {
+    foreach values {typ high low} {
         set ohm 0.0
         foreach strip $strips {
             lassign $strip layer length w
@@ -335,7 +336,7 @@ foreach {name about strips stacks lead} $taps {
         }
         lappend figures $ohm
     }
-    puts [format "tap: %-2s %6.3f ohm typ %6.3f ohm high %5.1f pH  %s" \
+    puts [format "tap: %-2s %6.3f ohm typ %6.3f ohm high %6.3f ohm low %5.1f pH  %s" \
         $name {*}$figures [expr {$henry * 1e12}] $about]
 }
 

@@ -26,7 +26,6 @@ def corner(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_VDD", "2.5")
     monkeypatch.setenv("SIGNOFF_TEMP", "25")
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    monkeypatch.setenv("SIGNOFF_PROCESS", "tt")
     monkeypatch.delenv("VARTWA_LINE_INDUCTOR", raising=False)
     monkeypatch.delenv("VARTWA_CURVES", raising=False)
     return tmp_path
@@ -51,17 +50,29 @@ def test_garbled_iref_exits_non_zero(corner, monkeypatch, capsys, text):
     assert "SIGNOFF_IREF is" in capsys.readouterr().err
 
 
-@pytest.mark.parametrize("process, wanted", [("ss", 1), ("SS", 1), ("tt", 0), ("ff", 0)])
-def test_wiring_is_high_at_the_slow_process_only(corner, monkeypatch, process, wanted):
-    monkeypatch.setenv("SIGNOFF_PROCESS", process)
-    assert bench.wiring() == wanted
+@pytest.mark.parametrize("section, wanted", [("res_wcs", "high"), ("res_typ_mismatch", "typ"), ("res_bcs", "low"),
+                                             ("res_wcs_mismatch", "high")])
+def test_wiring_follows_the_resistor_corner(corner, monkeypatch, section, wanted):
+    header = corner / "header.spice"
+    header.write_text(f".lib /kit/models/cornerRES.lib {section}\n")
+    monkeypatch.setenv("SIGNOFF_HEADER", str(header))
+    assert bench.wiring_set() == wanted
 
 
-def test_missing_process_exits_non_zero(corner, monkeypatch, capsys):
+def test_missing_header_exits_non_zero(corner, monkeypatch, capsys):
     monkeypatch.setenv("SIGNOFF_IREF", "100e-6")
-    monkeypatch.delenv("SIGNOFF_PROCESS")
+    monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
     assert bench.main(["sp"]) == 1
-    assert "SIGNOFF_PROCESS is not set" in capsys.readouterr().err
+    assert "SIGNOFF_HEADER is not set" in capsys.readouterr().err
+
+
+def test_header_without_a_resistor_corner_exits_non_zero(corner, monkeypatch, capsys):
+    header = corner / "header.spice"
+    header.write_text(".lib /kit/models/cornerMOSlv.lib mos_tt\n")
+    monkeypatch.setenv("SIGNOFF_IREF", "100e-6")
+    monkeypatch.setenv("SIGNOFF_HEADER", str(header))
+    assert bench.main(["sp"]) == 1
+    assert "resistor corners" in capsys.readouterr().err
 
 
 def test_series_line_form_uses_the_product_netlist(corner):
@@ -221,7 +232,6 @@ def environment(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_VDD", "2.5")
     monkeypatch.setenv("SIGNOFF_TEMP", "25")
     monkeypatch.setenv("SIGNOFF_IREF", "100e-6")
-    monkeypatch.setenv("SIGNOFF_PROCESS", "tt")
     monkeypatch.delenv("SIGNOFF_TRIM_CODE", raising=False)
     monkeypatch.delenv("VARTWA_LINE_INDUCTOR", raising=False)
     monkeypatch.delenv("VARTWA_CURVES", raising=False)

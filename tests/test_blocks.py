@@ -16,7 +16,8 @@ from vartwa.ngspice import SimulationError
 
 ROOT  = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests/cases/blocks"
-MACRO = ROOT / "design/spice/vartwa.spice"
+MACRO = ROOT / "tests/cases/blocks/macro.spice"      # the macro's form, with section values fixed here
+PRODUCT = ROOT / "design/spice/vartwa.spice"
 GHZ   = 1e9
 PORTS = "rfin rfout vcc vss iref trim3 trim2 trim1 trim0 test irep".split()
 
@@ -85,7 +86,14 @@ def macro():
 def test_macro_ports_and_parameters():
     ports, parameters, _inductors = macro()
     assert ports == PORTS
-    assert parameters == close({"lsec": 0.4e-9, "lendg": 0.40e-9, "lendd": 0.42e-9, "lchoke": 15e-9, "wire": 0.0})
+    assert parameters == close({"lsec": 0.4e-9, "lendg": 0.40e-9, "lendd": 0.42e-9, "lchoke": 15e-9})
+
+
+def test_product_macro_reads_with_every_section():
+    ports, parameters, inductors = blocks.macro_parts(PRODUCT.read_text())
+    assert ports == PORTS
+    assert {"lsec", "lendg", "lendd", "lchoke", "wire"} <= set(parameters)
+    assert len(inductors) == 15 and all(inductor.henry > 0 for inductor in inductors)
 
 
 def test_macro_inductors():

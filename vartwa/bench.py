@@ -10,7 +10,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import blocks, measure, model, tables, touchstone, trim
+from . import blocks, measure, model, tables, touchstone, trim, wiring
 from .ngspice import Session, SimulationError
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -69,12 +69,29 @@ def reference_current():
     return value
 
 
-def wiring():
-    """The macro's wire switch: the kit's high sheet and via values at the slow process, typical elsewhere."""
-    process = os.environ.get("SIGNOFF_PROCESS")
-    if process is None:
-        raise SettingError("SIGNOFF_PROCESS is not set, so the wiring values cannot be chosen")
-    return 1 if process.strip().lower() == "ss" else 0
+WIRE_SWITCH = {"typ": 0, "high": 1, "low": 2}     # the macro's wire parameter for each wiring set
+
+
+def wiring_set():
+    """typ, high or low wiring, from the resistor corner that the run's header selects."""
+    path = os.environ.get("SIGNOFF_HEADER")
+    if path is None:
+        raise SettingError("SIGNOFF_HEADER is not set, so the wiring values cannot be chosen")
+    return wiring.corner_of(Path(path).read_text())
+
+
+def core_netlist(folder, corner):
+    """The extracted core with the gain cells' and the matched row's own wiring added, as a copy in
+    the run's folder. A schematic netlist (more than one subcircuit) is used as it is."""
+    path = Path(os.environ["SIGNOFF_NETLIST"])
+    text = path.read_text()
+    if len(re.findall(r"(?im)^\.subckt\s", text)) > 1:
+        report(wiring_carried=0)
+        return path
+    copy = Path(folder, "vartwa_core_wired.spice")
+    copy.write_text(wiring.annotate(text, corner))
+    report(wiring_carried=1)
+    return copy
 
 
 def switched_on(setting):
@@ -130,14 +147,14 @@ class Bench:
         self.vdd = float(os.environ["SIGNOFF_VDD"])
         self.temp = float(os.environ["SIGNOFF_TEMP"])
         self.iref = reference_current()
-        self.wire = wiring()
         self.folder = Path(os.environ.get("SIGNOFF_DIR", "."))
         macro_netlists = macro(self.folder)
+        self.wiring = wiring_set()
         if taps:
             copy = self.folder / "vartwa_taps.spice"
             copy.write_text(blocks.tapped(Path(macro_netlists[-1]).read_text()))
             macro_netlists[-1] = copy
-        self.netlists = [Path(os.environ["SIGNOFF_NETLIST"]), *macro_netlists]
+        self.netlists = [core_netlist(self.folder, self.wiring), *macro_netlists]
         self.log = open(self.folder / "ngspice.log", "w")
         self.session = Session(self.log)
         self.code = None
@@ -153,7 +170,7 @@ class Bench:
             "VTEST test 0 dc 0",
             f"VIREP irep 0 dc {IREP_VOLTS}",
             "XDUT rfin rfout vcc 0 iref trim3 trim2 trim1 trim0 test irep "
-            + "".join(f"t_{tap} " for tap in taps) + f"vartwa wire={self.wire}",
+            + "".join(f"t_{tap} " for tap in taps) + f"vartwa wire={WIRE_SWITCH[self.wiring]}",
             ports,
         ]
         self.deck = "\n".join(deck)
@@ -530,7 +547,7 @@ def main(argv=None):
     try:
         BENCHES[argv[0]]()
     except (SettingError, SimulationError, trim.TrimError, measure.MeasureError, tables.TableError,
-            model.ModelError, KeyError, OSError) as error:
+            model.ModelError, wiring.WiringError, KeyError, OSError) as error:
         print(f"Error: {type(error).__name__}: {error}", file=sys.stderr)
         return 1
     return 0

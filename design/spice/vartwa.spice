@@ -3,45 +3,31 @@
 * ------------------------------------------------------------------------------
 
 * wire selects the drawn wiring's sheet and via resistances: 0 the kit's
-* typical values, 1 its high values (slow corner).
+* typical set, 1 its high set (slow corner), 2 its low set (fast corner).
 .subckt vartwa RFIN RFOUT VCC VSS IREF TRIM3 TRIM2 TRIM1 TRIM0 TEST IREP
 + lsec=0.44n lendg=0.40n lendd=0.42n lchoke=15n wire=0
 
 * ---------------------------------------------------------------- drawn wiring
 * Worked out from the drawn geometry by layout/vartwa_core.tcl (lines
-* "tap:", "ground:" and "supply:" of its log), typical and high.
-.param rtapg  = {1.402 + wire * (2.422 - 1.402)}
-.param rtapd  = {0.864 + wire * (1.696 - 0.864)}
-.param rtapgt = {1.019 + wire * (1.944 - 1.019)}
-.param rtapdt = {0.852 + wire * (1.749 - 0.852)}
-.param rgnd   = {0.0105 + wire * (0.0187 - 0.0105)}
-.param rvcc   = {0.1115 + wire * (0.2303 - 0.1115)}
-.param ltapg  = 4.7p
-.param ltapd  = 23.3p
+* "tap:", "ground:" and "supply:" of its log). The gain cells' own paths
+* are added to the extraction by vartwa/wiring.py.
+.param rtapgt = {wire == 1 ? 1.944  : wire == 2 ? 0.599  : 1.019}
+.param rtapdt = {wire == 1 ? 1.749  : wire == 2 ? 0.460  : 0.852}
+.param rgnd   = {wire == 1 ? 0.0187 : wire == 2 ? 0.0060 : 0.0105}
+.param rvcc   = {wire == 1 ? 0.2303 : wire == 2 ? 0.0598 : 0.1115}
 .param ltapgt = 12.5p
 .param ltapdt = 2.2p
 
 * ---------------------------------------------------------------- core
-XCORE RFIN RFOUT G0 G1C G2C G3C G4C G5C G6C GTC DTC D1C D2C D3C D4C D5C D6C DOUT
+XCORE RFIN RFOUT G0 G1 G2 G3 G4 G5 G6 GTC DTC D1 D2 D3 D4 D5 D6 DOUT
 +     VCCC VSSC IREF TRIM3 TRIM2 TRIM1 TRIM0 TEST IREP vartwa_core
 
-* ---------------------------------------------------------------- taps
-* From each line node to its core pin. G0 and DOUT land on a DC block's
-* plate strip, which is joined to the plate all along, so they carry none.
-XTG1  G1 G1C vartwa_tap l={ltapg}  r={rtapg}
-XTG2  G2 G2C vartwa_tap l={ltapg}  r={rtapg}
-XTG3  G3 G3C vartwa_tap l={ltapg}  r={rtapg}
-XTG4  G4 G4C vartwa_tap l={ltapg}  r={rtapg}
-XTG5  G5 G5C vartwa_tap l={ltapg}  r={rtapg}
-XTG6  G6 G6C vartwa_tap l={ltapg}  r={rtapg}
+* ---------------------------------------------------------------- termination taps
+* A cell's pin lands on its padding capacitor's plate, and G0 and DOUT on a
+* DC block's plate strip joined to the plate all along, so only the
+* terminations carry a tap between the line node and the core's pin.
 XTGT  GT GTC vartwa_tap l={ltapgt} r={rtapgt}
 XTDT  DT DTC vartwa_tap l={ltapdt} r={rtapdt}
-XTD1  D1 D1C vartwa_tap l={ltapd}  r={rtapd}
-XTD2  D2 D2C vartwa_tap l={ltapd}  r={rtapd}
-XTD3  D3 D3C vartwa_tap l={ltapd}  r={rtapd}
-XTD4  D4 D4C vartwa_tap l={ltapd}  r={rtapd}
-XTD5  D5 D5C vartwa_tap l={ltapd}  r={rtapd}
-XTD6  D6 D6C vartwa_tap l={ltapd}  r={rtapd}
 
 * ---------------------------------------------------------------- base line
 * The end sections are longer than half a section because each absorbs the
