@@ -397,6 +397,42 @@ bench read with int() and stopped on, and a forced code 0 was reported as not fo
 bench now reads the setting as a number that must be a whole code from 0 to 15
 (``forced_code`` in ``vartwa/bench.py``, with tests).
 
+4.21 Compression read before the bias had settled
+-------------------------------------------------
+
+The p1db bench first ran each input power for 6 periods of the 5 GHz tone before its
+4-period record. Under drive the cells' bias moves and settles with a time constant of
+about 45 periods (9 ns), so the short runs recorded the gain before it had fallen to its
+steady value. Near the 1-dB point the gain falls by only about 0.2 dB for each dB of
+input, so a small error in the gain moves OP1dB several times as far. Each point now runs
+120 periods (24 ns) before its record, so that a run twice as long moves OP1dB by less
+than 0.05 dB. The table below gives OP1dB at slow on the extracted core, from
+``signoff sim signoff/vartwa.toml p1db --corner slow --out build/p1db_N`` with N settling
+periods.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Settling periods
+     - OP1dB
+     - Bench time
+   * - 6
+     - 6.550 dBm
+     - 1.0 min
+   * - 40
+     - 6.308 dBm
+     - 3.5 min
+   * - 120
+     - 6.117 dBm
+     - 10.1 min
+   * - 240
+     - 6.079 dBm
+     - 19.7 min
+
+From 120 to 240 periods OP1dB moves by 0.038 dB. The bench's time-out was raised from 5
+to 15 minutes. The slow corner is the longest run, because its lower gain takes its sweep
+one point further before the gain has dropped by 1.5 dB.
+
 5. Layout
 =========
 

@@ -43,6 +43,12 @@ SOURCE_OHM = 50.0
 CELLS      = 6
 PORTS      = "rfin rfout vcc 0 iref trim3 trim2 trim1 trim0 test irep".split()
 
+# ---------------------------------------------------------------- compression sweep
+# Under drive the cells' bias settles with a time constant of about 9 ns,
+# so each point runs 24 ns before its record.
+P1DB_SETTLE  = 120          # periods before the record
+P1DB_PERIODS = 4            # periods in the record
+
 # ---------------------------------------------------------------- typical curves only
 LOW_BAND   = (10e6, 1e9)
 LOW_POINTS = 50             # a decade
@@ -305,7 +311,8 @@ def run_p1db():
     powers, outputs = [], []
     for dbm in np.arange(-25.0, 10.01, 2.5):
         powers.append(dbm)
-        outputs.append(measure.dbm_from_amplitude(tone_gain(bench, P1DB_HZ, emf(dbm), periods=4, settle=6)))
+        out = tone_gain(bench, P1DB_HZ, emf(dbm), periods=P1DB_PERIODS, settle=P1DB_SETTLE)
+        outputs.append(measure.dbm_from_amplitude(out))
         gains = np.array(outputs) - np.array(powers)
         if gains[0] - gains[-1] > 1.5:
             break
