@@ -166,8 +166,12 @@ the extracted core (``signoff run signoff/vartwa.toml``) unless a row says other
      - The fault is aimed at the 1.4 V budget row, and its patch draws the short resistor
        into the layout as well, since the rows now simulate the extraction. The design is
        not changed for it.
-     - The fault check of ``signoff run``: 1.496, 1.467 and 1.513 V at 2.75 V and 85 C
-       (typ, slow, fast) against 1.4 V.
+     - The fault check of ``signoff run``. With the patch applied and
+       ``make netlists layout``, the run
+       ``signoff sim signoff/vartwa.toml dc --corner typ,slow,fast --at vdd=2.25,2.75 --at temp=-40,85 -j 2``
+       on the extraction gives vce_max_v above 1.4 V at 2.75 V at every corner and both
+       temperature ends, by 50 mV at the least (1.450 V, slow, -40 C, cell 1's lower HBT)
+       and 113 mV at the most (fast, 85 C).
    * - T5
      - A replica that reads low trims to code 15 with the range flag set, and every gain
        row still passes.
