@@ -1,5 +1,5 @@
 # ------------------------------------------------------------------------------
-# test_bench.py    Bench settings, HBT netlist walk, ramp peaks, drift and re-read
+# test_bench.py    Bench settings, HBT netlist walk, drift, re-read and cell heating
 # ------------------------------------------------------------------------------
 
 import os
@@ -18,6 +18,7 @@ from vartwa.trim import read_readings
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests/cases/bench"
 MODELS = Path(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2/libs.tech/ngspice/models")
+LOADS = "RSRC rfin 0 50\nRLOAD rfout 0 50"
 
 
 # ---------------------------------------------------------------- settings
@@ -28,6 +29,7 @@ def corner(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     monkeypatch.delenv("VARTWA_LINE_INDUCTOR", raising=False)
     monkeypatch.delenv("VARTWA_CURVES", raising=False)
+    monkeypatch.delenv("VARTWA_CELL_DTEMP", raising=False)
     return tmp_path
 
 
@@ -210,6 +212,7 @@ def environment(tmp_path, monkeypatch):
     monkeypatch.delenv("SIGNOFF_TRIM_CODE", raising=False)
     monkeypatch.delenv("VARTWA_LINE_INDUCTOR", raising=False)
     monkeypatch.delenv("VARTWA_CURVES", raising=False)
+    monkeypatch.delenv("VARTWA_CELL_DTEMP", raising=False)
     monkeypatch.delenv("SPICE_USERINIT_DIR", raising=False)
     return tmp_path
 
@@ -290,3 +293,46 @@ def test_record_setting_refuses_other_values(monkeypatch, text):
     monkeypatch.setenv(bench.RECORD_SETTING, text)
     with pytest.raises(bench.SettingError):
         bench.switched_on(bench.RECORD_SETTING)
+
+
+# ---------------------------------------------------------------- cell temperature offset
+@pytest.mark.parametrize("text, kelvin", [("", 0.0), (" ", 0.0), ("0", 0.0), ("3.2", 3.2), ("-1.5", -1.5), ("2e0", 2.0)])
+def test_cell_dtemp_reads_kelvin(monkeypatch, text, kelvin):
+    monkeypatch.setenv(bench.DTEMP_SETTING, text)
+    assert bench.cell_dtemp() == kelvin
+
+
+def test_cell_dtemp_is_zero_when_unset(monkeypatch):
+    monkeypatch.delenv(bench.DTEMP_SETTING, raising=False)
+    assert bench.cell_dtemp() == 0.0
+
+
+@pytest.mark.parametrize("text", ["3K", "three", "nan", "inf", "1,5"])
+def test_cell_dtemp_refuses_a_non_number(monkeypatch, text):
+    monkeypatch.setenv(bench.DTEMP_SETTING, text)
+    with pytest.raises(bench.SettingError):
+        bench.cell_dtemp()
+
+
+def test_garbled_cell_dtemp_exits_non_zero(corner, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_IREF", "100e-6")
+    monkeypatch.setenv(bench.DTEMP_SETTING, "warm")
+    assert bench.main(["dc"]) == 1
+    assert bench.DTEMP_SETTING in capsys.readouterr().err
+
+
+# On the schematic at seed 7 the cells' current rises by about 0.8 % a kelvin.
+@pytest.mark.parametrize("text, drift", [("2", 1.59), ("-2", -1.59)])
+def test_heated_cells_move_their_current_and_leave_the_trim_alone(environment, monkeypatch, capsys, text, drift):
+    cold = bench.Bench(LOADS)
+    cold.trim()
+    current = cold.cell_current()
+
+    monkeypatch.setenv(bench.DTEMP_SETTING, text)
+    hot = bench.Bench(LOADS)
+    hot.trim()
+    assert [hot.readings[code] for code in range(16)] == [cold.readings[code] for code in range(16)]
+    assert hot.code == cold.code
+    assert bench.drift_pct(hot.cell_current(), current) == pytest.approx(drift, rel=0.1)
+    hot.reread()
+    assert f"cell_dtemp_k = {float(text):g}" in capsys.readouterr().out

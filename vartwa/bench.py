@@ -23,6 +23,7 @@ IREF_RANGE    = (1e-6, 1e-3)     # A, catches a value given in uA
 LINE_FORMS    = {"series": "vartwa_lline", "skin": "vartwa_lline_skin"}
 LINE_SETTING  = "VARTWA_LINE_INDUCTOR"
 CURVE_SETTING = "VARTWA_CURVES"
+DTEMP_SETTING = "VARTWA_CELL_DTEMP"
 
 # ---------------------------------------------------------------- trim conditions
 TRIM_VDD         = 2.5
@@ -95,6 +96,20 @@ def forced_code():
     return int(value)
 
 
+def cell_dtemp():
+    """Rise of the gain cells' HBTs over the matched row, in K, from VARTWA_CELL_DTEMP; unset is 0."""
+    text = os.environ.get(DTEMP_SETTING, "").strip()
+    if not text:
+        return 0.0
+    try:
+        value = float(text)
+    except ValueError:
+        raise SettingError(f"{DTEMP_SETTING} is '{text}', not a temperature difference in K") from None
+    if not math.isfinite(value):
+        raise SettingError(f"{DTEMP_SETTING} is '{text}', not a finite temperature difference in K")
+    return value
+
+
 def macro(folder):
     """The macro's netlists, with the line inductors of the form that VARTWA_LINE_INDUCTOR names.
 
@@ -121,6 +136,7 @@ class Bench:
         self.vdd = float(os.environ["SIGNOFF_VDD"])
         self.temp = float(os.environ["SIGNOFF_TEMP"])
         self.iref = reference_current()
+        self.dtemp = cell_dtemp()
         self.folder = Path(os.environ.get("SIGNOFF_DIR", "."))
         macro_netlists = macro(self.folder)
         if taps:
@@ -132,6 +148,7 @@ class Bench:
         self.session = Session(self.log)
         self.code = None
         self.cell_probes = None
+        self.heated = None
         deck = [
             "* vartwa bench",
             f'.include "{os.environ["SIGNOFF_HEADER"]}"',
@@ -148,6 +165,8 @@ class Bench:
         ]
         self.deck = "\n".join(deck)
         self.session.load(self.deck)
+        if self.dtemp:
+            report(cell_dtemp_k=self.dtemp)
 
     # ---------------------------------------------------------------- conditions
     def set(self, vdd, temp, code, test):
@@ -163,7 +182,18 @@ class Bench:
         if names:
             self.session.command("save " + " ".join(names))
 
+    # SPICE has no mutual heating, so the cells' rise over the matched row is
+    # given on their own HBTs. The replica is read with it off, as at trim.
+    def heat_cells(self, kelvin):
+        if self.heated is None:
+            devices = hbts(self.netlists, ports=PORTS)
+            self.heated = [path for device in ("xq1", "xq2") for path in cell_devices(devices, device)]
+        for path in self.heated:
+            self.session.command(f"alter @q.{path}.qnpn13g2[dtemp]={kelvin}")
+
     def replica(self, code):
+        if self.dtemp:
+            self.heat_cells(0.0)
         self.set(TRIM_VDD, TRIM_TEMP, code, True)
         self.save("i(virep)")
         self.session.command("op")
@@ -171,6 +201,8 @@ class Bench:
 
     def at_corner(self):
         self.set(self.vdd, self.temp, self.code, False)
+        if self.dtemp:
+            self.heat_cells(self.dtemp)
 
     # ---------------------------------------------------------------- trim
     def trim(self):
