@@ -184,6 +184,48 @@ def test_drift_of_a_garbled_current_fails(current, reference):
         bench.drift_pct(current, reference)
 
 
+# ---------------------------------------------------------------- cell dissipation
+def cell_pairs():
+    devices, volts, currents = [], {"0": 0.0}, {}
+    for cell in range(1, 7):
+        devices += [(f"xdut.xcore.xc{cell}_xq1", f"mid{cell}", f"bi{cell}", f"e{cell}"),
+                    (f"xdut.xcore.xc{cell}_xq2", f"d{cell}", f"cb{cell}", f"mid{cell}")]
+        volts.update({f"e{cell}": 0.05, f"mid{cell}": 1.15, f"d{cell}": 2.35 + 0.01 * cell})
+        currents.update({f"xdut.xcore.xc{cell}_xq1": 3.4e-3, f"xdut.xcore.xc{cell}_xq2": 3.39e-3})
+    devices.append(("xdut.xcore.x233", "vbb", "br", "er1"))
+    return devices, volts, currents
+
+
+def test_cell_power_is_vce_times_ic_of_both_hbts():
+    devices, volts, currents = cell_pairs()
+    powers = bench.cell_powers(devices, volts.get, currents)
+    assert powers[0] == pytest.approx(1.1 * 3.4e-3 + 1.21 * 3.39e-3, rel=1e-9)
+    assert powers[5] == pytest.approx(1.1 * 3.4e-3 + 1.26 * 3.39e-3, rel=1e-9)
+    assert len(powers) == 6 and sum(powers) == pytest.approx(47.5599e-3, rel=1e-9)
+
+
+def test_cell_power_with_a_reversed_current_fails():
+    devices, volts, currents = cell_pairs()
+    currents["xdut.xcore.xc3_xq2"] = -3.39e-3
+    currents["xdut.xcore.xc3_xq1"] = -3.4e-3
+    with pytest.raises(MeasureError):
+        bench.cell_powers(devices, volts.get, currents)
+
+
+@pytest.mark.parametrize("value", [None, float("nan")])
+def test_cell_power_with_a_missing_current_fails(value):
+    devices, volts, currents = cell_pairs()
+    currents["xdut.xcore.xc4_xq1"] = value
+    with pytest.raises(MeasureError):
+        bench.cell_powers(devices, volts.get, currents)
+
+
+def test_cell_power_without_a_cascode_fails():
+    devices, volts, currents = cell_pairs()
+    with pytest.raises(SimulationError):
+        bench.cell_powers([device for device in devices if device[0] != "xdut.xcore.xc2_xq2"], volts.get, currents)
+
+
 # ---------------------------------------------------------------- re-read check
 def kit_header(folder, seed):
     sections = {"MOSlv": "mos_tt_mismatch", "MOShv": "mos_tt_mismatch", "RES": "res_typ_mismatch",

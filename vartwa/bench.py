@@ -421,6 +421,18 @@ def ramp_peaks(devices, vector):
     return peaks
 
 
+def cell_powers(devices, volts, currents):
+    """Dissipation of each gain cell, V_CE I_C of its two HBTs summed, in cell order."""
+    nodes = {path: (collector, emitter) for path, collector, _base, emitter in devices}
+    pairs = list(zip(*(cell_devices(devices, device) for device in ("xq1", "xq2"))))
+    vce = samples([[volts(nodes[path][0]) - volts(nodes[path][1]) for path in pair] for pair in pairs], "cell V_CE")
+    current = samples([[currents.get(path) for path in pair] for pair in pairs], "cell I_C")
+    powers = np.sum(vce * current, axis=1)
+    if np.any(powers <= 0.0):
+        raise measure.MeasureError("a gain cell's dissipation is not positive")
+    return powers
+
+
 def drift_pct(current, reference):
     """Change of a current from its reference value, in percent."""
     current = samples(current, "current")
@@ -436,7 +448,8 @@ def run_dc():
     bench.trim()
     devices = hbts(bench.netlists, ports=PORTS)
     nodes = sorted({node for device in devices for node in device[1:] if node != "0"})
-    bench.save("i(vcc)", "i(virep)", "v(iref)", *(f"v({node})" for node in nodes))
+    probes = {path: f"@q.{path}.qnpn13g2[ic]" for device in ("xq1", "xq2") for path in cell_devices(devices, device)}
+    bench.save("i(vcc)", "i(virep)", "v(iref)", *(f"v({node})" for node in nodes), *probes.values())
     bench.session.command("option method=gear")
     bench.session.command(f"tran 1n {5 * ramp} 0 5n")
 
@@ -471,6 +484,9 @@ def run_dc():
         report(**{f"collector{cell}_v": volts(f"xdut.d{cell}")})
     report(**{f"replica_vce{index}_v": vce[path] for index, (path, *_nodes) in
               enumerate(sorted(replica_devices(devices)))})
+    powers = cell_powers(devices, volts, {path: bench.session.value(probe) for path, probe in probes.items()})
+    report(**{f"cell{cell}_power_mw": power * 1e3 for cell, power in enumerate(powers, 1)},
+           cell_power_mw=float(np.sum(powers)) * 1e3, vbb_v=volts("xdut.xcore.vbb"))
 
     quiet = bench.cell_current()
     bench.session.command(f"alter vtest dc={bench.vdd}")
