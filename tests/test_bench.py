@@ -11,7 +11,7 @@ import pytest
 
 from vartwa import bench
 from vartwa.measure import MeasureError
-from vartwa.ngspice import SimulationError
+from vartwa.ngspice import COMMAND_CHARS, Session, SimulationError
 from vartwa.touchstone import read_sparams
 from vartwa.trim import read_readings
 
@@ -393,3 +393,38 @@ def test_heated_cells_move_their_current_and_leave_the_trim_alone(environment, m
     assert bench.drift_pct(hot.cell_current(), current) == pytest.approx(drift, rel=0.1)
     hot.reread()
     assert f"cell_dtemp_k = {float(text):g}" in capsys.readouterr().out
+
+
+# ---------------------------------------------------------------- save lists
+class Recorder:
+    def __init__(self):
+        self.commands = []
+
+    def command(self, text):
+        self.commands.append(text)
+
+
+def test_long_save_list_is_split_under_the_command_limit():
+    names = [f"v(xdut.xcore.node{index:03d})" for index in range(120)]
+    run = type("Run", (), {"session": Recorder()})()
+    bench.Bench.save(run, *names)
+    first, *saves = run.session.commands
+    assert first == "delete all" and len(saves) == 3
+    assert all(len(line) <= COMMAND_CHARS and line.startswith("save ") for line in saves)
+    assert [name for line in saves for name in line.split()[1:]] == names
+
+
+def test_short_save_list_is_one_command_and_none_saves_all():
+    run = type("Run", (), {"session": Recorder()})()
+    bench.Bench.save(run, "i(vcc)", "v(iref)")
+    assert run.session.commands == ["delete all", "save i(vcc) v(iref)"]
+    run.session.commands.clear()
+    bench.Bench.save(run)
+    assert run.session.commands == ["delete all"]
+
+
+def test_session_refuses_a_command_ngspice_would_cut():
+    session = Session()
+    assert session.command("echo " + "a" * (COMMAND_CHARS - 6) + "Z")[-1].endswith("Z")
+    with pytest.raises(SimulationError):
+        session.command("echo " + "a" * (COMMAND_CHARS - 4))

@@ -11,7 +11,7 @@ from pathlib import Path
 import numpy as np
 
 from . import blocks, measure, model, tables, touchstone, trim
-from .ngspice import Session, SimulationError
+from .ngspice import COMMAND_CHARS, Session, SimulationError
 
 ROOT = Path(__file__).resolve().parent.parent
 INDUCTORS = ROOT / "design/spice/vartwa_inductors.spice"
@@ -189,8 +189,14 @@ class Bench:
 
     def save(self, *names):
         self.session.command("delete all")
-        if names:
-            self.session.command("save " + " ".join(names))
+        line = "save"
+        for name in names:
+            if len(line) + 1 + len(name) > COMMAND_CHARS and line != "save":
+                self.session.command(line)
+                line = "save"
+            line += " " + name
+        if line != "save":
+            self.session.command(line)
 
     # SPICE has no mutual heating, so the cells' rise over the matched row is
     # given on their own HBTs. The replica is read with it off, as at trim.

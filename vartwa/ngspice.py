@@ -11,6 +11,10 @@ import numpy as np
 
 LIBRARY = os.environ.get("VARTWA_LIBNGSPICE", "/usr/local/lib/libngspice.so")
 
+# The shared library copies a command into a buffer of 1024 bytes, and a longer one
+# arrives cut short with stray bytes after it, so it is refused here.
+COMMAND_CHARS = 1023
+
 # Lines that void a run. ngspice keeps going after most of them. Singular-matrix and
 # gmin-stepping warnings alone are not among them: the kit's rppd model gives them where a
 # resistor carries no DC, and gmin or source stepping then converges.
@@ -91,6 +95,8 @@ class Session:
         return 0
 
     def command(self, text):
+        if len(text.encode()) > COMMAND_CHARS:
+            raise SimulationError(f"'{text[:40]}...' is longer than the {COMMAND_CHARS} characters ngspice takes")
         mark = len(self.lines)
         if self._library.ngSpice_Command(text.encode()) != 0:
             raise SimulationError(f"ngspice refused '{text}'")
