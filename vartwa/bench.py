@@ -497,8 +497,9 @@ def run_dc():
            iref_pin_v=volts("iref"), iref_headroom_v=bench.vdd - volts("iref"))
     print(f"vce_max_device: {worst}")
     print(f"vbc_max_device: {max(vbc, key=vbc.get)}")
-    for cell in range(1, CELLS + 1):
-        report(**{f"collector{cell}_v": volts(f"xdut.d{cell}")})
+    collectors = {path: collector for path, collector, _base, _emitter in devices}
+    for cell, path in enumerate(cell_devices(devices, "xq2"), 1):
+        report(**{f"collector{cell}_v": volts(collectors[path])})
     report(**{f"replica_vce{index}_v": vce[path] for index, (path, *_nodes) in
               enumerate(sorted(replica_devices(devices)))})
     powers = cell_powers(devices, volts, {path: bench.session.value(probe) for path, probe in probes.items()})
