@@ -1,5 +1,5 @@
 # ------------------------------------------------------------------------------
-# test_bench.py    Bench settings, HBT netlist walk, ramp peaks, drift and re-read
+# test_bench.py    Bench settings, HBT netlist walk, drift, re-read and cell heating
 # ------------------------------------------------------------------------------
 
 import os
@@ -11,13 +11,14 @@ import pytest
 
 from vartwa import bench
 from vartwa.measure import MeasureError
-from vartwa.ngspice import SimulationError
+from vartwa.ngspice import COMMAND_CHARS, Session, SimulationError
 from vartwa.touchstone import read_sparams
 from vartwa.trim import read_readings
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests/cases/bench"
 MODELS = Path(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2/libs.tech/ngspice/models")
+LOADS = "RSRC rfin 0 50\nRLOAD rfout 0 50"
 
 
 # ---------------------------------------------------------------- settings
@@ -28,6 +29,7 @@ def corner(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     monkeypatch.delenv("VARTWA_LINE_INDUCTOR", raising=False)
     monkeypatch.delenv("VARTWA_CURVES", raising=False)
+    monkeypatch.delenv("VARTWA_CELL_DTEMP", raising=False)
     return tmp_path
 
 
@@ -207,6 +209,48 @@ def test_drift_of_a_garbled_current_fails(current, reference):
         bench.drift_pct(current, reference)
 
 
+# ---------------------------------------------------------------- cell dissipation
+def cell_pairs():
+    devices, volts, currents = [], {"0": 0.0}, {}
+    for cell in range(1, 7):
+        devices += [(f"xdut.xcore.xc{cell}_xq1", f"mid{cell}", f"bi{cell}", f"e{cell}"),
+                    (f"xdut.xcore.xc{cell}_xq2", f"d{cell}", f"cb{cell}", f"mid{cell}")]
+        volts.update({f"e{cell}": 0.05, f"mid{cell}": 1.15, f"d{cell}": 2.35 + 0.01 * cell})
+        currents.update({f"xdut.xcore.xc{cell}_xq1": 3.4e-3, f"xdut.xcore.xc{cell}_xq2": 3.39e-3})
+    devices.append(("xdut.xcore.x233", "vbb", "br", "er1"))
+    return devices, volts, currents
+
+
+def test_cell_power_is_vce_times_ic_of_both_hbts():
+    devices, volts, currents = cell_pairs()
+    powers = bench.cell_powers(devices, volts.get, currents)
+    assert powers[0] == pytest.approx(1.1 * 3.4e-3 + 1.21 * 3.39e-3, rel=1e-9)
+    assert powers[5] == pytest.approx(1.1 * 3.4e-3 + 1.26 * 3.39e-3, rel=1e-9)
+    assert len(powers) == 6 and sum(powers) == pytest.approx(47.5599e-3, rel=1e-9)
+
+
+def test_cell_power_with_a_reversed_current_fails():
+    devices, volts, currents = cell_pairs()
+    currents["xdut.xcore.xc3_xq2"] = -3.39e-3
+    currents["xdut.xcore.xc3_xq1"] = -3.4e-3
+    with pytest.raises(MeasureError):
+        bench.cell_powers(devices, volts.get, currents)
+
+
+@pytest.mark.parametrize("value", [None, float("nan")])
+def test_cell_power_with_a_missing_current_fails(value):
+    devices, volts, currents = cell_pairs()
+    currents["xdut.xcore.xc4_xq1"] = value
+    with pytest.raises(MeasureError):
+        bench.cell_powers(devices, volts.get, currents)
+
+
+def test_cell_power_without_a_cascode_fails():
+    devices, volts, currents = cell_pairs()
+    with pytest.raises(SimulationError):
+        bench.cell_powers([device for device in devices if device[0] != "xdut.xcore.xc2_xq2"], volts.get, currents)
+
+
 # ---------------------------------------------------------------- re-read check
 def kit_header(folder, seed):
     sections = {"MOSlv": "mos_tt_mismatch", "MOShv": "mos_tt_mismatch", "RES": "res_typ_mismatch",
@@ -235,6 +279,7 @@ def environment(tmp_path, monkeypatch):
     monkeypatch.delenv("SIGNOFF_TRIM_CODE", raising=False)
     monkeypatch.delenv("VARTWA_LINE_INDUCTOR", raising=False)
     monkeypatch.delenv("VARTWA_CURVES", raising=False)
+    monkeypatch.delenv("VARTWA_CELL_DTEMP", raising=False)
     monkeypatch.delenv("SPICE_USERINIT_DIR", raising=False)
     return tmp_path
 
@@ -315,3 +360,81 @@ def test_record_setting_refuses_other_values(monkeypatch, text):
     monkeypatch.setenv(bench.RECORD_SETTING, text)
     with pytest.raises(bench.SettingError):
         bench.switched_on(bench.RECORD_SETTING)
+
+
+# ---------------------------------------------------------------- cell temperature offset
+@pytest.mark.parametrize("text, kelvin", [("", 0.0), (" ", 0.0), ("0", 0.0), ("3.2", 3.2), ("-1.5", -1.5), ("2e0", 2.0)])
+def test_cell_dtemp_reads_kelvin(monkeypatch, text, kelvin):
+    monkeypatch.setenv(bench.DTEMP_SETTING, text)
+    assert bench.cell_dtemp() == kelvin
+
+
+def test_cell_dtemp_is_zero_when_unset(monkeypatch):
+    monkeypatch.delenv(bench.DTEMP_SETTING, raising=False)
+    assert bench.cell_dtemp() == 0.0
+
+
+@pytest.mark.parametrize("text", ["3K", "three", "nan", "inf", "1,5"])
+def test_cell_dtemp_refuses_a_non_number(monkeypatch, text):
+    monkeypatch.setenv(bench.DTEMP_SETTING, text)
+    with pytest.raises(bench.SettingError):
+        bench.cell_dtemp()
+
+
+def test_garbled_cell_dtemp_exits_non_zero(corner, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_IREF", "100e-6")
+    monkeypatch.setenv(bench.DTEMP_SETTING, "warm")
+    assert bench.main(["dc"]) == 1
+    assert bench.DTEMP_SETTING in capsys.readouterr().err
+
+
+# On the schematic at seed 7 the cells' current rises by about 0.8 % a kelvin.
+@pytest.mark.parametrize("text, drift", [("2", 1.59), ("-2", -1.59)])
+def test_heated_cells_move_their_current_and_leave_the_trim_alone(environment, monkeypatch, capsys, text, drift):
+    cold = bench.Bench(LOADS)
+    cold.trim()
+    current = cold.cell_current()
+
+    monkeypatch.setenv(bench.DTEMP_SETTING, text)
+    hot = bench.Bench(LOADS)
+    hot.trim()
+    assert [hot.readings[code] for code in range(16)] == [cold.readings[code] for code in range(16)]
+    assert hot.code == cold.code
+    assert bench.drift_pct(hot.cell_current(), current) == pytest.approx(drift, rel=0.1)
+    hot.reread()
+    assert f"cell_dtemp_k = {float(text):g}" in capsys.readouterr().out
+
+
+# ---------------------------------------------------------------- save lists
+class Recorder:
+    def __init__(self):
+        self.commands = []
+
+    def command(self, text):
+        self.commands.append(text)
+
+
+def test_long_save_list_is_split_under_the_command_limit():
+    names = [f"v(xdut.xcore.node{index:03d})" for index in range(120)]
+    run = type("Run", (), {"session": Recorder()})()
+    bench.Bench.save(run, *names)
+    first, *saves = run.session.commands
+    assert first == "delete all" and len(saves) == 3
+    assert all(len(line) <= COMMAND_CHARS and line.startswith("save ") for line in saves)
+    assert [name for line in saves for name in line.split()[1:]] == names
+
+
+def test_short_save_list_is_one_command_and_none_saves_all():
+    run = type("Run", (), {"session": Recorder()})()
+    bench.Bench.save(run, "i(vcc)", "v(iref)")
+    assert run.session.commands == ["delete all", "save i(vcc) v(iref)"]
+    run.session.commands.clear()
+    bench.Bench.save(run)
+    assert run.session.commands == ["delete all"]
+
+
+def test_session_refuses_a_command_ngspice_would_cut():
+    session = Session()
+    assert session.command("echo " + "a" * (COMMAND_CHARS - 6) + "Z")[-1].endswith("Z")
+    with pytest.raises(SimulationError):
+        session.command("echo " + "a" * (COMMAND_CHARS - 4))

@@ -11,7 +11,7 @@ from pathlib import Path
 import numpy as np
 
 from . import blocks, measure, model, tables, touchstone, trim, wiring
-from .ngspice import Session, SimulationError
+from .ngspice import COMMAND_CHARS, Session, SimulationError
 
 ROOT = Path(__file__).resolve().parent.parent
 INDUCTORS = ROOT / "design/spice/vartwa_inductors.spice"
@@ -23,6 +23,7 @@ IREF_RANGE    = (1e-6, 1e-3)     # A, catches a value given in uA
 LINE_FORMS    = {"series": "vartwa_lline", "skin": "vartwa_lline_skin"}
 LINE_SETTING  = "VARTWA_LINE_INDUCTOR"
 CURVE_SETTING = "VARTWA_CURVES"
+DTEMP_SETTING = "VARTWA_CELL_DTEMP"
 
 # ---------------------------------------------------------------- trim conditions
 TRIM_VDD         = 2.5
@@ -127,6 +128,20 @@ def forced_code():
     return int(value)
 
 
+def cell_dtemp():
+    """Rise of the gain cells' HBTs over the matched row, in K, from VARTWA_CELL_DTEMP; unset is 0."""
+    text = os.environ.get(DTEMP_SETTING, "").strip()
+    if not text:
+        return 0.0
+    try:
+        value = float(text)
+    except ValueError:
+        raise SettingError(f"{DTEMP_SETTING} is '{text}', not a temperature difference in K") from None
+    if not math.isfinite(value):
+        raise SettingError(f"{DTEMP_SETTING} is '{text}', not a finite temperature difference in K")
+    return value
+
+
 def macro(folder):
     """The macro's netlists, with the line inductors of the form that VARTWA_LINE_INDUCTOR names.
 
@@ -153,6 +168,7 @@ class Bench:
         self.vdd = float(os.environ["SIGNOFF_VDD"])
         self.temp = float(os.environ["SIGNOFF_TEMP"])
         self.iref = reference_current()
+        self.dtemp = cell_dtemp()
         self.folder = Path(os.environ.get("SIGNOFF_DIR", "."))
         macro_netlists = macro(self.folder)
         self.wiring = wiring_set()
@@ -165,6 +181,7 @@ class Bench:
         self.session = Session(self.log)
         self.code = None
         self.cell_probes = None
+        self.heated = None
         deck = [
             "* vartwa bench",
             f'.include "{os.environ["SIGNOFF_HEADER"]}"',
@@ -181,6 +198,8 @@ class Bench:
         ]
         self.deck = "\n".join(deck)
         self.session.load(self.deck)
+        if self.dtemp:
+            report(cell_dtemp_k=self.dtemp)
 
     # ---------------------------------------------------------------- conditions
     def set(self, vdd, temp, code, test):
@@ -193,10 +212,27 @@ class Bench:
 
     def save(self, *names):
         self.session.command("delete all")
-        if names:
-            self.session.command("save " + " ".join(names))
+        line = "save"
+        for name in names:
+            if len(line) + 1 + len(name) > COMMAND_CHARS and line != "save":
+                self.session.command(line)
+                line = "save"
+            line += " " + name
+        if line != "save":
+            self.session.command(line)
+
+    # SPICE has no mutual heating, so the cells' rise over the matched row is
+    # given on their own HBTs. The replica is read with it off, as at trim.
+    def heat_cells(self, kelvin):
+        if self.heated is None:
+            devices = hbts(self.netlists, ports=PORTS)
+            self.heated = [path for device in ("xq1", "xq2") for path in cell_devices(devices, device)]
+        for path in self.heated:
+            self.session.command(f"alter @q.{path}.qnpn13g2[dtemp]={kelvin}")
 
     def replica(self, code):
+        if self.dtemp:
+            self.heat_cells(0.0)
         self.set(TRIM_VDD, TRIM_TEMP, code, True)
         self.save("i(virep)")
         self.session.command("op")
@@ -204,6 +240,8 @@ class Bench:
 
     def at_corner(self):
         self.set(self.vdd, self.temp, self.code, False)
+        if self.dtemp:
+            self.heat_cells(self.dtemp)
 
     # ---------------------------------------------------------------- trim
     def trim(self):
@@ -424,6 +462,18 @@ def ramp_peaks(devices, vector):
     return peaks
 
 
+def cell_powers(devices, volts, currents):
+    """Dissipation of each gain cell, V_CE I_C of its two HBTs summed, in cell order."""
+    nodes = {path: (collector, emitter) for path, collector, _base, emitter in devices}
+    pairs = list(zip(*(cell_devices(devices, device) for device in ("xq1", "xq2"))))
+    vce = samples([[volts(nodes[path][0]) - volts(nodes[path][1]) for path in pair] for pair in pairs], "cell V_CE")
+    current = samples([[currents.get(path) for path in pair] for pair in pairs], "cell I_C")
+    powers = np.sum(vce * current, axis=1)
+    if np.any(powers <= 0.0):
+        raise measure.MeasureError("a gain cell's dissipation is not positive")
+    return powers
+
+
 def drift_pct(current, reference):
     """Change of a current from its reference value, in percent."""
     current = samples(current, "current")
@@ -439,7 +489,8 @@ def run_dc():
     bench.trim()
     devices = hbts(bench.netlists, ports=PORTS)
     nodes = sorted({node for device in devices for node in device[1:] if node != "0"})
-    bench.save("i(vcc)", "i(virep)", "v(iref)", *(f"v({node})" for node in nodes))
+    probes = {path: f"@q.{path}.qnpn13g2[ic]" for device in ("xq1", "xq2") for path in cell_devices(devices, device)}
+    bench.save("i(vcc)", "i(virep)", "v(iref)", *(f"v({node})" for node in nodes), *probes.values())
     bench.session.command("option method=gear")
     bench.session.command(f"tran 1n {5 * ramp} 0 5n")
 
@@ -470,10 +521,14 @@ def run_dc():
            iref_pin_v=volts("iref"), iref_headroom_v=bench.vdd - volts("iref"))
     print(f"vce_max_device: {worst}")
     print(f"vbc_max_device: {max(vbc, key=vbc.get)}")
-    for cell in range(1, CELLS + 1):
-        report(**{f"collector{cell}_v": volts(f"xdut.d{cell}")})
+    collectors = {path: collector for path, collector, _base, _emitter in devices}
+    for cell, path in enumerate(cell_devices(devices, "xq2"), 1):
+        report(**{f"collector{cell}_v": volts(collectors[path])})
     report(**{f"replica_vce{index}_v": vce[path] for index, (path, *_nodes) in
               enumerate(sorted(replica_devices(devices)))})
+    powers = cell_powers(devices, volts, {path: bench.session.value(probe) for path, probe in probes.items()})
+    report(**{f"cell{cell}_power_mw": power * 1e3 for cell, power in enumerate(powers, 1)},
+           cell_power_mw=float(np.sum(powers)) * 1e3, vbb_v=volts("xdut.xcore.vbb"))
 
     quiet = bench.cell_current()
     bench.session.command(f"alter vtest dc={bench.vdd}")
