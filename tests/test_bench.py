@@ -419,8 +419,8 @@ def test_long_save_list_is_split_under_the_command_limit():
     run = type("Run", (), {"session": Recorder()})()
     bench.Bench.save(run, *names)
     first, *saves = run.session.commands
-    assert first == "delete all" and len(saves) == 3
-    assert all(len(line) <= COMMAND_CHARS and line.startswith("save ") for line in saves)
+    assert first == "delete all" and len(saves) == 6
+    assert all(len(line) <= bench.SAVE_CHARS and line.startswith("save ") for line in saves)
     assert [name for line in saves for name in line.split()[1:]] == names
 
 

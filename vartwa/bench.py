@@ -25,6 +25,10 @@ LINE_SETTING  = "VARTWA_LINE_INDUCTOR"
 CURVE_SETTING = "VARTWA_CURVES"
 DTEMP_SETTING = "VARTWA_CELL_DTEMP"
 
+# A save line past about 512 characters loses its tail to stray bytes in
+# ngspice's parser, though echo takes 1023, so save lists go in short lines.
+SAVE_CHARS = 500
+
 # ---------------------------------------------------------------- trim conditions
 TRIM_VDD         = 2.5
 TRIM_TEMP        = 25.0
@@ -214,7 +218,7 @@ class Bench:
         self.session.command("delete all")
         line = "save"
         for name in names:
-            if len(line) + 1 + len(name) > COMMAND_CHARS and line != "save":
+            if len(line) + 1 + len(name) > SAVE_CHARS and line != "save":
                 self.session.command(line)
                 line = "save"
             line += " " + name
