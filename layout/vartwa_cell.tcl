@@ -11,7 +11,7 @@ source ../../layout/common.tcl
 # ---------------------------------------------------------------- kit devices
 set devices [list \
     "${leaf}_npn npn13G2 Nx=8" \
-    "${leaf}_rb rppd w=10u l=0.955u b=0" \
+    "${leaf}_rb rppd w=10u l=1.200u b=0" \
     "${leaf}_re rppd w=20u l=0.975u b=0" \
     "${leaf}_rcb rppd w=1u l=1.590u b=0" \
     "${leaf}_rdmp rppd w=20u l=0.565u b=0" \
@@ -76,9 +76,14 @@ rect metal6 7.4 62.3 15.4 70.3
 rect via6 9.47 64.4 13.33 68.26
 
 # ---------------------------------------------------------------- cascode base CB
+# The path from Q2's base to its bypass is as wide as the neighbours allow:
+# its resistance damps the bypass, and above about 5 ohm the cascode's
+# output conductance turns negative near 35 GHz (design notes, section 4).
 rect metal1 18.8 25.28 22.4 25.52
-rect metal1 21.8 25.28 22.4 37.3
-rect metal1 17.6 36.85 22.4 37.3
+rect metal1 19.4 24.6 22.6 25.52
+rect metal1 21.0 24.6 22.6 32.2
+rect metal1 21.6 32.2 22.6 37.3
+rect metal1 17.6 36.85 22.6 37.9
 stack 1 6 14.4 35.6 17.8 39.0
 rect metal6 14.4 35.6 17.8 45.0
 

@@ -60,9 +60,11 @@ PATHS = {
     ],
     "cascode_base": [
         ("metal1",    14.9 / 0.24 / 3),    # Q2's base contact strip, fed at its right end
-        ("metal1",    3.25 / 0.24),        # from the strip to the rising line
-        ("metal1",    11.67 / 0.6),        # rising line at x 22.1
-        ("metal1",    4.3 / 0.45 + 0.5),   # link to the stack, and the stack's pad
+        ("metal1",    0.6 / 0.24),         # from the strip to the rising line, 0.24 um past Q2
+        ("metal1",    2.4 / 0.92),         # and 0.92 um tall from x 19.4
+        ("metal1",    7.1 / 1.6),          # rising line, 1.6 um wide up to y 32.2
+        ("metal1",    5.2 / 1.0),          # and 1.0 um wide beside RDMP's ground row
+        ("metal1",    4.3 / 1.05 + 0.5),   # link to the stack, and the stack's pad
         ("via1",      1 / 49),             # stack up to TopMetal1
         ("via2",      1 / 49),
         ("via3",      1 / 49),
@@ -122,9 +124,11 @@ GAP_TOP2   = 11.16 - 4.33      # Metal4 plane top to TopMetal2
 LOOP = {
     "cascode_base": [
         ("strip", 0.24, GAP_METAL1, 0.40, 14.9 / 3),   # Q2's base contact strip, fed at one end
-        ("strip", 0.24, GAP_METAL1, 0.40, 2.95),       # from the strip to the rising line
-        ("strip", 0.60, GAP_METAL1, 0.40, 11.67),      # rising line at x 22.1
-        ("strip", 0.45, GAP_METAL1, 0.40, 4.3),        # link to the stack
+        ("strip", 0.24, GAP_METAL1, 0.40, 0.6),        # from the strip to the rising line
+        ("strip", 0.92, GAP_METAL1, 0.40, 2.4),
+        ("strip", 1.60, GAP_METAL1, 0.40, 7.1),        # rising line
+        ("strip", 1.00, GAP_METAL1, 0.40, 5.2),
+        ("strip", 1.05, GAP_METAL1, 0.40, 4.3),        # link to the stack
         ("bar",   6.16 - 0.93, 3.4),                   # stack Metal1 to TopMetal1
         ("strip", 3.40, GAP_TOP1, 2.00, 1.5),          # TopMetal1 onto CCB's top plate
     ],

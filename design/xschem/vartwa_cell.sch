@@ -55,7 +55,7 @@ m=1
 spiceprefix=X}
 C {sg13g2_pr/rppd.sym} 420 300 3 0 {name=RB
 w=10u
-l=0.955u
+l=1.200u
 model=rppd
 body=VSS
 spiceprefix=X
