@@ -1,0 +1,328 @@
+# ------------------------------------------------------------------------------
+# wiring.py    Gain-cell wiring from the drawing, added to the extraction
+# ------------------------------------------------------------------------------
+
+import argparse
+import math
+import re
+import sys
+from pathlib import Path
+
+# ---------------------------------------------------------------- kit values
+# Sheet resistance in ohm per square and resistance of one cut in ohm, from
+# Magic's extraction rules for the kit (ihp-sg13g2-extract.tech): the typical
+# set and the high-end and low-end sets. The kit's tech LEF repeats the
+# high-end set. TopMetal2 takes the 14.5 and 7.5 mohm that the rules note
+# beside their rounded integers.
+CORNERS = ("typ", "high", "low")
+KIT = {
+    #              typ      high     low
+    "metal1":    (0.110,   0.135,   0.085),
+    "metal2":    (0.088,   0.103,   0.073),
+    "metal5":    (0.088,   0.103,   0.073),
+    "topmetal1": (0.018,   0.021,   0.015),
+    "topmetal2": (0.011,   0.0145,  0.0075),
+    "via1":      (9.0,     20.0,    5.0),
+    "via2":      (9.0,     20.0,    5.0),
+    "via3":      (9.0,     20.0,    5.0),
+    "via4":      (9.0,     20.0,    5.0),
+    "topvia1":   (2.2,     4.0,     1.0),
+    "topvia2":   (1.1,     2.2,     0.5),
+}
+
+# The kit's resistor corner that a bench header selects, and its wiring set.
+RESISTOR_CORNERS = {"res_typ": "typ", "res_wcs": "high", "res_bcs": "low"}
+
+# ---------------------------------------------------------------- in-cell resistance
+# Each element is a sum of terms from layout/vartwa_cell.tcl: squares of a
+# metal, or a via level as the reciprocal of the cuts that carry the current
+# side by side, counted in the GDS that Magic writes. A strip that is fed at
+# one end and hands its current on evenly along its length counts a third of
+# its squares.
+PATHS = {
+    "emitter": [
+        ("via1",      1 / 64),         # eight cuts on each of Q1's eight emitter fingers
+        ("metal2",    0.95),           # emitter tee from the fingers down to RE's top row
+        ("via1",      1 / 48),         # RE's top row
+        ("via1",      1 / 48),         # RE's ground row, y 11.0 to 11.45
+        ("via2",      1 / 48),         # RE's ground row onto the Metal3 plane
+    ],
+    "damping": [
+        ("metal5",    1.4),            # CCB's bottom plate, from under the top plate's feed to its tab
+        ("via1",      1 / 49),         # stack from the tab down to Metal1
+        ("via2",      1 / 49),
+        ("via3",      1 / 49),
+        ("via4",      1 / 49),
+        ("metal1",    0.9),            # strap spreading over RDMP's 20 um contact row
+        ("via1",      1 / 48),         # RDMP's ground row, y 32.52 to 32.92
+        ("via2",      1 / 28),         # two groups of 14 beside the collector stack's cut
+        ("metal2",    0.26),           # row ends towards those groups, 3.9 um each way
+    ],
+    "cascode_base": [
+        ("metal1",    14.9 / 0.24 / 3),    # Q2's base contact strip, fed at its right end
+        ("metal1",    3.25 / 0.24),        # from the strip to the rising line
+        ("metal1",    11.67 / 0.6),        # rising line at x 22.1
+        ("metal1",    4.3 / 0.45 + 0.5),   # link to the stack, and the stack's pad
+        ("via1",      1 / 49),             # stack up to TopMetal1
+        ("via2",      1 / 49),
+        ("via3",      1 / 49),
+        ("via4",      1 / 49),
+        ("topvia1",   1 / 9),
+        ("topmetal1", 1.0),                # onto CCB's top plate
+    ],
+    "base": [
+        ("topmetal1", 2.5),                # B pin up to the stack
+        ("via1",      1 / 49),             # stack down to Metal1
+        ("via2",      1 / 49),
+        ("via3",      1 / 49),
+        ("via4",      1 / 49),
+        ("topvia1",   1 / 9),
+        ("metal1",    5.0),                # stack pad and the 0.4 um strap to RB
+        ("metal1",    9.9 / 0.3 / 3),      # RB's 0.3 um contact head, fed at its left end
+    ],
+    "collector": [
+        ("via1",      1 / 35),             # Q2's collector row
+        ("metal2",    0.4),                # row towards the stack
+        ("via2",      1 / 63),             # stack up to TopMetal2
+        ("via3",      1 / 63),
+        ("via4",      1 / 63),
+        ("topvia1",   1 / 12),
+        ("topvia2",   1 / 2),
+        ("topmetal2", 41.3 / 4.6),         # 4.6 um strip up to the C pin at the top edge
+    ],
+    "collector_pad": [
+        ("topvia2",   1 / 4),              # CPC's top plate up to the collector strip
+        ("topmetal2", 5.7 / 4.6),          # strip from there to the C pin
+    ],
+}
+
+# ---------------------------------------------------------------- bypass loop inductance
+# The loop from Q2's base through CCB and RDMP to the plane, in segments over
+# (or under) the Metal3 and Metal4 plane, which carries the return. Heights
+# and thicknesses are the kit's LEF. Sizes in um:
+#   strip  width, gap to the plane, thickness, length
+#   bar    height and side of a square via stack through a cut in the plane
+#   sheet  height of the sheet's centre over the plane, and squares of its path
+GAP_METAL1 = 2.88 - 1.33       # Metal1 top to the Metal3 plane above it
+GAP_TOP1   = 6.16 - 4.33       # Metal4 plane top to TopMetal1
+LOOP = {
+    "cascode_base": [
+        ("strip", 0.24, GAP_METAL1, 0.40, 14.9 / 3),   # Q2's base contact strip, fed at one end
+        ("strip", 0.24, GAP_METAL1, 0.40, 2.95),       # from the strip to the rising line
+        ("strip", 0.60, GAP_METAL1, 0.40, 11.67),      # rising line at x 22.1
+        ("strip", 0.45, GAP_METAL1, 0.40, 4.3),        # link to the stack
+        ("bar",   6.16 - 0.93, 3.4),                   # stack Metal1 to TopMetal1
+        ("strip", 3.40, GAP_TOP1, 2.00, 1.5),          # TopMetal1 onto CCB's top plate
+    ],
+    "damping": [
+        ("sheet", 0.55 + 0.225, 1.4),                  # CCB's bottom plate, 0.55 um over Metal4
+        ("bar",   4.88 - 0.93, 3.4),                   # stack Metal5 to Metal1
+        ("strip", 1.60, GAP_METAL1, 0.40, 1.25),       # strap, lengths weighted by current squared
+    ],
+}
+
+# Where each element goes:
+#   emitter        RE's ground end and VSS
+#   damping        RDMP's ground end and VSS, with its share of the loop inductance
+#   cascode_base   Q2's base and CB, with its share of the loop inductance
+#   base           the cell's B net and RB
+#   collector      Q2's collector and the cell's C net
+#   collector_pad  CPC and the cell's C net
+ELEMENTS = ("emitter", "damping", "cascode_base", "base", "collector", "collector_pad")
+MU0 = 4e-7 * math.pi
+
+
+class WiringError(ValueError):
+    pass
+
+
+# ------------------------------------------------------------------------------
+# Values
+# ------------------------------------------------------------------------------
+
+def resistance(element, corner="typ"):
+    if corner not in CORNERS:
+        raise WiringError(f"corner '{corner}' is not one of {', '.join(CORNERS)}")
+    column = CORNERS.index(corner)
+    return sum(KIT[layer][column] * amount for layer, amount in PATHS[element])
+
+
+def strip_per_um(width, gap, thickness):
+    """H/um of a strip over a plane: Wheeler's narrow-strip and Hammerstad's wide-strip forms."""
+    width = width + thickness / math.pi * (1.0 + math.log(2.0 * gap / thickness))
+    ratio = width / gap
+    if ratio <= 1.0:
+        henry_per_m = MU0 / (2 * math.pi) * math.log(8.0 / ratio + ratio / 4.0)
+    else:
+        henry_per_m = MU0 / (ratio + 1.393 + 0.667 * math.log(ratio + 1.444))
+    return henry_per_m * 1e-6
+
+
+def bar(height, side):
+    """Partial self-inductance in H of a straight square bar (Grover, with its mean distance 0.447 side)."""
+    distance = 0.447 * side
+    root = math.hypot(height, distance)
+    return MU0 / (2 * math.pi) * (height * math.log((height + root) / distance) - root + distance) * 1e-6
+
+
+def sheet(height, squares):
+    return MU0 * height * squares * 1e-6
+
+
+def segment(kind, *sizes):
+    if kind == "strip":
+        width, gap, thickness, length = sizes
+        return strip_per_um(width, gap, thickness) * length
+    if kind == "bar":
+        return bar(*sizes)
+    if kind == "sheet":
+        return sheet(*sizes)
+    raise WiringError(f"unknown segment kind '{kind}'")
+
+
+def inductance(element):
+    return sum(segment(*entry) for entry in LOOP.get(element, ()))
+
+
+def corner_of(header):
+    """typ, high or low, from the kit's resistor corner in a bench header."""
+    found = re.findall(r"(?im)^\s*\.lib\s+\S*cornerRES\.lib\s+(\S+)", header)
+    if len(found) != 1 or found[0].lower() not in RESISTOR_CORNERS:
+        raise WiringError(f"the header selects resistor corners {found or 'none'}, not one of "
+                          f"{', '.join(RESISTOR_CORNERS)}")
+    return RESISTOR_CORNERS[found[0].lower()]
+
+
+# ------------------------------------------------------------------------------
+# Netlist
+# ------------------------------------------------------------------------------
+
+def _instance(line):
+    """Name, nodes and model of an X line: the model is the last word without '='."""
+    words = line.split()
+    plain = [word for word in words if "=" not in word]
+    if len(plain) < 3 or plain != words[:len(plain)]:
+        raise WiringError(f"cannot read the instance '{line.strip()}'")
+    return plain[0], plain[1:-1], plain[-1].lower()
+
+
+def _ground_terminal(device, what):
+    name, nodes, _ = device
+    grounded = [index for index in (0, 1) if nodes[index].lower() == "vss"]
+    if len(grounded) != 1:
+        raise WiringError(f"{what} ({name}) has {len(grounded)} ends on VSS, not one")
+    return grounded[0]
+
+
+def annotate(text, corner="typ", cells=range(1, 7)):
+    """The flat extracted core with each gain cell's wiring inserted at its devices' terminals."""
+    lines = text.split("\n")
+    if any(line.startswith("+") for line in lines):
+        raise WiringError("continuation lines are not read; the extraction writes none")
+    starts = [index for index, line in enumerate(lines) if line.lower().startswith(".subckt ")]
+    ends = [index for index, line in enumerate(lines) if line.lower().startswith(".ends")]
+    if len(starts) != 1 or len(ends) != 1 or ends[0] < starts[0]:
+        raise WiringError("the netlist must hold exactly one subcircuit")
+
+    devices = {}
+    nodes = set(lines[starts[0]].split()[2:])
+    for index in range(starts[0] + 1, ends[0]):
+        line = lines[index]
+        if line[:1] in ("X", "x"):
+            name, terminals, model = _instance(line)
+            devices[index] = (name, terminals, model)
+            nodes.update(terminals)
+        elif line[:1] in ("R", "r", "C", "c"):
+            words = line.split()
+            if len(words) < 4:
+                raise WiringError(f"cannot read '{line.strip()}'")
+            nodes.update(words[1:3])
+    lower = {node.lower() for node in nodes}
+    if "vss" not in lower:
+        raise WiringError("the netlist has no node VSS")
+
+    entries = list(devices.items())
+
+    def pick(what, model, test):
+        found = [entry for entry in entries
+                 if entry[1][2] == model and test([node.lower() for node in entry[1][1]])]
+        if len(found) != 1:
+            raise WiringError(f"{what}: {len(found)} devices match, not exactly one")
+        return found[0]
+
+    # Each change is (line, terminal position, element); all are found before any is made.
+    changes = []
+    for cell in cells:
+        prefix = f"xc{cell}_"
+        for suffix in ("e", "bi", "cb", "cbd"):
+            if prefix + suffix not in lower:
+                raise WiringError(f"cell {cell}: no node {prefix}{suffix}")
+        where = f"cell {cell}"
+        resistor = pick(f"{where}, RE", "rppd", lambda n: {n[0], n[1]} == {prefix + "e", "vss"})
+        damping = pick(f"{where}, RDMP", "rppd", lambda n: {n[0], n[1]} == {prefix + "cbd", "vss"})
+        cascode = pick(f"{where}, Q2", "npn13g2", lambda n: len(n) >= 3 and n[1] == prefix + "cb")
+        base = pick(f"{where}, RB", "rppd", lambda n: prefix + "bi" in n[:2] and "vss" not in n[:2])
+        collector = cascode[1][1][0].lower()
+        pad = pick(f"{where}, CPC", "cap_cmim", lambda n: {n[0], n[1]} == {collector, "vss"})
+        changes += [
+            (cell, resistor, _ground_terminal(resistor[1], "RE"), "emitter"),
+            (cell, damping, _ground_terminal(damping[1], "RDMP"), "damping"),
+            (cell, cascode, 1, "cascode_base"),
+            (cell, base, 1 - [node.lower() for node in base[1][1][:2]].index(prefix + "bi"), "base"),
+            (cell, cascode, 0, "collector"),
+            (cell, pad, [node.lower() for node in pad[1][1][:2]].index(collector), "collector_pad"),
+        ]
+
+    added = [f"* Gain-cell wiring from the drawing, {corner} sheet and via values"]
+    for cell, (index, (_, terminals, _)), position, element in changes:
+        new = f"xc{cell}_{element}_wire"
+        if new in lower:
+            raise WiringError(f"cell {cell}: node {new} is already in the netlist")
+        words = lines[index].split()
+        words[1 + position] = new
+        lines[index] = " ".join(words)
+        old = terminals[position]
+        ohms = resistance(element, corner)
+        henry = inductance(element)
+        if henry:
+            added.append(f"Rwire_c{cell}_{element} {new} {new}_l {ohms:.6g}")
+            added.append(f"Lwire_c{cell}_{element} {new}_l {old} {henry:.6g}")
+        else:
+            added.append(f"Rwire_c{cell}_{element} {new} {old} {ohms:.6g}")
+    return "\n".join(lines[:ends[0]] + added + lines[ends[0]:])
+
+
+# ------------------------------------------------------------------------------
+# Command line
+# ------------------------------------------------------------------------------
+
+def report():
+    lines = [f"{'element':<14}" + "".join(f"{corner + ' ohm':>10}" for corner in CORNERS) + f"{'pH':>8}"]
+    for element in ELEMENTS:
+        ohms = "".join(f"{resistance(element, corner):>10.3f}" for corner in CORNERS)
+        lines.append(f"{element:<14}{ohms}{inductance(element) * 1e12:>8.2f}")
+    return "\n".join(lines)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m vartwa.wiring",
+                                     description="Print the gain cells' wiring, or add it to an extracted core.")
+    parser.add_argument("netlist", nargs="?", help="flat extraction of vartwa_core")
+    parser.add_argument("out", nargs="?", help="annotated copy")
+    parser.add_argument("--corner", choices=CORNERS, default="typ")
+    args = parser.parse_args(argv)
+    if args.netlist is None:
+        print(report())
+        return 0
+    if args.out is None:
+        parser.error("an annotated copy needs an output file")
+    try:
+        Path(args.out).write_text(annotate(Path(args.netlist).read_text(), args.corner))
+    except (OSError, WiringError) as exc:
+        print(f"wiring: {exc}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
