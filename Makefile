@@ -10,7 +10,7 @@ BENCH    ?= sp
 CORNER   ?= typ
 JOBS     ?= 2
 
-.PHONY: all netlists layout pictures test signoff sim sizing skin crossings curves touchstone yield results pins clean
+.PHONY: all netlists layout pictures test signoff sim sizing skin crossings rcview curves touchstone yield results pins clean
 
 all: netlists
 
@@ -79,6 +79,24 @@ skin: netlists layout
 crossings: netlists layout
 	-signoff sim benches/crossings.toml sp dc dac --samples 0 -j $(JOBS) --out build/crossings
 	python3 -m vartwa.crossings corners benches/crossings.toml build/crossings
+
+# The sp bench on the core extracted with wiring resistance (benches/rcview.toml),
+# at typ and slow, beside the capacitance-only view: once as drawn, and once on a
+# copy of the core whose only VSS label is the strap's pin at x 224.5, where the
+# chip's ground lands (Magic puts the port on the last label, the Metal3 pin at
+# the left edge). Then the resistors of both views by class and size.
+RCVIEW := build/rcview
+
+rcview: netlists layout
+	rm -rf $(RCVIEW)
+	mkdir -p $(RCVIEW)/layout
+	awk '/^rlabel .* VSS$$/ { if (seen++) { skip = 1; next } } skip && /^port / { skip = 0; next } { skip = 0; print }' \
+		build/layout/vartwa_core.mag > $(RCVIEW)/layout/vartwa_core.mag
+	-signoff sim signoff/vartwa.toml sp --corner typ,slow --samples 0 -j $(JOBS) --out $(RCVIEW)/c
+	-signoff sim benches/rcview.toml sp --corner typ,slow --samples 0 -j $(JOBS) --out $(RCVIEW)/drawn
+	-signoff sim benches/rcview.toml sp --corner typ,slow --samples 0 -j $(JOBS) -D layouts=$(RCVIEW)/layout --out $(RCVIEW)/port
+	python3 -m vartwa.rcview classify $(RCVIEW)/drawn/spec/sp/typ/cells.spice
+	python3 -m vartwa.rcview classify $(RCVIEW)/port/spec/sp/typ/cells.spice
 
 # ---------------------------------------------------------------- datasheet data
 # The typical curves and the Touchstone files come from trimmed runs on the
