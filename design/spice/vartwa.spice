@@ -5,7 +5,7 @@
 * wire selects the drawn wiring's sheet and via resistances: 0 the kit's
 * typical set, 1 its high set (slow corner), 2 its low set (fast corner).
 .subckt vartwa RFIN RFOUT VCC VSS IREF TRIM3 TRIM2 TRIM1 TRIM0 TEST IREP
-+ lsec=0.44n lendg=0.40n lendd=0.42n lchoke=15n wire=0
++ lsec=0.46n lendg=0.40n lendd=0.42n lchoke=15n wire=0
 
 * ---------------------------------------------------------------- drawn wiring
 * Worked out from the drawn geometry by layout/vartwa_core.tcl (lines
