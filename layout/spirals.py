@@ -91,21 +91,21 @@ for pcell, inner, turns, shown in (("inductor2", 15.48, 1, 33.303e-12), ("induct
     print("check: %-9s default %6.1f pH shown, %6.1f pH by the current-sheet expression (%+.1f %%)"
           % (pcell, shown * 1e12, estimate * 1e12, 100 * (estimate / shown - 1)))
 
-# Two turns where the PCell allows the inner diameter, else one (inductor2).
-print("spiral: section   total     leads    spiral   PCell     inner  metal w x h    keep-out w x h  terminals  gap at pitch")
+# Two turns of 4 um where the PCell allows the inner diameter, then of 3 um, else one (inductor2).
+print("spiral: section   total     leads    spiral   PCell     turn  inner  metal w x h    keep-out w x h  terminals  gap at pitch")
 for name, henry in sections:
-    for pcell, turns in (("inductor3", 2), ("inductor2", 1)):
-        params = {"w": "%gu" % WIDTH, "s": "%gu" % SPACE, "d": "10u", "nr_r": turns}
+    for pcell, turns, width in (("inductor3", 2, WIDTH), ("inductor3", 2, 3.0), ("inductor2", 1, WIDTH)):
+        params = {"w": "%gu" % width, "s": "%gu" % SPACE, "d": "10u", "nr_r": turns}
         spacing = measure(layout, layout.create_cell(pcell, "SG13_dev", params))[4]
         leads = strip_henry(LEAD_W, LEAD_H) * (PITCH - spacing) * 1e-6
-        inner = inner_for(henry - leads, turns, WIDTH, SPACE)
-        if inner >= inductor_minD(WIDTH, SPACE, turns, 0.005):
+        inner = inner_for(henry - leads, turns, width, SPACE)
+        if inner >= inductor_minD(width, SPACE, turns, 0.005):
             break
     params["d"] = "%gu" % inner
     metal_w, metal_h, keep_w, keep_h, spacing = measure(layout, layout.create_cell(pcell, "SG13_dev", params))
-    outer = inner + 2 * turns * WIDTH + 2 * (turns - 1) * SPACE
+    outer = inner + 2 * turns * width + 2 * (turns - 1) * SPACE
     if abs(metal_w - outer) > 1.0:
         sys.exit("spirals: %s drew %.1f um across where %.1f um was asked" % (pcell, metal_w, outer))
-    print("spiral: %-8s %6.1f pH %6.1f pH %6.1f pH %-9s %6.2f %6.1f x %6.1f %6.1f x %6.1f %6.1f um %6.1f um"
-          % (name, henry * 1e12, leads * 1e12, (henry - leads) * 1e12, pcell, inner, metal_w, metal_h,
+    print("spiral: %-8s %6.1f pH %6.1f pH %6.1f pH %-9s %4.1f %6.2f %6.1f x %6.1f %6.1f x %6.1f %6.1f um %6.1f um"
+          % (name, henry * 1e12, leads * 1e12, (henry - leads) * 1e12, pcell, width, inner, metal_w, metal_h,
              keep_w, keep_h, spacing, PITCH - metal_w))
