@@ -97,8 +97,8 @@ rcview: netlists layout
 	awk '/^rlabel .* VSS$$/ { if (seen++) { skip = 1; next } } skip && /^port / { skip = 0; next } { skip = 0; print }' \
 		build/layout/vartwa_core.mag > $(RCVIEW)/layout/vartwa_core.mag
 	-signoff sim signoff/vartwa.toml sp --corner typ,slow --samples 0 -j $(JOBS) --out $(RCVIEW)/c
-	-signoff sim benches/rcview.toml sp --corner typ,slow --samples 0 -j $(JOBS) --out $(RCVIEW)/drawn
-	-signoff sim benches/rcview.toml sp --corner typ,slow --samples 0 -j $(JOBS) -D layouts=$(RCVIEW)/layout --out $(RCVIEW)/port
+	-VARTWA_RC_VIEW=1 signoff sim benches/rcview.toml sp --corner typ,slow --samples 0 -j $(JOBS) --out $(RCVIEW)/drawn
+	-VARTWA_RC_VIEW=1 signoff sim benches/rcview.toml sp --corner typ,slow --samples 0 -j $(JOBS) -D layouts=$(RCVIEW)/layout --out $(RCVIEW)/port
 	python3 -m vartwa.rcview classify $(RCVIEW)/drawn/spec/sp/typ/cells.spice
 	python3 -m vartwa.rcview classify $(RCVIEW)/port/spec/sp/typ/cells.spice
 

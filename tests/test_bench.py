@@ -438,3 +438,26 @@ def test_session_refuses_a_command_ngspice_would_cut():
     assert session.command("echo " + "a" * (COMMAND_CHARS - 6) + "Z")[-1].endswith("Z")
     with pytest.raises(SimulationError):
         session.command("echo " + "a" * (COMMAND_CHARS - 4))
+
+
+# ---------------------------------------------------------------- wiring of the extraction
+def test_extraction_gets_the_cells_wiring_and_a_schematic_does_not(corner, monkeypatch, capsys):
+    flat = corner / "flat.spice"
+    flat.write_text((ROOT / "tests/cases/wiring/core.spice").read_text())
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(flat))
+    monkeypatch.delenv("VARTWA_RC_VIEW", raising=False)
+    wired = bench.core_netlist(corner, "typ")
+    assert wired != flat and "Rwire_c6_collector" in wired.read_text()
+    hierarchy = corner / "cells.spice"
+    hierarchy.write_text(".subckt vartwa_cell B C\n.ends\n.subckt vartwa_core A\n.ends\n")
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(hierarchy))
+    assert bench.core_netlist(corner, "typ") == hierarchy
+    assert "wiring_carried = 1" in capsys.readouterr().out
+
+
+def test_resistance_extracted_view_is_used_as_it_is(corner, monkeypatch):
+    flat = corner / "flat.spice"
+    flat.write_text((ROOT / "tests/cases/wiring/core.spice").read_text())
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(flat))
+    monkeypatch.setenv("VARTWA_RC_VIEW", "1")
+    assert bench.core_netlist(corner, "typ") == flat

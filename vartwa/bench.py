@@ -24,6 +24,7 @@ LINE_FORMS    = {"series": "vartwa_lline", "skin": "vartwa_lline_skin"}
 LINE_SETTING  = "VARTWA_LINE_INDUCTOR"
 CURVE_SETTING = "VARTWA_CURVES"
 DTEMP_SETTING = "VARTWA_CELL_DTEMP"
+RC_VIEW_SETTING = "VARTWA_RC_VIEW"
 
 # A save line past about 512 characters loses its tail to stray bytes in
 # ngspice's parser, though echo takes 1023, so save lists go in short lines.
@@ -93,10 +94,11 @@ def wiring_set():
 
 def core_netlist(folder, corner):
     """The extracted core with the gain cells' and the matched row's own wiring added, as a copy in
-    the run's folder. A schematic netlist (more than one subcircuit) is used as it is."""
+    the run's folder. A schematic netlist (more than one subcircuit), or an extraction that
+    VARTWA_RC_VIEW marks as holding its wiring resistance already, is used as it is."""
     path = Path(os.environ["SIGNOFF_NETLIST"])
     text = path.read_text()
-    if len(re.findall(r"(?im)^\.subckt\s", text)) > 1:
+    if switched_on(RC_VIEW_SETTING) or len(re.findall(r"(?im)^\.subckt\s", text)) > 1:
         report(wiring_carried=0)
         return path
     copy = Path(folder, "vartwa_core_wired.spice")
