@@ -406,9 +406,9 @@ about 45 periods (9 ns), so the short runs recorded the gain before it had falle
 steady value. Near the 1-dB point the gain falls by only about 0.2 dB for each dB of
 input, so a small error in the gain moves OP1dB several times as far. Each point now runs
 120 periods (24 ns) before its record, so that a run twice as long moves OP1dB by less
-than 0.05 dB. The table below gives OP1dB at slow on the extracted core, from
-``signoff sim signoff/vartwa.toml p1db --corner slow --out build/p1db_N`` with N settling
-periods.
+than 0.05 dB. The table below gives OP1dB at slow on the extracted core of the design
+before the floorplan of section 5.1, from ``signoff sim signoff/vartwa.toml p1db --corner
+slow --out build/p1db_N`` with N settling periods.
 
 .. list-table::
    :header-rows: 1
@@ -430,8 +430,49 @@ periods.
      - 19.7 min
 
 From 120 to 240 periods OP1dB moves by 0.038 dB. The bench's time-out was raised from 5
-to 15 minutes. The slow corner is the longest run, because its lower gain takes its sweep
+to 15 minutes. To keep the run short, the sweep takes -25 dBm for the small-signal gain
+and then starts at -12.5 dBm, because the points between never reach the 1-dB point's
+interpolation. Each point is a transient of its own from the same trimmed state, so the
+shortened sweep gives the same 1-dB point with four runs fewer (5.907 dBm at slow on the
+final design with the full grid, in 7.5 min). The slow corner is the longest run, because its lower gain takes its sweep
 one point further before the gain has dropped by 1.5 dB.
+
+4.22 Wiring in series with the padding
+--------------------------------------
+
+The first view of the new floorplan carried each cell's tap as one resistor and
+inductor between the line node and the core's pin (1.4 ohm and 4.7 pH on the base, 0.86
+ohm and 23.3 pH on the collector, typical), so the padding capacitors sat behind the
+wiring. At slow the least S21 fell from 10.15 to 8.60 dB and the flatness rose to 1.98
+dB (``signoff sim signoff/vartwa.toml sp --corner slow --samples 0``, on copies with the
+tap resistance set to zero and to its value). A cell's pins land on its padding plates,
+and the wiring runs from there to RB and to Q2's collector, so the resistance sits in
+series with the devices only. ``vartwa/wiring.py`` now inserts each path at the device
+terminal where it ends, and the same run gives 9.36 dB and 1.47 dB.
+
+4.23 mu below 1 with the cascode-base wiring
+--------------------------------------------
+
+With the cell's own wiring added to the extraction, mu at the fast corner on code 15 fell
+to 0.05 at 35.3 GHz (code 5: 0.95), with RB at 30 ohm. The cascode base reached its
+bypass through 8.0 ohm (typical) and 14.6 pH of Metal1 strips 0.24 to 0.6 um wide, in
+series with the damping resistor, and an inductive, lossy base turns the cascode's output
+conductance negative. Runs at fast on copies of the design (sp bench, ``--samples 0``)
+showed that both parts are needed for the failure: without the inductance mu stays below
+1 (0.43), with the route's resistance halved it returns to 1.020 with RB at 34 ohm, and at
+three quarters of it RB must be 38 ohm. The route was widened to the space its neighbours
+leave (1.6 um up to RDMP's ground row, 0.92 um and 1.05 um for the short links), which
+gives 5.4 ohm and 12.9 pH (3.9 ohm with the low sheet set of the fast corner), and RB
+went back to 38 ohm. mu at fast is then 1.020 on codes 0, 5 and 15, at 60 GHz.
+
+4.24 Save lists cut short
+-------------------------
+
+ngspice's shared library takes a command of up to 1023 characters, but a save line
+longer than about 512 characters loses its tail to stray bytes ("Missing ')'" and "Not
+saved!" in the log), and the dc bench then stopped on a missing node. Commands longer
+than 1023 characters are refused, and the benches send save lists in lines of at most
+500 characters.
 
 5. Layout
 =========
@@ -439,106 +480,169 @@ one point further before the gain has dropped by 1.5 dB.
 5.1 The core
 ------------
 
-The core is one row, 635.7 um by 180 um (``make layout``, drawn by
-``layout/vartwa_core.tcl``). The six gain cells sit at a pitch of 30 um in one
-orientation at the bottom middle, with their base taps G1 to G6 on the bottom edge and
-their collector taps D1 to D6 rising on TopMetal2 to the top edge. The bias side sits
-above the cells, between the collector taps, with the matched reference and replica row
-at its bottom edge next to the cells. The input DC block (bottom left) and the collector
-termination (top left, mirrored) sit at the left end, and the base termination (bottom
-right) and the output DC block (top right, mirrored) at the right end, so that G0 and GT
-join the bottom edge and DT and DOUT the top edge. IREF and TRIM3 to TRIM0 run under the
-bias side to a column beside the collector termination and leave on the top edge, and
-TEST and IREP leave on the top edge beside DOUT. The picture of the core is
+The core is drawn by ``layout/vartwa_core.tcl`` (``make layout``). The six gain cells
+stand in one row at a pitch of 80 um, with their base pins G1 to G6 on the row's bottom
+edge and their collector pins D1 to D6 on its top edge, so every line inductor joins the
+row from outside: the base line's spirals below the row, the collector line's in the
+notch above it. At the left end the input DC block (below) and the collector termination
+(above, mirrored) form a column 147 um tall, and at the right end the base termination
+(below) and the output DC block (above, mirrored) form another. The bias side sits upside
+down under the right-hand column, so no tap crosses it. VBB and VCAS rise to the row in
+the 65 um gap beside cell 6, which also holds the output damping resistor between D6 and
+DOUT. IREF, TRIM3 to TRIM0, TEST and IREP leave on the core's right edge and VCC on its
+bottom edge. G0 and GT join the row's bottom edge, DT lies on the notch's left wall at the
+collector termination's port and DOUT on its right wall at the foot of the output DC
+block's line-side strip. The core's bounding box is 979.7 um by 246.2 um, and its pin
+positions are the generated table of the datasheet, section 8. The picture of the core is
 ``layout/vartwa_core.png`` (``make pictures``).
 
-The core's pins are listed below, with their positions in the core's own um.
+The pitch is set by the line sections' spirals. ``make spirals`` (``layout/spirals.py``)
+draws the kit's inductor PCell for each section value of the macro and prints its size.
+The PCell shows a fixed inductance estimate at its defaults only, so the inductance of a
+drawn spiral is taken from the current-sheet expression for an octagonal spiral (Mohan
+et al., "Simple accurate expressions for planar spiral inductances", section III), which
+lies within 6 % of the PCell's two shown estimates (35.2 pH against 33.3 pH for
+inductor2, 214.0 pH against 221.5 pH for inductor3). A spiral's two terminals sit 6 to
+12 um apart at its foot, so each section reaches the next tap through about 68 um of
+TopMetal2 lead, about 42 pH over the substrate, which is counted in the section. The
+table below gives the run of ``make spirals`` on the final sections (4 um turns, 2.1 um
+space).
 
 .. list-table::
    :header-rows: 1
 
-   * - Pin
-     - Layer
-     - Edge and position
-   * - RFIN
-     - TopMetal1
-     - left, y = 0.6 to 70.5
-   * - RFOUT
-     - TopMetal1
-     - right, y = 109.5 to 179.4
-   * - G0, G1 to G6, GT
-     - TopMetal1
-     - bottom, x = 215.8, 233 + 30 (k - 1), 406.5
-   * - DT, D1 to D6, DOUT
-     - TopMetal1, TopMetal2, TopMetal1
-     - top, x = 218.3, 241.1 + 30 (k - 1), 412
-   * - VCC
-     - TopMetal1
-     - top, x = 278.4 to 308.4
-   * - IREF, TRIM0 to TRIM3
-     - Metal2
-     - top, x = 229.5, 228.5, 227.5, 226.5, 225.5
-   * - TEST, IREP
-     - Metal2
-     - top, x = 409.0, 410.2
-   * - VSS
-     - TopMetal2, Metal3
-     - bottom at x = 224.5 and right edge (TopMetal2), left edge at y = 107.5 (Metal3)
+   * - Section
+     - Total
+     - Spiral
+     - PCell, turns
+     - Inner diameter
+     - Metal outline
+   * - Line section
+     - 460 pH
+     - 418 pH
+     - inductor3, 2
+     - 49.5 um
+     - 69.7 um by 100.7 um
+   * - Half section (DT to D1, G6 to GT)
+     - 230 pH
+     - 184 pH
+     - inductor2, 1
+     - 69.2 um
+     - 77.2 um by 108.2 um
+   * - Base end section (G0 to G1)
+     - 400 pH
+     - 358 pH
+     - inductor3, 2
+     - 43.2 um
+     - 63.4 um by 94.4 um
+   * - Collector end section (D6 to DOUT)
+     - 420 pH
+     - 378 pH
+     - inductor3, 2
+     - 45.3 um
+     - 65.5 um by 96.5 um
+
+A line section's spiral leaves 10.3 um of space to its neighbour at the 80 um pitch, and
+the PCell's fill keep-out (about 130 um square) overlaps its neighbour's, which is
+allowed. The coupling between neighbouring spirals is not modelled. The half sections
+need one turn, 77 um across, because two turns of 3 um cannot be drawn below about
+280 pH; they sit beyond the row's ends, the base line's under the gap beside cell 6
+and the collector line's above the collector termination, with their longer leads
+counted. The base end section's spiral sits under the input DC block.
+
+The collector taps end at the row's top edge. What is left of each tap is the cell's
+own wiring from its devices to its pins, which ``vartwa/wiring.py`` adds to the
+extraction (section 5.5): 20.0 pH and 1.55 ohm (typical) from Q2's collector up 41 um of
+TopMetal2 to the C pin, and 2.7 pH and 2.78 ohm from the padding plate under the B pin
+to RB. A cell's pins land on its padding capacitors' plates, so the padding sees none of
+it. The terminations' taps lie in the core's wiring, and the core's script prints them
+with the strip inductance of a microstrip (Hammerstad's closed forms of Z0 times the
+square root of the effective permittivity over c, for a strip much longer than its
+height over a continuous plane) and Grover's partial inductance of a straight bar for the
+via stacks. The macro carries them between the line nodes and the core's pins, from
+``make layout`` (lines "tap:" of build/layout/vartwa_core.log).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Tap
+     - Path
+     - Typical
+     - High
+     - Low
+     - Inductance
+   * - GT
+     - 37 um of TopMetal1 in the gap, the termination's line-end stack
+     - 1.019 ohm
+     - 1.944 ohm
+     - 0.599 ohm
+     - 12.5 pH
+   * - DT
+     - the termination's line-end stack
+     - 0.852 ohm
+     - 1.749 ohm
+     - 0.460 ohm
+     - 2.2 pH
+
+G0 and DOUT land on a DC block's line-side strip, which is joined to its plate all
+along, so they carry nothing. The sp bench prints S21 at 22 GHz (1.1 times the band
+edge), where tap inductance would show first; the figures are in section 11.
 
 The core is signed off alone by ``signoff run signoff/vartwa_core.toml``: zero DRC
 errors in the kit's deck, an LVS match against ``design/spice/vartwa_core.spice`` over
-the leaves, and rows on the core's quiescent currents from ``benches/core.sp`` (cells
-17.9 to 22.8 mA untrimmed at code 7, bias side 1.98 to 2.55 mA against its 3 mA budget).
-The planted layout fault ``tests/faults/core_vcas_bridge.patch`` leaves one Metal2
-bridge of the VCAS bus out and is caught by LVS.
+the leaves, and rows on the core's quiescent currents from ``benches/core.sp``. The
+planted layout fault ``tests/faults/core_vcas_bridge.patch`` leaves one Metal2 bridge of
+the VCAS bus out and is caught by LVS.
 
 5.2 Ground and supply
 ---------------------
 
 Ground is a Metal3 and Metal4 plane. Each leaf carries its own share, and the core joins
 them in bands of 18 um, because rule Slt.c allows no metal wider than 30 um without a
-slit. A TopMetal2 strap 25 um wide runs over the cells and the base termination, tied to
-the plane by a via stack under each cell (where the cell leaves Metal5 and TopMetal1
-free) and in each gap. VSS pins sit on the strap at both ends of the row of cells and at
-the core's right edge, and on the collector termination's plane at its left edge.
+slit. A TopMetal2 strap 25 um wide runs along the row's bottom edge over the cells and
+the base termination, tied to the plane by a via stack under each cell and in each gap.
+VSS pins are drawn on the strap at the row's left end, in each of the five gaps between
+cells and at the core's right edge, and on the collector termination's plane at the
+core's left edge, so the chip's ground lands along the whole row.
 
-Magic gives no resistance to a wire that reaches an npn13G2, so the extraction sees the
-ground and supply wiring as ideal. The core's script therefore works out the shared
-ground resistance from the drawn widths and lengths and the kit's typical sheet and via
-resistances, by nodal analysis of the plane and the strap with each cell's current
-injected under it, and prints it (``make layout``, in build/layout/vartwa_core.log).
-The table below gives the figures of that run. The macro's SPICE carries both as
-resistors between the core's pins and the ports, so that every row sees them.
+The core's script works out the shared ground resistance by nodal analysis of the plane
+and the strap at the drawn pins, with each cell's current injected through its emitter
+resistor's own via rows, and the supply resistance from the VCC pin to the bias side's
+bus. Sheet and via resistances are the typical, high and low sets of the kit's
+extraction rules, taken at the typical, slow and fast corners (section 5.5). The table
+below gives the run of ``make layout`` (lines "ground:" and "supply:" of its log). The
+macro carries the shared ground and the supply between the core's pins and the ports,
+with the set of the run's resistor corner, and each cell's via rows go into the
+extraction with the rest of the cell's wiring.
 
 .. list-table::
    :header-rows: 1
 
    * - Path
-     - Resistance
-     - Note
-   * - Shared ground, worst cell to the VSS pins
-     - 0.0194 ohm
-     - 0.39 mV at 20.2 mA; the cells see 17.1 to 19.4 mohm
+     - Typical
+     - High (slow)
+     - Low (fast)
+   * - Shared ground, worst cell node to the VSS pins
+     - 0.0105 ohm
+     - 0.0187 ohm
+     - 0.0060 ohm
+   * - Each cell's emitter via rows to the plane
+     - 0.383 ohm
+     - 0.851 ohm
+     - 0.213 ohm
    * - Supply, VCC pin to the bias side's bus
-     - 0.1325 ohm
-     - TopMetal1 strap and a 30 um via stack
+     - 0.1115 ohm
+     - 0.2303 ohm
+     - 0.0598 ohm
 
-Resistance extraction (``parasitics = "rc"``) runs on the core, because it holds MOS
-devices, and was tried once on ``signoff/vartwa_core.toml``. It adds 3,073 resistors, of
-which 2,119 sit on VSS, many of them substrate paths of 0.7 to 1 Mohm between pieces of
-the ground, so that the HBTs' substrate terminals hang on the substrate's own resistance.
-On that netlist one sp run took 95 s in place of 2 s, and the least S21 at typ fell from
-11.65 to 10.26 dB with the trimmed cell current 2.8 % lower. The run does not
-separate the wiring's resistance from that substrate network, and at 95 s a run the
-50-sample yield row alone would take over an hour, so the core and the macro keep
-capacitance only and carry the computed resistances above. The bias side, which Magic
-extracts with wiring resistance on its own (section 5.3), agrees with its schematic
-within 0.6 %.
+The cells' nodes sit 0.43 to 0.45 mV/mA above the pins at typical, evenly along the row.
+Magic's resistance extraction of the core is recorded in section 5.6.
 
 The wires that carry DC are sized to the kit's average current-density limits as its
-tech LEF gives them (Metal2 to Metal5 2 mA/um, TopMetal1 15 mA/um, TopMetal2 16 mA/um).
-The process specification's figures at 85 C were not available here, so the table below
-compares with the LEF's.
+tech LEF gives them (Metal2 to Metal5 2 mA/um, TopMetal1 15 mA/um, TopMetal2 16 mA/um),
+as the core's script prints them. IREP carries the replica's whole current in test mode,
+up to 2.6 mA at the fast corner on code 15, so it is 2 um wide in the replica, the bias
+side and the core.
 
 .. list-table::
    :header-rows: 1
@@ -565,14 +669,14 @@ compares with the LEF's.
      - 0.10
    * - IREP line
      - Metal2
-     - 1.5 um
-     - 1.9 mA
-     - 1.27
-   * - VBB line
-     - Metal3
      - 2.0 um
+     - 2.6 mA (test mode, fast, code 15)
+     - 1.30
+   * - VBB and VCAS lines
+     - Metal2
+     - 0.6 um
      - 0.1 mA
-     - 0.05
+     - 0.17
 
 5.3 The bias side
 -----------------
@@ -1086,3 +1190,94 @@ One trial was run on the model bench at slow with the line sections at 0.46 nH i
 of 0.40 nH. The least S21 rose from 9.73 to 10.34 dB on the transistors (model 10.36 dB)
 and the flatness fell from 1.29 to 1.02 dB, with S11 at -12.3 dB. The other corners and
 mu were not run with that change, so it is recorded here and not adopted.
+
+11. Re-centring on the drawn view
+=================================
+
+The floorplan of section 5.1 ends the collector taps at the row's edge, and the rows now
+see the drawn wiring's resistance and inductance (sections 5.1, 5.2 and 5.5). On that
+view the design was re-centred with the padding capacitors, the line sections and the
+base resistor. Its margins are aimed at by stretch rows of ``signoff/vartwa.toml``: least
+S21 of 10.5 dB at slow, flatness within 1.0 dB and S11 and S22 at most -10 dB at every
+corner. The table below gives the final design in ``make skin`` (sp bench at the three
+corners, trimmed, on the extraction with its wiring), with the inductor model of the
+specification and with the skin-effect form of section 7.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Form
+     - Least S21 (dB)
+     - Flatness (dB)
+     - S11 (dB)
+     - S22 (dB)
+     - mu
+   * - typ
+     - fixed R
+     - 11.66
+     - 0.67
+     - -11.24
+     - -10.38
+     - 1.018
+   * - typ
+     - skin
+     - 10.81
+     - 1.35
+     - -11.06
+     - -10.22
+     - 1.021
+   * - slow
+     - fixed R
+     - 9.50
+     - 1.37
+     - -12.01
+     - -10.63
+     - 1.017
+   * - slow
+     - skin
+     - 8.61
+     - 1.98
+     - -11.88
+     - -10.57
+     - 1.019
+   * - fast
+     - fixed R
+     - 13.70
+     - 0.52
+     - -10.01
+     - -9.11
+     - 1.020
+   * - fast
+     - skin
+     - 12.92
+     - 1.10
+     - -10.10
+     - -9.17
+     - 1.023
+
+Every binding row is met with the specified inductor model, at 0.50 dB of least S21 and
+0.13 dB of flatness from the limits at slow. The skin-effect form misses both at slow
+(8.61 dB and 1.98 dB), and the targets are missed at slow (S21, flatness) and at fast
+(S22). The attempts are listed below, all with ``signoff sim signoff/vartwa.toml sp
+--samples 0`` at slow and fast on copies of the design.
+
+1. End sections (lendd 0.34 to 0.50 nH, lendg 0.36 to 0.44 nH) with 0.42 to 0.44 nH
+   sections and a 34 ohm RB: the best slow figures were 9.93 dB and 1.23 dB, with S22 at
+   fast of -7.8 dB; a shorter output end section always made S22 worse, a longer one the
+   gain.
+2. Padding capacitors (base 8.25 to 8.8 um, collector 8.66 to 10 um square), which
+   restore the line nodes' capacitance that the long collector taps used to add: S22
+   improved by 1 to 2 dB, and with 0.44 nH sections and RB at 30 ohm the slow corner
+   reached 9.81 dB and 1.25 dB, but that design has mu of 0.05 at fast once the
+   cascode-base wiring is carried (section 4.23).
+3. RB of 34, 36 and 38 ohm with 0.44 and 0.46 nH sections after the cascode-base route
+   was widened: the best slow figures were 9.64 dB and 1.30 dB (34 ohm, 0.46 nH). RB of
+   34 ohm leaves mu at fast within about 0.5 ohm of cascode-base resistance of its cliff,
+   so 38 ohm was kept, at 9.50 dB and 1.37 dB.
+
+The cells' total current is the one lever left, with 8 mW of power headroom at typ
+(56.9 mW). It would move every current of the bias side and the trim's target together,
+and a first try (two of the IREF diode's 22 units made dummies) shorted IREF to VSS in
+the layout and was not pursued. The rows stay met with the specified inductor model, and
+the skin-form case and the missed targets stand in signoff/pending with these figures.

@@ -207,3 +207,88 @@ the extracted core (``signoff run signoff/vartwa.toml``) unless a row says other
        the cell's netlist.
      - ``tests/test_bench.py``, ``tests/test_dac_deck.py``, ``tests/test_sizing.py`` and
        the design notes, section 6.
+
+3. Review of the drawn macro
+============================
+
+The drawn and extracted macro was reviewed on its CI run, its scripts, netlists, benches,
+model and documents, and trial runs on copies of its extraction with resistance extracted
+and with inductance at the collector taps. The faults below are what the
+capacitance-only extraction left out or got wrong. The rows for the datasheet and the
+trim command (U5, U8) follow with that work.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - U1
+     - Each collector tap ran about 150 um of TopMetal2 over the bias side, 0.07 to
+       0.12 nH carried nowhere; with 0.07 nH S21 at 30 GHz fell from +6.3 to -10.9 dB
+       at slow.
+     - high
+     - The bias side moved under the right-hand column and the pitch grew to 80 um, so
+       every tap ends at the row's edge and a section's spiral spans one pitch. What is
+       left inside the cell (20.0 pH on the collector, 2.7 pH on the base, 12.9 pH and
+       2.6 pH in the cascode-base bypass loop) is added to the extraction at the device
+       terminals, the terminations' taps (12.5 and 2.2 pH) are carried in the macro, and
+       the sections were re-centred (0.46 nH).
+     - ``make layout`` prints the terminations' taps, ``python3 -m vartwa.wiring`` the
+       cell's paths, ``make spirals`` the spirals at the pitch; the sp bench prints
+       ``s21_22ghz_db`` and every row runs with the inductance in place; mu on codes 0
+       and 15 at every corner (row mu_code_ends), design notes sections 4.23 and 5.1.
+   * - U2
+     - The drawn wiring's resistance was left out of every row (about 0.35 dB of S21 at
+       slow), and the row core_wire_resistance said Magic gives no resistance to wires
+       that reach an HBT.
+     - high
+     - The wiring is worked out from the drawing with the kit's typical, high and low
+       sheet and via sets, taken with the corner's resistor models: the cells' and the
+       matched row's own paths are added to the extraction by ``vartwa/wiring.py``, and
+       the terminations' taps, ground and supply are carried in the macro. Magic's
+       artefacts are named in the 'tool:' row, which now states what the run showed.
+     - Every row of ``signoff run signoff/vartwa.toml`` on that view; ``make rcview`` at
+       typ and slow with its resistors classified (design notes, section 5.6);
+       ``tests/test_wiring.py``.
+   * - U3
+     - The ground analysis ended the strap at a VSS pin that was not drawn, used typical
+       values at every corner and left out each cell's via rows.
+     - medium
+     - VSS pins are drawn on the strap at the row's left end, in every gap and at the
+       right edge, and the analysis uses the drawn pins, each cell's emitter via rows and
+       the corner's sheet and via set.
+     - ``make layout`` prints the shared ground at the three corners (0.0105, 0.0187 and
+       0.0060 ohm), design notes section 5.2.
+   * - U4
+     - 0.73 dB of S21 and 0.21 dB of flatness were left at slow, less than the wiring, the
+       taps and the skin-effect form take.
+     - medium
+     - Re-centred on the new view with the padding capacitors, the sections and RB;
+       stretch rows hold the targets. The specified rows are met; the skin-effect form
+       and the targets are missed after three recorded attempts and stand in
+       signoff/pending.
+     - ``make skin`` and ``make crossings`` (no miss of a binding row at the crossings),
+       the stretch rows of ``signoff run``, design notes sections 7, 8 and 11.
+   * - U6
+     - The matched row sat 65 to 80 um from the cells, and the current offset from their
+       temperature difference was not estimated.
+     - low
+     - Estimated by hand on the new floorplan: the cells run 0.51 K above the reference
+       (0.73 K at the hot end), most of it from each cell's own second HBT. The offset
+       raises the trimmed cell current by 0.42 % (0.58 % hot), a seventh of the drift
+       budget, so the row stays and the offset is recorded.
+     - One dc run with ``VARTWA_CELL_DTEMP`` at the estimate, design notes section 5.7.
+   * - U7
+     - The IREP line carried 2.55 mA in 1 um of Metal2; the fault vcas_divider_length was
+       quoted with a larger margin than its smallest and its patch also moved a layout
+       script onto the shared procedures; the p1db bench settled 6 periods.
+     - low
+     - IREP is 2 um wide in the replica, the bias side and the core. The fault's patch
+       holds only the slip, and its smallest margin is quoted (row T4). The p1db bench
+       settles 120 periods, where twice as long moves OP1dB by 0.038 dB.
+     - The core script's current table; the fault check of ``signoff run``; design notes
+       section 4.21.

@@ -56,6 +56,10 @@ PORTS      = "rfin rfout vcc 0 iref trim3 trim2 trim1 trim0 test irep".split()
 P1DB_SETTLE  = 120          # periods before the record
 P1DB_PERIODS = 4            # periods in the record
 
+# The first point gives the small-signal gain; the sweep then starts where the
+# 1-dB point can be, since each point costs its full settling time.
+P1DB_POWERS = np.concatenate([[-25.0], np.arange(-12.5, 10.01, 2.5)])
+
 # ---------------------------------------------------------------- typical curves only
 LOW_BAND   = (10e6, 1e9)
 LOW_POINTS = 50             # a decade
@@ -381,7 +385,7 @@ def run_p1db():
     bench = Bench(tone_ports(P1DB_HZ))
     bench.trim()
     powers, outputs = [], []
-    for dbm in np.arange(-25.0, 10.01, 2.5):
+    for dbm in P1DB_POWERS:
         powers.append(dbm)
         out = tone_gain(bench, P1DB_HZ, emf(dbm), periods=P1DB_PERIODS, settle=P1DB_SETTLE)
         outputs.append(measure.dbm_from_amplitude(out))
