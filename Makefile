@@ -59,7 +59,7 @@ layout/%.png: build/layout/%.mag layout/picture.py
 	klayout -zz -r layout/picture.py -rd gds=build/layout/$*.gds -rd png=$@ -rd size=1400
 
 # ---------------------------------------------------------------- tests
-test: netlists
+test: netlists layout
 	python3 -m pytest -q tests
 
 # ---------------------------------------------------------------- sign-off

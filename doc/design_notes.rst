@@ -555,7 +555,8 @@ own wiring from its devices to its pins, which ``vartwa/wiring.py`` adds to the
 extraction (section 5.5): 20.0 pH and 1.55 ohm (typical) from Q2's collector up 41 um of
 TopMetal2 to the C pin, and 2.7 pH and 2.78 ohm from the padding plate under the B pin
 to RB. A cell's pins land on its padding capacitors' plates, so the padding sees none of
-it. The terminations' taps lie in the core's wiring, and the core's script prints them
+it. The terminations' paths lie in the core's wiring and their own, in series with
+their resistors, and the core's script prints them
 with the strip inductance of a microstrip (Hammerstad's closed forms of Z0 times the
 square root of the effective permittivity over c, for a strip much longer than its
 height over a continuous plane) and Grover's partial inductance of a straight bar for the
@@ -572,17 +573,18 @@ via stacks. The macro carries them between the line nodes and the core's pins, f
      - Low
      - Inductance
    * - GT
-     - 37 um of TopMetal1 in the gap, the termination's line-end stack
-     - 1.019 ohm
-     - 1.944 ohm
-     - 0.599 ohm
-     - 12.5 pH
+     - 37 um of TopMetal1 in the gap, the termination's line-end stack, and its
+       capacitor stack beyond the resistor
+     - 1.875 ohm
+     - 3.697 ohm
+     - 1.061 ohm
+     - 14.7 pH
    * - DT
-     - the termination's line-end stack
-     - 0.852 ohm
-     - 1.749 ohm
-     - 0.460 ohm
-     - 2.2 pH
+     - the termination's line-end and capacitor stacks
+     - 1.708 ohm
+     - 3.502 ohm
+     - 0.921 ohm
+     - 4.5 pH
 
 G0 and DOUT land on a DC block's line-side strip, which is joined to its plate all
 along, so they carry nothing. The sp bench prints S21 at 22 GHz (1.1 times the band
@@ -762,6 +764,333 @@ and ``dcblock.sp`` on the extraction. Each cell carries a full-area ground plane
 Metal3 and Metal4 with holes for its via stacks, the base input on TopMetal1 at the
 bottom edge and the collector output on TopMetal2 at the top edge. The damping resistor
 is a leaf of its own (vartwa_damp) with both ends on TopMetal2.
+
+5.5 Wiring of the gain cell
+---------------------------
+
+The gain cell's own wiring is worked out from its drawing (``layout/vartwa_cell.tcl``)
+and carried in the extracted core by ``vartwa/wiring.py``, because Magic's resistance
+extraction places the HBT terminals at the wrong points (section 5.6). Sheet
+resistances and the resistance of one via cut are those of Magic's extraction rules for
+the kit, whose typical set and high-end and low-end sets are listed below. The kit's
+tech LEF repeats the high-end set. The high set belongs to the slow corner (res_wcs)
+and the low set to the fast corner (res_bcs), and ``wiring.corner_of`` reads which one
+a bench header selects.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Layer
+     - Typical
+     - High
+     - Low
+   * - Metal1 (ohm/sq)
+     - 0.110
+     - 0.135
+     - 0.085
+   * - Metal2 to Metal5 (ohm/sq)
+     - 0.088
+     - 0.103
+     - 0.073
+   * - TopMetal1 (ohm/sq)
+     - 0.018
+     - 0.021
+     - 0.015
+   * - TopMetal2 (ohm/sq)
+     - 0.011
+     - 0.0145
+     - 0.0075
+   * - Via1 to Via4 (ohm a cut)
+     - 9
+     - 20
+     - 5
+   * - TopVia1 (ohm a cut)
+     - 2.2
+     - 4.0
+     - 1.0
+   * - TopVia2 (ohm a cut)
+     - 1.1
+     - 2.2
+     - 0.5
+
+Each path is a sum of metal squares and via rows, a row counting as one cut divided by
+the number of its cuts that carry the current side by side. The cut counts are those in
+the GDS that Magic writes from the drawn cut areas: 48 in each 19.6 um row of Via1 to
+Via3, 49 in each level of a 3.4 um via stack, 63 in each of Via2 to Via4 of the
+collector stack, 12 TopVia1 and 2 TopVia2 there, and 28 Via2 in the damping resistor's
+ground row, which stops short of the collector stack's cut in the plane. A strip that is
+fed at one end and hands its current on evenly along its length counts a third of its
+squares (Q2's base contact strip, RB's 0.3 um contact head). The contact rows of the
+poly resistors are left out, because the kit's rppd model holds them. The elements and
+their values are listed below, with the terminal where each is inserted.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Element
+     - Path
+     - Inserted at
+     - Typical (ohm)
+     - High (ohm)
+     - Low (ohm)
+   * - emitter
+     - Q1's 64 finger cuts, emitter Metal2, RE's top row, RE's ground rows of Via1 and Via2
+       at y 11.0 to 11.45 onto the Metal3 plane
+     - RE's ground end
+     - 0.787
+     - 1.660
+     - 0.460
+   * - damping
+     - CCB's bottom plate, stack from Metal5 to Metal1, strap over RDMP's width, RDMP's
+       ground row (48 Via1, 28 Via2)
+     - RDMP's ground end
+     - 1.489
+     - 3.056
+     - 0.889
+   * - cascode_base
+     - Q2's base contact strip (0.24 um), the rising line (1.6 and 1.0 um) and the link
+       (1.05 um) on Metal1, stack to TopMetal1, onto CCB's top plate
+     - Q2's base
+     - 5.401
+     - 7.503
+     - 3.937
+   * - base
+     - B pin on TopMetal1, stack to Metal1, 0.4 um strap, RB's contact head fed at its
+       left end
+     - RB's B end
+     - 2.784
+     - 4.290
+     - 1.917
+   * - collector
+     - Q2's collector row (35 Via1), Metal2, stack to TopMetal2, 4.6 um TopMetal2 strip to
+       the C pin
+     - Q2's collector
+     - 1.553
+     - 3.129
+     - 0.811
+   * - collector_pad
+     - CPC's four TopVia2 and the strip from there to the C pin
+     - CPC's top plate
+     - 0.289
+     - 0.568
+     - 0.134
+
+Of the emitter path, RE's ground rows alone give 0.375 ohm (typical), 0.833 ohm (high)
+and 0.208 ohm (low), and RDMP's ground row alone 0.532, 1.158 and 0.302 ohm. The base
+path holds 0.98 ohm in its stack and 1.21 ohm in RB's contact head, and the collector
+path 0.55 ohm in its two TopVia2 cuts.
+
+The cascode-base bypass loop runs from Q2's base through CCB and RDMP to the plane,
+and its wiring inductance is worked out segment by segment against the Metal3 and
+Metal4 plane, which carries the return directly above the Metal1 parts and below the
+top-metal parts. Heights and thicknesses are the LEF's. A strip uses Wheeler's
+narrow-strip form (width at most the gap) or Hammerstad's wide-strip form, with the
+strip's thickness added to its width, and a strip fed at one end counts a third of its
+length. A via stack through a cut in the plane uses Grover's partial self-inductance
+of a straight bar (mean distance 0.447 times the side), which is an upper bound because
+the return runs round the cut's edge. The capacitor's bottom plate counts as a sheet
+0.78 um over Metal4, mu0 times height per square of its current path. The segments are
+listed below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Segment
+     - Form
+     - Size (um)
+     - Inductance (pH)
+   * - Q2's base contact strip
+     - strip, fed at one end
+     - 0.24 wide, 1.55 under the plane, 14.9 long
+     - 2.97
+   * - Metal1 to the rising line
+     - strip
+     - 0.24 wide, 0.6 long, then 0.92 wide, 2.4 long
+     - 1.45
+   * - Rising line
+     - strip
+     - 1.6 wide, 7.1 long, then 1.0 wide, 5.2 long
+     - 4.97
+   * - Link to the stack
+     - strip
+     - 1.05 wide, 4.3 long
+     - 1.88
+   * - Stack from Metal1 to TopMetal1
+     - bar
+     - 5.23 high, 3.4 square
+     - 1.25
+   * - TopMetal1 onto CCB
+     - strip
+     - 3.4 wide, 1.83 over the plane, 1.5 long
+     - 0.40
+   * - CCB's bottom plate
+     - sheet
+     - 0.78 over Metal4, 1.4 squares
+     - 1.36
+   * - Stack from Metal5 to Metal1
+     - bar
+     - 3.95 high, 3.4 square
+     - 0.79
+   * - Strap over RDMP's width
+     - strip
+     - 1.6 wide, 1.25 long weighted by current
+     - 0.47
+
+The loop holds 15.5 pH, 12.9 pH of it between Q2's base and CCB and 2.6 pH between
+CCB and the plane, and it resonates with CCB's 600 fF near 52 GHz. The route was
+widened to these figures from 8.0 ohm and 14.6 pH (section 4.23). The Metal1 segments
+dominate, and the estimate is good to about 30 %. The two parts are inserted where they
+lie, in series with the cascode_base and damping resistances, because CBD carries 43 fF
+to the plane that would bypass an inductance placed whole at RDMP's ground end.
+
+The cell's own share of the taps is inserted with the base and collector paths: 20.0 pH
+on the 41 um TopMetal2 strip from Q2's collector stack to the C pin (a strip 4.6 um
+wide, 6.8 um over the plane, and a bar for the stack) and 2.7 pH from the padding plate
+to RB. The matched row's emitter paths (the PCell's eight cuts, a 0.6 um Metal2 strip,
+two Via1 cuts, 5.5 um of Metal1 and a 2 um ground row) give 10.7 ohm on each 129 ohm
+resistor (typical; 22.3 high, 6.3 low), about half as much again, for its size, as a
+cell's 0.79 ohm on 16 ohm, and ``vartwa/wiring.py`` adds them too, so that the mirror
+sees both sides. ``python3 -m vartwa.wiring`` prints every value.
+
+@@RCVIEW@@
+
+5.7 Thermal offset of the matched row
+-------------------------------------
+
+The trim reads the replica, and the cells' current follows the reference HBTs through
+the mirror. Both sit in the matched row of the bias side, under the base termination,
+while the cells dissipate 47 mW at least 120 um away. The kit's npn13G2 models each
+HBT's heating of itself (3.26 kK/W (4/Nx)^0.9, 1.75 kK/W for a cell's Nx = 8 device),
+but SPICE has no heating of one device by another. The cells therefore run warmer than
+the reference by more than the model knows, and their current at the trimmed code is
+higher than the replica reading implies. The difference is estimated by hand below and
+applied to the cells as a temperature offset in one run. The estimate and the runs were
+made on the floorplan of section 5.1 before the cell was re-centred (section 11), which
+moved no device of the cells or the matched row.
+
+Each heat source is taken as a point on the surface of a silicon half-space, which
+raises the temperature at a distance r by dT = P / (2 pi k r), with k = 149 W/(m K) at
+25 C (148 W/(m K) at 300 K, falling as T^-1.3). A cell's dissipation is split equally
+between its two HBTs, and each HBT is spread over its eight emitter fingers at a
+1.85 um pitch. A device's rise is the mean over its own fingers of the terms of every
+other source. Its own term is left out, because the model holds it. The nearest source
+to the row is the mirror's output device MP1, 16 um below it, which carries the
+reference current, so it is counted with the four reference HBTs. The sources are listed
+below in the core's coordinates, with their dissipation at the trimmed code from
+``signoff sim -j 2 signoff/vartwa.toml dc --corner typ`` on the extracted layout.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Source
+     - Position (um)
+     - Dissipation (mW)
+   * - Cell k, xq1 and xq2
+     - fingers from x = 272.9 + 80 (k - 1) to 285.9 + 80 (k - 1), at y = 20.33 and 26.54
+     - 8.04, 7.92, 7.83, 7.76, 7.71, 7.69 (cells 1 to 6), half in each HBT
+   * - References R1 to R4
+     - x = 767.0, 796.0, 801.8, 830.8, at y = -70.5
+     - 0.36 each, 0.42 mA at 0.84 V
+   * - MP1
+     - 66 fingers at a 1.38 um pitch from x = 762.7 to 860.5, at y = -86.5
+     - 2.7, about 1.7 mA at VCC less VBB (2.5 V less 0.897 V)
+
+The four references carry half a cell's current, 1.69 mA at the trimmed cell current of
+3.382 mA, and MP1 adds the cells' base currents. The rises found are given in the next
+table. For the references the bias side is MP1 and the other three references.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Device
+     - Other HBT of the cell (K)
+     - Other cells (K)
+     - Bias side (K)
+     - Total (K)
+   * - Cells 1 and 6
+     - 0.55, 0.52
+     - 0.24, 0.24
+     - 0.01, 0.03
+     - 0.79, 0.79
+   * - Cells 2 to 5
+     - 0.52 to 0.54
+     - 0.32 to 0.35
+     - 0.01 to 0.02
+     - 0.86 to 0.89
+   * - References R1 and R4
+     - ..
+     - 0.20, 0.16
+     - 0.11, 0.13
+     - 0.31, 0.29
+   * - References R2 and R3
+     - ..
+     - 0.18, 0.18
+     - 0.19, 0.19
+     - 0.37, 0.37
+
+The cells' HBTs rise by 0.848 K on average and the references by 0.336 K, so the cells
+run 0.51 K above the reference (0.45 K at cell 6 to 0.55 K at cell 3). Most of the
+cells' rise comes from the other HBT of the same cell, 6.2 um away, which no floorplan
+changes. The cells' heating falls from 0.20 K at R1 to 0.16 K at R4 along the row, and
+the replica's common-emitter devices, interleaved with the references, take the same
+0.18 K on average, so the trim itself sees no part of the offset. On a die whose back is
+held at ambient the far terms are smaller than the half-space gives once the distance
+nears the die's thickness, which lowers the cells' heating of the row and of one another
+together.
+
+The dc bench takes the offset from ``VARTWA_CELL_DTEMP`` and sets it as dtemp on both
+HBTs of every cell after the trim, so the replica readings and the code are those of the
+plain run. The offset also holds at the 2.5 V and 25 C point of the drift. The runs are
+listed below, all on the extracted layout at the typical corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Condition
+     - Code
+     - Cell current (mA)
+     - Change (%)
+   * - ``signoff sim -j 2 signoff/vartwa.toml dc --corner typ``
+     - 2.5 V, 25 C
+     - 7
+     - 3.38162
+     - ..
+   * - the same with ``VARTWA_CELL_DTEMP=0.51``
+     - 2.5 V, 25 C
+     - 7
+     - 3.39568
+     - +0.42
+   * - the same with ``--at temp=25 --at vdd=2.5`` and ``VARTWA_CELL_DTEMP=1``
+     - 2.5 V, 25 C
+     - 7
+     - 3.40919
+     - +0.82
+   * - ``signoff sim -j 2 signoff/vartwa.toml dc --corner typ``
+     - 2.75 V, 85 C
+     - 7
+     - 3.42496
+     - ..
+   * - the same with ``--at temp=85 --at vdd=2.75`` and ``VARTWA_CELL_DTEMP=0.73``
+     - 2.75 V, 85 C
+     - 7
+     - 3.44484
+     - +0.58
+
+The trim readings of every run with the offset equal those of the plain run. The model
+moves the cells' current by 0.82 % a kelvin, a third of the 2.5 % a kelvin of the usual
+hand rule for 16 ohm of degeneration. The 0.73 K of the hot end is the 0.51 K scaled by
+the cells' dissipation (52.6 mW at 2.75 V and 85 C in the plain run) and by k, which
+falls to 118 W/(m K) at 85 C.
+
+The offset raises the trimmed cell current by 0.42 % at the trim conditions and by
+0.58 % at the hot end, a seventh of the bias_drift budget of 4 % and an eighth of a DAC
+step (4.5 %). The row therefore stays where it is, and the offset is recorded here. The
+largest drift of the plain run (1.49 % at 2.75 V and -40 C) and the hot end's offset
+together come to 2.1 %. The decision holds at the hand rule's 2.5 % a kelvin too, which
+would give 1.8 % at the hot end and 3.3 % with that drift. With the bias side above the
+cells at a 30 um pitch, the same estimate gave 0.86 K and the same run +0.70 %, because
+the cells then heated one another more.
 
 6. Simulator messages
 =====================

@@ -235,7 +235,7 @@ trim command (U5, U8) follow with that work.
        every tap ends at the row's edge and a section's spiral spans one pitch. What is
        left inside the cell (20.0 pH on the collector, 2.7 pH on the base, 12.9 pH and
        2.6 pH in the cascode-base bypass loop) is added to the extraction at the device
-       terminals, the terminations' taps (12.5 and 2.2 pH) are carried in the macro, and
+       terminals, the terminations' paths (14.7 and 4.5 pH) are carried in the macro, and
        the sections were re-centred (0.46 nH).
      - ``make layout`` prints the terminations' taps, ``python3 -m vartwa.wiring`` the
        cell's paths, ``make spirals`` the spirals at the pitch; the sp bench prints

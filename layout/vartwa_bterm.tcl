@@ -6,7 +6,7 @@ set leaf vartwa_bterm
 
 source ../../layout/termination.tcl
 
-termination $leaf "rppd w=8u l=1.030u" GT [list "${leaf}_rs rppd w=2u l=0.565u b=0"]
+termination $leaf "rppd w=8u l=0.975u" GT [list "${leaf}_rs rppd w=2u l=0.565u b=0"]
 
 # ---------------------------------------------------------------- series feed RS
 # RS joins the bypass node BB to VBB under the termination resistor.

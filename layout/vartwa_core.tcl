@@ -297,17 +297,18 @@ proc bar_henry {l w t} {
 }
 
 # ---------------------------------------------------------------- taps
-# The termination taps from the core's pin to the resistor: strips {layer
-# length width}, stacks {low high w h}, and a short Metal1 lead {length
-# width}. Lengths follow the drawn centre lines. A cell's pin lands on its
+# The termination taps from the core's pin through the resistor to the
+# 22 pF bank: strips {layer length width}, stacks {low high w h}, and the
+# Metal1 leads at both ends of the resistor {length width}. Lengths follow
+# the drawn centre lines. A cell's pin lands on its
 # padding capacitor's plate, so its taps carry no series wiring here; the
 # paths inside the cell, to RB and to Q2's collector, are the cell's own
 # (vartwa/wiring.py).
 set taps {
-    GT "base termination, TopMetal1 in the gap and its line-end stack"
-        {{metal6 26.9 3.5} {metal6 10.2 4.4}} {{1 6 3.4 3.4}} {1.0 3.4}
-    DT "collector termination, its line-end stack"
-        {{metal6 3.2 4.4}} {{1 6 3.4 3.4}} {1.0 3.4}
+    GT "base termination, TopMetal1 in the gap, its line-end and capacitor stacks"
+        {{metal6 26.9 3.5} {metal6 10.2 4.4} {metal6 3.0 3.4}} {{1 6 3.4 3.4} {1 6 3.4 3.4}} {2.0 3.4}
+    DT "collector termination, its line-end and capacitor stacks"
+        {{metal6 3.2 4.4} {metal6 3.0 3.4}} {{1 6 3.4 3.4} {1 6 3.4 3.4}} {2.0 3.4}
 }
 foreach {name about strips stacks lead} $taps {
     set henry 0.0

@@ -11,12 +11,12 @@
 * Worked out from the drawn geometry by layout/vartwa_core.tcl (lines
 * "tap:", "ground:" and "supply:" of its log). The gain cells' own paths
 * are added to the extraction by vartwa/wiring.py.
-.param rtapgt = {wire == 1 ? 1.944  : wire == 2 ? 0.599  : 1.019}
-.param rtapdt = {wire == 1 ? 1.749  : wire == 2 ? 0.460  : 0.852}
+.param rtapgt = {wire == 1 ? 3.697  : wire == 2 ? 1.061  : 1.875}
+.param rtapdt = {wire == 1 ? 3.502  : wire == 2 ? 0.921  : 1.708}
 .param rgnd   = {wire == 1 ? 0.0187 : wire == 2 ? 0.0060 : 0.0105}
 .param rvcc   = {wire == 1 ? 0.2303 : wire == 2 ? 0.0598 : 0.1115}
-.param ltapgt = 12.5p
-.param ltapdt = 2.2p
+.param ltapgt = 14.7p
+.param ltapdt = 4.5p
 
 * ---------------------------------------------------------------- core
 XCORE RFIN RFOUT G0 G1 G2 G3 G4 G5 G6 GTC DTC D1 D2 D3 D4 D5 D6 DOUT

@@ -26,7 +26,7 @@ C {ipin.sym} 500 0 0 1 {name=p2 lab=VBB}
 C {iopin.sym} 100 180 0 1 {name=p3 lab=VSS}
 C {sg13g2_pr/rppd.sym} 200 0 3 0 {name=RT
 w=8u
-l=1.030u
+l=0.975u
 model=rppd
 body=VSS
 spiceprefix=X

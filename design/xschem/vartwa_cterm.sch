@@ -19,7 +19,7 @@ C {iopin.sym} 100 0 0 1 {name=p1 lab=DT}
 C {iopin.sym} 100 180 0 1 {name=p2 lab=VSS}
 C {sg13g2_pr/rppd.sym} 200 0 3 0 {name=RD
 w=8u
-l=1.085u
+l=1.035u
 model=rppd
 body=VSS
 spiceprefix=X
