@@ -5,16 +5,18 @@ VARTWA design notes
 1. Design
 =========
 
-VARTWA holds six cascode cells on two lumped 50-ohm lines of 0.40 nH and about 160 fF
+VARTWA holds six cascode cells on two lumped 50-ohm lines of 0.46 nH and about 184 fF
 per section. Each cell is an npn13G2 of eight emitters with 16 ohm of rppd emitter
 degeneration and a 38 ohm series base resistor, under an equal cascode device whose base
-is bypassed by 600 fF and 11 ohm. cap_cmim padding of 103 fF on the base node and 114 fF
-on the collector node brings each line node to about 160 fF with the drawn wiring. The
+is bypassed by 600 fF and 11 ohm. cap_cmim padding of 8.8 um square (about 117 fF) on
+the base node and 10 um square (about 150 fF) on the collector node brings each line
+node to its share of the section with the drawn wiring (section 11). The
 end sections are 0.40 nH (base line, input end) and 0.42 nH (collector line, output end)
 rather than half sections, because each absorbs the bottom plate of the DC block on its
 port node (158 and 162 fF drawn). An 800 ohm rppd across the output end section lifts mu
 above 40 GHz. The lines end in 42 ohm (base, bypassed by 22 pF and fed from VBB through
-108 ohm) and 44 ohm in series with 22 pF (collector). Every 22 pF capacitor, the port
+108 ohm) and 44 ohm in series with 22 pF (collector), each counting its drawn path of
+about 1.8 ohm (section 5.1). Every 22 pF capacitor, the port
 DC blocks included, is three cap_cmim units of 69.9 um square.
 
 Each cell runs at 3.4 mA. The bias generator copies IREF through an NMOS DAC of 4 um
