@@ -465,7 +465,9 @@ showed that both parts are needed for the failure: without the inductance mu sta
 three quarters of it RB must be 38 ohm. The route was widened to the space its neighbours
 leave (1.6 um up to RDMP's ground row, 0.92 um and 1.05 um for the short links), which
 gives 5.4 ohm and 12.9 pH (3.9 ohm with the low sheet set of the fast corner), and RB
-went back to 38 ohm. mu at fast is then 1.020 on codes 0, 5 and 15, at 60 GHz.
+went back to 38 ohm. mu at fast is then 1.020 on codes 0, 5 and 15, at 60 GHz, and it
+stays at 1.020 on all three codes with the whole bypass loop scaled to 0, 10 and 20 pH
+(15.5 pH drawn), in the same run on copies of the final design.
 
 4.24 Save lists cut short
 -------------------------
@@ -954,7 +956,67 @@ resistor (typical; 22.3 high, 6.3 low), about half as much again, for its size, 
 cell's 0.79 ohm on 16 ohm, and ``vartwa/wiring.py`` adds them too, so that the mirror
 sees both sides. ``python3 -m vartwa.wiring`` prints every value.
 
-@@RCVIEW@@
+5.6 The resistance-extracted view
+---------------------------------
+
+``make rcview`` runs the sp bench at typ and slow on the core extracted by Magic with
+wiring resistance (``benches/rcview.toml``, ``parasitics = "rc"``), once as drawn and
+once on a copy of the core whose only VSS label is the strap's pin at the row's left end,
+and classifies both extractions with ``python3 -m vartwa.rcview classify``. Those runs
+take ``VARTWA_RC_VIEW=1``, so the cells' computed wiring is not added a second time, but
+the macro's termination paths, ground and supply stay in, and Magic uses the typical
+sheet values at every corner. A run takes about 100 s in place of 15 s. The final design
+gives 3,699 resistors as drawn (3,175 with the port moved), of which VSS holds 109 under
+1 ohm, 598 from 1 to 100 ohm, 880 from 100 ohm to 100 kohm and 996 of 100 kohm and
+more, the substrate paths between pieces of the ground. Each cell's emitter holds one
+resistor of 1.67 ohm, its base two of 0.01 and 3.9 ohm and one of 133 ohm (RB's body),
+and its collector five under 1 ohm (2.1 ohm in all). The table below gives the sp
+figures of that run beside the view the rows use.
+
+.. list-table::
+   :header-rows: 1
+
+   * - View
+     - Least S21, typ (dB)
+     - Flatness, typ (dB)
+     - Least S21, slow (dB)
+     - Flatness, slow (dB)
+     - Cell current, typ (mA)
+   * - Capacitance extraction with the drawn wiring added (the rows' view)
+     - 11.66
+     - 0.65
+     - 9.51
+     - 1.35
+     - 3.437
+   * - Resistance extraction as drawn
+     - 10.86
+     - 0.99
+     - 8.95
+     - 1.72
+     - 3.284
+   * - Resistance extraction, VSS port on the strap
+     - 10.95
+     - 0.99
+     - 9.00
+     - 1.72
+     - 3.345
+
+Magic reduces each net to a network between device terminals, and three of its choices
+are artefacts of the extraction rather than of the drawing. The VSS port lands on one
+label, so every cell's return runs to that point. An HBT has no terminal of its own in
+the network and joins its net at one point, so Q1's emitter enters at finger 1 and one
+finger's eight cuts carry all eight fingers' current (1.67 ohm against 0.41 ohm worked
+out from the drawing). Each rppd terminal is a point at the middle of its contact head,
+which adds the head's spreading that the kit's model already holds. A bisection on
+copies of the extracted netlist of the design before the present floorplan (typical
+corner and slow) split the loss: the port was worth 0.59
+and 0.44 dB of least S21, the emitter terminal 0.42 and 0.35 dB, substrate resistors of
+100 kohm and more nothing, and the terminations' taps 0.13 and 0.07 dB of S21 and 0.28
+and 0.32 dB of flatness. On the present floorplan the chip's ground lands along the whole
+row, so the port is worth only 0.09 dB (typ), and the emitter terminal, which also sets
+the cell current 4 % low against the replica, accounts for most of what is left. The
+rows therefore use the capacitance extraction with the wiring worked out from the
+drawing (section 5.5), and the 'tool:' row of signoff/pending names the artefacts.
 
 5.7 Thermal offset of the matched row
 -------------------------------------
@@ -1191,7 +1253,9 @@ As in a real conductor, the effective inductance falls with frequency, from 1.11
 
 The table below gives the trimmed sp figures with both forms at the three corners, from
 ``make skin`` (``signoff sim`` of the sp bench at typ, slow and fast, with the variable
-VARTWA_LINE_INDUCTOR set to skin for the second run), on the extracted core.
+VARTWA_LINE_INDUCTOR set to skin for the second run), on the extracted core of the
+design before the floorplan of section 5.1. The final design's figures are in
+section 11.
 
 .. list-table::
    :header-rows: 1
@@ -1302,8 +1366,8 @@ poly resistors as in the locked corners (90 uA with res wcs, 110 uA with res bcs
      - 90
      - 2.25 V, 85 C and 2.75 V, -40 C
 
-The figures below come from ``make crossings`` on the extracted core, after the repairs
-of the review and the re-centring of section 4.14. The trim is taken at 2.5 V and 25 C as
+The figures below come from ``make crossings`` on the extracted core with its drawn
+wiring, on the final design of section 11. The trim is taken at 2.5 V and 25 C as
 in every bench, so each corner keeps its code at both of its supply and temperature
 points. The trim transfer is read at the replica (``benches/dac.sp``).
 
@@ -1320,44 +1384,44 @@ points. The trim transfer is read at the replica (``benches/dac.sp``).
      - fast_transistors 2.75 V -40 C
    * - Least S21 (dB)
      - at least 9
-     - 11.18
-     - 12.25
-     - 10.66
-     - 11.03
-     - 12.33
-     - 12.47
+     - 10.95
+     - 12.18
+     - 10.64
+     - 10.82
+     - 12.30
+     - 12.13
    * - Flatness (dB)
      - at most 1.5
-     - 1.09
-     - 0.64
-     - 0.92
-     - 0.95
-     - 0.71
-     - 0.80
+     - 1.14
+     - 0.67
+     - 0.93
+     - 1.01
+     - 0.72
+     - 0.90
    * - S11 (dB)
      - at most -8
-     - -11.71
-     - -10.82
-     - -11.79
-     - -11.58
-     - -11.28
-     - -11.17
+     - -11.53
+     - -10.28
+     - -10.96
+     - -11.41
+     - -10.71
+     - -10.99
    * - S22 (dB)
      - at most -8
-     - -10.35
-     - -10.09
-     - -10.52
-     - -10.28
-     - -10.50
-     - -10.19
+     - -10.54
+     - -9.08
+     - -9.22
+     - -10.49
+     - -9.11
+     - -10.42
    * - mu
      - at least 1
-     - 1.021
-     - 1.026
-     - 1.026
-     - 1.021
-     - 1.026
-     - 1.021
+     - 1.017
+     - 1.020
+     - 1.020
+     - 1.017
+     - 1.020
+     - 1.017
    * - Trim code
      - in range
      - 10
@@ -1368,20 +1432,20 @@ points. The trim transfer is read at the replica (``benches/dac.sp``).
      - 9
    * - Largest V_CE (V)
      - at most 1.4
-     - 1.10
-     - 1.08
-     - 1.12
      - 1.09
+     - 1.08
+     - 1.11
+     - 1.08
      - 1.32
-     - 1.32
+     - 1.30
    * - Power (mW)
      - at most 65 at typ
-     - 50.2
-     - 50.2
-     - 49.0
-     - 49.1
-     - 62.3
-     - 61.9
+     - 51.7
+     - 50.7
+     - 49.4
+     - 50.5
+     - 62.9
+     - 63.8
    * - Trim code 0 over code 7
      - at most 0.7
      - 0.688
@@ -1419,7 +1483,7 @@ No figure misses its limit, no trim ends out of range, and every trim transfer i
 monotonic. The supply power at slow transistors with fast passives, 2.75 V and -40 C,
 was 66.1 mW in the first run on the schematic, over the 65 mW that the specification
 sets at the typical corner only. With the bias drift reduced (section 4.10) it is
-62.3 mW.
+62.9 mW, and 63.8 mW with fast transistors. mu is at least 1.017 at every crossing.
 
 9. Mismatch
 ===========
@@ -1478,11 +1542,13 @@ which gives the correlation of the base and collector noise currents.
 10.3 Agreement
 --------------
 
-The model bench at the three corners, on the extracted core in the last
-``signoff run signoff/vartwa.toml``, gives the figures below. The model's least S21 lies within 0.03 dB of
-the transistors' at every corner, and its largest S21 difference from 1 to 20 GHz is
-0.031, 0.031 and 0.043 dB. S11 and S22 lie within 0.4 dB of the transistors', and the
-noise figure within 0.006 dB.
+The model bench at the three corners, on the extracted core with its drawn wiring in the
+last ``signoff run signoff/vartwa.toml``, gives the figures below. The model's least S21
+lies within 0.04 dB of the transistors' at every corner, and its largest S21 difference
+from 1 to 20 GHz is 0.034, 0.024 and 0.053 dB. S11 and S22 lie within 0.4 dB of the
+transistors', and the noise figure within 0.002 dB. The cells' wiring and the
+terminations' paths sit inside the held nodes, so the block simulations carry them into
+the model's cells and ends.
 
 .. list-table::
    :header-rows: 1
@@ -1494,33 +1560,28 @@ noise figure within 0.006 dB.
      - S22 (dB)
      - NF at 10 GHz (dB)
    * - typ
-     - 11.67 / 11.65
-     - 0.71 / 0.71
-     - -11.76 / -11.57
-     - -10.23 / -10.30
-     - 3.942 / 3.940
+     - 11.62 / 11.66
+     - 0.68 / 0.65
+     - -11.48 / -11.17
+     - -10.26 / -10.36
+     - 4.095 / 4.096
    * - slow
-     - 9.75 / 9.73
-     - 1.28 / 1.29
-     - -12.37 / -12.18
-     - -10.35 / -10.44
-     - 5.042 / 5.041
+     - 9.50 / 9.51
+     - 1.37 / 1.35
+     - -12.17 / -12.02
+     - -10.43 / -10.61
+     - 5.339 / 5.341
    * - fast
-     - 13.71 / 13.73
-     - 0.58 / 0.55
-     - -10.03 / -10.32
-     - -9.76 / -10.09
-     - 2.943 / 2.937
+     - 13.65 / 13.62
+     - 0.58 / 0.58
+     - -9.68 / -9.81
+     - -9.08 / -9.02
+     - 2.951 / 2.950
 
-On the 50 mismatch samples of the row yield at typ (``signoff sim ... model --corner
-typ``, 2.25 V and 85 C), the largest S21 difference ranged from 0.022 to 0.137 dB, because
-the model's line takes the cells' mean while the samples' cells differ, and the yield gap
-was 0.
-
-One trial was run on the model bench at slow with the line sections at 0.46 nH instead
-of 0.40 nH. The least S21 rose from 9.73 to 10.34 dB on the transistors (model 10.36 dB)
-and the flatness fell from 1.29 to 1.02 dB, with S11 at -12.3 dB. The other corners and
-mu were not run with that change, so it is recorded here and not adopted.
+The yield gap on the 50 samples of the row yield is 0 in the same run. On the design
+before the present floorplan, the model's S21 difference on those samples ranged from
+0.022 to 0.137 dB, because the model's line takes the cells' mean while the samples'
+cells differ.
 
 11. Re-centring on the drawn view
 =================================
@@ -1547,50 +1608,52 @@ specification and with the skin-effect form of section 7.
    * - typ
      - fixed R
      - 11.66
-     - 0.67
-     - -11.24
-     - -10.38
+     - 0.65
+     - -11.17
+     - -10.36
      - 1.018
    * - typ
      - skin
      - 10.81
-     - 1.35
-     - -11.06
-     - -10.22
+     - 1.33
+     - -11.02
+     - -10.21
      - 1.021
    * - slow
      - fixed R
-     - 9.50
-     - 1.37
-     - -12.01
-     - -10.63
+     - 9.51
+     - 1.35
+     - -12.02
+     - -10.61
      - 1.017
    * - slow
      - skin
-     - 8.61
-     - 1.98
+     - 8.62
+     - 1.97
      - -11.88
-     - -10.57
+     - -10.56
      - 1.019
    * - fast
      - fixed R
-     - 13.70
-     - 0.52
-     - -10.01
-     - -9.11
+     - 13.62
+     - 0.58
+     - -9.81
+     - -9.02
      - 1.020
    * - fast
      - skin
-     - 12.92
+     - 12.93
      - 1.10
-     - -10.10
-     - -9.17
+     - -9.91
+     - -9.12
      - 1.023
 
-Every binding row is met with the specified inductor model, at 0.50 dB of least S21 and
-0.13 dB of flatness from the limits at slow. The skin-effect form misses both at slow
-(8.61 dB and 1.98 dB), and the targets are missed at slow (S21, flatness) and at fast
-(S22). The attempts are listed below, all with ``signoff sim signoff/vartwa.toml sp
+Every binding row is met with the specified inductor model, at 0.51 dB of least S21 and
+0.15 dB of flatness from the limits at slow. The skin-effect form misses both at slow
+(8.62 dB and 1.97 dB), and the targets are missed at slow (S21, flatness) and at fast
+(S11, S22). S21 at 22 GHz, 1.1 times the band edge, is 11.40, 8.94 and 13.47 dB at typ,
+slow and fast in the last ``signoff run``, so the gain rolls off smoothly past the band
+with the taps' inductance in place. The attempts are listed below, all with ``signoff sim signoff/vartwa.toml sp
 --samples 0`` at slow and fast on copies of the design.
 
 1. End sections (lendd 0.34 to 0.50 nH, lendg 0.36 to 0.44 nH) with 0.42 to 0.44 nH
@@ -1605,7 +1668,10 @@ Every binding row is met with the specified inductor model, at 0.50 dB of least 
 3. RB of 34, 36 and 38 ohm with 0.44 and 0.46 nH sections after the cascode-base route
    was widened: the best slow figures were 9.64 dB and 1.30 dB (34 ohm, 0.46 nH). RB of
    34 ohm leaves mu at fast within about 0.5 ohm of cascode-base resistance of its cliff,
-   so 38 ohm was kept, at 9.50 dB and 1.37 dB.
+   so 38 ohm was kept, at 9.50 dB and 1.37 dB. Carrying the terminations' paths
+   through to their capacitors then took the slow flatness to 1.49 dB, and RT and RD
+   were shortened by the typical path (to 0.975 and 1.035 um), which gives the figures
+   above.
 
 The cells' total current is the one lever left, with 8 mW of power headroom at typ
 (56.9 mW). It would move every current of the bias side and the trim's target together,

@@ -25,35 +25,39 @@ Figures from `signoff run signoff/vartwa.toml` (signoff 1.6c, verdict PASS). Sou
 
 | Name | Row | Limit | Worst | Unit | Where | Least | Greatest | Status | Source |
 |---|---|---|---|---|---|---|---|---|---|
-| s21 | S21, least from 1 to 20 GHz | at least 9 | 9.7296 | dB | slow | 9.7296 | 13.733 | met | extracted layout |
-| flatness | Gain flatness, half the S21 spread from 1 to 20 GHz | at most 1.5 | 1.288 | dB | slow | 0.55137 | 1.288 | met | extracted layout |
-| s11 | S11, greatest from 1 to 20 GHz | at most -8 | -10.319 | dB | fast | -12.184 | -10.319 | met | extracted layout |
-| s22 | S22, greatest from 1 to 20 GHz | at most -8 | -10.086 | dB | fast | -10.437 | -10.086 | met | extracted layout |
-| mu | Stability factor mu, least from 0.1 to 60 GHz, at the trimmed code | at least 1 | 1.0209 |  | slow | 1.0209 | 1.0261 | met | extracted layout |
-| mu_code_ends | Stability factor mu, least from 0.1 to 60 GHz, at trim codes 0 and 15 | at least 1 | 1.0209 |  | slow trim_code=15 | 1.0209 | 1.0261 | met | extracted layout |
-| noise_figure | Noise figure at 10 GHz from .noise, source at 290 K | at most 7 | 5.041 | dB | slow | 2.937 | 5.041 | met | extracted layout |
+| s21 | S21, least from 1 to 20 GHz | at least 9 | 9.5109 | dB | slow | 9.5109 | 13.62 | met | extracted layout |
+| flatness | Gain flatness, half the S21 spread from 1 to 20 GHz | at most 1.5 | 1.3546 | dB | slow | 0.57531 | 1.3546 | met | extracted layout |
+| s11 | S11, greatest from 1 to 20 GHz | at most -8 | -9.8105 | dB | fast | -12.019 | -9.8105 | met | extracted layout |
+| s22 | S22, greatest from 1 to 20 GHz | at most -8 | -9.0216 | dB | fast | -10.613 | -9.0216 | met | extracted layout |
+| mu | Stability factor mu, least from 0.1 to 60 GHz, at the trimmed code | at least 1 | 1.017 |  | slow | 1.017 | 1.0203 | met | extracted layout |
+| mu_code_ends | Stability factor mu, least from 0.1 to 60 GHz, at trim codes 0 and 15 | at least 1 | 1.017 |  | slow trim_code=15 | 1.017 | 1.0203 | met | extracted layout |
+| noise_figure | Noise figure at 10 GHz from .noise, source at 290 K | at most 7 | 5.3409 | dB | slow | 2.9502 | 5.3409 | met | extracted layout |
 | yield | Share of 50 fixed-seed mismatch samples, each trimmed, with S21 of 8 dB or more from 1 to 20 GHz | at least 0.9 | 1 |  | slow temp=85 vdd=2.25, mean of 50 samples | 1 | 1 | met | extracted layout |
-| power | Supply power with TEST low, quiescent, from a transient after power-up | at most 65 | 56.042 | mW | typ | 56.042 | 56.042 | met | extracted layout |
-| vce_max | Largest quiescent collector-emitter voltage of any HBT with TEST low, at 2.75 V and 85 C | at most 1.5 | 1.3565 | V | slow temp=85 vdd=2.75 | 1.3259 | 1.3565 | met | extracted layout |
-| function_typ | Transient gain of a 10 GHz tone at -25 dBm between 50-ohm ports, whole circuit | at least 9 | 12.655 |  | typ | 12.655 | 12.655 | met | extracted layout |
-| function | Transient gain of a 10 GHz tone at -25 dBm between 50-ohm ports, whole circuit | at least 9 | 10.893 |  | slow | 10.893 | 14.706 | met | extracted layout |
-| model_s21 | Largest S21 difference between the model and the transistors from 1 to 20 GHz | at most 1 | 0.04324 | dB | fast | 0.030908 | 0.04324 | met | model |
-| p1db | Output 1-dB compression point at 5 GHz, in transient | at least -5 | 6.5498 | dBm | slow | 6.5498 | 7.0505 | met (stretch) | extracted layout |
+| power | Supply power with TEST low, quiescent, from a transient after power-up | at most 65 | 56.853 | mW | typ | 56.853 | 56.853 | met | extracted layout |
+| vce_max | Largest quiescent collector-emitter voltage of any HBT with TEST low, at 2.75 V and 85 C | at most 1.5 | 1.3436 | V | slow temp=85 vdd=2.75 | 1.3176 | 1.3436 | met | extracted layout |
+| function_typ | Transient gain of a 10 GHz tone at -25 dBm between 50-ohm ports, whole circuit | at least 9 | 12.36 |  | typ | 12.36 | 12.36 | met | extracted layout |
+| function | Transient gain of a 10 GHz tone at -25 dBm between 50-ohm ports, whole circuit | at least 9 | 10.456 |  | slow | 10.456 | 14.472 | met | extracted layout |
+| model_s21 | Largest S21 difference between the model and the transistors from 1 to 20 GHz | at most 1 | 0.053095 | dB | fast | 0.023745 | 0.053095 | met | model |
+| p1db | Output 1-dB compression point at 5 GHz, in transient | at least -5 | 5.992 | dBm | slow | 5.992 | 7.1532 | met (stretch) | extracted layout |
 | model_yield | Model pass less transistor pass on each of the 50 samples of the row yield; the mean is the yield gap | at least -0.05, at most 0.05 | 0 |  | slow temp=85 vdd=2.25, mean of 50 samples | 0 | 0 | met (stretch) | model |
-| iref_headroom | VCC less the IREF pin voltage, at the lowest supply and the cold end | at least 0.5 | 0.97304 | V | slow temp=-40 vdd=2.25 | 0.97304 | 1.0413 | met | extracted layout |
-| test_shift | Change of the mean gain-cell current when TEST goes high | at most 0.5 | 0.3483 | % | slow | 0.039101 | 0.3483 | met | extracted layout |
-| rf_headroom | Least quiescent V_CE of a gain-cell HBT, at both supply and temperature ends | at least 0.75 | 0.97495 | V | fast temp=-40 vdd=2.25 | 0.97495 | 1.249 | met | extracted layout |
-| vce_budget | Largest quiescent V_CE of any HBT with TEST low, at both supply and temperature ends | at most 1.4 | 1.3565 | V | slow temp=85 vdd=2.75 | 1.08 | 1.3565 | met | extracted layout |
+| iref_headroom | VCC less the IREF pin voltage, at the lowest supply and the cold end | at least 0.5 | 0.97304 | V | slow temp=-40 vdd=2.25 | 0.97304 | 1.0416 | met | extracted layout |
+| test_shift | Change of the mean gain-cell current when TEST goes high | at most 0.5 | 0.34709 | % | slow | 0.039016 | 0.34709 | met | extracted layout |
+| rf_headroom | Least quiescent V_CE of a gain-cell HBT, at both supply and temperature ends | at least 0.75 | 0.95149 | V | fast temp=-40 vdd=2.25 | 0.95149 | 1.2171 | met | extracted layout |
+| vce_budget | Largest quiescent V_CE of any HBT with TEST low, at both supply and temperature ends | at most 1.4 | 1.3436 | V | slow temp=85 vdd=2.75 | 1.0738 | 1.3436 | met | extracted layout |
 | trim_in_range | Trim range flag: the nearest replica reading at code 0 or 15 lies more than half a step from the target | at most 0 | 0 |  | typ | 0 | 0 | met | extracted layout |
-| trim_residual | Replica current after trim less its target, in mean DAC steps | at least -0.5, at most 0.5 | 0.3093 | step | slow | 0.046212 | 0.3093 | met | extracted layout |
-| ramp_vce | Largest V_CE of any HBT over the supply ramp from 0 V, IREP held at 2.5 V from the start, TEST low | at most 1.5 | 1.3631 | V | slow temp=85 vdd=2.75 | 1.3229 | 1.3631 | met | extracted layout |
-| bias_drift | Mean gain-cell current at the trimmed code against its value at 2.5 V and 25 C, at both supply and temperature ends | at least -4, at most 4 | 1.6239 | % | fast temp=85 vdd=2.75 | -1.4837 | 1.6239 | met | extracted layout |
-| dac_span_low | Replica current at code 0 over code 7, at a fixed IREF | at most 0.7 | 0.68896 |  | slow | 0.68699 | 0.68896 | met | extracted layout |
+| trim_residual | Replica current after trim less its target, in mean DAC steps | at least -0.5, at most 0.5 | 0.2057 | step | fast | 0.0038729 | 0.2057 | met | extracted layout |
+| ramp_vce | Largest V_CE of any HBT over the supply ramp from 0 V, IREP held at 2.5 V from the start, TEST low | at most 1.5 | 1.3501 | V | slow temp=85 vdd=2.75 | 1.3139 | 1.3501 | met | extracted layout |
+| bias_drift | Mean gain-cell current at the trimmed code against its value at 2.5 V and 25 C, at both supply and temperature ends | at least -4, at most 4 | 1.8825 | % | slow temp=-40 vdd=2.75 | -1.7109 | 1.8825 | met | extracted layout |
+| dac_span_low | Replica current at code 0 over code 7, at a fixed IREF | at most 0.7 | 0.68897 |  | slow | 0.68699 | 0.68897 | met | extracted layout |
 | dac_span_high | Replica current at code 15 over code 7, at a fixed IREF | at least 1.3 | 1.3498 |  | slow | 1.3498 | 1.3551 | met | extracted layout |
 | dac_step | Largest trim step over the code-7 replica current | at most 0.05 | 0.044853 |  | fast | 0.044677 | 0.044853 | met | extracted layout |
-| dac_step_least | Smallest trim step over the code-7 replica current | at least 0.03 | 0.043344 |  | slow | 0.043344 | 0.044231 | met | extracted layout |
+| dac_step_least | Smallest trim step over the code-7 replica current | at least 0.03 | 0.043342 |  | slow | 0.043342 | 0.044231 | met | extracted layout |
 | dac_monotonic_ends | Every trim step positive, at 2.25 V and both temperature ends | at least 1 | 1 |  | slow temp=-40 | 1 | 1 | met | extracted layout |
-| model_s21_least | The model's own least S21 from 1 to 20 GHz, on the block simulations of the extraction | at least 9 | 9.7504 | dB | slow | 9.7504 | 13.706 | met | model |
+| model_s21_least | The model's own least S21 from 1 to 20 GHz, on the block simulations of the extraction | at least 9 | 9.4956 | dB | slow | 9.4956 | 13.645 | met | model |
+| s21_target | Design target: S21, least from 1 to 20 GHz, at the slow corner | at least 10.5 | 9.5109 | dB | slow | 9.5109 | 9.5109 | missed (stretch) | extracted layout |
+| flatness_target | Design target: gain flatness, half the S21 spread from 1 to 20 GHz | at most 1 | 1.3546 | dB | slow | 0.57531 | 1.3546 | missed (stretch) | extracted layout |
+| s11_target | Design target: S11, greatest from 1 to 20 GHz | at most -10 | -9.8105 | dB | fast | -12.019 | -9.8105 | missed (stretch) | extracted layout |
+| s22_target | Design target: S22, greatest from 1 to 20 GHz | at most -10 | -9.0216 | dB | fast | -10.613 | -9.0216 | missed (stretch) | extracted layout |
 
 <!-- end of results -->
 
