@@ -565,7 +565,8 @@ with the strip inductance of a microstrip (Hammerstad's closed forms of Z0 times
 square root of the effective permittivity over c, for a strip much longer than its
 height over a continuous plane) and Grover's partial inductance of a straight bar for the
 via stacks. The macro carries them between the line nodes and the core's pins, from
-``make layout`` (lines "tap:" of build/layout/vartwa_core.log).
+``make layout`` (lines "tap:" of build/layout/vartwa_core.log, where the lines "cell:"
+repeat the cell's own paths from ``vartwa/wiring.py``).
 
 .. list-table::
    :header-rows: 1

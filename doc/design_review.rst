@@ -166,12 +166,11 @@ the extracted core (``signoff run signoff/vartwa.toml``) unless a row says other
      - The fault is aimed at the 1.4 V budget row, and its patch draws the short resistor
        into the layout as well, since the rows now simulate the extraction. The design is
        not changed for it.
-     - The fault check of ``signoff run``. With the patch applied and
-       ``make netlists layout``, the run
-       ``signoff sim signoff/vartwa.toml dc --corner typ,slow,fast --at vdd=2.25,2.75 --at temp=-40,85 -j 2``
-       on the extraction gives vce_max_v above 1.4 V at 2.75 V at every corner and both
-       temperature ends, by 50 mV at the least (1.450 V, slow, -40 C, cell 1's lower HBT)
-       and 113 mV at the most (fast, 85 C).
+     - The fault check of ``signoff run signoff/vartwa.toml``, which runs the dc bench on
+       the patched extraction at both supply and temperature ends of every corner: on the
+       final design vce_max_v lies above 1.4 V at 2.75 V at every corner and both
+       temperature ends, by 40 mV at the least (1.440 V, slow, -40 C) and 110 mV at the
+       most (fast, 85 C), and every point at 2.25 V passes.
    * - T5
      - A replica that reads low trims to code 15 with the range flag set, and every gain
        row still passes.

@@ -456,6 +456,12 @@ foreach {corner values} $corners {
     puts [format "supply: %-4s %.4f ohm from the VCC pin to the bias side's bus" $corner $supply]
 }
 
+# The cells' own taps and paths, which the benches add inside the
+# extraction, from the same kind of working out.
+foreach line [split [exec env PYTHONPATH=../.. python3 -m vartwa.wiring] "\n"] {
+    puts "cell: $line"
+}
+
 # Narrowest width of each wire that carries DC, beside its current and the
 # kit's average current density limit (mA/um, tech LEF). IREP carries the
 # replica's current in test mode at the fast corner on code 15.
