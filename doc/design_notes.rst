@@ -508,7 +508,8 @@ et al., "Simple accurate expressions for planar spiral inductances", section III
 lies within 6 % of the PCell's two shown estimates (35.2 pH against 33.3 pH for
 inductor2, 214.0 pH against 221.5 pH for inductor3). A spiral's two terminals sit 6 to
 12 um apart at its foot, so each section reaches the next tap through about 68 um of
-TopMetal2 lead, about 42 pH over the substrate, which is counted in the section. The
+TopMetal2 lead 4 um wide, 35 pH over the substrate (the strip form of section 5.5),
+which is counted in the section. The
 table below gives the run of ``make spirals`` on the final sections (4 um turns, 2.1 um
 space).
 
@@ -523,33 +524,33 @@ space).
      - Metal outline
    * - Line section
      - 460 pH
-     - 418 pH
+     - 425 pH
      - inductor3, 2
-     - 49.5 um
-     - 69.7 um by 100.7 um
+     - 50.2 um
+     - 70.4 um by 101.4 um
    * - Half section (DT to D1, G6 to GT)
      - 230 pH
-     - 184 pH
+     - 192 pH
      - inductor2, 1
-     - 69.2 um
-     - 77.2 um by 108.2 um
+     - 71.7 um
+     - 79.7 um by 110.7 um
    * - Base end section (G0 to G1)
      - 400 pH
-     - 358 pH
+     - 365 pH
      - inductor3, 2
-     - 43.2 um
-     - 63.4 um by 94.4 um
+     - 43.9 um
+     - 64.2 um by 95.2 um
    * - Collector end section (D6 to DOUT)
      - 420 pH
-     - 378 pH
+     - 385 pH
      - inductor3, 2
-     - 45.3 um
-     - 65.5 um by 96.5 um
+     - 46.0 um
+     - 66.3 um by 97.3 um
 
-A line section's spiral leaves 10.3 um of space to its neighbour at the 80 um pitch, and
+A line section's spiral leaves 9.6 um of space to its neighbour at the 80 um pitch, and
 the PCell's fill keep-out (about 130 um square) overlaps its neighbour's, which is
 allowed. The coupling between neighbouring spirals is not modelled. The half sections
-need one turn, 77 um across, because two turns of 3 um cannot be drawn below about
+need one turn, 80 um across, because two turns of 3 um cannot be drawn below about
 280 pH; they sit beyond the row's ends, the base line's under the gap beside cell 6
 and the collector line's above the collector termination, with their longer leads
 counted. The base end section's spiral sits under the input DC block.

@@ -16,6 +16,9 @@ import pya
 KIT = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.tech", "klayout", "python")
 sys.path[:0] = [KIT, os.path.join(KIT, "pycell4klayout-api", "source", "python")]
 import sg13g2_pycell_lib  # noqa: E402,F401  registers SG13_dev
+
+sys.path.insert(0, os.getcwd())     # run from the project root, as make does
+from vartwa.wiring import strip_per_um  # noqa: E402
 from sg13g2_pycell_lib.ihp.utility_functions import inductor_minD  # noqa: E402
 
 MU0 = 4e-7 * math.pi
@@ -27,6 +30,7 @@ SPACE   = 2.1       # um, the PCell's least space
 TURNS   = 2
 LEAD_H  = 11.23     # um, TopMetal2 over the substrate, the leads' return
 LEAD_W  = 4.0       # um
+LEAD_T  = 3.0       # um, TopMetal2
 
 
 def current_sheet(inner, turns, width, space):
@@ -37,12 +41,6 @@ def current_sheet(inner, turns, width, space):
     mean = (inner + outer) / 2
     fill = (outer - inner) / (outer + inner)
     return MU0 * turns ** 2 * mean * 1e-6 * 1.07 / 2 * (math.log(2.29 / fill) + 0.19 * fill ** 2)
-
-
-def strip_henry(width, height):
-    """Inductance per metre of a strip over a plane (Hammerstad, narrow strip)."""
-    u = width / height
-    return MU0 / (2 * math.pi) * math.log(8 / u + u / 4)
 
 
 def inner_for(henry, turns, width, space):
@@ -97,7 +95,7 @@ for name, henry in sections:
     for pcell, turns, width in (("inductor3", 2, WIDTH), ("inductor3", 2, 3.0), ("inductor2", 1, WIDTH)):
         params = {"w": "%gu" % width, "s": "%gu" % SPACE, "d": "10u", "nr_r": turns}
         spacing = measure(layout, layout.create_cell(pcell, "SG13_dev", params))[4]
-        leads = strip_henry(LEAD_W, LEAD_H) * (PITCH - spacing) * 1e-6
+        leads = strip_per_um(LEAD_W, LEAD_H, LEAD_T) * (PITCH - spacing)
         inner = inner_for(henry - leads, turns, width, SPACE)
         if inner >= inductor_minD(width, SPACE, turns, 0.005):
             break

@@ -108,9 +108,9 @@ The macro's ports are listed below in the order of its SPICE subcircuit.
 |---|---|
 | design/xschem | leaf cells as xschem schematics |
 | design/spice | the macro, the core, the bias side and the lumped inductor models, hand-written SPICE |
-| vartwa | trim procedure, measurement code, ngspice driver, command benches, model and its block simulations, yield and sizing studies, curves and Touchstone writer |
-| benches | plain ngspice decks |
-| layout | Magic scripts of the drawn cells and the core, the PCell placer, the shared drawing procedures and a picture of the core |
+| vartwa | trim procedure, measurement code, ngspice driver, command benches, the drawn cells' own wiring added to the extraction, model and its block simulations, yield and sizing studies, curves and Touchstone writer, resistance-extraction classifier |
+| benches | plain ngspice decks, the crossings and the resistance-extracted view configurations |
+| layout | Magic scripts of the drawn cells and the core, the PCell placer, the shared drawing procedures, the spiral sizing script and a picture of the core |
 | signoff | sign-off configurations, the locked limits and the list of open items |
 | doc | datasheet, design review, design notes, and the scripts that write the datasheet's results and pin tables |
 | tests | unit tests, with their inputs in tests/cases |
