@@ -11,7 +11,7 @@ from pathlib import Path
 import numpy as np
 
 from . import blocks, measure, model, tables, touchstone, trim, wiring
-from .ngspice import COMMAND_CHARS, Session, SimulationError
+from .ngspice import Session, SimulationError
 
 ROOT = Path(__file__).resolve().parent.parent
 INDUCTORS = ROOT / "design/spice/vartwa_inductors.spice"
