@@ -111,8 +111,9 @@ PATHS = {
 GROUP_RESISTOR = ("2.5u", "0.975u")        # w and l of the matched row's emitter resistors
 GROUP_SIZE     = 8
 
-# ---------------------------------------------------------------- bypass loop inductance
-# The loop from Q2's base through CCB and RDMP to the plane, in segments over
+# ---------------------------------------------------------------- wiring inductance
+# The cascode-base bypass loop from Q2's base through CCB and RDMP to the
+# plane, and the base and collector taps inside the cell, in segments over
 # (or under) the Metal3 and Metal4 plane, which carries the return. Heights
 # and thicknesses are the kit's LEF. Sizes in um:
 #   strip  width, gap to the plane, thickness, length
