@@ -1492,13 +1492,13 @@ sets at the typical corner only. With the bias drift reduced (section 4.10) it i
 
 The yield row runs 50 fixed-seed mismatch samples at the slow corner, 2.25 V and 85 C,
 each trimmed on its own replica. In the last ``signoff run signoff/vartwa.toml`` on the
-extracted core the trimmed cell current had a mean of 3.326 mA and a standard deviation
-of 0.096 mA (2.9 %), from 3.081 to 3.504 mA, with codes 8 to 11. The least S21 of the
-samples was 9.45 dB, so all 50 pass the 8 dB bar. In the same run the model bench on the
+extracted core with its drawn wiring the trimmed cell current had a mean of 3.431 mA and
+a standard deviation of 0.087 mA (2.5 %), from 3.294 to 3.680 mA, with codes 8 to 11. The
+least S21 of the samples was 9.26 dB, so all 50 pass the 8 dB bar. In the same run the model bench on the
 same 50 samples gives the model's pass equal to the transistors' on every sample (row
 model_yield, yield gap 0), and the large yield study on the model (``make yield``,
-datasheet section 10) passes all of its 10000 draws with a least S21 of 9.70 dB mean and
-0.09 dB standard deviation.
+datasheet section 10) passes all of its 10000 draws with a least S21 of 9.47 dB mean and
+0.08 dB standard deviation.
 
 10. Model
 =========
