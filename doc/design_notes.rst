@@ -708,7 +708,7 @@ two MIM top plates come down to Metal2 through stacks, and the plane must keep c
 their Metal3 and Metal4 pads, 2 um squares centred at (131, 44) for VCAS and (143.5,
 18.5) for CBR. The wires that carry DC are sized to the kit's current densities (1 mA/um
 on Metal1, 2 mA/um on Metal2 to Metal5, 0.4 mA a via): 2.4 um for the VCC bus, 1.2 and
-1.0 um for VBB, 1.0 um for MID, COL and IREP, and 0.6 um for each HBT's collector and
+1.0 um for VBB, 1.0 um for MID and COL, 2.0 um for IREP, and 0.6 um for each HBT's collector and
 emitter.
 
 The block's pins are listed below, in its own coordinates with the origin at the lower
