@@ -145,6 +145,7 @@ def test_run_settings_from_the_header(tmp_path):
     assert settings["SIGNOFF_VDD"] == "2.25" and settings["SIGNOFF_IREF"] == "9e-05"
     assert settings["SIGNOFF_SEED"] == "1"
     assert settings["SPICE_USERINIT_DIR"] == str((tmp_path / "out/spice").resolve())
+    assert settings["VARTWA_RC_VIEW"] == "1"
 
 
 @pytest.mark.parametrize("header, init", [(HEADER.replace(".temp 85\n", ""), True),

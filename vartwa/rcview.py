@@ -160,9 +160,10 @@ def revalued(text, values):
 def emitter_resistors(text, cells=range(1, 7)):
     """The resistor from each gain cell's HBT emitter node to RE, which Magic lands on finger 1."""
     found = {}
+    wires = resistors(text)
     for cell in cells:
         net = f"xc{cell}_e"
-        match = [name for name, first, second, _ in resistors(text)
+        match = [name for name, first, second, _ in wires
                  if net in (first, second) and {net_of(first), net_of(second)} == {net}]
         if len(match) != 1:
             raise RcViewError(f"cell {cell}: {len(match)} resistors leave {net}, not one")
@@ -234,8 +235,10 @@ def run_settings(run):
     init = Path(run).resolve().parents[2] / "spice"
     if not (init / ".spiceinit").is_file():
         raise RcViewError(f"{init} holds no .spiceinit")
+    # The copies run here already hold their wiring, so the bench must not add
+    # the cells' computed wiring a second time.
     settings = {name: match[1] for name, match in found.items()}
-    settings.update(SIGNOFF_HEADER=str(header.resolve()), SPICE_USERINIT_DIR=str(init))
+    settings.update(SIGNOFF_HEADER=str(header.resolve()), SPICE_USERINIT_DIR=str(init), VARTWA_RC_VIEW="1")
     return settings
 
 
