@@ -478,6 +478,16 @@ saved!" in the log), and the dc bench then stopped on a missing node. Commands l
 than 1023 characters are refused, and the benches send save lists in lines of at most
 500 characters.
 
+4.25 Damping resistor shorted to the plane
+------------------------------------------
+
+The first drawing of the new floorplan failed LVS with D6 shorted to VSS. The core's
+Metal3 and Metal4 band that joins the damping resistor's ground to cell 6's plane ran
+over the resistor's A pad, whose via stack reaches Metal4, and the leaf's own 1 um
+clearance in the plane does not reach the core's band. The band now stops 2 um below the
+pad, and the resistor's ground comes down to it on a Metal3 strip beside the stack
+(``signoff run signoff/vartwa_core.toml --only drc,lvs``: match, zero DRC errors).
+
 5. Layout
 =========
 
