@@ -9,7 +9,8 @@ from pathlib import Path
 
 import pytest
 
-from vartwa.trim import TrimError, TrimResult, pick_code, read_readings
+from vartwa.trim import (CURRENT_RANGE, EXIT_INPUT, EXIT_OUT_OF_RANGE, TrimError, TrimResult, pick_code,
+                         read_readings)
 
 REPO     = Path(__file__).resolve().parents[1]
 CASES    = REPO / "tests" / "cases" / "trim"
@@ -169,6 +170,25 @@ def test_bad_target(target):
         pick_code(nominal_readings(), target)
 
 
+@pytest.mark.parametrize("target", [3.528, 3528.0, 0.099e-3, 10.1e-3])
+def test_target_outside_plausible_range(target):
+    with pytest.raises(TrimError, match="plausible range"):
+        pick_code(nominal_readings(), target)
+
+
+@pytest.mark.parametrize("target", [CURRENT_RANGE[0], CURRENT_RANGE[1]])
+def test_target_at_range_ends_is_taken(target):
+    result = pick_code(nominal_readings(), target)
+    assert result.code == (0 if target < NOMINAL else 15)
+    assert result.out_of_range is True
+
+
+def test_readings_in_ma_refused():
+    readings = {k: v * 1e3 for k, v in nominal_readings().items()}
+    with pytest.raises(TrimError, match="code 0"):
+        pick_code(readings, NOMINAL)
+
+
 @pytest.mark.parametrize("readings", [None, 3.6e-3, [(1, 2, 3)], [3.6e-3] * 16])
 def test_garbled_container(readings):
     with pytest.raises(TrimError):
@@ -201,19 +221,43 @@ def test_cli_good_file():
     assert lines[2] == "trim_out_of_range = 0"
 
 
-def test_cli_out_of_range():
-    done = run_cli(CASES / "nominal.csv", 1.5 * NOMINAL)
+@pytest.mark.parametrize("target, code", [(1.5 * NOMINAL, 15), (0.5 * NOMINAL, 0)])
+def test_cli_out_of_range_exits_non_zero(target, code):
+    done = run_cli(CASES / "nominal.csv", target)
+    assert done.returncode == EXIT_OUT_OF_RANGE
+    assert done.stdout.splitlines()[0] == f"trim_code = {code}"
+    assert done.stdout.splitlines()[2] == "trim_out_of_range = 1"
+    assert "cannot be trimmed" in done.stderr
+
+
+def test_cli_in_range_at_code_15_exits_zero():
+    done = run_cli(CASES / "nominal.csv", nominal_readings()[15] + 0.4 * STEP)
     assert done.returncode == 0, done.stderr
     assert done.stdout.splitlines()[0] == "trim_code = 15"
-    assert done.stdout.splitlines()[2] == "trim_out_of_range = 1"
+    assert done.stdout.splitlines()[2] == "trim_out_of_range = 0"
+
+
+@pytest.mark.parametrize("target", ["3.528", "3528"])
+def test_cli_target_in_wrong_unit(target):
+    done = run_cli(CASES / "nominal.csv", target)
+    assert done.returncode == EXIT_INPUT
+    assert done.stdout == ""
+    assert "plausible range" in done.stderr and "in A" in done.stderr
+
+
+def test_cli_readings_in_ma():
+    done = run_cli(CASES / "nominal_ma.csv", "3.528e-3")
+    assert done.returncode == EXIT_INPUT
+    assert done.stdout == ""
+    assert "code 0" in done.stderr and "plausible range" in done.stderr
 
 
 def test_cli_garbled_file():
     done = run_cli(CASES / "garbled.csv", "3.6e-3")
-    assert done.returncode == 2
+    assert done.returncode == EXIT_INPUT
     assert done.stdout == ""
     assert "3.384mA" in done.stderr
 
 
 def test_cli_missing_argument():
-    assert run_cli(CASES / "nominal.csv").returncode == 2
+    assert run_cli(CASES / "nominal.csv").returncode == EXIT_INPUT

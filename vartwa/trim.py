@@ -12,6 +12,17 @@ from fractions import Fraction
 CODES  = range(16)
 HEADER = ["code", "current_a"]
 
+# Replica currents the procedure accepts, in A. The replica reads about
+# 1.67 mA at code 7 and spans 0.69 to 1.35 times that over the codes, so
+# this range holds every corner with room, and refuses a value given in mA
+# (1.667) or in uA (1667) instead of in A.
+CURRENT_RANGE = (0.1e-3, 10e-3)
+
+# Exit status of the command: a refused input, and a pick at a range end
+# that lies more than half a step from the target, which must not be set.
+EXIT_INPUT        = 2
+EXIT_OUT_OF_RANGE = 3
+
 
 class TrimError(ValueError):
     pass
@@ -39,6 +50,10 @@ def _positive(value, name):
         raise TrimError(f"{name}: {value!r} is not a number") from None
     if not math.isfinite(number) or number <= 0.0:
         raise TrimError(f"{name}: {number!r} is not a finite positive current")
+    low, high = CURRENT_RANGE
+    if not low <= number <= high:
+        raise TrimError(f"{name}: {number:g} A lies outside the replica's plausible range of "
+                        f"{low * 1e3:g} to {high * 1e3:g} mA; currents are given in A")
     return number
 
 
@@ -127,11 +142,15 @@ def main(argv=None):
         result = pick_code(read_readings(args[0]), args[1])
     except TrimError as exc:
         print(f"trim: {exc}", file=sys.stderr)
-        return 2
+        return EXIT_INPUT
 
     print(f"trim_code = {result.code}")
     print(f"trim_residual = {result.residual:.6g}")
     print(f"trim_out_of_range = {int(result.out_of_range)}")
+    if result.out_of_range:
+        print(f"trim: code {result.code} lies more than half a step ({result.step / 2:.4g} A) from the target; "
+              f"the part cannot be trimmed to it", file=sys.stderr)
+        return EXIT_OUT_OF_RANGE
     return 0
 
 
