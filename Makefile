@@ -10,7 +10,7 @@ BENCH    ?= sp
 CORNER   ?= typ
 JOBS     ?= 2
 
-.PHONY: all netlists layout spirals pictures test signoff sim sizing skin crossings curves touchstone yield results pins clean
+.PHONY: all netlists layout spirals pictures test signoff signoff-all sim sizing skin tolerance crossings curves touchstone yield results pins clean
 
 all: netlists
 
@@ -66,6 +66,12 @@ test: netlists layout
 signoff: netlists layout
 	signoff run signoff/vartwa.toml
 
+# Every configuration in turn; a failed one does not stop the others.
+CONFIGS := signoff/vartwa.toml signoff/vartwa_core.toml signoff/vartwa_rf.toml signoff/vartwa_biasgen.toml
+
+signoff-all: netlists layout
+	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
+
 sim: netlists layout
 	signoff sim signoff/vartwa.toml $(BENCH) --corner $(CORNER)
 
@@ -79,6 +85,17 @@ skin: netlists layout
 	-signoff sim signoff/vartwa.toml sp --corner typ,slow,fast --samples 0 -j $(JOBS) --out build/skin/series
 	-VARTWA_LINE_INDUCTOR=skin signoff sim signoff/vartwa.toml sp --corner typ,slow,fast --samples 0 -j $(JOBS) --out build/skin/skin
 	python3 -m vartwa.crossings skin build/skin/series build/skin/skin
+
+# Every line section 5 % short and 5 % long, the tolerance that the datasheet
+# gives the chip for a spiral with its leads.
+TOLERANCE := build/tolerance
+
+tolerance: netlists layout
+	rm -rf $(TOLERANCE)
+	-signoff sim signoff/vartwa.toml sp --corner typ,slow,fast --samples 0 -j $(JOBS) --out $(TOLERANCE)/nominal
+	-VARTWA_LINE_SCALE=0.95 signoff sim signoff/vartwa.toml sp --corner typ,slow,fast --samples 0 -j $(JOBS) --out $(TOLERANCE)/short
+	-VARTWA_LINE_SCALE=1.05 signoff sim signoff/vartwa.toml sp --corner typ,slow,fast --samples 0 -j $(JOBS) --out $(TOLERANCE)/long
+	python3 -m vartwa.crossings compare "nominal=$(TOLERANCE)/nominal" "0.95 l=$(TOLERANCE)/short" "1.05 l=$(TOLERANCE)/long"
 
 crossings: netlists layout
 	-signoff sim benches/crossings.toml sp dc dac --samples 0 -j $(JOBS) --out build/crossings
@@ -133,6 +150,7 @@ yield: netlists layout
 RUN ?= build/signoff/vartwa
 
 results:
+	@test -s $(RUN)/spec/table.md || { echo "make results: no finished sign-off in $(RUN); run make signoff first" >&2; exit 1; }
 	python3 doc/results_table.py --config signoff/vartwa.toml $(RUN)/spec/table.md README.md doc/datasheet.rst
 	python3 doc/model_table.py $(RUN) doc/datasheet.rst
 

@@ -28,6 +28,7 @@ def corner(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_TEMP", "25")
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     monkeypatch.delenv("VARTWA_LINE_INDUCTOR", raising=False)
+    monkeypatch.delenv("VARTWA_LINE_SCALE", raising=False)
     monkeypatch.delenv("VARTWA_CURVES", raising=False)
     monkeypatch.delenv("VARTWA_CELL_DTEMP", raising=False)
     return tmp_path
@@ -98,6 +99,50 @@ def test_unknown_line_form_exits_non_zero(corner, monkeypatch, capsys, form):
     monkeypatch.setenv("VARTWA_LINE_INDUCTOR", form)
     assert bench.main(["sp"]) == 1
     assert "VARTWA_LINE_INDUCTOR" in capsys.readouterr().err
+
+
+def section_defaults(text):
+    line = next(line for line in text.split("\n") if "lsec=" in line)
+    return {name: float(value) for name, value in re.findall(r"(\w+)=([0-9.]+)n", line)}
+
+
+@pytest.mark.parametrize("scale", [0.95, 1.05])
+def test_line_scale_moves_every_section_and_not_the_choke(corner, monkeypatch, scale):
+    monkeypatch.setenv("VARTWA_LINE_SCALE", str(scale))
+    *product, copy = bench.macro(corner)
+    wanted = section_defaults(bench.TOP.read_text())
+    found = section_defaults(copy.read_text())
+    assert product == bench.MACRO[:-1] and copy.parent == corner
+    assert found["lchoke"] == wanted["lchoke"] == 15
+    for name in ("lsec", "lendg", "lendd"):
+        assert found[name] == pytest.approx(scale * wanted[name], rel=1e-6)
+
+
+def test_line_scale_and_skin_form_together(corner, monkeypatch):
+    monkeypatch.setenv("VARTWA_LINE_SCALE", "1.05")
+    monkeypatch.setenv("VARTWA_LINE_INDUCTOR", "skin")
+    copy = bench.macro(corner)[-1]
+    text = copy.read_text()
+    assert len(re.findall(r"(?m)^XL[GD]\d .* vartwa_lline_skin l=", text)) == 14
+    assert section_defaults(text)["lsec"] == pytest.approx(1.05 * section_defaults(bench.TOP.read_text())["lsec"])
+
+
+def test_line_scale_unset_is_the_product_netlist(corner, monkeypatch):
+    monkeypatch.setenv("VARTWA_LINE_SCALE", "1")
+    assert bench.macro(corner) == bench.MACRO
+
+
+@pytest.mark.parametrize("text", ["abc", "0.4", "2.5", "-1", "nan"])
+def test_garbled_line_scale_exits_non_zero(corner, monkeypatch, capsys, text):
+    monkeypatch.setenv("SIGNOFF_IREF", "100e-6")
+    monkeypatch.setenv("VARTWA_LINE_SCALE", text)
+    assert bench.main(["sp"]) == 1
+    assert "VARTWA_LINE_SCALE" in capsys.readouterr().err
+
+
+def test_scaling_a_macro_without_its_sections_fails():
+    with pytest.raises(bench.SettingError, match="section values"):
+        bench.scaled_sections(".subckt vartwa A B lchoke=15n\n.ends\n", 1.05)
 
 
 @pytest.mark.parametrize("text, wanted", [("0", False), ("1", True)])
@@ -197,6 +242,53 @@ def test_ramp_peak_without_devices_fails():
         bench.ramp_peaks([], RAMP.get)
 
 
+def test_junction_peaks_over_every_hbt():
+    peaks = bench.junction_peaks([("xq1", "c", "b", "e"), ("xq2", "b", "c", "0")],
+                                 lambda node: [0.0] * 4 if node == "0" else RAMP[node])
+    assert peaks["vce"] == pytest.approx(2.0)
+    assert peaks["vbe"] == pytest.approx(2.4)
+    assert peaks["veb"] == pytest.approx(0.1)
+    assert peaks["vcb"] == pytest.approx(1.5)
+
+
+def test_junction_peaks_in_either_device_order():
+    devices = [("xq1", "c", "b", "e"), ("xq2", "e", "b", "c")]
+    forward = bench.junction_peaks(devices, RAMP.get)
+    backward = bench.junction_peaks(devices[::-1], RAMP.get)
+    assert forward == backward
+    assert forward["veb"] == pytest.approx(1.5)
+    assert forward["vce"] == pytest.approx(2.0)
+
+
+@pytest.mark.parametrize("trace", [[], [0.0, float("nan"), 0.0, 0.0], [0.1, 0.2]])
+def test_junction_peaks_of_a_garbled_trace_fail(trace):
+    with pytest.raises(MeasureError):
+        bench.junction_peaks([("xq1", "c", "b", "e")], lambda node: trace if node == "c" else [0.0] * 4)
+
+
+def test_junction_peaks_without_devices_fail():
+    with pytest.raises(MeasureError):
+        bench.junction_peaks([], RAMP.get)
+
+
+def test_section_currents_add_the_cells_beyond_each_section():
+    found = bench.section_currents([1e-3, 2e-3, 3e-3, 4e-3, 5e-3, 6e-3], [1e-5] * 5 + [2e-5])
+    assert found["collector_section0_ma"] == pytest.approx(21.0)
+    assert found["collector_section1_ma"] == pytest.approx(20.0)
+    assert found["collector_section5_ma"] == pytest.approx(6.0)
+    assert found["base_section6_ma"] == pytest.approx(0.07)
+    reversed_cells = bench.section_currents([6e-3, 5e-3, 4e-3, 3e-3, 2e-3, 1e-3], [1e-5] * 6)
+    assert reversed_cells["collector_section0_ma"] == pytest.approx(21.0)
+    assert reversed_cells["collector_section5_ma"] == pytest.approx(1.0)
+
+
+@pytest.mark.parametrize("collectors, bases", [([1e-3] * 5, [1e-5] * 6), ([1e-3] * 5 + [-1e-3], [1e-5] * 6),
+                                               ([1e-3] * 6, [1e-5] * 5 + [float("nan")]), ([], [])])
+def test_section_currents_of_garbled_cells_fail(collectors, bases):
+    with pytest.raises(MeasureError):
+        bench.section_currents(collectors, bases)
+
+
 def test_drift_is_the_change_in_percent():
     assert bench.drift_pct(3.5e-3, 3.37e-3) == pytest.approx(3.857566, rel=1e-6)
     assert bench.drift_pct(2.0, 1.0) == pytest.approx(100.0)
@@ -278,6 +370,7 @@ def environment(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_IREF", "100e-6")
     monkeypatch.delenv("SIGNOFF_TRIM_CODE", raising=False)
     monkeypatch.delenv("VARTWA_LINE_INDUCTOR", raising=False)
+    monkeypatch.delenv("VARTWA_LINE_SCALE", raising=False)
     monkeypatch.delenv("VARTWA_CURVES", raising=False)
     monkeypatch.delenv("VARTWA_CELL_DTEMP", raising=False)
     monkeypatch.delenv("SPICE_USERINIT_DIR", raising=False)

@@ -85,3 +85,38 @@ def test_table_lists_a_miss_and_a_trim_out_of_range(tmp_path):
     text, found = crossings.crossings_table(config, tmp_path / "out")
     assert "2.25 V 85 C" in text
     assert found == ["s21: s21_min_db = 8.5 (>= 9) at hot", "trim: code 15 out of range at hot"]
+
+
+# ---------------------------------------------------------------- side-by-side runs
+def sp_runs(folder, s21):
+    """sp logs at every corner and code end, with the least S21 of each corner given."""
+    for corner in crossings.SKIN_CORNERS:
+        for where in (corner, f"{corner} trim_code=0", f"{corner} trim_code=15"):
+            path = run_folder(folder, "sp", where)
+            path.mkdir(parents=True)
+            values = {name: 1.0 for name in crossings.SKIN_FIGURES}
+            values["s21_min_db"] = s21[corner]
+            path.joinpath("command.log").write_text("".join(f"{name} = {value}\n" for name, value in values.items()))
+    return folder
+
+
+def test_compare_puts_each_run_under_its_label(tmp_path):
+    low = sp_runs(tmp_path / "low", {"typ": 11.5, "slow": 9.25, "fast": 13.5})
+    high = sp_runs(tmp_path / "high", {"typ": 11.75, "slow": 9.75, "fast": 13.25})
+    lines = crossings.compare_table([("0.95 l", low), ("1.05 l", high)]).split("\n")
+    assert lines[0].split()[:2] == ["corner", "figure"] and "0.95 l" in lines[0] and "1.05 l" in lines[0]
+    slow = next(line for line in lines if line.startswith("slow") and "s21_min_db" in line)
+    assert slow.split()[-2:] == ["9.25", "9.75"]
+    assert len(lines) == 1 + 3 * (len(crossings.SKIN_FIGURES) + 2)
+    again = crossings.compare_table([("1.05 l", high), ("0.95 l", low)]).split("\n")
+    slow = next(line for line in again if line.startswith("slow") and "s21_min_db" in line)
+    assert slow.split()[-2:] == ["9.75", "9.25"]
+
+
+def test_compare_with_a_missing_run_fails(tmp_path):
+    low = sp_runs(tmp_path / "low", {"typ": 11.5, "slow": 9.25, "fast": 13.5})
+    with pytest.raises(RunError):
+        crossings.compare_table([("0.95 l", low), ("1.05 l", tmp_path / "absent")])
+    assert crossings.main(["compare", f"low={low}", f"high={tmp_path / 'absent'}"]) == 2
+    with pytest.raises(SystemExit):
+        crossings.main(["compare", str(low)])

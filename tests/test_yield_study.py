@@ -112,3 +112,11 @@ def test_cell_deviation_scales_the_current_at_the_trimmed_code():
     fake = sweep(2.4e-3 + 0.1e-3 * np.arange(16))
     code, currents = yield_study.trimmed(fake, np.concatenate([np.zeros(16), np.log(np.full(6, 1.02))]))
     assert currents == pytest.approx(fake.currents[code] * 1.02, rel=1e-12)
+
+
+@pytest.mark.parametrize("factor, steps", [(1.0, 0.001 / 0.043), (1.02, 0.02102 / (0.645 * 1.02 / 15)),
+                                           (0.98, -0.01902 / (0.645 * 0.98 / 15))])
+def test_trim_residual_is_in_mean_steps_with_its_sign(factor, steps):
+    fake = sweep(2.4e-3 + 0.1e-3 * np.arange(16))
+    deviation = np.concatenate([np.full(16, np.log(factor)), np.zeros(6)])
+    assert yield_study.residual_steps(fake, deviation) == pytest.approx(steps, rel=1e-9)

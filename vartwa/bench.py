@@ -22,6 +22,9 @@ MACRO     = [INDUCTORS, TOP]
 IREF_RANGE    = (1e-6, 1e-3)     # A, catches a value given in uA
 LINE_FORMS    = {"series": "vartwa_lline", "skin": "vartwa_lline_skin"}
 LINE_SETTING  = "VARTWA_LINE_INDUCTOR"
+SCALE_SETTING = "VARTWA_LINE_SCALE"
+SCALE_RANGE   = (0.5, 2.0)
+SECTIONS      = ("lsec", "lendg", "lendd")
 CURVE_SETTING = "VARTWA_CURVES"
 DTEMP_SETTING = "VARTWA_CELL_DTEMP"
 RC_VIEW_SETTING = "VARTWA_RC_VIEW"
@@ -152,20 +155,52 @@ def cell_dtemp():
     return value
 
 
-def macro(folder):
-    """The macro's netlists, with the line inductors of the form that VARTWA_LINE_INDUCTOR names.
+def line_scale():
+    """Factor on every line section's inductance, from VARTWA_LINE_SCALE; unset is 1."""
+    text = os.environ.get(SCALE_SETTING, "").strip()
+    if not text:
+        return 1.0
+    try:
+        value = float(text)
+    except ValueError:
+        raise SettingError(f"{SCALE_SETTING} is '{text}', not a factor") from None
+    if not SCALE_RANGE[0] <= value <= SCALE_RANGE[1]:
+        raise SettingError(f"{SCALE_SETTING} is '{text}', outside {SCALE_RANGE[0]:g} to {SCALE_RANGE[1]:g}")
+    return value
 
-    The skin form is swapped in on a copy in the run's folder, so the product netlist stays as it is.
+
+def scaled_sections(text, scale):
+    """The macro with its section inductances' defaults times scale; the choke is left alone."""
+    def scaled(match):
+        return f"{match[1]}={float(match[2]) * scale:.6g}n"
+
+    text, count = re.subn(rf"(?i)\b({'|'.join(SECTIONS)})=([0-9.]+)n\b", scaled, text)
+    if count != len(SECTIONS):
+        raise SettingError(f"{count} section values found in {TOP.name}, not {len(SECTIONS)}")
+    return text
+
+
+def macro(folder):
+    """The macro's netlists, with the line inductors of the form that VARTWA_LINE_INDUCTOR names
+    and the sections scaled by VARTWA_LINE_SCALE.
+
+    Either change is made on a copy in the run's folder, so the product netlist stays as it is.
     """
     form = os.environ.get(LINE_SETTING, "series")
     if form not in LINE_FORMS:
         raise SettingError(f"{LINE_SETTING} is '{form}', not one of {', '.join(LINE_FORMS)}")
-    if form == "series":
+    scale = line_scale()
+    if form == "series" and scale == 1.0:
         return list(MACRO)
-    text, count = re.subn(r"(?im)^(x\S+\s+\S+\s+\S+\s+)vartwa_lline(?=\s|$)", rf"\g<1>{LINE_FORMS[form]}",
-                          TOP.read_text())
-    if count == 0 or re.search(r"(?im)^x.*\svartwa_lline(\s|$)", text):
-        raise SettingError(f"the line inductors of {TOP.name} could not all be swapped")
+    text = TOP.read_text()
+    if form != "series":
+        text, count = re.subn(r"(?im)^(x\S+\s+\S+\s+\S+\s+)vartwa_lline(?=\s|$)", rf"\g<1>{LINE_FORMS[form]}",
+                              text)
+        if count == 0 or re.search(r"(?im)^x.*\svartwa_lline(\s|$)", text):
+            raise SettingError(f"the line inductors of {TOP.name} could not all be swapped")
+    if scale != 1.0:
+        text = scaled_sections(text, scale)
+        report(line_scale=scale)
     copy = Path(folder, f"vartwa_{form}.spice")
     copy.write_text(text)
     return [INDUCTORS, copy]
@@ -484,6 +519,20 @@ def cell_powers(devices, volts, currents):
     return powers
 
 
+def section_currents(collectors, bases):
+    """DC in the collector line's sections XLD0 to XLD5 and in the base line's XLG6, in mA, from the
+    cells' collector and base currents in cell order."""
+    collectors = samples(collectors, "collector currents")
+    bases = samples(bases, "base currents")
+    if collectors.size != CELLS or bases.size != CELLS:
+        raise measure.MeasureError(f"{collectors.size} collector and {bases.size} base currents, not {CELLS} each")
+    if np.any(collectors <= 0.0):
+        raise measure.MeasureError("a gain cell's collector current is not positive")
+    found = {f"collector_section{k}_ma": float(np.sum(collectors[k:])) * 1e3 for k in range(CELLS)}
+    found["base_section6_ma"] = float(np.sum(bases)) * 1e3
+    return found
+
+
 def drift_pct(current, reference):
     """Change of a current from its reference value, in percent."""
     current = samples(current, "current")
@@ -500,7 +549,9 @@ def run_dc():
     devices = hbts(bench.netlists, ports=PORTS)
     nodes = sorted({node for device in devices for node in device[1:] if node != "0"})
     probes = {path: f"@q.{path}.qnpn13g2[ic]" for device in ("xq1", "xq2") for path in cell_devices(devices, device)}
-    bench.save("i(vcc)", "i(virep)", "v(iref)", *(f"v({node})" for node in nodes), *probes.values())
+    bases = [f"@q.{path}.qnpn13g2[ib]" for path in cell_devices(devices, "xq1")]
+    choke = "@r.xdut.xch.r1[i]"
+    bench.save("i(vcc)", "i(virep)", "v(iref)", choke, *(f"v({node})" for node in nodes), *probes.values(), *bases)
     bench.session.command("option method=gear")
     bench.session.command(f"tran 1n {5 * ramp} 0 5n")
 
@@ -526,6 +577,8 @@ def run_dc():
     vbc = {path: volts(b) - volts(c) for path, c, b, e in devices}
     worst = max(vce, key=vce.get)
     rf = {path: vce[path] for device in ("xq1", "xq2") for path in cell_devices(devices, device)}
+    report(vdd_v=bench.vdd, temp_c=bench.temp, supply_current_ma=power / bench.vdd * 1e3,
+           choke_current_ma=float(np.mean(bench.session.vector(choke)[window])) * 1e3)
     report(power_mw=power * 1e3, vce_max_v=vce[worst], hbt_count=len(devices),
            vce_min_rf_v=min(rf.values()), vbc_max_v=max(vbc.values()),
            iref_pin_v=volts("iref"), iref_headroom_v=bench.vdd - volts("iref"))
@@ -540,6 +593,10 @@ def run_dc():
     report(**{f"cell{cell}_power_mw": power * 1e3 for cell, power in enumerate(powers, 1)},
            cell_power_mw=float(np.sum(powers)) * 1e3, vbb_v=volts("xdut.xcore.vbb"))
 
+    # line sections' DC, fed from the choke at DT and from VBB at GT
+    collectors = [bench.session.value(probes[path]) for path in cell_devices(devices, "xq2")]
+    report(**section_currents(collectors, [bench.session.value(name) for name in bases]))
+
     quiet = bench.cell_current()
     bench.session.command(f"alter vtest dc={bench.vdd}")
     testing = bench.cell_current()
@@ -549,6 +606,73 @@ def run_dc():
     bench.set(TRIM_VDD, TRIM_TEMP, bench.code, False)
     reference = bench.cell_current()
     report(cell_current_trim_ma=reference * 1e3, cell_drift_pct=drift_pct(quiet, reference))
+    bench.reread()
+
+
+# ---------------------------------------------------------------- stress
+# The absolute maximum ratings, applied together at the corner's temperature:
+# VCC at the hv MOS gate and drain limit of the kit's models, the largest RF
+# input, then the largest reference current at the same VCC.
+RATED_VCC    = 3.0          # V
+RATED_RF_DBM = 10.0         # dBm available from a 50 ohm source
+RATED_IREF   = 150e-6       # A
+
+
+def junction_peaks(devices, vector):
+    """Largest V_CE, V_BE, reverse V_EB and V_CB over all HBTs, with vector(node) giving a node's samples."""
+    peaks = {"vce": -np.inf, "vbe": -np.inf, "veb": -np.inf, "vcb": -np.inf}
+    for _path, collector, base, emitter in devices:
+        c, b, e = (samples(vector(node), node) for node in (collector, base, emitter))
+        if not len(c) == len(b) == len(e):
+            raise measure.MeasureError(f"{collector}, {base} and {emitter} differ in length")
+        for name, values in (("vce", c - e), ("vbe", b - e), ("veb", e - b), ("vcb", c - b)):
+            peaks[name] = max(peaks[name], float(np.max(values)))
+    if not devices:
+        raise measure.MeasureError("no HBT to judge")
+    return peaks
+
+
+def run_stress():
+    bench = Bench(tone_ports(P1DB_HZ))
+    bench.trim()
+    devices = hbts(bench.netlists, ports=PORTS)
+    nodes = sorted({node for device in devices for node in device[1:] if node != "0"})
+    bench.set(RATED_VCC, bench.temp, bench.code, False)
+
+    def trace(node):
+        return np.zeros(len(time)) if node == "0" else bench.session.vector(f"v({node})")
+
+    # quiescent at the rated supply
+    bench.save("i(vcc)", *(f"v({node})" for node in nodes))
+    bench.session.command("op")
+    time = np.zeros(1)
+    still = junction_peaks(devices, lambda node: np.atleast_1d(trace(node)[-1:]))
+    report(rated_vcc_v=RATED_VCC, quiet_vce_max_v=still["vce"], quiet_vcb_max_v=still["vcb"],
+           quiet_power_mw=-RATED_VCC * bench.session.value("i(vcc)") * 1e3)
+
+    # largest RF input, over the last periods of the record
+    bench.session.command(f"alter @vsrc[sin] = [ 0 {emf(RATED_RF_DBM)} {P1DB_HZ} ]")
+    bench.save("v(rfout)", *(f"v({node})" for node in nodes))
+    step = 1 / P1DB_HZ / 64
+    bench.session.command(f"tran {step} {(P1DB_SETTLE + P1DB_PERIODS) / P1DB_HZ} 0 {step}")
+    time = bench.session.vector("time")
+    window = time >= P1DB_SETTLE / P1DB_HZ
+    swing = junction_peaks(devices, lambda node: trace(node)[window])
+    out = measure.tone_amplitude(time, bench.session.vector("v(rfout)"), P1DB_HZ, P1DB_PERIODS)
+    report(rated_rf_dbm=RATED_RF_DBM, rf_vce_peak_v=swing["vce"], rf_vbe_peak_v=swing["vbe"],
+           rf_veb_peak_v=swing["veb"], rf_vcb_peak_v=swing["vcb"], rf_out_dbm=measure.dbm_from_amplitude(out))
+
+    # largest reference current, no RF
+    bench.session.command("alter @vsrc[sin] = [ 0 0 1e9 ]")
+    bench.session.command(f"alter iiref dc={RATED_IREF}")
+    bench.save("i(vcc)", *(f"v({node})" for node in nodes))
+    bench.session.command("op")
+    time = np.zeros(1)
+    high = junction_peaks(devices, lambda node: np.atleast_1d(trace(node)[-1:]))
+    report(rated_iref_ua=RATED_IREF * 1e6, iref_vce_max_v=high["vce"],
+           iref_power_mw=-RATED_VCC * bench.session.value("i(vcc)") * 1e3,
+           iref_cell_current_ma=bench.cell_current() * 1e3)
+    bench.session.command(f"alter iiref dc={bench.iref}")
     bench.reread()
 
 
@@ -608,7 +732,8 @@ def run_model():
     bench.reread()
 
 
-BENCHES = {"model": run_model, "sp": run_sp, "noise": run_noise, "tran": run_tran, "dc": run_dc, "p1db": run_p1db}
+BENCHES = {"model": run_model, "sp": run_sp, "noise": run_noise, "tran": run_tran, "dc": run_dc, "p1db": run_p1db,
+           "stress": run_stress}
 
 
 def main(argv=None):

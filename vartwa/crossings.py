@@ -146,21 +146,44 @@ def aligned(header, rows):
                                for i, (value, width) in enumerate(zip(line, widths))).rstrip() for line in lines)
 
 
-def skin_table(series, skin):
-    runs = {"series": {}, "skin": {}}
-    folders = {"series": series, "skin": skin}
-    header = ["corner", "figure", "fixed R", "skin R", "change"]
-    rows = []
+def sp_figures(folders):
+    """(corner, figure, values in the folders' order) of the sp figures and the code ends' mu."""
+    runs = [{} for _ in folders]
+    found = []
     for corner in SKIN_CORNERS:
         for name in SKIN_FIGURES:
-            plain, swapped = (figure(runs[form], folders[form], "sp", corner, name) for form in ("series", "skin"))
-            rows.append([corner, name, number(plain, name), number(swapped, name), f"{swapped - plain:+.3g}"])
+            found.append((corner, name, name, [figure(run, folder, "sp", corner, name)
+                                               for run, folder in zip(runs, folders)]))
         for code in (0, 15):
             where = f"{corner} trim_code={code}"
-            plain, swapped = (figure(runs[form], folders[form], "sp", where, "mu_min") for form in ("series", "skin"))
-            rows.append([corner, f"mu_min, code {code}", number(plain, "mu_min"), number(swapped, "mu_min"),
-                         f"{swapped - plain:+.3g}"])
+            found.append((corner, f"mu_min, code {code}", "mu_min",
+                          [figure(run, folder, "sp", where, "mu_min") for run, folder in zip(runs, folders)]))
+    return found
+
+
+def skin_table(series, skin):
+    header = ["corner", "figure", "fixed R", "skin R", "change"]
+    rows = [[corner, label, number(plain, name), number(swapped, name), f"{swapped - plain:+.3g}"]
+            for corner, label, name, (plain, swapped) in sp_figures([series, skin])]
     return aligned(header, rows)
+
+
+def compare_table(labelled):
+    """The sp figures of several runs side by side, each column headed by its label."""
+    if not labelled:
+        raise RunError("no runs to compare")
+    labels, folders = zip(*labelled)
+    header = ["corner", "figure", *labels]
+    rows = [[corner, label, *(number(value, name) for value in values)]
+            for corner, label, name, values in sp_figures(folders)]
+    return aligned(header, rows)
+
+
+def labelled_run(text):
+    label, _, folder = text.partition("=")
+    if not label or not folder:
+        raise argparse.ArgumentTypeError(f"'{text}' is not LABEL=FOLDER")
+    return label, Path(folder)
 
 
 def corner_label(config, where):
@@ -209,6 +232,8 @@ def main(argv=None):
     skin = commands.add_parser("skin", help="sp figures of the series and skin-effect line inductors")
     skin.add_argument("series", type=Path)
     skin.add_argument("skin", type=Path)
+    compare = commands.add_parser("compare", help="sp figures of several runs side by side")
+    compare.add_argument("runs", type=labelled_run, nargs="+", metavar="LABEL=FOLDER")
     corners = commands.add_parser("corners", help="figures of a corner configuration against its rows")
     corners.add_argument("config", type=Path)
     corners.add_argument("out", type=Path)
@@ -217,6 +242,9 @@ def main(argv=None):
     try:
         if args.command == "skin":
             print(skin_table(args.series, args.skin))
+            return 0
+        if args.command == "compare":
+            print(compare_table(args.runs))
             return 0
         text, found = crossings_table(args.config, args.out)
     except RunError as exc:

@@ -131,6 +131,13 @@ def trimmed(sweep, deviation):
     return code, sweep.currents[code] * np.exp(deviation[16:])
 
 
+def residual_steps(sweep, deviation):
+    """Replica reading at the picked code less the target, in mean DAC steps."""
+    readings = sweep.readings * np.exp(deviation[:16])
+    result = trim.pick_code(dict(zip(CODES, readings)), REPLICA_TARGET)
+    return (result.reading - REPLICA_TARGET) / result.step
+
+
 # ------------------------------------------------------------------------------
 # Study
 # ------------------------------------------------------------------------------
@@ -155,7 +162,9 @@ def study(codes_folder, samples_folder, draws=DRAWS, seed=SEED):
     results = [trimmed(sweep, deviation) for deviation in drawn]
     least = np.array([sweep.least_s21(code, currents) for code, currents in results])
     return {"samples": len(samples), "rebuilt": rebuilt, "own": own, "draws": draws, "seed": seed,
-            "least": least, "codes": np.array([code for code, _ in results])}
+            "least": least, "codes": np.array([code for code, _ in results]),
+            "sample_residual": np.array([residual_steps(sweep, deviation) for deviation in spread]),
+            "draw_residual": np.array([residual_steps(sweep, deviation) for deviation in drawn])}
 
 
 def summary(result):
@@ -175,7 +184,10 @@ def summary(result):
              f"least S21 mean, sigma   {least.mean():.3f} dB, {least.std(ddof=1):.3f} dB",
              f"least S21 lowest        {least.min():.3f} dB",
              *(f"least S21 {p:>4g} %       {np.percentile(least, p):.3f} dB" for p in PERCENTILES),
-             f"trim codes              {np.min(result['codes'])} to {np.max(result['codes'])}"]
+             f"trim codes              {np.min(result['codes'])} to {np.max(result['codes'])}",
+             f"trim residual, samples  largest {np.abs(result['sample_residual']).max():.3f} of a mean step",
+             f"trim residual, draws    largest {np.abs(result['draw_residual']).max():.3f} of a mean step, "
+             f"{int(np.sum(np.abs(result['draw_residual']) > 0.5))} of {draws} beyond half a step"]
     return "\n".join(lines)
 
 

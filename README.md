@@ -67,11 +67,15 @@ The main job builds the leaf netlists from their schematics, draws every cell in
 
     make signoff
 
+It takes about 12 minutes on 8 cores and keeps every core busy, because `signoff` runs the benches' corners, supply and temperature points and 50 mismatch samples side by side. Its last line is the verdict, and its figures stay in `build/signoff/vartwa/` until the next run. The sign-off compares `signoff/vartwa.limits.toml` with the locked limits in `../shared/lock`, so a clone must have the shared folder (the specification and its lock) beside it, as CI has.
+
+Besides the macro's configuration, three configurations of kind analog sign off drawn cells alone with DRC, LVS, extraction and rows of their own: `signoff/vartwa_core.toml` (the core, with the planted layout fault), `signoff/vartwa_rf.toml` (gain cell, terminations, DC block) and `signoff/vartwa_biasgen.toml` (the bias side). `make signoff-all` signs off all four in turn (about 13 minutes on 8 cores), and `bash .ci/run` repeats the whole of CI from a clean build.
+
 The tests of the trim procedure, the measurement code and the bench driver run with:
 
     make test
 
-`make results` writes the table of the last `signoff run` into this README and into the datasheet (`RUN` names another run's folder), and `make pins` writes the core's pin table into the datasheet from its layout. `make sim BENCH=sp CORNER=typ` runs one bench at one corner, and `make sizing` repeats the cell-count study of the design notes. `make layout` draws the leaves and the core (it prints the terminations' taps and the core's shared ground and supply resistances at each corner in `build/layout/vartwa_core.log`), `make pictures` renders `layout/vartwa_core.png`, and `make spirals` prints the kit's inductor PCell that each line section needs at the cell pitch. `python3 -m vartwa.wiring` prints the gain cell's own wiring as it is added to the extraction. Besides the macro's configuration, three configurations of kind analog sign off drawn cells alone with DRC, LVS, extraction and rows of their own: `signoff/vartwa_core.toml` (the core, with the planted layout fault), `signoff/vartwa_rf.toml` (gain cell, terminations, DC block) and `signoff/vartwa_biasgen.toml` (the bias side).
+`make results` writes the table of the last `signoff run` into this README and into the datasheet, with the datasheet's other tables that come from that run, so it needs a finished `make signoff` (`RUN` names another run's folder), and `make pins` writes the core's pin table into the datasheet from its layout. `make sim BENCH=sp CORNER=typ` runs one bench at one corner, and `make sizing` repeats the cell-count study of the design notes. `make layout` draws the leaves and the core (it prints the terminations' taps and the core's shared ground and supply resistances at each corner in `build/layout/vartwa_core.log`), `make pictures` renders `layout/vartwa_core.png`, and `make spirals` prints the kit's inductor PCell that each line section needs at the cell pitch. `python3 -m vartwa.wiring` prints the gain cell's own wiring as it is added to the extraction.
 
 Three checks outside CI are recorded in the design notes. `make skin` runs the sp bench at the three corners with the fixed-resistance line inductors and again with their skin-effect form (the bench takes the form from `VARTWA_LINE_INDUCTOR`, `series` or `skin`), and prints both sets of figures. `make crossings` runs the sp, dc and dac benches at the crossings of the specification's ranges set in `benches/crossings.toml`, and prints their figures against the limits with every miss. `make rcview` runs the sp bench at typ and slow on the core extracted with Magic's wiring resistance (`benches/rcview.toml`, with `VARTWA_RC_VIEW=1`, which keeps the computed cell wiring off an extraction that holds its own), once as drawn and once with the VSS port on the ground strap, and classifies the extracted resistors. `JOBS` sets the number of simulations run at once (default 2).
 
