@@ -2,16 +2,19 @@
 # test_bench.py    Bench settings, HBT netlist walk, drift, re-read and cell heating
 # ------------------------------------------------------------------------------
 
+import math
 import os
 import re
 import shutil
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 from vartwa import bench
 from vartwa.measure import MeasureError
 from vartwa.ngspice import COMMAND_CHARS, Session, SimulationError
+from vartwa.tables import read_table
 from vartwa.touchstone import read_sparams
 from vartwa.trim import read_readings
 
@@ -461,3 +464,86 @@ def test_resistance_extracted_view_is_used_as_it_is(corner, monkeypatch):
     monkeypatch.setenv("SIGNOFF_NETLIST", str(flat))
     monkeypatch.setenv("VARTWA_RC_VIEW", "1")
     assert bench.core_netlist(corner, "typ") == flat
+
+
+# ---------------------------------------------------------------- supply rejection
+SUPPLY_FREQ = np.logspace(7, math.log10(20e9), 166)
+PEAK_HZ     = SUPPLY_FREQ[64]      # 190.5 MHz
+
+
+def band_pass_db(freq, gain, centre, quality):
+    """A second-order band-pass of the given peak gain, in dB."""
+    ratio = freq / centre
+    return 20 * np.log10(gain / np.abs(1 + 1j * quality * (ratio - 1 / ratio)))
+
+
+def test_supply_figures_of_a_band_pass():
+    gain_db = band_pass_db(SUPPLY_FREQ, 0.75, PEAK_HZ, 0.8)
+    figures = bench.supply_figures(SUPPLY_FREQ, gain_db)
+    assert figures["vcc_rfout_max_db"] == pytest.approx(20 * math.log10(0.75), abs=1e-9)
+    assert figures["vcc_rfout_max_ghz"] == pytest.approx(PEAK_HZ / 1e9, rel=1e-12)
+    in_band = band_pass_db(np.array([SUPPLY_FREQ[100]]), 0.75, PEAK_HZ, 0.8)[0]
+    assert figures["vcc_rfout_band_max_db"] == pytest.approx(in_band, abs=1e-9)
+    for name, frequency in bench.SUPPLY_SPOTS.items():
+        wanted = band_pass_db(np.array([frequency]), 0.75, PEAK_HZ, 0.8)[0]
+        assert figures[f"vcc_rfout_{name}_db"] == pytest.approx(wanted, abs=0.02)
+
+
+def test_supply_figures_of_a_first_order_high_pass_peak_at_the_top():
+    corner_hz = 150e6
+    ratio = 1j * SUPPLY_FREQ / corner_hz
+    figures = bench.supply_figures(SUPPLY_FREQ, 20 * np.log10(np.abs(ratio / (1 + ratio))))
+    assert figures["vcc_rfout_max_db"] == pytest.approx(-10 * math.log10(1 + (corner_hz / 20e9) ** 2), abs=1e-9)
+    assert figures["vcc_rfout_max_ghz"] == pytest.approx(20.0, rel=1e-9)
+    assert figures["vcc_rfout_100mhz_db"] == pytest.approx(-10 * math.log10(1 + 1.5 ** 2), abs=0.02)
+
+
+@pytest.mark.parametrize("low_first", [True, False])
+def test_supply_figures_pick_the_higher_of_two_peaks(low_first):
+    first, second = (-6.0, -2.0) if low_first else (-2.0, -6.0)
+    gain_db = np.maximum(band_pass_db(SUPPLY_FREQ, 10 ** (first / 20), PEAK_HZ, 3.0),
+                         band_pass_db(SUPPLY_FREQ, 10 ** (second / 20), SUPPLY_FREQ[130], 3.0))
+    figures = bench.supply_figures(SUPPLY_FREQ, gain_db)
+    assert figures["vcc_rfout_max_db"] == pytest.approx(-2.0, abs=1e-9)
+    where = SUPPLY_FREQ[130] if low_first else PEAK_HZ
+    assert figures["vcc_rfout_max_ghz"] == pytest.approx(where / 1e9, rel=1e-12)
+    assert figures["vcc_rfout_band_max_db"] == pytest.approx(-2.0 if low_first else -6.0, abs=1e-9)
+
+
+@pytest.mark.parametrize("garble", ["nan", "short", "narrow", "text"])
+def test_supply_figures_of_a_garbled_curve_fail(garble):
+    freq, gain_db = SUPPLY_FREQ.copy(), band_pass_db(SUPPLY_FREQ, 0.75, PEAK_HZ, 0.8)
+    if garble == "nan":
+        gain_db[40] = math.nan
+    elif garble == "short":
+        gain_db = gain_db[:-1]
+    elif garble == "narrow":
+        freq, gain_db = freq[:-2], gain_db[:-2]
+    else:
+        gain_db = gain_db.astype(str)
+    with pytest.raises(MeasureError):
+        bench.supply_figures(freq, gain_db)
+
+
+# Below the choke's resonance the collector line follows VCC, and RFOUT sees it
+# through the 22 pF output DC block into 50 ohm.
+def test_psrr_bench_on_the_schematic(environment, capsys):
+    assert bench.main(["psrr"]) == 0
+    figures = {name: float(value) for name, value in re.findall(r"(\w+) = (\S+)", capsys.readouterr().out)}
+    table = read_table(environment / "psrr.csv", ["frequency_hz", "gain_db"])
+    freq, gain_db = table["frequency_hz"], table["gain_db"]
+    assert freq[0] == pytest.approx(10e6) and freq[-1] == pytest.approx(20e9) and freq.size == 166
+
+    block = 2 * math.pi * freq[0] * 50 * 22.02e-12
+    assert gain_db[0] == pytest.approx(20 * math.log10(block / math.hypot(1, block)), abs=0.3)
+    assert 0.15 < figures["vcc_rfout_max_ghz"] < 0.25
+    assert figures["vcc_rfout_max_db"] == pytest.approx(gain_db.max(), abs=1e-4)
+    assert figures["vcc_rfout_1ghz_db"] < figures["vcc_rfout_max_db"] - 6
+
+
+def test_psrr_bench_on_a_garbled_netlist_exits_non_zero(environment, monkeypatch, capsys):
+    garbled = environment / "garbled.spice"
+    garbled.write_text(".subckt vartwa_cell B C VCAS VSS\nXQ1 MID B E VSS npn13G2_typo Nx=8\n.ends\n")
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(garbled))
+    assert bench.main(["psrr"]) == 1
+    assert "Error" in capsys.readouterr().err

@@ -9,7 +9,7 @@ import pytest
 
 from vartwa.measure import (
     MeasureError, band_max, band_mean, band_min, compression_point, db, dbm_from_amplitude,
-    group_delay, group_delay_spread, lower_corner, mu, mu_min, noise_figure_db, ripple,
+    group_delay, group_delay_spread, lower_corner, mu, mu_min, noise_figure_db, ripple, spot,
     tone_amplitude, transducer_gain_db,
 )
 
@@ -110,6 +110,40 @@ def test_band_rejects_garbled_vectors():
         for function in (band_min, band_max, ripple):
             with pytest.raises(MeasureError):
                 function(freq, curve, 1 * GHZ, 20 * GHZ)
+
+
+# Ten points a decade from 10 MHz to 10 GHz.
+LOG_FREQ = np.logspace(7, 10, 31)
+
+
+def test_spot_on_a_point_and_between_points():
+    values = 20.0 * np.log10(LOG_FREQ / 1e9)
+    assert spot(LOG_FREQ, values, 1e9) == pytest.approx(0.0, abs=1e-9)
+    assert spot(LOG_FREQ, values, 150e6) == pytest.approx(20.0 * math.log10(0.15), abs=1e-9)
+    assert spot(LOG_FREQ, -values, 3e9) == pytest.approx(-20.0 * math.log10(3.0), abs=1e-9)
+
+
+def test_spot_at_the_sweep_ends():
+    values = np.arange(31.0)
+    assert spot(LOG_FREQ, values, 10e6) == 0.0
+    assert spot(LOG_FREQ, values, 10e9 * (1 + 1e-10)) == 30.0
+
+
+@pytest.mark.parametrize("frequency", [9e6, 11e9, 0.0, -1e9, math.nan, "1e9", None])
+def test_spot_outside_the_sweep_fails(frequency):
+    with pytest.raises(MeasureError):
+        spot(LOG_FREQ, np.arange(31.0), frequency)
+
+
+def test_spot_of_garbled_vectors_fails():
+    with_nan = np.arange(31.0)
+    with_nan[4] = math.nan
+    from_zero = LOG_FREQ.copy()
+    from_zero[0] = 0.0
+    for freq, values in [(LOG_FREQ, with_nan), (LOG_FREQ, np.arange(30.0)), (LOG_FREQ[::-1], np.arange(31.0)),
+                         (from_zero, np.arange(31.0)), (LOG_FREQ, None)]:
+        with pytest.raises(MeasureError):
+            spot(freq, values, 1e9)
 
 
 def test_ripple():

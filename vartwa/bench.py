@@ -60,6 +60,11 @@ P1DB_PERIODS = 4            # periods in the record
 # 1-dB point can be, since each point costs its full settling time.
 P1DB_POWERS = np.concatenate([[-25.0], np.arange(-12.5, 10.01, 2.5)])
 
+# ---------------------------------------------------------------- supply rejection
+SUPPLY_BAND   = (10e6, 20e9)
+SUPPLY_POINTS = 50          # a decade
+SUPPLY_SPOTS  = {"100mhz": 100e6, "1ghz": 1e9, "10ghz": 10e9}
+
 # ---------------------------------------------------------------- typical curves only
 LOW_BAND   = (10e6, 1e9)
 LOW_POINTS = 50             # a decade
@@ -351,6 +356,32 @@ def run_noise():
     bench.reread()
 
 
+# ---------------------------------------------------------------- psrr
+def supply_figures(freq, gain_db):
+    """Largest VCC-to-RFOUT gain over the sweep's band with its frequency, the largest over the
+    amplifier's band, and the gain at the spot frequencies."""
+    largest, where = measure.band_max(freq, gain_db, *SUPPLY_BAND)
+    figures = {"vcc_rfout_max_db": largest, "vcc_rfout_max_ghz": where / 1e9,
+               "vcc_rfout_band_max_db": measure.band_max(freq, gain_db, *BAND)[0]}
+    for name, frequency in SUPPLY_SPOTS.items():
+        figures[f"vcc_rfout_{name}_db"] = measure.spot(freq, gain_db, frequency)
+    return figures
+
+
+# The AC source rides on VCC's DC value. alter changes only the DC value, so
+# the source survives the trim and the move to the corner.
+def run_psrr():
+    bench = Bench(f"RSRC rfin 0 {SOURCE_OHM}\nRLOAD rfout 0 {SOURCE_OHM}", extra="ac 1")
+    bench.trim()
+    bench.save("v(rfout)", "v(vcc)")
+    bench.session.command(f"ac dec {SUPPLY_POINTS} {SUPPLY_BAND[0]} {SUPPLY_BAND[1]}")
+    freq = np.real(bench.session.vector("frequency"))
+    gain_db = measure.db(bench.session.vector("v(rfout)") / bench.session.vector("v(vcc)"))
+    tables.write_table(bench.folder / "psrr.csv", ["frequency_hz", "gain_db"], [freq, gain_db])
+    report(**supply_figures(freq, gain_db))
+    bench.reread()
+
+
 # ---------------------------------------------------------------- tran
 def emf(dbm):
     """Open-circuit amplitude of a 50 ohm source whose available power is dbm."""
@@ -608,7 +639,8 @@ def run_model():
     bench.reread()
 
 
-BENCHES = {"model": run_model, "sp": run_sp, "noise": run_noise, "tran": run_tran, "dc": run_dc, "p1db": run_p1db}
+BENCHES = {"model": run_model, "sp": run_sp, "noise": run_noise, "tran": run_tran, "dc": run_dc, "p1db": run_p1db,
+           "psrr": run_psrr}
 
 
 def main(argv=None):

@@ -106,6 +106,21 @@ def band_max(freq, values, f_lo, f_hi):
     return _extreme(np.argmax, freq, _array(values, "values", vector=True), f_lo, f_hi)
 
 
+def spot(freq, values, frequency):
+    """A response at one frequency, interpolated linearly against the logarithm of frequency.
+
+    The frequency must lie inside the sweep.
+    """
+    values    = _array(values, "values", vector=True)
+    freq      = _axis(freq, "frequency", values)
+    frequency = _scalar(frequency, "frequency", positive=True)
+    if freq[0] <= 0.0:
+        raise MeasureError(f"frequency: {freq[0]:g} Hz, the sweep must start above 0 Hz")
+    if not freq[0] * (1.0 - BAND_RTOL) <= frequency <= freq[-1] * (1.0 + BAND_RTOL):
+        raise MeasureError(f"{frequency:g} Hz lies outside the data {freq[0]:g}..{freq[-1]:g} Hz")
+    return float(np.interp(math.log(frequency), np.log(freq), values))
+
+
 def ripple(freq, values_db, f_lo, f_hi):
     _, values = _in_band(freq, f_lo, f_hi, _array(values_db, "values_db", vector=True))
     return float(values.max() - values.min()) / 2.0
