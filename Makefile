@@ -10,7 +10,7 @@ BENCH    ?= sp
 CORNER   ?= typ
 JOBS     ?= 2
 
-.PHONY: all netlists layout spirals pictures test signoff sim sizing skin crossings curves touchstone yield results pins clean
+.PHONY: all netlists layout spirals pictures test signoff sim sizing skin crossings curves psrr touchstone yield results pins clean
 
 all: netlists
 
@@ -110,6 +110,11 @@ curves: netlists layout
 	rm -rf build/curves
 	-VARTWA_CURVES=1 signoff sim signoff/vartwa.toml sp noise p1db --corner typ,slow,fast --samples 0 -j $(JOBS) --out build/curves
 	python3 -m vartwa.curves build/curves doc/curves
+
+psrr: netlists layout
+	rm -rf build/psrr
+	-signoff sim signoff/vartwa.toml psrr --corner typ,slow,fast --samples 0 -j $(JOBS) --out build/psrr
+	python3 -m vartwa.supply build/psrr doc/curves/supply_rejection.png
 
 touchstone: netlists layout
 	rm -rf build/touchstone

@@ -133,10 +133,10 @@ def band_table(rows):
 # Pictures
 # ------------------------------------------------------------------------------
 
-def new_figure(title, bench, rows=1, height=HEIGHT):
+def new_figure(title, bench, rows=1, height=HEIGHT, target="curves"):
     figure, axes = plt.subplots(rows, 1, figsize=(WIDTH, height), sharex=True, squeeze=False)
     figure.suptitle(title, fontsize=11)
-    figure.text(0.01, 0.01, f"{SOURCE}.\nMade by make curves from signoff sim signoff/vartwa.toml {bench}, "
+    figure.text(0.01, 0.01, f"{SOURCE}.\nMade by make {target} from signoff sim signoff/vartwa.toml {bench}, "
                 "corners typ, slow and fast.", fontsize=6.5, color="0.3", va="bottom")
     for axis in axes[:, 0]:
         axis.grid(True, color="0.85", linewidth=0.6)

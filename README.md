@@ -81,6 +81,8 @@ The command benches take `VARTWA_CELL_DTEMP`, in kelvin, which raises the gain c
 
 The model (`vartwa/model.py`) gives S21, S11, S22 and the noise figure from the gain expression, with its parameters from block simulations of the extracted core that the model bench (`python3 -m vartwa.bench model`, the bench `model` of `signoff/vartwa.toml`) makes in the same run as the whole macro. `make yield` runs the large yield study on the model: the model bench at the slow corner for every trim code and on 100 mismatch samples (with `VARTWA_RECORD=1`, which keeps each run's block simulations in `record.npz`), then 10000 draws through the trim procedure with `python3 -m vartwa.yield_study`, which prints the yield and the S21 distribution and redraws `doc/curves/yield.png`.
 
+`make psrr` runs the psrr bench at the three corners, which drives VCC with an AC source of 1 V after trim, with 50 ohm on RFIN and RFOUT, and sweeps from 10 MHz to 20 GHz. It prints the largest gain from VCC to RFOUT with its frequency, the largest from 1 to 20 GHz and the gain at 0.1, 1 and 10 GHz, keeps them in `build/psrr/figures.txt`, and redraws `doc/curves/supply_rejection.png` with `python3 -m vartwa.supply`.
+
 `make touchstone` runs the sp bench at the three corners and writes `build/touchstone/vartwa_typ.s2p`, `vartwa_slow.s2p` and `vartwa_fast.s2p` (Touchstone 1, 0.1 to 60 GHz, 50 ohm, trimmed, on the extracted core) with `python3 -m vartwa.touchstone`.
 
 ## Trim
