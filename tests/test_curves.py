@@ -3,11 +3,12 @@
 # ------------------------------------------------------------------------------
 
 import math
+from pathlib import Path
 
 import numpy as np
 import pytest
 
-from vartwa import curves
+from vartwa import curves, measure
 from vartwa.tables import write_table
 from vartwa.touchstone import write_sparams
 from vartwa.trim import HEADER as TRIM_HEADER
@@ -17,6 +18,11 @@ SWEEP  = np.linspace(0.1, 60.0, 600) * GHZ
 LOW    = np.logspace(7, 9, 101)
 CORNER = {"typ": 40e6, "slow": 25e6, "fast": 60e6}
 SPREAD = {"typ": 10e-12, "slow": -16e-12, "fast": 4e-12}
+CASES  = Path(__file__).parent / "cases/curves"
+
+
+def delay_at(corner, hz):
+    return 50e-12 + SPREAD[corner] / (19 * GHZ) * hz
 
 
 def sparams(freq, s21):
@@ -50,7 +56,7 @@ def make_runs(folder):
         p_in = np.arange(-25.0, 0.1, 2.5)
         p_out = p_in + 13 - 0.05 * (p_in + 25) ** 1.5
         write_table(p1db / "compression.csv", ["input_dbm", "output_dbm", "gain_db"], [p_in, p_out, p_out - p_in])
-        (p1db / "command.log").write_text("op1db_dbm = 6.9\n")
+        (p1db / "command.log").write_text("op1db_dbm = 6.9\nip1db_dbm = -5.1\n")
 
 
 def test_corners_come_from_the_included_limits():
@@ -63,10 +69,44 @@ def test_corners_come_from_the_included_limits():
 @pytest.mark.parametrize("corner", curves.CORNERS)
 def test_band_figures_of_known_runs(tmp_path, corner):
     make_runs(tmp_path)
-    mean, edge, spread = curves.band_figures(curves.Run(tmp_path, corner))
+    mean, edge, spread, least, greatest, edge_delay = curves.band_figures(curves.Run(tmp_path, corner))
     assert mean == pytest.approx(20 * math.log10(4), abs=1e-9)
     assert edge == pytest.approx(CORNER[corner] / math.sqrt(10 ** 0.3 - 1), rel=1e-3)
     assert spread == pytest.approx(abs(SPREAD[corner]), rel=1e-6)
+    ends = sorted([delay_at(corner, 3 * GHZ), delay_at(corner, 20 * GHZ)])
+    assert (least, greatest) == pytest.approx(ends, rel=1e-6)
+    assert edge_delay == pytest.approx(delay_at(corner, 1 * GHZ), rel=1e-6)
+
+
+@pytest.mark.parametrize("slope", [0.5e-12 / GHZ, -0.5e-12 / GHZ])
+def test_delay_range_of_a_sloped_delay(slope):
+    # 40 ps at 0 Hz, so 41.5 and 50 ps at 3 and 20 GHz, or 38.5 and 30 ps falling
+    phase = 2 * np.pi * (40e-12 * SWEEP + slope / 2 * SWEEP ** 2)
+    least, greatest = curves.delay_range(SWEEP, np.exp(-1j * phase), 3 * GHZ, 20 * GHZ)
+    ends = sorted([40e-12 + slope * 3 * GHZ, 40e-12 + slope * 20 * GHZ])
+    assert (least, greatest) == pytest.approx(ends, rel=1e-9)
+
+
+def test_delay_range_refuses_a_short_or_broken_sweep():
+    s21 = np.exp(-2j * np.pi * 40e-12 * SWEEP)
+    with pytest.raises(measure.MeasureError, match="does not cover"):
+        curves.delay_range(SWEEP[:100], s21[:100], 3 * GHZ, 20 * GHZ)
+    s21[300] = np.nan
+    with pytest.raises(measure.MeasureError):
+        curves.delay_range(SWEEP, s21, 3 * GHZ, 20 * GHZ)
+
+
+def test_limits_come_from_the_configuration():
+    assert curves.read_limits() == {"s21": 9.0, "s21_target": 10.5, "s11": -8.0, "s22": -8.0, "mu": 1.0,
+                                    "noise_figure": 7.0, "p1db": -5.0}
+
+
+def test_missing_or_garbled_limit_fails():
+    # the limits file alone lacks the design target, which the configuration adds
+    with pytest.raises(curves.RunError, match="no row s21_target"):
+        curves.read_limits(curves.ROOT / "signoff/vartwa.limits.toml")
+    with pytest.raises(curves.RunError, match="row s21_target has no number min"):
+        curves.read_limits(CASES / "garbled_limit.toml")
 
 
 def test_plots_and_band_table(tmp_path, capsys):
@@ -79,13 +119,21 @@ def test_plots_and_band_table(tmp_path, capsys):
 
     rows = {line.split()[0]: line.split()[1:] for line in (tmp_path / "runs/figures.txt").read_text().split("\n")
             if line.split() and line.split()[0] in curves.CORNERS}
-    assert rows["slow"] == ["12.041", f"{25 / math.sqrt(10 ** 0.3 - 1):.2f}", "16.00"]
+    assert rows["slow"] == ["12.041", f"{25 / math.sqrt(10 ** 0.3 - 1):.2f}", "16.00", "33.16", "47.47", "49.16"]
     assert rows["fast"][2] == "4.00"
-    assert "lower_corner_mhz" in capsys.readouterr().out
+    assert "between 52 and 61 ps (typ), 33 and 47 ps (slow) and 51 and 54 ps (fast)" in capsys.readouterr().out
+
+
+def test_plots_without_a_limit_fail(tmp_path, capsys):
+    make_runs(tmp_path / "runs")
+    config = curves.ROOT / "signoff/vartwa.limits.toml"
+    assert curves.main([str(tmp_path / "runs"), str(tmp_path / "png"), "--config", str(config)]) == 2
+    assert "no row s21_target" in capsys.readouterr().err
 
 
 @pytest.mark.parametrize("remove", ["spec/noise/slow/noise.csv", "spec/sp/fast/sparams_low.csv",
-                                    "spec/p1db/typ/command.log", "spec/sp/typ/trim.csv"])
+                                    "spec/p1db/typ/command.log", "spec/sp/typ/trim.csv",
+                                    "spec/sp/slow/sparams.csv"])
 def test_missing_table_fails(tmp_path, capsys, remove):
     make_runs(tmp_path / "runs")
     (tmp_path / "runs" / remove).unlink()

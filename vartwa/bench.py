@@ -57,8 +57,10 @@ P1DB_SETTLE  = 120          # periods before the record
 P1DB_PERIODS = 4            # periods in the record
 
 # The first point gives the small-signal gain; the sweep then starts where the
-# 1-dB point can be, since each point costs its full settling time.
-P1DB_POWERS = np.concatenate([[-25.0], np.arange(-12.5, 10.01, 2.5)])
+# 1-dB point can be, since each point costs its full settling time. A corner's
+# sweep ends at its first point P1DB_STOP_DB under that gain.
+P1DB_POWERS  = np.concatenate([[-25.0], np.arange(-12.5, 10.01, 2.5)])
+P1DB_STOP_DB = 1.5
 
 # ---------------------------------------------------------------- typical curves only
 LOW_BAND   = (10e6, 1e9)
@@ -390,7 +392,7 @@ def run_p1db():
         out = tone_gain(bench, P1DB_HZ, emf(dbm), periods=P1DB_PERIODS, settle=P1DB_SETTLE)
         outputs.append(measure.dbm_from_amplitude(out))
         gains = np.array(outputs) - np.array(powers)
-        if gains[0] - gains[-1] > 1.5:
+        if gains[0] - gains[-1] > P1DB_STOP_DB:
             break
     tables.write_table(bench.folder / "compression.csv", ["input_dbm", "output_dbm", "gain_db"],
                        [np.array(powers), np.array(outputs), np.array(outputs) - np.array(powers)])
