@@ -98,7 +98,7 @@ def test_delay_range_refuses_a_short_or_broken_sweep():
 
 def test_limits_come_from_the_configuration():
     assert curves.read_limits() == {"s21": 9.0, "s21_target": 10.5, "s11": -8.0, "s22": -8.0, "mu": 1.0,
-                                    "noise_figure": 7.0, "p1db": -5.0}
+                                    "noise_figure": 7.0, "p1db": -5.0, "psrr_target": -10.0}
 
 
 def test_missing_or_garbled_limit_fails():

@@ -36,7 +36,7 @@ DELAY_BAND  = (3e9, 20e9)
 # ---------------------------------------------------------------- limits
 # Row of the limits and the bound drawn from it.
 LIMIT_ROWS = {"s21": "min", "s21_target": "min", "s11": "max", "s22": "max", "mu": "min",
-              "noise_figure": "max", "p1db": "min"}
+              "noise_figure": "max", "p1db": "min", "psrr_target": "max"}
 LIMIT_STYLE  = {"color": "black", "linewidth": 1.4, "linestyle": "--"}
 TARGET_STYLE = {"color": "0.55", "linewidth": 1.0, "linestyle": (0, (4, 3))}
 

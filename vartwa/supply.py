@@ -7,9 +7,10 @@ import sys
 from pathlib import Path
 
 from . import measure
-from .bench import SUPPLY_BAND, supply_figures
+from .bench import BAND, SUPPLY_BAND, supply_figures
 from .crossings import RunError, aligned, run_folder
-from .curves import COLOURS, CORNERS, corner_settings, label, new_figure, save
+from .curves import (COLOURS, CORNERS, TARGET_STYLE, bound_text, corner_settings, draw_limit, label, new_figure,
+                     read_limits, save)
 from .tables import TableError, read_table
 
 HEADER = ["frequency_hz", "gain_db"]
@@ -33,8 +34,9 @@ def figure_table(rows):
     return text + "\n\n" + "\n".join(notes) + "\n"
 
 
-def plot(curves, settings, rows, path):
+def plot(curves, settings, rows, target, path):
     figure, (axis,) = new_figure("VCC to RFOUT gain from 10 MHz to 20 GHz", "psrr", target="psrr")
+    draw_limit(axis, target, f"design target, {bound_text(target, 'max', 'dB')}", BAND, TARGET_STYLE)
     for corner, (freq, gain) in curves.items():
         largest, where = rows[corner]["vcc_rfout_max_db"], rows[corner]["vcc_rfout_max_ghz"]
         axis.semilogx(freq / 1e9, gain, color=COLOURS[corner], linewidth=1.2,
@@ -64,7 +66,7 @@ def main(argv=None):
         text = figure_table(rows)
         (args.runs / "figures.txt").write_text(text)
         args.png.parent.mkdir(parents=True, exist_ok=True)
-        written = plot(curves, settings, rows, args.png)
+        written = plot(curves, settings, rows, read_limits()["psrr_target"], args.png)
     except (RunError, TableError, measure.MeasureError, OSError) as exc:
         print(f"supply: {exc}", file=sys.stderr)
         return 2
