@@ -10,7 +10,7 @@ BENCH    ?= sp
 CORNER   ?= typ
 JOBS     ?= 2
 
-.PHONY: all netlists layout spirals pictures test signoff signoff-all sim sizing skin tolerance crossings curves psrr touchstone yield results pins clean
+.PHONY: all netlists layout spirals pictures test signoff signoff-all sim sizing skin tolerance crossings curves psrr ratings touchstone yield results pins clean
 
 all: netlists
 
@@ -133,6 +133,13 @@ psrr: netlists layout
 	-signoff sim signoff/vartwa.toml psrr --corner typ,slow,fast --samples 0 -j $(JOBS) --out build/psrr
 	python3 -m vartwa.supply build/psrr doc/curves/supply_rejection.png
 
+# The absolute maximum ratings applied together at the three corners; the
+# stress table of the datasheet is written from these runs.
+ratings: netlists layout
+	rm -rf build/ratings
+	-signoff sim signoff/vartwa.toml stress --corner typ,slow,fast --samples 0 -j $(JOBS) --out build/ratings
+	python3 doc/bench_tables.py stress build/ratings doc/datasheet.rst
+
 touchstone: netlists layout
 	rm -rf build/touchstone
 	-signoff sim signoff/vartwa.toml sp --corner typ,slow,fast --samples 0 -j $(JOBS) --out build/touchstone/runs
@@ -158,6 +165,8 @@ results:
 	@test -s $(RUN)/spec/table.md || { echo "make results: no finished sign-off in $(RUN); run make signoff first" >&2; exit 1; }
 	python3 doc/results_table.py --config signoff/vartwa.toml $(RUN)/spec/table.md README.md doc/datasheet.rst
 	python3 doc/model_table.py $(RUN) doc/datasheet.rst
+	for table in parts supply psrr powerup; do python3 doc/bench_tables.py $$table $(RUN) doc/datasheet.rst || exit 1; done
+	python3 doc/pending_table.py signoff/pending doc/datasheet.rst
 
 pins: build/layout/vartwa_core.mag
 	python3 doc/pin_table.py build/layout/vartwa_core.mag doc/datasheet.rst

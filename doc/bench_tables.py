@@ -51,9 +51,18 @@ TABLES = {
         ("Power, quiescent (mW)",     "quiet_power_mw",    1),
         ("V_CE, RF peak (V)",         "rf_vce_peak_v",     3),
         ("V_CB, RF peak (V)",         "rf_vcb_peak_v",     3),
+        ("V_BE, RF peak (V)",         "rf_vbe_peak_v",     3),
         ("V_EB, RF peak (V)",         "rf_veb_peak_v",     3),
         ("V_CE at high IREF (V)",     "iref_vce_max_v",    3),
         ("Power at high IREF (mW)",   "iref_power_mw",     1),
+    )),
+    "psrr": Table("psrr", (
+        ("Largest gain, 10 MHz to 20 GHz (dB)", "vcc_rfout_max_db",      2),
+        ("At (MHz)",                            "vcc_rfout_max_ghz",     0, 1e3),
+        ("Largest gain, 1 to 20 GHz (dB)",      "vcc_rfout_band_max_db", 2),
+        ("100 MHz (dB)",                        "vcc_rfout_100mhz_db",   2),
+        ("1 GHz (dB)",                          "vcc_rfout_1ghz_db",     2),
+        ("10 GHz (dB)",                         "vcc_rfout_10ghz_db",    2),
     )),
     "powerup": Table("dc", (
         ("Largest V_CE of any HBT, VCC at 0 V, IREP at 2.5 V (uV)", "unpowered_vce_max_v", 2, 1e6),
@@ -103,8 +112,13 @@ def points(run, bench):
     missing = sorted({corner for corner in CORNERS} - {corner for corner, _ in found})
     if missing:
         raise TableError(f"{run}: the {bench} bench has no run at {', '.join(missing)}")
-    return sorted(found, key=lambda item: (CORNERS.index(item[0]), item[1].get("vdd_v", 0.0),
-                                           item[1].get("temp_c", 0.0)))
+    # a corner's own run and a range end at the same supply and temperature are one point
+    unique = {}
+    for corner, values in found:
+        key = (corner, values.get("vdd_v"), values.get("temp_c")) if "vdd_v" in values else (corner, len(unique))
+        unique.setdefault(key, (corner, values))
+    return sorted(unique.values(), key=lambda item: (CORNERS.index(item[0]), item[1].get("vdd_v", 0.0),
+                                                     item[1].get("temp_c", 0.0)))
 
 
 def where(corner, values):

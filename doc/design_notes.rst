@@ -488,6 +488,33 @@ clearance in the plane does not reach the core's band. The band now stops 2 um b
 pad, and the resistor's ground comes down to it on a Metal3 strip beside the stack
 (``signoff run signoff/vartwa_core.toml --only drc,lvs``: match, zero DRC errors).
 
+4.26 Trim target in the wrong unit
+---------------------------------
+
+``python3 -m vartwa.trim READINGS.csv 1.667``, with the target in mA instead of A, picked
+code 15, set the range flag and exited with status 0, so a tester script that reads only
+the status would have programmed a range end. The procedure checked only that each
+current was finite and positive. It now refuses a target or reading outside 0.1 to 10 mA
+with status 2 and no code, and a pick flagged out of range exits with status 3 after
+printing the code (tests/test_trim.py, with a target and a readings file in mA).
+
+4.27 IREF headroom taken at the cold end only
+---------------------------------------------
+
+The row iref_headroom named -40 C alone, while the IREF pin's voltage is highest at 85 C,
+where the headroom at 2.25 V is 0.93 to 0.99 V against 0.97 to 1.04 V at -40 C over the
+three corners (last ``signoff run``, extracted layout). The row now takes both
+temperature ends at 2.25 V, and its worst is 0.929 V at slow and 85 C.
+
+4.28 Hand-copied figures in the datasheet
+-----------------------------------------
+
+The datasheet's power-up table gave a ramp V_CE of 1.363 V, copied from a run on the
+design before the re-centring, while the row ramp_vce of the current run gives 1.350 V.
+Every datasheet table that comes from a bench run is now written by a script from that
+run's logs (``doc/bench_tables.py``, with the results, model and pin tables as before),
+and ``make results`` writes them all from one sign-off run.
+
 5. Layout
 =========
 
@@ -1690,3 +1717,76 @@ The cells' total current is the one lever left, with 8 mW of power headroom at t
 and a first try (two of the IREF diode's 22 units made dummies) shorted IREF to VSS in
 the layout and was not pursued. The rows stay met with the specified inductor model, and
 the skin-form case and the missed targets stand in signoff/pending with these figures.
+
+12. Supply rejection
+====================
+
+The gain from VCC to RFOUT peaks at -2.35 dB at 191 MHz (typ), -2.49 dB at 182 MHz (slow)
+and -2.21 dB at 200 MHz (fast), where the 15 nH choke resonates with the collector
+termination's 22 pF and the output DC block (psrr bench, ``make psrr``, extracted
+layout). The two supply paths were separated on a copy of the macro's netlist, with a
+0 V source in series with the choke's feed and another in series with RVCC. Each was
+driven in turn with VCC's own AC source off, and the two transfers add to the whole one
+within 1e-15. At the peak the choke path gives -2.15, -2.33 and -1.94 dB and the bias
+path -34.7, -37.0 and -31.9 dB, at 167 to 171 degrees from it, so the bias path takes
+0.16 to 0.27 dB off the peak. The choke path leads at every frequency by 14.5 dB or more
+(fast, 5.5 GHz). In the bias side VCAS follows VCC at -5.5 dB at 10 MHz through its
+divider, and VBB at -8 dB at 10 GHz through the mirror's capacitance, but RS and CB hold
+GT 54 dB or more under VCC from 1 GHz up.
+
+Decoupling was tried on further copies at the typical corner, with a supply path of
+1 nH and 0.2 ohm, the least damped of the three paths tried (0.5 nH and 0.2 ohm, 1 nH and
+0.2 ohm, 1 nH and 0.5 ohm). The MIM capacitors were taken as ideal at 1.5 fF/um², and
+their areas are given against the core's 0.24 mm². The largest gain was as follows:
+
+- ideal source, -2.35 dB at 191 MHz, and the supply path alone, -2.40 dB at 182 MHz
+- 20, 50, 100 and 300 pF at the VCC pin (5.5 % to 83 % of the core), +9.96, +11.18,
+  +11.09 and +11.88 dB at 1150, 725, 526 and 289 MHz
+- 1 nF and 3 nF at the VCC pin (2.8 and 8.3 times the core), +9.95 and +3.60 dB at 159
+  and 91 MHz
+- 50 pF and 300 pF with 1 ohm in series at the VCC pin, -0.41 and +1.35 dB at 693 and
+  229 MHz
+- 50 pF on the bias side's supply only, +8.68 dB at 725 MHz
+- 2.5 ohm in the choke's feed with 50 pF, 300 pF or 1 nF after it, -2.75, -3.88 and
+  -10.17 dB
+- 7.5 ohm in the choke's feed with 100 pF or 300 pF after it, -5.76 and -10.29 dB
+
+A capacitor at the pin resonates with the supply path and makes the peak worse, and one
+on the bias side's supply acts the same, because that bus lies 0.06 to 0.23 ohm from the
+pin. A series resistor in the choke's feed drops the choke's 20.4 mA, and the 0.20 V left
+over the rf_headroom limit bounds it to a few ohm. With 2.5 ohm (51 mV) the filter needs
+1 nF for -10 dB, and with 7.5 ohm (153 mV) 300 pF, 0.67 and 0.20 mm² of MIM against the
+core's 0.24 mm², and either would move the low-end gain tilt that the terminations were
+balanced for (section 4.2). At slow, the supply path with 100 pF at the pin gives
++11.33 dB and the path alone -2.54 dB, and mu and the least S21 move by less than
+0.004 dB with the path in place. No decoupling was added, and the supply rejection below
+1 GHz is left to the chip's VCC network (datasheet, section 8.3). The design target
+psrr_target holds the gain at -10 dB or less from 1 to 20 GHz, where the macro itself sets
+it. A target over the whole sweep is not set, because the choke and the DC blocks that
+set the peak also set the lower band edge.
+
+13. Ratings and external-part tolerance
+=======================================
+
+The absolute maximum ratings (datasheet, section 3) take the kit's model cards for their
+device limits: npn13G2 at 1.6 V V_CE, 1.6 V V_BE and 5.1 V V_BC, and the hv MOS devices
+at 3.0 V between any two of gate, source and drain. The stress bench (``make ratings``)
+applies VCC of 3.0 V, then 10 dBm at 5 GHz into RFIN for 124 periods, then 150 uA into
+IREF, after trim at each corner, and prints the largest junction voltages over every HBT.
+The quiescent V_CE stays at 1.44 to 1.46 V at 3.0 V, and 1.42 to 1.48 V with 150 uA into
+IREF, where the cells run at 5.3 to 5.9 mA and the macro takes 104 to 116 mW. Under the RF
+input the peak V_CE reaches 3.0 to 3.8 V, above the model card's static 1.6 V, while the
+peak V_CB stays at 2.3 to 3.3 V against 5.1 V and the peak V_BE at 1.03 to 1.09 V. The
+transient at 10 dBm takes 6 to 12 minutes a corner, against about a minute for a point of
+the compression sweep, so the bench runs outside the sign-off, and it has no row.
+
+The external sections' tolerance was found with ``make tolerance``, which runs the sp
+bench at the three corners with every section's inductance scaled by
+``VARTWA_LINE_SCALE`` (0.95 and 1.05) on a copy of the macro and prints the figures of
+both beside the nominal run, on the extracted layout. With the sections 5 % short the
+least S21 at slow falls from 9.51 to 9.36 dB and the flatness at slow rises from 1.355 to
+1.426 dB. With them 5 % long S22 at fast rises from -9.02 to -8.59 dB and S11 at fast
+from -9.81 to -9.65 dB. mu stays at 1.017 to 1.021 at every corner on codes 0, 15 and the
+trimmed code. Every binding row of the sp bench holds at both ends, so the datasheet
+gives the chip a tolerance of 5 % on each section. The scaling moves all sections
+together, and sections that err in different directions are not covered by this run.

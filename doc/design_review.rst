@@ -213,8 +213,9 @@ the extracted core (``signoff run signoff/vartwa.toml``) unless a row says other
 The drawn and extracted macro was reviewed on its CI run, its scripts, netlists, benches,
 model and documents, and trial runs on copies of its extraction with resistance extracted
 and with inductance at the collector taps. The faults below are what the
-capacitance-only extraction left out or got wrong. The rows for the datasheet and the
-trim command (U5, U8) follow with that work.
+capacitance-only extraction left out or got wrong, with what the datasheet did not tell
+a chip team and what the trim command and the README did not tell a tester or a new
+user (U5, U8).
 
 .. list-table::
    :header-rows: 1
@@ -272,6 +273,26 @@ trim command (U5, U8) follow with that work.
        signoff/pending.
      - ``make skin`` and ``make crossings`` (no miss of a binding row at the crossings),
        the stretch rows of ``signoff run``, design notes sections 7, 8 and 11.
+   * - U5
+     - The datasheet gave the chip no table of the parts it must supply, no limit on their
+       wiring, no ground guidance, no supply rejection, no ratings and no open items;
+       supply current, IREF pin voltage, control levels, settling, tester accuracy, the
+       model's reach and the Touchstone files were missing; the plots had no limit lines
+       and the layout picture clipped its labels.
+     - medium
+     - New datasheet sections: absolute maximum ratings (3), external components with
+       their DC currents and a 5 % tolerance (7), ground, supply and supply rejection
+       with the decision to hold no decoupling in the macro (8), open items (14). Supply
+       current, power and IREF pin voltage at every corner and end, control levels and
+       settling times, the tester's accuracy, the model's reach and the Touchstone files
+       in their sections. Limit lines on every plot with a limit, and a core picture with
+       its size and a scale bar. Every table from a run is written by a script from that
+       run's logs.
+     - The psrr bench in ``signoff run`` (stretch row psrr_target) and ``make psrr``; the
+       stress bench in ``make ratings``; ``make tolerance``; the dc bench's supply and
+       section currents; ``make results`` writes the parts, supply, psrr, power-up and
+       open-item tables (tests/test_bench_tables.py, tests/test_pending_table.py);
+       design notes sections 12 and 13.
    * - U6
      - The matched row sat 65 to 80 um from the cells, and the current offset from their
        temperature difference was not estimated.
@@ -291,3 +312,18 @@ trim command (U5, U8) follow with that work.
        settles 120 periods, where twice as long moves OP1dB by 0.038 dB.
      - The core script's current table; the fault check of ``signoff run``; design notes
        section 4.21.
+   * - U8
+     - The trim command took a target in mA and exited 0 with code 15 and its range flag
+       set; the row iref_headroom skipped the hot end; the README gave no run time for
+       ``make signoff``, no word that ``make results`` needs a finished run, no command
+       for the other configurations and no word on the shared folder; the yield study's
+       trim residual was not stated.
+     - medium
+     - The command refuses a target or reading outside 0.1 to 10 mA (status 2) and exits
+       3 on a pick flagged out of range; the row takes 2.25 V at -40 and 85 C; the README
+       gives the run time, what ``make results`` needs, ``make signoff-all`` and the
+       shared folder; the yield study prints its largest residual, which the datasheet
+       quotes.
+     - tests/test_trim.py (target and readings in mA, out-of-range picks at both ends);
+       the row in ``signoff run``; the README's commands on a clean clone; ``make
+       yield``; design notes sections 4.26 and 4.27.

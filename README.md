@@ -40,7 +40,7 @@ Figures from `signoff run signoff/vartwa.toml` (signoff 1.6c, verdict PASS). Sou
 | model_s21 | Largest S21 difference between the model and the transistors from 1 to 20 GHz | at most 1 | 0.053095 | dB | fast | 0.023745 | 0.053095 | met | model |
 | p1db | Output 1-dB compression point at 5 GHz, in transient | at least -5 | 5.992 | dBm | slow | 5.992 | 7.1532 | met (stretch) | extracted layout |
 | model_yield | Model pass less transistor pass on each of the 50 samples of the row yield; the mean is the yield gap | at least -0.05, at most 0.05 | 0 |  | slow temp=85 vdd=2.25, mean of 50 samples | 0 | 0 | met (stretch) | model |
-| iref_headroom | VCC less the IREF pin voltage, at the lowest supply and the cold end | at least 0.5 | 0.97304 | V | slow temp=-40 vdd=2.25 | 0.97304 | 1.0416 | met | extracted layout |
+| iref_headroom | VCC less the IREF pin voltage, at the lowest supply and both temperature ends | at least 0.5 | 0.92942 | V | slow temp=85 vdd=2.25 | 0.92942 | 1.0416 | met | extracted layout |
 | test_shift | Change of the mean gain-cell current when TEST goes high | at most 0.5 | 0.34709 | % | slow | 0.039016 | 0.34709 | met | extracted layout |
 | rf_headroom | Least quiescent V_CE of a gain-cell HBT, at both supply and temperature ends | at least 0.75 | 0.95149 | V | fast temp=-40 vdd=2.25 | 0.95149 | 1.2171 | met | extracted layout |
 | vce_budget | Largest quiescent V_CE of any HBT with TEST low, at both supply and temperature ends | at most 1.4 | 1.3436 | V | slow temp=85 vdd=2.75 | 1.0738 | 1.3436 | met | extracted layout |
@@ -58,6 +58,7 @@ Figures from `signoff run signoff/vartwa.toml` (signoff 1.6c, verdict PASS). Sou
 | flatness_target | Design target: gain flatness, half the S21 spread from 1 to 20 GHz | at most 1 | 1.3546 | dB | slow | 0.57531 | 1.3546 | missed (stretch) | extracted layout |
 | s11_target | Design target: S11, greatest from 1 to 20 GHz | at most -10 | -9.8105 | dB | fast | -12.019 | -9.8105 | missed (stretch) | extracted layout |
 | s22_target | Design target: S22, greatest from 1 to 20 GHz | at most -10 | -9.0216 | dB | fast | -10.613 | -9.0216 | missed (stretch) | extracted layout |
+| psrr_target | Design target: gain from VCC to RFOUT, greatest from 1 to 20 GHz, 50-ohm ports | at most -10 | -13.141 | dB | slow | -14.081 | -13.141 | met (stretch) | extracted layout |
 
 <!-- end of results -->
 
