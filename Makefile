@@ -154,7 +154,8 @@ yield: netlists layout
 	rm -rf build/yield
 	-VARTWA_RECORD=1 signoff sim signoff/vartwa.toml model --corner slow --samples 0 --at trim_code=$(YIELD_CODES) -j $(JOBS) --out build/yield/codes
 	-VARTWA_RECORD=1 signoff sim signoff/vartwa.toml model --corner slow --samples 100 -j $(JOBS) --out build/yield/samples
-	python3 -m vartwa.yield_study build/yield/codes build/yield/samples --plot doc/curves/yield.png > build/yield/yield.txt
+	python3 -m vartwa.yield_study build/yield/codes build/yield/samples --plot doc/curves/yield.png \
+		--datasheet doc/datasheet.rst > build/yield/yield.txt
 	cat build/yield/yield.txt
 
 # ---------------------------------------------------------------- documents

@@ -120,3 +120,31 @@ def test_trim_residual_is_in_mean_steps_with_its_sign(factor, steps):
     fake = sweep(2.4e-3 + 0.1e-3 * np.arange(16))
     deviation = np.concatenate([np.full(16, np.log(factor)), np.zeros(6)])
     assert yield_study.residual_steps(fake, deviation) == pytest.approx(steps, rel=1e-9)
+
+
+def result_of(least, sample_residual, draw_residual):
+    return {"least": np.asarray(least), "draws": len(least), "codes": np.array([7, 9, 12, 8]),
+            "sample_residual": np.asarray(sample_residual), "draw_residual": np.asarray(draw_residual)}
+
+
+def test_datasheet_table_gives_the_yield_and_the_largest_residual_of_either_sign():
+    result = result_of([9.5, 7.9, 9.2, 9.4], [0.1, -0.45], [0.2, -0.52, 0.3, 0.51])
+    text = yield_study.datasheet_table(result)
+    assert "     - 3 of 4 (+/- " in text
+    assert "     - 0.450 of a mean step" in text
+    assert "     - 0.520 of a mean step, 2 of 4 beyond half a step" in text
+    assert "     - 7 to 12" in text
+    flipped = yield_study.datasheet_table(result_of([9.5, 7.9, 9.2, 9.4], [-0.1, 0.45], [-0.2, 0.52, -0.3, -0.51]))
+    assert flipped == text
+
+
+def test_datasheet_splice_needs_its_markers(tmp_path):
+    document = tmp_path / "datasheet.rst"
+    document.write_text(f"13. The yield study\n\n{yield_study.TABLE_BEGIN}\n\nold\n\n{yield_study.TABLE_END}\n\nafter\n")
+    result = result_of([9.5, 9.1, 9.2, 9.4], [0.1], [0.2])
+    yield_study.splice(result, document)
+    text = document.read_text()
+    assert "old" not in text and "4 of 4 (at least" in text and text.endswith("after\n")
+    document.write_text("13. The yield study\n")
+    with pytest.raises(StudyError, match="markers"):
+        yield_study.splice(result, document)
