@@ -76,15 +76,15 @@ The tests of the trim procedure, the measurement code and the bench driver run w
 
     make test
 
-`make results` writes the table of the last `signoff run` into this README and into the datasheet, with the datasheet's other tables that come from that run, so it needs a finished `make signoff` (`RUN` names another run's folder), and `make pins` writes the core's pin table into the datasheet from its layout. `make sim BENCH=sp CORNER=typ` runs one bench at one corner, and `make sizing` repeats the cell-count study of the design notes. `make layout` draws the leaves and the core (it prints the terminations' taps and the core's shared ground and supply resistances at each corner in `build/layout/vartwa_core.log`), `make pictures` renders `layout/vartwa_core.png`, and `make spirals` prints the kit's inductor PCell that each line section needs at the cell pitch. `python3 -m vartwa.wiring` prints the gain cell's own wiring as it is added to the extraction.
+`make results` writes the table of the last `signoff run` into this README and into the datasheet, with the datasheet's other tables that come from that run (model agreement, external parts, supply current, supply rejection and power-up) and its list of open items from `signoff/pending`. It reads `build/signoff/vartwa/`, so it needs a finished `make signoff` (`RUN` names another run's folder), and it stops with a message when there is none. `make pins` writes the core's pin table into the datasheet from its layout. `make sim BENCH=sp CORNER=typ` runs one bench at one corner, and `make sizing` repeats the cell-count study of the design notes. `make layout` draws the leaves and the core (it prints the terminations' taps and the core's shared ground and supply resistances at each corner in `build/layout/vartwa_core.log`), `make pictures` renders `layout/vartwa_core.png`, and `make spirals` prints the kit's inductor PCell that each line section needs at the cell pitch. `python3 -m vartwa.wiring` prints the gain cell's own wiring as it is added to the extraction.
 
-Three checks outside CI are recorded in the design notes. `make skin` runs the sp bench at the three corners with the fixed-resistance line inductors and again with their skin-effect form (the bench takes the form from `VARTWA_LINE_INDUCTOR`, `series` or `skin`), and prints both sets of figures. `make crossings` runs the sp, dc and dac benches at the crossings of the specification's ranges set in `benches/crossings.toml`, and prints their figures against the limits with every miss. `make rcview` runs the sp bench at typ and slow on the core extracted with Magic's wiring resistance (`benches/rcview.toml`, with `VARTWA_RC_VIEW=1`, which keeps the computed cell wiring off an extraction that holds its own), once as drawn and once with the VSS port on the ground strap, and classifies the extracted resistors. `JOBS` sets the number of simulations run at once (default 2).
+Five checks outside CI are recorded in the design notes. `make skin` runs the sp bench at the three corners with the fixed-resistance line inductors and again with their skin-effect form (the bench takes the form from `VARTWA_LINE_INDUCTOR`, `series` or `skin`), and prints both sets of figures. `make crossings` runs the sp, dc and dac benches at the crossings of the specification's ranges set in `benches/crossings.toml`, and prints their figures against the limits with every miss. `make rcview` runs the sp bench at typ and slow on the core extracted with Magic's wiring resistance (`benches/rcview.toml`, with `VARTWA_RC_VIEW=1`, which keeps the computed cell wiring off an extraction that holds its own), once as drawn and once with the VSS port on the ground strap, and classifies the extracted resistors. `make tolerance` runs the sp bench at the three corners with every line section 5 % short and 5 % long (`VARTWA_LINE_SCALE`, a factor on the sections' inductance, unset is 1) and prints both beside the nominal run. `make ratings` runs the stress bench at the three corners, which applies the absolute maximum ratings after trim (VCC of 3.0 V, then 10 dBm at 5 GHz into RFIN, then 150 uA into IREF) and prints the largest junction voltages over every HBT, and writes the datasheet's stress table. Its transient takes 6 to 12 minutes a corner, so the bench has no row and `signoff run` leaves it out. `JOBS` sets the number of simulations run at once (default 2).
 
 The command benches take `VARTWA_CELL_DTEMP`, in kelvin, which raises the gain cells' HBTs above the rest of the macro after trim (unset is 0). It stands in for the cells' heating of each other, which SPICE does not model, in the thermal-offset run of the design notes, and a run with it prints `cell_dtemp_k`.
 
 `make curves` runs the sp, noise and p1db benches at the three corners with `VARTWA_CURVES=1`, which adds a logarithmic sp sweep from 10 MHz to 1 GHz and a noise sweep from 1 to 20 GHz, and redraws the typical curves in `doc/curves/` with `python3 -m vartwa.curves`. It prints the lower corner frequency, the group-delay spread from 1 to 20 GHz, the least and greatest group delay from 3 to 20 GHz and the delay at 1 GHz of each corner, with the datasheet's group-delay sentence built from them, and keeps them in `build/curves/figures.txt`. The plots carry the limits of `signoff/vartwa.toml` and the file it includes, each over the band where its row is taken.
 
-The model (`vartwa/model.py`) gives S21, S11, S22 and the noise figure from the gain expression, with its parameters from block simulations of the extracted core that the model bench (`python3 -m vartwa.bench model`, the bench `model` of `signoff/vartwa.toml`) makes in the same run as the whole macro. `make yield` runs the large yield study on the model: the model bench at the slow corner for every trim code and on 100 mismatch samples (with `VARTWA_RECORD=1`, which keeps each run's block simulations in `record.npz`), then 10000 draws through the trim procedure with `python3 -m vartwa.yield_study`, which prints the yield and the S21 distribution and redraws `doc/curves/yield.png`.
+The model (`vartwa/model.py`) gives S21, S11, S22 and the noise figure from the gain expression, with its parameters from block simulations of the extracted core that the model bench (`python3 -m vartwa.bench model`, the bench `model` of `signoff/vartwa.toml`) makes in the same run as the whole macro. `make yield` runs the large yield study on the model: the model bench at the slow corner for every trim code and on 100 mismatch samples (with `VARTWA_RECORD=1`, which keeps each run's block simulations in `record.npz`), then 10000 draws through the trim procedure with `python3 -m vartwa.yield_study`, which prints the yield, the S21 distribution and the largest trim residual, writes the datasheet's yield table and redraws `doc/curves/yield.png`. It takes about 25 minutes at `JOBS=4`.
 
 `make psrr` runs the psrr bench at the three corners, which drives VCC with an AC source of 1 V after trim, with 50 ohm on RFIN and RFOUT, and sweeps from 10 MHz to 20 GHz. It prints the largest gain from VCC to RFOUT with its frequency, the largest from 1 to 20 GHz and the gain at 0.1, 1 and 10 GHz, keeps them in `build/psrr/figures.txt`, and redraws `doc/curves/supply_rejection.png` with `python3 -m vartwa.supply`.
 
@@ -92,7 +92,7 @@ The model (`vartwa/model.py`) gives S21, S11, S22 and the noise figure from the 
 
 ## Trim
 
-The tester holds IREP at 2.5 V, sets TEST high and reads the replica current at each of the 16 codes at 2.5 V and 25 C. `python3 -m vartwa.trim READINGS.csv 1.667e-3` then returns the code whose reading lies nearest the target, the residual and a range flag. The target of 1.667 mA is the replica current at code 7 on the typical corner, taken from the schematic in the sp bench of `signoff run`; the extracted core reads 1.667 mA there, with its drawn wiring carried. The code holds across supply and temperature.
+The tester holds IREP at 2.5 V, sets TEST high and reads the replica current at each of the 16 codes at 2.5 V and 25 C. `python3 -m vartwa.trim READINGS.csv 1.667e-3` then returns the code whose reading lies nearest the target, the residual and a range flag. The target of 1.667 mA is the replica current at code 7 on the typical corner, taken from the schematic in the sp bench of `signoff run`; the extracted core reads 1.667 mA there, with its drawn wiring carried. The code holds across supply and temperature. Currents are given in A, and a target or reading outside 0.1 to 10 mA (a value in mA, say) is refused with exit status 2. A pick at code 0 or 15 that lies more than half a step from the target is printed with the range flag set and exit status 3, and that part must not be shipped with it (datasheet, section 9).
 
 ## Ports
 
