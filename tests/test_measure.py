@@ -9,8 +9,9 @@ import pytest
 
 from vartwa.measure import (
     MeasureError, band_max, band_mean, band_min, compression_point, db, dbm_from_amplitude,
-    group_delay, group_delay_spread, lower_corner, mu, mu_min, noise_figure_db, ripple,
-    tone_amplitude, transducer_gain_db,
+    group_delay, group_delay_spread, input_capacitance, lower_corner, mu, mu_min, noise_figure_db,
+    overshoot, peak_deviation, ripple, settling_time, switching_levels, tone_amplitude,
+    transducer_gain_db, worst_levels,
 )
 
 GHZ   = 1e9
@@ -398,3 +399,181 @@ def test_compression_point_rejects():
     broken[3] = math.nan
     with pytest.raises(MeasureError):
         compression_point(p_in, broken)
+
+
+# ------------------------------------------------------------------------------
+# Settling
+# ------------------------------------------------------------------------------
+
+TAU  = 10e-9
+EDGE = 5e-9
+TIME = np.linspace(0.0, EDGE + 20 * TAU, 40001)
+RISE = np.where(TIME < EDGE, 0.0, 1.0 - np.exp(-(TIME - EDGE) / TAU))
+
+
+# An exponential enters a band of 1 % of its step after ln(100) = 4.605 time constants.
+@pytest.mark.parametrize("start, final, band", [(0.0, 1.0, 0.01), (2.0, 0.0, 0.02), (3.0, 1.0, 0.02),
+                                                 (-1.0, 0.5, 0.015)])
+def test_exponential_settles_after_ln_100_time_constants(start, final, band):
+    values = start + (final - start) * RISE
+    assert settling_time(TIME, values, EDGE, band, final) == pytest.approx(math.log(100) * TAU, rel=1e-4)
+
+
+def test_settling_is_counted_from_the_edge():
+    assert settling_time(TIME, RISE, 0.0, 0.01, 1.0) == pytest.approx(EDGE + math.log(100) * TAU, rel=1e-4)
+
+
+def test_wider_band_settles_sooner():
+    assert settling_time(TIME, RISE, EDGE, 0.1, 1.0) == pytest.approx(math.log(10) * TAU, rel=1e-4)
+
+
+def test_a_late_glitch_sets_the_settling_time():
+    values = RISE.copy()
+    values[(TIME > EDGE + 8 * TAU) & (TIME < EDGE + 9 * TAU)] = 0.95
+    assert settling_time(TIME, values, EDGE, 0.01, 1.0) == pytest.approx(9 * TAU, rel=1e-3)
+
+
+def test_a_waveform_inside_the_band_from_the_edge_settles_at_once():
+    values = np.full(TIME.size, 1.0)
+    values[TIME < EDGE] = 0.0
+    assert settling_time(TIME, values, EDGE, 0.01, 1.0) == 0.0
+
+
+@pytest.mark.parametrize("values", [np.sin(TIME / TAU), TIME / TIME[-1], 1.0 - np.exp(-TIME / (10 * TAU))])
+def test_a_waveform_that_never_settles_raises(values):
+    with pytest.raises(MeasureError):
+        settling_time(TIME, values, EDGE, 0.01, 1.0)
+
+
+def test_a_wrong_final_value_raises():
+    with pytest.raises(MeasureError):
+        settling_time(TIME, RISE, EDGE, 0.01, 1.1)
+
+
+@pytest.mark.parametrize("time, values, edge, band, final", [
+    (TIME, np.where(TIME > 100e-9, math.nan, RISE), EDGE, 0.01, 1.0),
+    (TIME, RISE[:-1], EDGE, 0.01, 1.0),
+    (TIME[::-1], RISE, EDGE, 0.01, 1.0),
+    (TIME, "rise", EDGE, 0.01, 1.0),
+    (TIME, None, EDGE, 0.01, 1.0),
+    ([], [], EDGE, 0.01, 1.0),
+    (TIME, RISE, -1e-9, 0.01, 1.0),
+    (TIME, RISE, TIME[-1], 0.01, 1.0),
+    (TIME, RISE, EDGE, 0.0, 1.0),
+    (TIME, RISE, EDGE, -0.01, 1.0),
+    (TIME, RISE, EDGE, 0.01, math.nan),
+    (TIME, RISE, None, 0.01, 1.0),
+])
+def test_settling_of_garbled_input_raises(time, values, edge, band, final):
+    with pytest.raises(MeasureError):
+        settling_time(time, values, edge, band, final)
+
+
+STEP = np.array([0.0, 0.0, 1.3, 1.0, 1.0])
+TICKS = np.array([0.0, 1.0, 2.0, 3.0, 4.0])
+
+
+def test_overshoot_of_a_rising_step():
+    assert overshoot(TICKS, STEP, 1.0, 0.0, 1.0) == pytest.approx(0.3, abs=1e-12)
+
+
+def test_overshoot_of_a_falling_step():
+    assert overshoot(TICKS, 1.0 - STEP, 1.0, 1.0, 0.0) == pytest.approx(0.3, abs=1e-12)
+
+
+def test_undershoot_before_the_final_value_is_not_overshoot():
+    assert overshoot(TICKS, [0.0, -0.5, 0.6, 1.0, 1.0], 1.0, 0.0, 1.0) == 0.0
+    assert overshoot(TICKS, [1.0, 1.5, 0.4, 0.0, 0.0], 1.0, 1.0, 0.0) == 0.0
+
+
+def test_overshoot_before_the_edge_is_not_counted():
+    assert overshoot(TICKS, [2.0, 0.0, 1.1, 1.0, 1.0], 1.0, 0.0, 1.0) == pytest.approx(0.1, abs=1e-12)
+
+
+@pytest.mark.parametrize("values, initial, final", [(STEP, 1.0, 1.0), (STEP[:-1], 0.0, 1.0),
+                                                    ([0.0, math.nan, 1.0, 1.0, 1.0], 0.0, 1.0),
+                                                    (STEP, "0", 1.0)])
+def test_overshoot_of_garbled_input_raises(values, initial, final):
+    with pytest.raises(MeasureError):
+        overshoot(TICKS, values, 1.0, initial, final)
+
+
+@pytest.mark.parametrize("values", [[1.0, 1.0, -1.0, 2.0, 1.0], [1.0, 1.0, 3.0, 0.0, 1.0]])
+def test_peak_deviation_takes_the_larger_side_in_either_order(values):
+    assert peak_deviation(TICKS, values, 1.0, 1.0) == pytest.approx(2.0, abs=1e-12)
+
+
+def test_peak_deviation_of_garbled_input_raises():
+    with pytest.raises(MeasureError):
+        peak_deviation(TICKS, [1.0, 1.0, math.inf, 1.0, 1.0], 1.0, 1.0)
+    with pytest.raises(MeasureError):
+        peak_deviation(TICKS, STEP, 5.0, 1.0)
+
+
+# ------------------------------------------------------------------------------
+# Input levels
+# ------------------------------------------------------------------------------
+
+VOLTS = np.linspace(0.0, 2.5, 251)
+
+
+@pytest.mark.parametrize("scale", [1e-3, -2e-3])
+def test_linear_response_switches_at_its_shares(scale):
+    values = 5e-3 + scale * np.clip(VOLTS - 0.5, 0.0, 1.0)
+    assert switching_levels(VOLTS, values) == pytest.approx((0.6, 1.4), abs=1e-9)
+    assert switching_levels(VOLTS, values, 0.25, 0.5) == pytest.approx((0.75, 1.0), abs=1e-9)
+
+
+def test_logistic_response_switches_about_its_midpoint():
+    width = 0.05
+    values = 1.0 / (1.0 + np.exp(-(VOLTS - 1.2) / width))
+    low, high = switching_levels(VOLTS, values)
+    assert low == pytest.approx(1.2 - width * math.log(9), abs=1e-3)
+    assert high == pytest.approx(1.2 + width * math.log(9), abs=1e-3)
+
+
+def test_dip_widens_the_levels():
+    values = np.interp(VOLTS, [0.0, 0.5, 1.0, 1.5, 2.5], [0.0, 0.5, 0.0, 1.0, 1.0])
+    low, high = switching_levels(VOLTS, values)
+    assert low == pytest.approx(0.1, abs=1e-9)
+    assert high == pytest.approx(1.45, abs=1e-9)
+
+
+@pytest.mark.parametrize("volts, values, low, high", [
+    (VOLTS, np.full(VOLTS.size, 1e-3), 0.1, 0.9),
+    (VOLTS, np.where(VOLTS > 1.0, math.nan, VOLTS), 0.1, 0.9),
+    (VOLTS[::-1], VOLTS, 0.1, 0.9),
+    (VOLTS, VOLTS[:-1], 0.1, 0.9),
+    (VOLTS, "ramp", 0.1, 0.9),
+    (VOLTS, VOLTS, 0.9, 0.1),
+    (VOLTS, VOLTS, 0.0, 0.9),
+    (VOLTS, VOLTS, 0.1, 1.0),
+])
+def test_switching_levels_of_garbled_input_raise(volts, values, low, high):
+    with pytest.raises(MeasureError):
+        switching_levels(volts, values, low, high)
+
+
+@pytest.mark.parametrize("levels", [[(0.61, 0.85), (0.52, 0.80), (0.58, 0.93)],
+                                    [(0.58, 0.93), (0.52, 0.80), (0.61, 0.85)]])
+def test_worst_levels_in_either_order(levels):
+    assert worst_levels(levels) == (0.52, 0.93)
+
+
+@pytest.mark.parametrize("levels", [[], [(0.5, 0.8, 0.9)], [(0.9, 0.5)], [(0.5, math.nan)], None])
+def test_worst_levels_of_garbled_input_raise(levels):
+    with pytest.raises(MeasureError):
+        worst_levels(levels)
+
+
+def test_input_capacitance_of_one_picofarad():
+    omega = 2 * math.pi * 1e6
+    assert input_capacitance(-1j * omega * 1e-12, 1e6) == pytest.approx(1e-12, rel=1e-12)
+    assert input_capacitance(1e-9 - 2j * omega * 1e-12, 1e6, 2.0) == pytest.approx(1e-12, rel=1e-12)
+
+
+@pytest.mark.parametrize("current, frequency", [(1j * 2 * math.pi * 1e-6, 1e6), (1e-6, 1e6), (-1j, 0.0),
+                                                (complex(math.nan, -1.0), 1e6), ("1j", 1e6)])
+def test_input_capacitance_of_garbled_input_raises(current, frequency):
+    with pytest.raises(MeasureError):
+        input_capacitance(current, frequency)

@@ -277,3 +277,112 @@ def transducer_gain_db(v_out_amplitude, v_source_emf_amplitude):
     # A matched load sees half the source EMF, hence the factor of two.
     with np.errstate(divide="ignore"):
         return _result(20.0 * np.log10(2.0 * out / emf))
+
+
+# ------------------------------------------------------------------------------
+# Settling and input levels
+# ------------------------------------------------------------------------------
+
+SETTLE_HOLD = 0.25          # share of the record after the edge that must lie in the band
+
+
+def _after_edge(time, values, edge):
+    values = _array(values, "values", vector=True)
+    time   = _axis(time, "time", values)
+    edge   = _scalar(edge, "edge")
+    if not time[0] <= edge < time[-1]:
+        raise MeasureError(f"edge at {edge:g} s lies outside the record {time[0]:g}..{time[-1]:g} s")
+    keep = time >= edge
+    return time[keep], values[keep], edge
+
+
+def settling_time(time, values, edge, band, final):
+    """Time after edge at which values last leave final +/- band, in s.
+
+    The crossing is interpolated linearly between the last sample outside the band and the
+    one after it. A waveform outside the band anywhere in the last quarter of the record
+    after the edge has not been seen to settle, and raises.
+    """
+    time, values, edge = _after_edge(time, values, edge)
+    band  = _scalar(band, "band", positive=True)
+    final = _scalar(final, "final")
+
+    outside = np.flatnonzero(np.abs(values - final) > band)
+    if outside.size == 0:
+        return 0.0
+    i = outside[-1]
+    if i == values.size - 1:
+        raise MeasureError(f"still {values[i] - final:.3g} from {final:.6g} at the end of the record")
+
+    # interpolate the crossing
+    boundary = final + math.copysign(band, values[i] - final)
+    fraction = (values[i] - boundary) / (values[i] - values[i + 1])
+    instant  = time[i] + fraction * (time[i + 1] - time[i])
+    if instant > edge + (1.0 - SETTLE_HOLD) * (time[-1] - edge):
+        raise MeasureError(f"settles {instant - edge:.4g} s after the edge, too near the end of the record")
+    return float(instant - edge)
+
+
+def overshoot(time, values, edge, initial, final):
+    """Largest excursion past final, away from initial, after the edge; 0 when there is none."""
+    time, values, edge = _after_edge(time, values, edge)
+    initial = _scalar(initial, "initial")
+    final   = _scalar(final, "final")
+    if initial == final:
+        raise MeasureError("initial and final are equal, so the step has no direction")
+    past = math.copysign(1.0, final - initial) * (values - final)
+    return float(max(0.0, past.max()))
+
+
+def peak_deviation(time, values, edge, final):
+    """Largest distance of values from final after the edge, either way."""
+    time, values, edge = _after_edge(time, values, edge)
+    final = _scalar(final, "final")
+    return float(np.abs(values - final).max())
+
+
+def switching_levels(volts, values, low=0.1, high=0.9):
+    """Input voltages at which a swept response has made the shares low and high of its change.
+
+    The low level is the first crossing of its share and the high level the last, so a
+    response that is not monotonic gives the wider pair. The change runs from the first
+    point of the sweep to its last, in either direction.
+    """
+    values = _array(values, "values", vector=True)
+    volts  = _axis(volts, "volts", values)
+    low    = _scalar(low, "low")
+    high   = _scalar(high, "high")
+    if not 0.0 < low < high < 1.0:
+        raise MeasureError(f"shares {low:g} and {high:g} must lie in order between 0 and 1")
+    change = values[-1] - values[0]
+    if abs(change) <= BAND_RTOL * np.abs(values).max():
+        raise MeasureError("the response does not change over the sweep")
+    share = (values - values[0]) / change
+
+    def crossing(i, target):
+        return float(volts[i] + (target - share[i]) / (share[i + 1] - share[i]) * (volts[i + 1] - volts[i]))
+
+    first = np.flatnonzero(share >= low)[0]
+    last  = np.flatnonzero(share < high)[-1]
+    return crossing(first - 1, low), crossing(last, high)
+
+
+def worst_levels(levels):
+    """The lowest low level and the highest high level of several inputs' (low, high) pairs."""
+    pairs = _array(levels, "levels")
+    if pairs.ndim != 2 or pairs.shape[1] != 2:
+        raise MeasureError(f"levels: expected (low, high) pairs, got shape {pairs.shape}")
+    if np.any(pairs[:, 0] > pairs[:, 1]):
+        raise MeasureError("levels: a low level lies above its high level")
+    return float(pairs[:, 0].min()), float(pairs[:, 1].max())
+
+
+def input_capacitance(current, frequency, volts=1.0):
+    """Capacitance seen by a source from its own AC current, which ngspice gives into its + node."""
+    current   = _array(current, "current", complex_ok=True)
+    frequency = _scalar(frequency, "frequency", positive=True)
+    volts     = _scalar(volts, "volts", positive=True)
+    capacitance = -np.imag(current) / (2.0 * math.pi * frequency * volts)
+    if np.any(capacitance <= 0.0):
+        raise MeasureError("current: the input is not capacitive")
+    return _result(capacitance)
