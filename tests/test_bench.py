@@ -323,11 +323,12 @@ def test_out_of_range_sample_is_measured_and_counted(environment, monkeypatch, c
     assert not (environment / "sparams_low.csv").exists()
 
 
-def test_garbled_netlist_exits_non_zero(environment, monkeypatch, capsys):
+@pytest.mark.parametrize("name", ["sp", "settle"])
+def test_garbled_netlist_exits_non_zero(environment, monkeypatch, capsys, name):
     garbled = environment / "garbled.spice"
     garbled.write_text(".subckt vartwa_cell B C VCAS VSS\nXQ1 MID B E VSS npn13G2_typo Nx=8\n.ends\n")
     monkeypatch.setenv("SIGNOFF_NETLIST", str(garbled))
-    assert bench.main(["sp"]) == 1
+    assert bench.main([name]) == 1
     assert "Error" in capsys.readouterr().err
 
 
@@ -403,6 +404,57 @@ def test_heated_cells_move_their_current_and_leave_the_trim_alone(environment, m
     assert bench.drift_pct(hot.cell_current(), current) == pytest.approx(drift, rel=0.1)
     hot.reread()
     assert f"cell_dtemp_k = {float(text):g}" in capsys.readouterr().out
+
+
+# ---------------------------------------------------------------- pin waveforms
+def test_pin_sources_are_plain_dc_unless_asked(environment):
+    plain = bench.Bench(LOADS).deck.split("\n")
+    driven = bench.Bench(LOADS, pins="pwl(0 0 1 0)").deck.split("\n")
+    names = ["VT0   trim0 0 dc 0", "VT1   trim1 0 dc 0", "VT2   trim2 0 dc 0", "VT3   trim3 0 dc 0",
+             "VTEST test 0 dc 0"]
+    assert all(name in plain for name in names)
+    assert all(f"{name} pwl(0 0 1 0)" in driven for name in names)
+    assert [line for line in plain if line not in names] == [line for line in driven if line[:5] not in
+                                                               ("VT0  ", "VT1  ", "VT2  ", "VT3  ", "VTEST")]
+
+
+def test_pin_levels_follow_the_code_bits():
+    assert bench.pin_levels(2.5, 8, True) == {"vt0": 0.0, "vt1": 0.0, "vt2": 0.0, "vt3": 2.5, "vtest": 2.5}
+    assert bench.pin_levels(2.25, 1, False) == {"vt0": 2.25, "vt1": 0.0, "vt2": 0.0, "vt3": 0.0, "vtest": 0.0}
+
+
+def test_pin_edge_and_held_waveforms():
+    assert bench.edge(0.0, 2.5) == "[ 0 0 1e-08 0 1.1e-08 2.5 ]"
+    assert bench.edge(2.75, 0.0) == "[ 0 2.75 1e-08 2.75 1.1e-08 0 ]"
+    assert bench.held(2.25) == "[ 0 2.25 1 2.25 ]"
+
+
+def test_drive_moves_only_the_pins_that_change():
+    run = type("Run", (), {"session": Recorder()})()
+    bench.drive(run, bench.held(2.5), bench.pin_levels(2.5, 7, False), bench.pin_levels(2.5, 8, False))
+    commands = run.session.commands
+    assert commands[0] == "alter @vcc[pwl] = [ 0 2.5 1 2.5 ]"
+    assert "alter @vt3[pwl] = [ 0 0 1e-08 0 1.1e-08 2.5 ]" in commands
+    assert "alter @vt0[pwl] = [ 0 2.5 1e-08 2.5 1.1e-08 0 ]" in commands
+    assert "alter @vtest[pwl] = [ 0 0 1 0 ]" in commands
+    assert len(commands) == 6
+
+
+# On the schematic at seed 7 (code 8) a full-scale trim change settles in 49 ns, TEST
+# in 35 ns, a 100 ns ramp in 101 ns, and the trim pins switch between 0.58 and 0.86 V.
+def test_settle_bench_on_the_schematic(environment, capsys):
+    assert bench.main(["settle"]) == 0
+    figures = {name: float(value) for name, value in re.findall(r"(?m)^(\w+) = (\S+)$", capsys.readouterr().out)}
+    assert 30 < figures["settle_trim_full_ns"] < 80
+    assert 5 < figures["settle_trim_step_ns"] < 40
+    assert 80 < figures["settle_powerup_fast_ns"] < 150
+    assert 700 < figures["settle_powerup_ns"] < 1000
+    assert 1 < figures["settle_test_off_ns"] < 5 and 20 < figures["settle_test_on_ns"] < 60
+    assert 0.4 < figures["trim_vil_v"] < 0.7 < figures["trim_vih_v"] < 1.0
+    assert figures["trim_off_below_v"] < figures["trim_vil_v"] and figures["trim_on_above_v"] > figures["trim_vih_v"]
+    assert 1.5 < figures["test_vil_v"] < figures["test_vih_v"] < 2.0
+    assert 20 < figures["trim_cap_ff"] < 80 and 40 < figures["test_cap_ff"] < 150
+    assert figures["reread_error"] == 0
 
 
 # ---------------------------------------------------------------- save lists

@@ -174,7 +174,7 @@ def macro(folder):
 class Bench:
     """One ngspice session: trim at 2.5 V and 25 C, then the measurement at the corner."""
 
-    def __init__(self, ports, extra="", taps=()):
+    def __init__(self, ports, extra="", taps=(), pins=""):
         self.vdd = float(os.environ["SIGNOFF_VDD"])
         self.temp = float(os.environ["SIGNOFF_TEMP"])
         self.iref = reference_current()
@@ -199,8 +199,8 @@ class Bench:
             f"VCC   vcc 0 dc {self.vdd} {extra}",
             f"VREF  vref 0 dc {self.vdd}",
             f"IIREF vref iref dc {self.iref}",
-            *(f"VT{bit}   trim{bit} 0 dc 0" for bit in range(4)),
-            "VTEST test 0 dc 0",
+            *(f"VT{bit}   trim{bit} 0 dc 0 {pins}".rstrip() for bit in range(4)),
+            f"VTEST test 0 dc 0 {pins}".rstrip(),
             f"VIREP irep 0 dc {IREP_VOLTS}",
             "XDUT rfin rfout vcc 0 iref trim3 trim2 trim1 trim0 test irep "
             + "".join(f"t_{tap} " for tap in taps) + f"vartwa wire={WIRE_SWITCH[self.wiring]}",
@@ -552,6 +552,176 @@ def run_dc():
     bench.reread()
 
 
+# ---------------------------------------------------------------- settle
+# A record is (stop, largest step) in s, and a power-up gives its VCC ramp time ahead
+# of them. A pin edge takes PIN_RISE from SETTLE_EDGE on.
+POWER_UP_RAMPS = {"powerup": (1e-6, 4e-6, 5e-9), "powerup_fast": (100e-9, 1e-6, 1e-9)}
+TRIM_STEPS     = {"trim_step": (7, 8), "trim_full": (0, 15)}
+STEP_RECORD    = (1e-6, 1e-9)
+TEST_RECORD    = (500e-9, 1e-9)
+SETTLE_EDGE    = 10e-9
+PIN_RISE       = 1e-9
+SETTLE_BAND    = 0.01       # of the final value, or of the change of the replica current
+TRIM_BAND      = 0.1        # mean trim steps
+LEVEL_POINTS   = 250        # points of a pin sweep from 0 V to VCC
+CAP_HZ         = 1e6
+TRIM_PINS      = [f"vt{bit}" for bit in (3, 2, 1, 0)]
+
+
+def pwl(*points):
+    return "[ " + " ".join(f"{value:g}" for point in points for value in point) + " ]"
+
+
+def held(volts):
+    return pwl((0, volts), (1, volts))
+
+
+def edge(before, after):
+    return pwl((0, before), (SETTLE_EDGE, before), (SETTLE_EDGE + PIN_RISE, after))
+
+
+def pin_levels(vdd, code, test):
+    levels = {f"vt{bit}": vdd if code >> bit & 1 else 0.0 for bit in range(4)}
+    levels["vtest"] = vdd if test else 0.0
+    return levels
+
+
+def drive(bench, supply, before, after):
+    """Waveforms of VCC and of every pin for the next transient, from one pin state to another."""
+    bench.session.command(f"alter @vcc[pwl] = {supply}")
+    for name, level in before.items():
+        points = held(level) if after[name] == level else edge(level, after[name])
+        bench.session.command(f"alter @{name}[pwl] = {points}")
+
+
+def record(bench, stop, largest, *names):
+    bench.save(*names)
+    bench.session.command(f"tran {largest / 10:g} {stop:g} 0 {largest:g}")
+    return bench.session.vector("time"), [bench.session.vector(name) for name in names]
+
+
+def cell_trace(bench, traces):
+    return np.mean(traces[:len(bench.cell_probes)], axis=0)
+
+
+def replica_current(bench):
+    bench.save("i(virep)")
+    bench.session.command("op")
+    return -bench.session.value("i(virep)")
+
+
+def pin_sweep(bench, source, *probes):
+    """A pin from 0 V to VCC at the conditions that set() left, as (volts, probe traces, pin current)."""
+    bench.save(*probes, f"i({source})")
+    bench.session.command(f"dc {source} 0 {bench.vdd:g} {bench.vdd / LEVEL_POINTS:g}")
+    volts = np.real(bench.session.vector("v-sweep"))
+    if volts.size != LEVEL_POINTS + 1:
+        raise SimulationError(f"the sweep of {source} gave {volts.size} points, not {LEVEL_POINTS + 1}")
+    return volts, [bench.session.vector(probe) for probe in probes], bench.session.vector(f"i({source})")
+
+
+def pin_capacitance(bench, source):
+    bench.session.command(f"alter @{source}[acmag] = 1")
+    bench.save(f"i({source})")
+    bench.session.command(f"ac lin 1 {CAP_HZ:g} {CAP_HZ:g}")
+    current = bench.session.vector(f"i({source})")[0]
+    bench.session.command(f"alter @{source}[acmag] = 0")
+    return measure.input_capacitance(current, CAP_HZ)
+
+
+def run_settle():
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    first_ramp = POWER_UP_RAMPS["powerup"][0]
+
+    # An op or a sweep takes the pins' dc values and a transient their pwl, so
+    # set() and drive() leave each other's settings alone.
+    bench = Bench("RSRC rfin 0 50\nRLOAD rfout 0 50", extra=f"pwl(0 0 {first_ramp:g} {vdd:g})",
+                  pins="pwl(0 0 1 0)")
+    bench.trim()
+    final = bench.cell_current()
+    cells = bench.cell_probes
+    trimmed = pin_levels(vdd, bench.code, False)
+    currents = {}
+    for code in (0, 15):
+        bench.set(vdd, bench.temp, code, False)
+        currents[code] = bench.cell_current()
+    step = (currents[15] - currents[0]) / 15
+
+    # The pin sweeps come before any transient. After the TEST transient a sweep
+    # of TRIM3 failed to converge at 0.37 V, with source stepping exhausted.
+
+    # input levels, each trim pin swept with the others low
+    leakage, levels, strict = [], [], []
+    for source in TRIM_PINS:
+        bench.set(vdd, bench.temp, 0, False)
+        volts, traces, current = pin_sweep(bench, source, *cells)
+        response = np.mean(traces, axis=0)
+        share = TRIM_BAND * step / abs(response[-1] - response[0])
+        levels.append(measure.switching_levels(volts, response))
+        strict.append(measure.switching_levels(volts, response, share, 1.0 - share))
+        leakage.append(np.max(np.abs(current)))
+    trim_vil, trim_vih = measure.worst_levels(levels)
+    trim_off, trim_on = measure.worst_levels(strict)
+    report(trim_vil_v=trim_vil, trim_vih_v=trim_vih, trim_off_below_v=trim_off, trim_on_above_v=trim_on)
+
+    bench.set(vdd, bench.temp, bench.code, False)
+    volts, traces, current = pin_sweep(bench, "vtest", "i(virep)")
+    test_vil, test_vih = measure.switching_levels(volts, -traces[0])
+    leakage.append(np.max(np.abs(current)))
+    report(test_vil_v=test_vil, test_vih_v=test_vih, pin_current_max_na=float(max(leakage)) * 1e9)
+
+    # input capacitance, every pin low and then every pin high
+    capacitance = {source: [] for source in [*TRIM_PINS, "vtest"]}
+    for code, test in ((0, False), (15, True)):
+        bench.set(vdd, bench.temp, code, test)
+        for source in capacitance:
+            capacitance[source].append(pin_capacitance(bench, source))
+    report(trim_cap_ff=max(max(capacitance[source]) for source in TRIM_PINS) * 1e15,
+           test_cap_ff=max(capacitance["vtest"]) * 1e15)
+    bench.session.command("option method=gear")
+
+    # power-up from VCC at 0 V, pins at their levels from the start
+    for name, (ramp, stop, largest) in POWER_UP_RAMPS.items():
+        drive(bench, pwl((0, 0), (ramp, vdd)), trimmed, trimmed)
+        time, traces = record(bench, stop, largest, *cells)
+        trace = cell_trace(bench, traces)
+        report(**{f"settle_{name}_ns": measure.settling_time(time, trace, 0.0, SETTLE_BAND * final, final) * 1e9,
+                  f"overshoot_{name}_pct": 100 * measure.overshoot(time, trace, 0.0, 0.0, final) / final})
+
+    # trim code changes with TEST low
+    for code in {code for pair in TRIM_STEPS.values() for code in pair} - set(currents):
+        bench.set(vdd, bench.temp, code, False)
+        currents[code] = bench.cell_current()
+    for name, (old, new) in TRIM_STEPS.items():
+        drive(bench, held(vdd), pin_levels(vdd, old, False), pin_levels(vdd, new, False))
+        time, traces = record(bench, *STEP_RECORD, *cells)
+        trace = cell_trace(bench, traces)
+        report(**{f"settle_{name}_ns": measure.settling_time(time, trace, SETTLE_EDGE, TRIM_BAND * step,
+                                                             currents[new]) * 1e9,
+                  f"overshoot_{name}_steps": measure.overshoot(time, trace, SETTLE_EDGE, currents[old],
+                                                               currents[new]) / step})
+
+    # TEST high and low at the trimmed code
+    states = {}
+    for test in (False, True):
+        bench.set(vdd, bench.temp, bench.code, test)
+        states[test] = (bench.cell_current(), replica_current(bench))
+    for name, (old, new) in {"on": (False, True), "off": (True, False)}.items():
+        drive(bench, held(vdd), pin_levels(vdd, bench.code, old), pin_levels(vdd, bench.code, new))
+        time, traces = record(bench, *TEST_RECORD, *cells, "i(virep)")
+        replica_before, (cell_after, replica_after) = states[old][1], states[new]
+        band = SETTLE_BAND * abs(replica_after - replica_before)
+        cell = cell_trace(bench, traces)
+        report(**{f"settle_test_{name}_ns": measure.settling_time(time, -traces[-1], SETTLE_EDGE, band,
+                                                                  replica_after) * 1e9,
+                  f"settle_test_{name}_cell_ns": measure.settling_time(time, cell, SETTLE_EDGE,
+                                                                       SETTLE_BAND * cell_after, cell_after) * 1e9,
+                  f"test_{name}_glitch_pct": 100 * measure.peak_deviation(time, cell, SETTLE_EDGE,
+                                                                          cell_after) / cell_after})
+
+    bench.reread()
+
+
 # ---------------------------------------------------------------- model
 MODEL_STEP     = 0.1e9
 RECORD_SETTING = "VARTWA_RECORD"
@@ -608,7 +778,8 @@ def run_model():
     bench.reread()
 
 
-BENCHES = {"model": run_model, "sp": run_sp, "noise": run_noise, "tran": run_tran, "dc": run_dc, "p1db": run_p1db}
+BENCHES = {"model": run_model, "sp": run_sp, "noise": run_noise, "tran": run_tran, "dc": run_dc, "p1db": run_p1db,
+           "settle": run_settle}
 
 
 def main(argv=None):

@@ -77,6 +77,8 @@ Three checks outside CI are recorded in the design notes. `make skin` runs the s
 
 The command benches take `VARTWA_CELL_DTEMP`, in kelvin, which raises the gain cells' HBTs above the rest of the macro after trim (unset is 0). It stands in for the cells' heating of each other, which SPICE does not model, in the thermal-offset run of the design notes, and a run with it prints `cell_dtemp_k`.
 
+The settle bench (`python3 -m vartwa.bench settle`) gives the settling of the gain-cell and replica currents after power-up, a trim change and TEST, and the input levels and capacitance of TRIM3 to TRIM0 and TEST. No row reads it, and its figures go into the datasheet's control-pin and settling tables by hand: `make sim BENCH=settle CORNER=typ,slow,fast`.
+
 `make curves` runs the sp, noise and p1db benches at the three corners with `VARTWA_CURVES=1`, which adds a logarithmic sp sweep from 10 MHz to 1 GHz and a noise sweep from 1 to 20 GHz, and redraws the typical curves in `doc/curves/` with `python3 -m vartwa.curves`. It prints the lower corner frequency and the group-delay spread of each corner and keeps them in `build/curves/figures.txt`.
 
 The model (`vartwa/model.py`) gives S21, S11, S22 and the noise figure from the gain expression, with its parameters from block simulations of the extracted core that the model bench (`python3 -m vartwa.bench model`, the bench `model` of `signoff/vartwa.toml`) makes in the same run as the whole macro. `make yield` runs the large yield study on the model: the model bench at the slow corner for every trim code and on 100 mismatch samples (with `VARTWA_RECORD=1`, which keeps each run's block simulations in `record.npz`), then 10000 draws through the trim procedure with `python3 -m vartwa.yield_study`, which prints the yield and the S21 distribution and redraws `doc/curves/yield.png`.
