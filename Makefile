@@ -10,7 +10,7 @@ BENCH    ?= sp
 CORNER   ?= typ
 JOBS     ?= 2
 
-.PHONY: all netlists layout spirals pictures test signoff signoff-all sim sizing skin tolerance crossings curves psrr ratings touchstone yield results pins clean
+.PHONY: all netlists layout spirals pictures test signoff signoff-all sim sizing skin tolerance crossings curves psrr settle ratings touchstone yield results pins clean
 
 all: netlists
 
@@ -133,7 +133,18 @@ psrr: netlists layout
 	-signoff sim signoff/vartwa.toml psrr --corner typ,slow,fast --samples 0 -j $(JOBS) --out build/psrr
 	python3 -m vartwa.supply build/psrr doc/curves/supply_rejection.png
 
-# The absolute maximum ratings applied together at the three corners; the
+# The settle bench at the three corners and at the supply and temperature ends,
+# gathered in one folder for the datasheet's control-pin and settling tables.
+SETTLE := build/settle
+
+settle: netlists layout
+	rm -rf $(SETTLE)
+	-signoff sim signoff/vartwa.toml settle --corner typ,slow,fast --samples 0 -j $(JOBS) --out $(SETTLE)/corners
+	-signoff sim signoff/vartwa.toml settle --corner typ,slow,fast --samples 0 -j $(JOBS) --at vdd=2.25,2.75 --at temp=-40,85 --out $(SETTLE)/ends
+	cp -r $(SETTLE)/ends/spec/settle/. $(SETTLE)/corners/spec/settle/
+	for table in levels settle; do python3 doc/bench_tables.py $$table $(SETTLE)/corners doc/datasheet.rst || exit 1; done
+
+# The absolute maximum ratings applied in turn at the three corners; the
 # stress table of the datasheet is written from these runs.
 ratings: netlists layout
 	rm -rf build/ratings

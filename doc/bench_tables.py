@@ -34,7 +34,8 @@ PARTS = (
 class Table:
     bench:   str
     columns: tuple          # (heading, figure, decimals[, scale])
-    kind:    str = "points"  # a line for each run, or the least and greatest of each figure
+    kind:    str = "points"  # a line for each run, the least and greatest of each figure, or
+                             # each figure at the corners with its worst over every run
 
 
 TABLES = {
@@ -64,6 +65,30 @@ TABLES = {
         ("1 GHz (dB)",                          "vcc_rfout_1ghz_db",     2),
         ("10 GHz (dB)",                         "vcc_rfout_10ghz_db",    2),
     )),
+    "levels": Table("settle", (
+        ("TRIM pin, 10 % point (V)",                        "trim_vil_v",         2, 1.0, "min"),
+        ("TRIM pin, 90 % point (V)",                        "trim_vih_v",         2, 1.0, "max"),
+        ("TRIM pin, each leg within 0.1 step of off (V)",   "trim_off_below_v",   2, 1.0, "min"),
+        ("TRIM pin, each leg within 0.1 step of on (V)",    "trim_on_above_v",    2, 1.0, "max"),
+        ("TEST, 10 % point (V)",                            "test_vil_v",         2, 1.0, "min"),
+        ("TEST, 90 % point (V)",                            "test_vih_v",         2, 1.0, "max"),
+        ("TRIM pin capacitance (fF)",                       "trim_cap_ff",        0, 1.0, "max"),
+        ("TEST capacitance (fF)",                           "test_cap_ff",        0, 1.0, "max"),
+    ), kind="figures"),
+    "settle": Table("settle", (
+        ("VCC ramp from 0 V in 1 us, gain cells (ns)",      "settle_powerup_ns",          0, 1.0, "max"),
+        ("VCC ramp from 0 V in 100 ns, gain cells (ns)",    "settle_powerup_fast_ns",     0, 1.0, "max"),
+        ("Overshoot after the 100 ns ramp (%)",             "overshoot_powerup_fast_pct", 1, 1.0, "max"),
+        ("Trim code 7 to 8, gain cells (ns)",               "settle_trim_step_ns",        0, 1.0, "max"),
+        ("Overshoot after code 7 to 8 (steps)",             "overshoot_trim_step_steps",  2, 1.0, "max"),
+        ("Trim code 0 to 15, gain cells (ns)",              "settle_trim_full_ns",        0, 1.0, "max"),
+        ("TEST high, replica (ns)",                         "settle_test_on_ns",          0, 1.0, "max"),
+        ("TEST high, gain cells (ns)",                      "settle_test_on_cell_ns",     0, 1.0, "max"),
+        ("TEST high, gain cells' largest dip (%)",          "test_on_glitch_pct",         1, 1.0, "max"),
+        ("TEST low, replica (ns)",                          "settle_test_off_ns",         1, 1.0, "max"),
+        ("TEST low, gain cells (ns)",                       "settle_test_off_cell_ns",    1, 1.0, "max"),
+        ("TEST low, gain cells' largest rise (%)",          "test_off_glitch_pct",        1, 1.0, "max"),
+    ), kind="figures"),
     "powerup": Table("dc", (
         ("Largest V_CE of any HBT, VCC at 0 V, IREP at 2.5 V (uV)", "unpowered_vce_max_v", 2, 1e6),
         ("Current into IREP, VCC at 0 V (nA)",                      "unpowered_irep_ua",   2, 1e3),
@@ -128,8 +153,12 @@ def where(corner, values):
 
 
 def column(spec):
-    heading, figure, decimals, *scale = spec
-    return heading, figure, decimals, scale[0] if scale else 1.0
+    heading, figure, decimals, *rest = spec
+    return heading, figure, decimals, rest[0] if rest else 1.0
+
+
+def worst_of(spec):
+    return spec[4] if len(spec) > 4 else "max"
 
 
 def table(name, run):
@@ -149,6 +178,24 @@ def table(name, run):
             most = max(rows, key=lambda row: row[1][figure])
             lines += [f"   * - {heading}", f"     - {least[1][figure] * scale:.{decimals}f}",
                       f"     - {most[1][figure] * scale:.{decimals}f}", f"     - {where(*most)}"]
+        return "\n".join(lines)
+
+    if spec.kind == "figures":
+        missing = [corner for corner in CORNERS if not Path(run, "spec", spec.bench, corner, "command.log").is_file()]
+        if missing:
+            raise TableError(f"{run}: the {spec.bench} bench has no run at {', '.join(missing)} itself")
+        own = {corner: figures(Path(run, "spec", spec.bench, corner, "command.log")) for corner in CORNERS}
+        for corner, values in own.items():
+            absent = [figure for _heading, figure, *_rest in spec.columns if figure not in values]
+            if absent:
+                raise TableError(f"{run}: the {spec.bench} run at {corner} gives no {', '.join(absent)}")
+        lines += ["   * - Figure", *(f"     - {corner}" for corner in CORNERS), "     - Worst", "     - Where worst"]
+        for entry in spec.columns:
+            heading, figure, decimals, scale = column(entry)
+            pick = min if worst_of(entry) == "min" else max
+            worst = pick(rows, key=lambda row: row[1][figure])
+            lines += [f"   * - {heading}", *(f"     - {own[corner][figure] * scale:.{decimals}f}" for corner in CORNERS),
+                      f"     - {worst[1][figure] * scale:.{decimals}f}", f"     - {where(*worst)}"]
         return "\n".join(lines)
 
     lines.append("   * - Corner")

@@ -534,7 +534,7 @@ DOUT. IREF, TRIM3 to TRIM0, TEST and IREP leave on the core's right edge and VCC
 bottom edge. G0 and GT join the row's bottom edge, DT lies on the notch's left wall at the
 collector termination's port and DOUT on its right wall at the foot of the output DC
 block's line-side strip. The core's bounding box is 979.7 um by 246.2 um, and its pin
-positions are the generated table of the datasheet, section 8. The picture of the core is
+positions are the generated table of the datasheet, section 11. The picture of the core is
 ``layout/vartwa_core.png`` (``make pictures``).
 
 The pitch is set by the line sections' spirals. ``make spirals`` (``layout/spirals.py``)
@@ -1534,7 +1534,7 @@ a standard deviation of 0.087 mA (2.5 %), from 3.294 to 3.680 mA, with codes 8 t
 least S21 of the samples was 9.26 dB, so all 50 pass the 8 dB bar. In the same run the model bench on the
 same 50 samples gives the model's pass equal to the transistors' on every sample (row
 model_yield, yield gap 0), and the large yield study on the model (``make yield``,
-datasheet section 10) passes all of its 10000 draws with a least S21 of 9.47 dB mean and
+datasheet section 13) passes all of its 10000 draws with a least S21 of 9.47 dB mean and
 0.08 dB standard deviation.
 
 10. Model

@@ -96,7 +96,7 @@ met come from the schematic runs named in the design notes.
        1.36 in 4.5 % steps.
      - sp bench prints the replica current before trim, the code and the mean cell
        current on each of the 50 yield samples; ``make yield`` puts 10000 model samples
-       through the trim (datasheet, section 10).
+       through the trim (datasheet, section 13).
    * - S1
      - The binding rows sit on schematics with estimated wiring, and a shared ground of
        1 ohm between the cells would cost about 1 dB at 1 GHz unnoticed.

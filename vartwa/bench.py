@@ -795,6 +795,7 @@ def run_settle():
     bench = Bench("RSRC rfin 0 50\nRLOAD rfout 0 50", extra=f"pwl(0 0 {first_ramp:g} {vdd:g})",
                   pins="pwl(0 0 1 0)")
     bench.trim()
+    report(vdd_v=bench.vdd, temp_c=bench.temp)
     final = bench.cell_current()
     cells = bench.cell_probes
     trimmed = pin_levels(vdd, bench.code, False)
