@@ -1253,6 +1253,14 @@ after the operating point.
 In the DAC deck at the slow corner, the direct attempt stops at once on a singular matrix,
 and the messages come from the first steps of gmin stepping instead.
 
+6.3 A pin sweep after a transient
+---------------------------------
+
+In the first form of the settle bench the dc sweeps of the control pins ran after the
+TEST transient, and the sweep of TRIM3 stopped at 0.37 V with source stepping exhausted.
+The sweeps now run straight after the trim, before any transient, and converge at every
+corner and supply and temperature end.
+
 7. Line inductor loss form
 ==========================
 
@@ -1790,3 +1798,26 @@ from -9.81 to -9.65 dB. mu stays at 1.017 to 1.021 at every corner on codes 0, 1
 trimmed code. Every binding row of the sp bench holds at both ends, so the datasheet
 gives the chip a tolerance of 5 % on each section. The scaling moves all sections
 together, and sections that err in different directions are not covered by this run.
+
+14. Control pins and settling
+=============================
+
+The settle bench (``python3 -m vartwa.bench settle``, ``make settle``) sweeps each trim
+pin from 0 V to VCC with the others low, reading the mean gain-cell current, and TEST at
+the trimmed code, reading the replica current with IREP at 2.5 V. It takes each pin's
+capacitance from an AC run at 1 MHz with every pin low and then every pin high. It then
+runs the transients: VCC ramps from 0 V in 1 us and in 100 ns, code changes from 7 to 8
+and from 0 to 15, and TEST high and low, each with 1 ns pin edges and its final value
+from an operating point. The datasheet's levels are the worst of the fifteen runs
+(three corners, each at its own point and at 2.25 and 2.75 V and -40 and 85 C), rounded
+outwards, without mismatch. For a trim pin they are where every DAC leg lies within a
+tenth of a step of its off or full weight (0.39 and 1.59 V in the run that set them), so
+that a level inside them leaves the trim's accuracy as it is. For TEST they lie 0.4 V
+under the lowest 10 % point and 0.2 V over the highest 90 % point (1.63 and 1.91 V). The
+chip drives these pins from logic on VCC, so the levels leave it wide room.
+
+No pin has a pull-up or pull-down, and none was added. A pull-down on TEST would give an
+open pad the safe state (replica off, IREP's path open), and a long hv NMOS with its gate
+on VCC would do it for a few um² and 1 to 3 uA while TEST is high. It is not drawn,
+because the chip drives TEST from its own logic. Pull-downs on the trim pins would
+default the code to 0, 31 % low, and would draw current whenever a bit is high.

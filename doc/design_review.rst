@@ -289,10 +289,10 @@ user (U5, U8).
        its size and a scale bar. Every table from a run is written by a script from that
        run's logs.
      - The psrr bench in ``signoff run`` (stretch row psrr_target) and ``make psrr``; the
-       stress bench in ``make ratings``; ``make tolerance``; the dc bench's supply and
-       section currents; ``make results`` writes the parts, supply, psrr, power-up and
-       open-item tables (tests/test_bench_tables.py, tests/test_pending_table.py);
-       design notes sections 12 and 13.
+       stress bench in ``make ratings``; the settle bench in ``make settle``; ``make
+       tolerance``; the dc bench's supply and section currents; ``make results`` writes
+       the parts, supply, psrr, power-up and open-item tables (tests/test_bench_tables.py,
+       tests/test_pending_table.py); design notes sections 12 to 14.
    * - U6
      - The matched row sat 65 to 80 um from the cells, and the current offset from their
        temperature difference was not estimated.
