@@ -267,10 +267,14 @@ def splice(name, run, document):
 
 
 def splice_body(name, bench, body, document):
-    begin, end = markers(name, bench)
+    splice_between(*markers(name, bench), body, document, f"{name} table")
+
+
+def splice_between(begin, end, body, document, what):
+    """Put body between the one pair of marker lines begin and end in a document."""
     text = Path(document).read_text()
     if text.count(begin) != 1 or text.count(end) != 1 or text.index(begin) > text.index(end):
-        raise TableError(f"{document} has no single pair of {name} table markers")
+        raise TableError(f"{document} has no single pair of {what} markers")
     head, rest = text.split(begin, 1)
     tail = rest.split(end, 1)[1]
     Path(document).write_text(head + begin + "\n\n" + body + "\n\n" + end + tail)
