@@ -3,7 +3,7 @@
 # ------------------------------------------------------------------------------
 
 set leaf   vartwa_cell
-set width  22.8
+set width  29.2
 set height 72.0
 
 source ../../layout/common.tcl
@@ -11,13 +11,15 @@ source ../../layout/common.tcl
 # ---------------------------------------------------------------- kit devices
 set devices [list \
     "${leaf}_npn npn13G2 Nx=8" \
-    "${leaf}_rb rppd w=10u l=1.200u b=0" \
+    "${leaf}_rb rppd w=6.4u l=0.865u b=0" \
     "${leaf}_re rppd w=20u l=0.975u b=0" \
     "${leaf}_rcb rppd w=1u l=1.590u b=0" \
-    "${leaf}_rdmp rppd w=20u l=0.565u b=0" \
+    "${leaf}_rdmp rsil w=20u l=0.5u b=0" \
     "${leaf}_cpb cmim w=8.8u l=8.8u" \
     "${leaf}_ccb cmim w=20u l=20u" \
     "${leaf}_cpc cmim w=10.0u l=10.0u" \
+    "${leaf}_ce cmim w=18.5u l=15.8u" \
+    "${leaf}_rce rppd w=12u l=0.500u b=0" \
     "${leaf}_tap ptap1 w=18.25u l=0.5u"]
 devices $leaf $devices
 
@@ -38,6 +40,8 @@ place ${leaf}_rdmp 1.4  33.0
 place ${leaf}_rcb  20.0 35.2
 place ${leaf}_ccb  1.4  40.0
 place ${leaf}_cpc  7.07 62.0
+place ${leaf}_ce   6.8  11.6
+place ${leaf}_rce  13.7 14.4
 
 # ---------------------------------------------------------------- ground plane
 # The cell carries its share of the macro's ground plane on Metal3 and
@@ -51,11 +55,11 @@ stack 1 6 1.4 13.6 4.8 17.0
 rect metal1 4.6 13.9 6.6 14.3
 
 # ---------------------------------------------------------------- base node BI
-rect metal1 6.5 15.73 16.3 19.3
+rect metal1 6.5 15.38 12.7 19.3
 
 # ---------------------------------------------------------------- emitter E
 rect metal2 1.42 12.55 21.38 13.2
-rect metal2 6.2 13.2 16.6 18.3
+rect metal2 6.2 13.2 13.2 18.3
 rect metal2 4.0 18.3 18.8 19.9
 rect via1 1.6 12.655 21.2 12.855
 
@@ -99,6 +103,25 @@ rect metal5 7.0 39.0 10.4 39.6
 rect metal2 0 34.6 $width 35.2
 rect via1 20.15 34.82 20.85 35.02
 
+# ---------------------------------------------------------------- emitter peaking E, PK
+# CE lies over RE and Q1, its top plate on E and its bottom plate on PK. E
+# reaches the top plate through a stack beyond the plate's right edge, and
+# RCE's upper row reaches the bottom plate through a stack under it.
+rect metal2 18.8 17.6 28.7 21.8
+stack 2 6 26.2 17.6 28.7 21.8
+rect metal6 24.6 17.6 26.2 21.8
+stack 1 5 20.0 14.9 25.5 16.6
+
+# RCE's lower row to ground: vias to the plane, and a strap to RE's ground row
+rect {metal1 metal2} 13.72 13.97 18.2 14.33
+rect via1 13.9 14.05 18.0 14.25
+rect via2 13.9 14.05 18.0 14.25
+rect metal1 21.6 11.0 25.68 14.33
+rect {metal1 metal2} 21.38 11.0 25.68 11.45
+rect via1 21.6 11.12 25.5 11.32
+rect via2 21.6 11.12 25.5 11.32
+rect via3 21.6 11.12 25.5 11.32
+
 # ---------------------------------------------------------------- ground VSS
 # RE and RDMP contact rows
 rect {metal1 metal2} 1.42 11.0 21.38 11.45
@@ -141,5 +164,5 @@ label VSS c metal3
 port make
 
 # ---------------------------------------------------------------- save
-finish $leaf {npn rb re rcb rdmp cpb ccb cpc tap}
+finish $leaf {npn rb re rcb rdmp cpb ccb cpc ce rce tap}
 quit -noprompt

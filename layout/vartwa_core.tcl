@@ -19,7 +19,7 @@ load $leaf -silent
 set height 147.0
 set pitch  80.0
 set cellx  268.0
-set cellw  22.8
+set cellw  29.2
 set cellh  72.0
 set rightx 756.0
 set width  [expr {$rightx + 223.7}]

@@ -23,10 +23,10 @@ def line_of(text, name):
 
 # ---------------------------------------------------------------- values
 def test_emitter_path_from_its_cuts_and_squares():
-    # Q1's 64 finger cuts, 0.95 square of Metal2, RE's top row and its two ground rows of 48
-    typ  = 9.0 / 64 + 0.088 * 0.95 + 3 * 9.0 / 48
-    high = 20.0 / 64 + 0.103 * 0.95 + 3 * 20.0 / 48
-    low  = 5.0 / 64 + 0.073 * 0.95 + 3 * 5.0 / 48
+    # Q1's 64 finger cuts, 1.2 squares of Metal2, RE's top row and its two ground rows of 48
+    typ  = 9.0 / 64 + 0.088 * 1.2 + 3 * 9.0 / 48
+    high = 20.0 / 64 + 0.103 * 1.2 + 3 * 20.0 / 48
+    low  = 5.0 / 64 + 0.073 * 1.2 + 3 * 5.0 / 48
     assert resistance("emitter") == pytest.approx(typ, rel=1e-12)
     assert resistance("emitter", "high") == pytest.approx(high, rel=1e-12)
     assert resistance("emitter", "low") == pytest.approx(low, rel=1e-12)
@@ -65,7 +65,7 @@ def test_sheet_is_mu0_height_per_square():
 
 
 def test_loop_inductance_is_the_sum_of_its_segments():
-    total = sum(inductance(element) for element in ("cascode_base", "damping", "base", "collector"))
+    total = sum(inductance(element) for element in ("cascode_base", "damping", "base", "collector", "peaking"))
     parts = sum(wiring.segment(*entry) for entries in wiring.LOOP.values() for entry in entries)
     assert total == pytest.approx(parts, rel=1e-12)
     assert inductance("emitter") == 0.0
@@ -97,7 +97,7 @@ def test_known_insertion_at_typ():
 
     emitter = line_of(text, "Rwire_c1_emitter")
     assert emitter[1:3] == ["xc1_emitter_wire", "VSS"]
-    assert float(emitter[3]) == pytest.approx(9.0 / 64 + 0.088 * 0.95 + 3 * 9.0 / 48, rel=1e-5)
+    assert float(emitter[3]) == pytest.approx(9.0 / 64 + 0.088 * 1.2 + 3 * 9.0 / 48, rel=1e-5)
     assert line_of(text, "Rwire_c1_damping")[1:3] == ["xc1_damping_wire", "xc1_damping_wire_l"]
     damping = line_of(text, "Lwire_c1_damping")
     assert damping[1:3] == ["xc1_damping_wire_l", "VSS"]
@@ -111,7 +111,7 @@ def test_known_insertion_at_typ():
     assert line_of(text, "Rwire_c1_collector_pad")[1:3] == ["xc1_collector_pad_wire", "D1"]
 
     added = [line for line in text.split("\n") if line.startswith(("Rwire", "Lwire"))]
-    assert len(added) == 6 * 10 + 8
+    assert len(added) == 6 * 12 + 8
     assert text.rstrip().endswith(".ends vartwa_core")
 
 
@@ -132,9 +132,9 @@ def test_missing_device_fails():
 
 
 def test_duplicated_device_fails():
-    extra = "X18 xc4_cbd VSS VSS rppd l=0.565u w=20u b=0\nX99 xc4_cbd VSS VSS rppd l=0.565u w=20u b=0\n"
+    extra = "X18 xc4_cbd VSS VSS rsil l=0.5u w=20u b=0\nX99 xc4_cbd VSS VSS rsil l=0.5u w=20u b=0\n"
     with pytest.raises(WiringError, match="cell 4, RDMP"):
-        annotate(CORE.replace("X18 xc4_cbd VSS VSS rppd l=0.565u w=20u b=0\n", extra))
+        annotate(CORE.replace("X18 xc4_cbd VSS VSS rsil l=0.5u w=20u b=0\n", extra))
 
 
 def test_collector_pad_found_by_the_collector_net():

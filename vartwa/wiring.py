@@ -42,7 +42,7 @@ RESISTOR_CORNERS = {"res_typ": "typ", "res_wcs": "high", "res_bcs": "low"}
 PATHS = {
     "emitter": [
         ("via1",      1 / 64),         # eight cuts on each of Q1's eight emitter fingers
-        ("metal2",    0.95),           # emitter tee from the fingers down to RE's top row
+        ("metal2",    1.2),            # emitter tee from the fingers down to RE's top row, 7 um wide
         ("via1",      1 / 48),         # RE's top row
         ("via1",      1 / 48),         # RE's ground row, y 11.0 to 11.45
         ("via2",      1 / 48),         # RE's ground row onto the Metal3 plane
@@ -80,7 +80,24 @@ PATHS = {
         ("via4",      1 / 49),
         ("topvia1",   1 / 9),
         ("metal1",    5.0),                # stack pad and the 0.4 um strap to RB
-        ("metal1",    9.9 / 0.3 / 3),      # RB's 0.3 um contact head, fed at its left end
+        ("metal1",    6.3 / 0.3 / 3),      # RB's 0.3 um contact head, fed at its left end
+    ],
+    # The peaking branch, E through CE and RCE to the plane. Cuts are those
+    # that fit the drawn via regions at the kit's least pitch.
+    "peaking": [
+        ("metal2",    6.0),            # emitter strip from Q1 out to the E stack, 4.2 um wide past Q1
+        ("via2",      1 / 45),         # E stack up to TopMetal1
+        ("via3",      1 / 45),
+        ("via4",      1 / 45),
+        ("topvia1",   1 / 8),
+        ("topmetal1", 0.9),            # onto CE's top plate
+        ("metal5",    0.5),            # CE's bottom plate to the PK stack under it
+        ("via1",      1 / 36),         # PK stack down to RCE's upper row
+        ("via2",      1 / 36),
+        ("via3",      1 / 36),
+        ("via4",      1 / 36),
+        ("via1",      1 / 19),         # RCE's lower row to the plane, beside it and by RE's ground row
+        ("via2",      1 / 19),
     ],
     "collector": [
         ("via1",      1 / 35),             # Q2's collector row
@@ -137,6 +154,11 @@ LOOP = {
         ("strip", 4.40, GAP_TOP1, 2.00, 6.3),          # TopMetal1 from the padding plate to the stack
         ("bar",   6.16 - 0.93, 3.4),                   # stack TopMetal1 to Metal1
     ],
+    "peaking": [
+        ("strip", 4.20, 2.88 - 2.37, 0.49, 8.0),      # emitter strip out to the E stack
+        ("bar",   6.16 - 1.88, 2.5),                   # E stack Metal2 to TopMetal1
+        ("bar",   4.88 - 0.93, 1.7),                   # PK stack Metal5 to Metal1
+    ],
     "collector": [
         ("bar",   11.16 - 1.88, 4.0),                  # stack Metal2 to TopMetal2
         ("strip", 4.60, GAP_TOP2, 3.00, 41.3),         # TopMetal2 up to the C pin, the collector tap
@@ -152,10 +174,11 @@ LOOP = {
 #   emitter        RE's ground end and VSS
 #   damping        RDMP's ground end and VSS, with its share of the loop inductance
 #   cascode_base   Q2's base and CB, with its share of the loop inductance
+#   peaking        RCE's ground end and VSS, for the whole branch
 #   base           the cell's B net and RB
 #   collector      Q2's collector and the cell's C net
 #   collector_pad  CPC and the cell's C net
-ELEMENTS = ("emitter", "damping", "cascode_base", "base", "collector", "collector_pad")
+ELEMENTS = ("emitter", "damping", "cascode_base", "base", "collector", "collector_pad", "peaking")
 MU0 = 4e-7 * math.pi
 
 
@@ -280,7 +303,7 @@ def annotate(text, corner="typ", cells=range(1, 7)):
     added = [f"* Gain-cell wiring from the drawing, {corner} sheet and via values"]
     for cell in cells:
         prefix = f"xc{cell}_"
-        for suffix in ("e", "bi", "cb", "cbd"):
+        for suffix in ("e", "bi", "cb", "cbd", "pk"):
             if prefix + suffix not in lower:
                 raise WiringError(f"cell {cell}: no node {prefix}{suffix}")
         entries = list(devices.items())
@@ -291,15 +314,17 @@ def annotate(text, corner="typ", cells=range(1, 7)):
 
         chosen = {
             "emitter":      pick("RE", "rppd", lambda n: {n[0], n[1]} == {prefix + "e", "vss"}),
-            "damping":      pick("RDMP", "rppd", lambda n: {n[0], n[1]} == {prefix + "cbd", "vss"}),
+            "damping":      pick("RDMP", "rsil", lambda n: {n[0], n[1]} == {prefix + "cbd", "vss"}),
             "cascode_base": pick("Q2", "npn13g2", lambda n: len(n) >= 3 and n[1] == prefix + "cb"),
             "base":         pick("RB", "rppd", lambda n: prefix + "bi" in n[:2] and "vss" not in n[:2]),
+            "peaking":      pick("RCE", "rppd", lambda n: {n[0], n[1]} == {prefix + "pk", "vss"}),
         }
         chosen["collector"] = chosen["cascode_base"]
         collector = chosen["collector"][1][1][0].lower()
         chosen["collector_pad"] = pick("CPC", "cap_cmim", lambda n: {n[0], n[1]} == {collector, "vss"})
         terminal = {
             "emitter":      _ground_terminal(chosen["emitter"][1], "RE"),
+            "peaking":      _ground_terminal(chosen["peaking"][1], "RCE"),
             "damping":      _ground_terminal(chosen["damping"][1], "RDMP"),
             "cascode_base": 1,
             "base":         [node.lower() for node in chosen["base"][1][1][:2]].index(prefix + "bi") ^ 1,

@@ -9,19 +9,23 @@ vartwa_cell.sch    Cascode gain cell for one line section
 ------------------------------------------------------------} 160 -260 0 0 0.3 0.3 {}
 T {480 ohm: isolates each cascode base
 from the shared VCAS} 250 -80 0 0 0.25 0.25 {}
-T {600 fF + 11 ohm:
-cascode base bypass with damping} 480 120 0 1 0.25 0.25 {}
+T {600 fF + 0.6 ohm rsil: cascode base bypass.
+Its route damps it; more than about 5 ohm
+here lets mu fall below 1 near the line cutoff
+with the spirals' coupling} 480 120 0 1 0.25 0.25 {}
 T {cascode, same size as Q1} 690 30 0 0 0.25 0.25 {}
-T {114 fF: pads the collector node to about
-151 fF with the drawn wiring (17 fF)} 860 -70 0 0 0.25 0.25 {}
-T {38 ohm: keeps mu above 1 near the
-line cutoff at code 15 (fast); 30 ohm
-does not} 360 230 0 0 0.25 0.25 {}
-T {103 fF: pads the base node to about 157 fF with the drawn wiring (13 fF)} 160 440 0 0 0.25 0.25 {}
+T {152 fF: pads the collector node
+toward the 160 fF section} 860 -70 0 0 0.25 0.25 {}
+T {45 ohm: base loss near the line cutoff,
+for mu above 1 at code 15 (fast)} 360 230 0 0 0.25 0.25 {}
+T {118 fF: pads the base node toward the 160 fF section} 160 440 0 0 0.25 0.25 {}
 T {8 emitters: 3.37 mA cell current
 at 0.42 mA per emitter} 750 280 0 0 0.25 0.25 {}
 T {16 ohm: gm near 1/(re+RE),
 20 um wide for the current} 750 370 0 0 0.25 0.25 {}
+T {441 fF + 15 ohm: lifts gm from about
+10 GHz against the lines' loss; the
+15 ohm with its wiring bounds the lift near the cutoff} 960 420 0 0 0.25 0.25 {}
 N 160 300 240 300 {lab=B}
 N 240 300 390 300 {lab=B}
 N 240 300 240 330 {lab=B}
@@ -54,8 +58,8 @@ l=8.8u
 m=1
 spiceprefix=X}
 C {sg13g2_pr/rppd.sym} 420 300 3 0 {name=RB
-w=10u
-l=1.200u
+w=6.4u
+l=0.865u
 model=rppd
 body=VSS
 spiceprefix=X
@@ -96,10 +100,10 @@ w=20u
 l=20u
 m=1
 spiceprefix=X}
-C {sg13g2_pr/rppd.sym} 500 150 0 0 {name=RDMP
+C {sg13g2_pr/rsil.sym} 500 150 0 0 {name=RDMP
 w=20u
-l=0.565u
-model=rppd
+l=0.5u
+model=rsil
 body=VSS
 spiceprefix=X
 b=0
@@ -122,3 +126,22 @@ C {lab_pin.sym} 500 180 0 0 {name=l8 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 760 10 0 0 {name=l9 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 660 0 2 0 {name=l10 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 660 300 2 0 {name=l11 sig_type=std_logic lab=VSS}
+N 920 420 920 450 {lab=PK}
+C {sg13g2_pr/cap_cmim.sym} 920 390 0 0 {name=CE
+model=cap_cmim
+w=18.5u
+l=15.8u
+m=1
+spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 920 480 0 0 {name=RCE
+w=12u
+l=0.500u
+model=rppd
+body=VSS
+spiceprefix=X
+b=0
+m=1
+}
+C {lab_pin.sym} 920 360 0 0 {name=l12 sig_type=std_logic lab=E}
+C {lab_pin.sym} 920 435 2 0 {name=l13 sig_type=std_logic lab=PK}
+C {lab_pin.sym} 920 510 0 0 {name=l14 sig_type=std_logic lab=VSS}
