@@ -18,19 +18,19 @@ sys.path[:0] = [KIT, os.path.join(KIT, "pycell4klayout-api", "source", "python")
 import sg13g2_pycell_lib  # noqa: E402,F401  registers SG13_dev
 
 sys.path.insert(0, os.getcwd())     # run from the project root, as make does
-from vartwa.wiring import strip_per_um  # noqa: E402
+from vartwa.wiring import GEOMETRY, strip_per_um  # noqa: E402
 from sg13g2_pycell_lib.ihp.utility_functions import inductor_minD  # noqa: E402
 
 MU0 = 4e-7 * math.pi
 
 # ---------------------------------------------------------------- geometry
-PITCH   = 80.0      # um, cell pitch of layout/vartwa_core.tcl
+PITCH   = GEOMETRY["cell_pitch"]
 WIDTH   = 4.0       # um, turn width
 SPACE   = 2.1       # um, the PCell's least space
 TURNS   = 2
-LEAD_H  = 11.23     # um, TopMetal2 over the substrate, the leads' return
+LEAD_H  = GEOMETRY["topmetal2_bottom"]      # the substrate carries the leads' return
 LEAD_W  = 4.0       # um
-LEAD_T  = 3.0       # um, TopMetal2
+LEAD_T  = GEOMETRY["topmetal2_thickness"]
 
 
 def current_sheet(inner, turns, width, space):

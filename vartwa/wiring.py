@@ -8,27 +8,65 @@ import re
 import sys
 from pathlib import Path
 
-# ---------------------------------------------------------------- kit values
-# Sheet resistance in ohm per square and resistance of one cut in ohm, from
-# Magic's extraction rules for the kit (ihp-sg13g2-extract.tech): the typical
-# set and the high-end and low-end sets. The kit's tech LEF repeats the
-# high-end set. TopMetal2 takes the 14.5 and 7.5 mohm that the rules note
-# beside their rounded integers.
+# ---------------------------------------------------------------- geometry table
+# The layer stack, the kit's sheet and via values and the core's shared
+# sizes, also read by layout/vartwa_core.tcl and layout/spirals.py.
+TABLE   = Path(__file__).resolve().parent.parent / "layout" / "vartwa_core_geometry.txt"
 CORNERS = ("typ", "high", "low")
-KIT = {
-    #              typ      high     low
-    "metal1":    (0.110,   0.135,   0.085),
-    "metal2":    (0.088,   0.103,   0.073),
-    "metal5":    (0.088,   0.103,   0.073),
-    "topmetal1": (0.018,   0.021,   0.015),
-    "topmetal2": (0.011,   0.0145,  0.0075),
-    "via1":      (9.0,     20.0,    5.0),
-    "via2":      (9.0,     20.0,    5.0),
-    "via3":      (9.0,     20.0,    5.0),
-    "via4":      (9.0,     20.0,    5.0),
-    "topvia1":   (2.2,     4.0,     1.0),
-    "topvia2":   (1.1,     2.2,     0.5),
+METALS  = ("metal1", "metal2", "metal3", "metal4", "metal5", "topmetal1", "topmetal2")
+VIAS    = ("via1", "via2", "via3", "via4", "topvia1", "topvia2")
+UNITS = {
+    **{f"{metal}_{size}": "um" for metal in METALS for size in ("bottom", "thickness")},
+    **{f"{metal}_sheet_{corner}": "ohm/sq" for metal in METALS for corner in CORNERS},
+    **{f"{via}_cut_{corner}": "ohm" for via in VIAS for corner in CORNERS},
+    **{f"{via}_{size}": "um" for via in VIAS for size in ("size", "space", "space_large", "border")},
+    "via_array_side": "um",
+    "cell_pitch":     "um",
 }
+NUMBER = re.compile(r"[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$")
+
+
+class WiringError(ValueError):
+    pass
+
+
+def read_geometry(path=TABLE):
+    """Name to value of every row of the geometry table; any missing, extra or garbled row fails."""
+    try:
+        lines = Path(path).read_text().split("\n")
+    except (OSError, UnicodeDecodeError) as exc:
+        raise WiringError(f"cannot read the geometry table {path}: {exc}") from exc
+    values = {}
+    for number, line in enumerate(lines, 1):
+        words = line.split()
+        if not words or words[0].startswith("#"):
+            continue
+        where = f"{path}, line {number}"
+        if len(words) < 3:
+            raise WiringError(f"{where}: a row needs a name, a value and a unit: '{line.strip()}'")
+        name, value, unit = words[:3]
+        if name not in UNITS:
+            raise WiringError(f"{where}: unknown row '{name}'")
+        if name in values:
+            raise WiringError(f"{where}: row '{name}' given twice")
+        if not NUMBER.match(value):
+            raise WiringError(f"{where}: '{value}' is not a number")
+        values[name] = float(value)
+        if unit != UNITS[name]:
+            raise WiringError(f"{where}: '{name}' is in {UNITS[name]}, not {unit}")
+    missing = [name for name in UNITS if name not in values]
+    if missing:
+        raise WiringError(f"{path}: missing rows {', '.join(missing)}")
+    return values
+
+
+GEOMETRY = read_geometry()
+
+# ---------------------------------------------------------------- kit values
+# Sheet resistance in ohm per square and resistance of one cut in ohm, each
+# as its typical, high and low set.
+KIT = {name: tuple(GEOMETRY[f"{name}_{kind}_{corner}"] for corner in CORNERS)
+       for names, kind in ((METALS, "sheet"), (VIAS, "cut")) for name in names}
 
 # The kit's resistor corner that a bench header selects, and its wiring set.
 RESISTOR_CORNERS = {"res_typ": "typ", "res_wcs": "high", "res_bcs": "low"}
@@ -115,36 +153,39 @@ GROUP_SIZE     = 8
 # The cascode-base bypass loop from Q2's base through CCB and RDMP to the
 # plane, and the base and collector taps inside the cell, in segments over
 # (or under) the Metal3 and Metal4 plane, which carries the return. Heights
-# and thicknesses are the kit's LEF. Sizes in um:
+# and thicknesses come from the geometry table. Sizes in um:
 #   strip  width, gap to the plane, thickness, length
 #   bar    height and side of a square via stack through a cut in the plane
 #   sheet  height of the sheet's centre over the plane, and squares of its path
-GAP_METAL1 = 2.88 - 1.33       # Metal1 top to the Metal3 plane above it
-GAP_TOP1   = 6.16 - 4.33       # Metal4 plane top to TopMetal1
-GAP_TOP2   = 11.16 - 4.33      # Metal4 plane top to TopMetal2
+BOTTOM = {metal: GEOMETRY[f"{metal}_bottom"] for metal in METALS}
+THICK  = {metal: GEOMETRY[f"{metal}_thickness"] for metal in METALS}
+PLANE_TOP  = BOTTOM["metal4"] + THICK["metal4"]
+GAP_METAL1 = BOTTOM["metal3"] - BOTTOM["metal1"] - THICK["metal1"]    # Metal1 top to the plane above it
+GAP_TOP1   = BOTTOM["topmetal1"] - PLANE_TOP
+GAP_TOP2   = BOTTOM["topmetal2"] - PLANE_TOP
 LOOP = {
     "cascode_base": [
-        ("strip", 0.24, GAP_METAL1, 0.40, 14.9 / 3),   # Q2's base contact strip, fed at one end
-        ("strip", 0.24, GAP_METAL1, 0.40, 0.6),        # from the strip to the rising line
-        ("strip", 0.92, GAP_METAL1, 0.40, 2.4),
-        ("strip", 1.60, GAP_METAL1, 0.40, 7.1),        # rising line
-        ("strip", 1.00, GAP_METAL1, 0.40, 5.2),
-        ("strip", 1.05, GAP_METAL1, 0.40, 4.3),        # link to the stack
-        ("bar",   6.16 - 0.93, 3.4),                   # stack Metal1 to TopMetal1
-        ("strip", 3.40, GAP_TOP1, 2.00, 1.5),          # TopMetal1 onto CCB's top plate
+        ("strip", 0.24, GAP_METAL1, THICK["metal1"], 14.9 / 3),   # Q2's base contact strip, fed at one end
+        ("strip", 0.24, GAP_METAL1, THICK["metal1"], 0.6),        # from the strip to the rising line
+        ("strip", 0.92, GAP_METAL1, THICK["metal1"], 2.4),
+        ("strip", 1.60, GAP_METAL1, THICK["metal1"], 7.1),        # rising line
+        ("strip", 1.00, GAP_METAL1, THICK["metal1"], 5.2),
+        ("strip", 1.05, GAP_METAL1, THICK["metal1"], 4.3),        # link to the stack
+        ("bar",   BOTTOM["topmetal1"] - BOTTOM["metal1"], 3.4),   # stack Metal1 to TopMetal1
+        ("strip", 3.40, GAP_TOP1, THICK["topmetal1"], 1.5),       # TopMetal1 onto CCB's top plate
     ],
     "base": [
-        ("strip", 4.40, GAP_TOP1, 2.00, 6.3),          # TopMetal1 from the padding plate to the stack
-        ("bar",   6.16 - 0.93, 3.4),                   # stack TopMetal1 to Metal1
+        ("strip", 4.40, GAP_TOP1, THICK["topmetal1"], 6.3),       # TopMetal1 from the padding plate to the stack
+        ("bar",   BOTTOM["topmetal1"] - BOTTOM["metal1"], 3.4),   # stack TopMetal1 to Metal1
     ],
     "collector": [
-        ("bar",   11.16 - 1.88, 4.0),                  # stack Metal2 to TopMetal2
-        ("strip", 4.60, GAP_TOP2, 3.00, 41.3),         # TopMetal2 up to the C pin, the collector tap
+        ("bar",   BOTTOM["topmetal2"] - BOTTOM["metal2"], 4.0),   # stack Metal2 to TopMetal2
+        ("strip", 4.60, GAP_TOP2, THICK["topmetal2"], 41.3),      # TopMetal2 up to the C pin, the collector tap
     ],
     "damping": [
-        ("sheet", 0.55 + 0.225, 1.4),                  # CCB's bottom plate, 0.55 um over Metal4
-        ("bar",   4.88 - 0.93, 3.4),                   # stack Metal5 to Metal1
-        ("strip", 1.60, GAP_METAL1, 0.40, 1.25),       # strap, lengths weighted by current squared
+        ("sheet", BOTTOM["metal5"] - PLANE_TOP + THICK["metal5"] / 2, 1.4),   # CCB's bottom plate over Metal4
+        ("bar",   BOTTOM["metal5"] - BOTTOM["metal1"], 3.4),      # stack Metal5 to Metal1
+        ("strip", 1.60, GAP_METAL1, THICK["metal1"], 1.25),       # strap, lengths weighted by current squared
     ],
 }
 
@@ -157,10 +198,6 @@ LOOP = {
 #   collector_pad  CPC and the cell's C net
 ELEMENTS = ("emitter", "damping", "cascode_base", "base", "collector", "collector_pad")
 MU0 = 4e-7 * math.pi
-
-
-class WiringError(ValueError):
-    pass
 
 
 # ------------------------------------------------------------------------------
