@@ -44,7 +44,8 @@ build/layout/vartwa_bterm.mag build/layout/vartwa_cterm.mag: layout/termination.
 
 # The core places every drawn leaf; the bias side's parts are subcells of vartwa_biasgen.
 build/layout/vartwa_biasgen.mag: build/layout/vartwa_dac.mag build/layout/vartwa_bias.mag build/layout/vartwa_replica.mag
-build/layout/vartwa_core.mag: $(filter-out build/layout/vartwa_core.mag,$(LAYOUTS)) vartwa/wiring.py
+build/layout/vartwa_core.mag: $(filter-out build/layout/vartwa_core.mag,$(LAYOUTS)) vartwa/wiring.py \
+	layout/geometry.tcl layout/vartwa_core_geometry.txt
 
 # The spiral each line section needs at the cell pitch, on the kit's PCell.
 spirals:

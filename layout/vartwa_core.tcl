@@ -5,9 +5,12 @@
 set leaf vartwa_core
 
 source ../../layout/common.tcl
+source ../../layout/geometry.tcl
 
+# The old drawing goes first, so a bad geometry table leaves no .mag behind.
 foreach old [glob -nocomplain ${leaf}.mag] { file delete $old }
 load $leaf -silent
+read_geometry ../../layout/vartwa_core_geometry.txt
 
 # ---------------------------------------------------------------- floorplan
 # The cells stand in one row between the end columns. Base-line taps leave
@@ -17,7 +20,7 @@ load $leaf -silent
 # pitch. The bias side sits under the right-hand column, upside down, so no
 # tap crosses it.
 set height 147.0
-set pitch  80.0
+set pitch  [geometry cell_pitch um]
 set cellx  268.0
 set cellw  22.8
 set cellh  72.0
@@ -232,44 +235,52 @@ pin VSS metal3 0 [expr {$termy + 2.0}] 0.5 [expr {$termy + 18.0}]
 # Magic's extraction of the core carries capacitance only, so the ground,
 # supply and tap wiring are worked out here from the drawn geometry and
 # carried in the macro's SPICE. Sheet and via resistances are the typical,
-# high and low sets of the kit's extraction rules, taken at the typical,
-# slow and fast corners with the resistor corners.
-array set sheet {
-    typ,metal1  0.110  typ,metal2  0.088  typ,plane  0.044   typ,metal6  0.018  typ,metal7  0.011
-    high,metal1 0.135  high,metal2 0.103  high,plane 0.0515  high,metal6 0.021  high,metal7 0.0145
-    low,metal1  0.085  low,metal2  0.073  low,plane  0.0365  low,metal6  0.015  low,metal7  0.0075
-}
-array set cut {
-    typ,via  9.0  typ,via5  2.2  typ,via6  1.1
-    high,via 20.0 high,via5 4.0  high,via6 2.2
-    low,via  5.0  low,via5  1.0  low,via6  0.5
-}
+# high and low sets of the geometry table, taken at the typical, slow and
+# fast corners with the resistor corners. The plane is Metal3 and Metal4
+# side by side.
 set corners {typ typ slow high fast low}
+set layers  {metal1 metal1 metal2 metal2 metal6 topmetal1 metal7 topmetal2}
+set vias    {1 via1 2 via2 3 via3 4 via4 5 topvia1 6 topvia2}
+foreach values {typ high low} {
+    foreach {layer name} $layers {
+        set sheet($values,$layer) [geometry ${name}_sheet_$values ohm/sq]
+    }
+    set sheet($values,plane) [expr {1.0 / (1.0 / [geometry metal3_sheet_$values ohm/sq] \
+        + 1.0 / [geometry metal4_sheet_$values ohm/sq])}]
+}
 
-# Heights above the substrate (kit's layer stack, um) and the plane's top.
-array set bottomz {metal1 1.04 metal2 2.0 metal6 6.43 metal7 11.23}
-set planez 4.55
+# Heights above the substrate and the plane's top.
+foreach {layer name} $layers { set bottomz($layer) [geometry ${name}_bottom um] }
+set planez [expr {[geometry metal4_bottom um] + [geometry metal4_thickness um]}]
 set mu0 [expr {4e-7 * acos(-1)}]
 
-# Cuts of one via level in a box: size, space and enclosure as drawn.
-proc cuts {size space border w h} {
-    set across [expr {int(($w - 2 * $border + $space) / ($size + $space))}]
-    set along  [expr {int(($h - 2 * $border + $space) / ($size + $space))}]
+# Cuts that Magic writes in a drawn cut area of one via level. The small
+# margin keeps an exact fit from rounding down.
+proc cuts {level w h} {
+    set name [dict get $::vias $level]
+    set size   [geometry ${name}_size um]
+    set space  [geometry ${name}_space um]
+    set border [geometry ${name}_border um]
+    set side   [geometry via_array_side um]
+    if {$w > $side && $h > $side} { set space [geometry ${name}_space_large um] }
+    set across [expr {int(($w - 2 * $border + $space) / ($size + $space) + 1e-9)}]
+    set along  [expr {int(($h - 2 * $border + $space) / ($size + $space) + 1e-9)}]
     return [expr {max(1, $across) * max(1, $along)}]
 }
 
-# A stack's resistance from metal $low to metal $high on one w x h pad.
+# One via level over a drawn cut area.
+proc via_ohm {values level w h} {
+    set name [dict get $::vias $level]
+    return [expr {[geometry ${name}_cut_$values ohm] / [cuts $level $w $h]}]
+}
+
+# A stack's resistance from metal $low to metal $high on one w x h pad, with
+# each level's cuts drawn as the stack procedures draw them.
 proc stack_ohm {values low high w h} {
-    global cut
     set ohm 0.0
     for {set level $low} {$level < $high} {incr level} {
-        if {$level <= 4} {
-            set ohm [expr {$ohm + $cut($values,via) / [cuts 0.19 0.22 0.15 $w $h]}]
-        } elseif {$level == 5} {
-            set ohm [expr {$ohm + $cut($values,via5) / [cuts 0.42 0.42 0.5 $w $h]}]
-        } else {
-            set ohm [expr {$ohm + $cut($values,via6) / [cuts 0.9 1.06 0.0 $w $h]}]
-        }
+        set inset [expr {$level == 5 ? 0.5 : $level == 6 ? 0.0 : 0.15}]
+        set ohm [expr {$ohm + [via_ohm $values $level [expr {$w - 2 * $inset}] [expr {$h - 2 * $inset}]]}]
     }
     return $ohm
 }
@@ -379,13 +390,14 @@ proc solve {count resistors inject} {
 # nodes at the left column, at each cell and at each gap stack. The plane's
 # height is the cell's less its via-stack holes, or the gap's three bands.
 # Each cell's current enters its plane node through its emitter resistor's
-# own via rows, one row of Via1 and Via2 cuts the width of the resistor.
+# own via rows, one row of Via1 and one of Via2 cuts, each drawn 19.6 um by
+# 0.2 um in the cell.
 set cell_amp 3.37e-3
 proc ground {values} {
     global sheet cellw strap width termy cell_amp
     set plane $sheet($values,plane)
     set strapr $sheet($values,metal7)
-    set row [expr {2 * [stack_ohm $values 1 2 19.6 0.36]}]
+    set row [expr {[via_ohm $values 1 19.6 0.2] + [via_ohm $values 2 19.6 0.2]}]
     set places {}
     lappend places [list 227.5 54.0 [stack_ohm $values 3 7 3.0 16.0] 0.0]
     for {set index 1} {$index <= 6} {incr index} {
@@ -452,7 +464,7 @@ foreach {corner values} $corners {
 # Metal2 bus.
 foreach {corner values} $corners {
     set supply [expr {$sheet($values,metal6) * ($vcctop - $bottom) / $vccw \
-        + [stack_ohm $values 2 6 [expr {$vccw - 0.3}] 2.4]}]
+        + [stack_ohm $values 2 6 $vccw [expr {$vcctop - $biasy}]]}]
     puts [format "supply: %-4s %.4f ohm from the VCC pin to the bias side's bus" $corner $supply]
 }
 

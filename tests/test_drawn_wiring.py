@@ -7,6 +7,8 @@ from pathlib import Path
 
 import pytest
 
+from vartwa import wiring
+
 ROOT  = Path(__file__).resolve().parent.parent
 LOG   = ROOT / "build/layout/vartwa_core.log"
 MACRO = ROOT / "design/spice/vartwa.spice"
@@ -57,3 +59,19 @@ def test_high_set_lies_above_the_low_set():
     for name, value in printed().items():
         if isinstance(value, dict):
             assert value["low"] < value["typ"] < value["high"], name
+
+
+def test_cell_via_rows_agree_with_the_cell_wiring():
+    # RE's ground row onto the plane is the emitter path's one Via2 term, and
+    # the core counts a Via1 and a Via2 row of that size
+    rows = [amount for layer, amount in wiring.PATHS["emitter"] if layer == "via2"]
+    assert len(rows) == 1
+    if not LOG.is_file():
+        pytest.fail("build/layout/vartwa_core.log is missing: run make layout")
+    text = LOG.read_text()
+    for corner, values in (("typ", "typ"), ("slow", "high"), ("fast", "low")):
+        found = re.search(rf"(?m)^ground: {corner}\s.*each cell's via rows ([\d.]+) ohm", text)
+        assert found, corner
+        column = wiring.CORNERS.index(values)
+        wanted = (wiring.KIT["via1"][column] + wiring.KIT["via2"][column]) * rows[0]
+        assert float(found[1]) == pytest.approx(wanted, abs=6e-4), corner

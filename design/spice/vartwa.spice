@@ -11,10 +11,10 @@
 * Worked out from the drawn geometry by layout/vartwa_core.tcl (lines
 * "tap:", "ground:" and "supply:" of its log). The gain cells' own paths
 * are added to the extraction by vartwa/wiring.py.
-.param rtapgt = {wire == 1 ? 3.697  : wire == 2 ? 1.061  : 1.875}
-.param rtapdt = {wire == 1 ? 3.502  : wire == 2 ? 0.921  : 1.708}
-.param rgnd   = {wire == 1 ? 0.0187 : wire == 2 ? 0.0060 : 0.0105}
-.param rvcc   = {wire == 1 ? 0.2303 : wire == 2 ? 0.0598 : 0.1115}
+.param rtapgt = {wire == 1 ? 4.462  : wire == 2 ? 1.252  : 2.219}
+.param rtapdt = {wire == 1 ? 4.267  : wire == 2 ? 1.113  : 2.052}
+.param rgnd   = {wire == 1 ? 0.0224 : wire == 2 ? 0.0071 : 0.0125}
+.param rvcc   = {wire == 1 ? 0.3644 : wire == 2 ? 0.0933 : 0.1777}
 .param ltapgt = 14.7p
 .param ltapdt = 4.5p
 
