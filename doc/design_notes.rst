@@ -464,10 +464,10 @@ showed that both parts are needed for the failure: without the inductance mu sta
 1 (0.43), with the route's resistance halved it returns to 1.020 with RB at 34 ohm, and at
 three quarters of it RB must be 38 ohm. The route was widened to the space its neighbours
 leave (1.6 um up to RDMP's ground row, 0.92 um and 1.05 um for the short links), which
-gives 5.4 ohm and 12.9 pH (3.9 ohm with the low sheet set of the fast corner), and RB
+gives 5.4 ohm and 13.0 pH (3.9 ohm with the low sheet set of the fast corner), and RB
 went back to 38 ohm. mu at fast is then 1.020 on codes 0, 5 and 15, at 60 GHz, and it
 stays at 1.020 on all three codes with the whole bypass loop scaled to 0, 10 and 20 pH
-(15.5 pH drawn), in the same run on copies of the final design.
+(15.7 pH drawn), in the same run on copies of the final design.
 
 4.24 Save lists cut short
 -------------------------
@@ -594,8 +594,8 @@ counted. The base end section's spiral sits under the input DC block.
 
 The collector taps end at the row's top edge. What is left of each tap is the cell's
 own wiring from its devices to its pins, which ``vartwa/wiring.py`` adds to the
-extraction (section 5.5): 20.0 pH and 1.55 ohm (typical) from Q2's collector up 41 um of
-TopMetal2 to the C pin, and 2.7 pH and 2.78 ohm from the padding plate under the B pin
+extraction (section 5.5): 19.8 pH and 1.55 ohm (typical) from Q2's collector up 41 um of
+TopMetal2 to the C pin, and 2.8 pH and 2.78 ohm from the padding plate under the B pin
 to RB. A cell's pins land on its padding capacitors' plates, so the padding sees none of
 it. The terminations' paths lie in the core's wiring and their own, in series with
 their resistors, and the core's script prints them
@@ -618,15 +618,15 @@ repeat the cell's own paths from ``vartwa/wiring.py``).
    * - GT
      - 37 um of TopMetal1 in the gap, the termination's line-end stack, and its
        capacitor stack beyond the resistor
-     - 1.875 ohm
-     - 3.697 ohm
-     - 1.061 ohm
+     - 2.219 ohm
+     - 4.462 ohm
+     - 1.252 ohm
      - 14.7 pH
    * - DT
      - the termination's line-end and capacitor stacks
-     - 1.708 ohm
-     - 3.502 ohm
-     - 0.921 ohm
+     - 2.052 ohm
+     - 4.267 ohm
+     - 1.113 ohm
      - 4.5 pH
 
 G0 and DOUT land on a DC block's line-side strip, which is joined to its plate all
@@ -654,7 +654,8 @@ The core's script works out the shared ground resistance by nodal analysis of th
 and the strap at the drawn pins, with each cell's current injected through its emitter
 resistor's own via rows, and the supply resistance from the VCC pin to the bias side's
 bus. Sheet and via resistances are the typical, high and low sets of the kit's
-extraction rules, taken at the typical, slow and fast corners (section 5.5). The table
+extraction rules, taken at the typical, slow and fast corners (section 5.5), and the cuts
+of each via level are counted as Magic writes them (section 5.8). The table
 below gives the run of ``make layout`` (lines "ground:" and "supply:" of its log). The
 macro carries the shared ground and the supply between the core's pins and the ports,
 with the set of the run's resistor corner, and each cell's via rows go into the
@@ -668,17 +669,17 @@ extraction with the rest of the cell's wiring.
      - High (slow)
      - Low (fast)
    * - Shared ground, worst cell node to the VSS pins
-     - 0.0105 ohm
-     - 0.0187 ohm
-     - 0.0060 ohm
+     - 0.0125 ohm
+     - 0.0224 ohm
+     - 0.0071 ohm
    * - Each cell's emitter via rows to the plane
-     - 0.383 ohm
-     - 0.851 ohm
-     - 0.213 ohm
+     - 0.375 ohm
+     - 0.833 ohm
+     - 0.208 ohm
    * - Supply, VCC pin to the bias side's bus
-     - 0.1115 ohm
-     - 0.2303 ohm
-     - 0.0598 ohm
+     - 0.1777 ohm
+     - 0.3644 ohm
+     - 0.0933 ohm
 
 The cells' nodes sit 0.43 to 0.45 mV/mA above the pins at typical, evenly along the row.
 Magic's resistance extraction of the core is recorded in section 5.6.
@@ -815,7 +816,8 @@ The gain cell's own wiring is worked out from its drawing (``layout/vartwa_cell.
 and carried in the extracted core by ``vartwa/wiring.py``, because Magic's resistance
 extraction places the HBT terminals at the wrong points (section 5.6). Sheet
 resistances and the resistance of one via cut are those of Magic's extraction rules for
-the kit, whose typical set and high-end and low-end sets are listed below. The kit's
+the kit, whose typical set and high-end and low-end sets are listed below and kept in the
+geometry table (section 5.8). The kit's
 tech LEF repeats the high-end set. The high set belongs to the slow corner (res_wcs)
 and the low set to the fast corner (res_bcs), and ``wiring.corner_of`` reads which one
 a bench header selects.
@@ -926,13 +928,13 @@ path 0.55 ohm in its two TopVia2 cuts.
 The cascode-base bypass loop runs from Q2's base through CCB and RDMP to the plane,
 and its wiring inductance is worked out segment by segment against the Metal3 and
 Metal4 plane, which carries the return directly above the Metal1 parts and below the
-top-metal parts. Heights and thicknesses are the LEF's. A strip uses Wheeler's
-narrow-strip form (width at most the gap) or Hammerstad's wide-strip form, with the
-strip's thickness added to its width, and a strip fed at one end counts a third of its
-length. A via stack through a cut in the plane uses Grover's partial self-inductance
+top-metal parts. Heights and thicknesses are those of the process specification
+(section 5.8). A strip uses Wheeler's narrow-strip form (width at most the gap) or
+Hammerstad's wide-strip form, with the strip's thickness added to its width, and a strip
+fed at one end counts a third of its length. A via stack through a cut in the plane uses Grover's partial self-inductance
 of a straight bar (mean distance 0.447 times the side), which is an upper bound because
 the return runs round the cut's edge. The capacitor's bottom plate counts as a sheet
-0.78 um over Metal4, mu0 times height per square of its current path. The segments are
+0.785 um over Metal4, mu0 times height per square of its current path. The segments are
 listed below.
 
 .. list-table::
@@ -944,8 +946,8 @@ listed below.
      - Inductance (pH)
    * - Q2's base contact strip
      - strip, fed at one end
-     - 0.24 wide, 1.55 under the plane, 14.9 long
-     - 2.97
+     - 0.24 wide, 1.57 under the plane, 14.9 long
+     - 2.96
    * - Metal1 to the rising line
      - strip
      - 0.24 wide, 0.6 long, then 0.92 wide, 2.4 long
@@ -953,42 +955,42 @@ listed below.
    * - Rising line
      - strip
      - 1.6 wide, 7.1 long, then 1.0 wide, 5.2 long
-     - 4.97
+     - 4.98
    * - Link to the stack
      - strip
      - 1.05 wide, 4.3 long
      - 1.88
    * - Stack from Metal1 to TopMetal1
      - bar
-     - 5.23 high, 3.4 square
-     - 1.25
+     - 5.39 high, 3.4 square
+     - 1.32
    * - TopMetal1 onto CCB
      - strip
-     - 3.4 wide, 1.83 over the plane, 1.5 long
-     - 0.40
+     - 3.4 wide, 1.88 over the plane, 1.5 long
+     - 0.41
    * - CCB's bottom plate
      - sheet
-     - 0.78 over Metal4, 1.4 squares
-     - 1.36
+     - 0.785 over Metal4, 1.4 squares
+     - 1.38
    * - Stack from Metal5 to Metal1
      - bar
-     - 3.95 high, 3.4 square
-     - 0.79
+     - 4.05 high, 3.4 square
+     - 0.82
    * - Strap over RDMP's width
      - strip
      - 1.6 wide, 1.25 long weighted by current
      - 0.47
 
-The loop holds 15.5 pH, 12.9 pH of it between Q2's base and CCB and 2.6 pH between
+The loop holds 15.7 pH, 13.0 pH of it between Q2's base and CCB and 2.7 pH between
 CCB and the plane, and it resonates with CCB's 600 fF near 52 GHz. The route was
 widened to these figures from 8.0 ohm and 14.6 pH (section 4.23). The Metal1 segments
 dominate, and the estimate is good to about 30 %. The two parts are inserted where they
 lie, in series with the cascode_base and damping resistances, because CBD carries 43 fF
 to the plane that would bypass an inductance placed whole at RDMP's ground end.
 
-The cell's own share of the taps is inserted with the base and collector paths: 20.0 pH
+The cell's own share of the taps is inserted with the base and collector paths: 19.8 pH
 on the 41 um TopMetal2 strip from Q2's collector stack to the C pin (a strip 4.6 um
-wide, 6.8 um over the plane, and a bar for the stack) and 2.7 pH from the padding plate
+wide, 6.7 um over the plane, and a bar for the stack) and 2.8 pH from the padding plate
 to RB. The matched row's emitter paths (the PCell's eight cuts, a 0.6 um Metal2 strip,
 two Via1 cuts, 5.5 um of Metal1 and a 2 um ground row) give 10.7 ohm on each 129 ohm
 resistor (typical; 22.3 high, 6.3 low), about half as much again, for its size, as a
@@ -1194,6 +1196,110 @@ together come to 2.1 %. The decision holds at the hand rule's 2.5 % a kelvin too
 would give 1.8 % at the hot end and 3.3 % with that drift. With the bias side above the
 cells at a 30 um pitch, the same estimate gave 0.86 K and the same run +0.70 %, because
 the cells then heated one another more.
+
+5.8 The wiring geometry table
+-----------------------------
+
+The layer stack, the kit's sheet and via resistances, the rule by which Magic places via
+cuts and the cell pitch are kept in one table, ``layout/vartwa_core_geometry.txt``, with
+a name, a value, a unit and a comment on each row. The core's script reads it through
+``layout/geometry.tcl``, and ``vartwa/wiring.py`` and ``layout/spirals.py`` through
+``wiring.read_geometry``. A row without a unit, a value that is not a plain number, a
+row given twice or a missing row stops both readers, so ``make layout`` leaves no core
+drawing and ``vartwa.wiring`` cannot be imported. The Python reader also refuses an
+unknown name and a wrong unit.
+
+Heights are those of the process specification (section 2.16, Layer Thickness Values),
+counted from the floor of the shallow trench as the kit's KLayout 2.5D stack and its ITF
+file count them. The kit's tech LEF gives lower heights and thinner metals (TopMetal2 at
+11.16 um, Metal2 to Metal5 0.45 um thick), and ``vartwa/wiring.py`` had used them. Via
+cuts are counted as Magic's GDS output places them in the cut area that the stack
+procedures draw: the size, space and border of each level, with a space of 0.29 um for
+Via1 to Via4 in an area wider than 1.42 um both ways. Every count by this rule equals the
+count in the GDS of the core (termination, ground and VCC stacks and the cells' emitter
+ground rows). The values that the core's script and ``vartwa/wiring.py`` kept apart are
+listed below with the value now used.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Value
+     - Core script
+     - wiring.py
+     - Now
+   * - TopMetal2 bottom (um)
+     - 11.23
+     - 11.16
+     - 11.23
+   * - TopMetal1 bottom (um)
+     - 6.43
+     - 6.16
+     - 6.43
+   * - Plane top, Metal4 (um)
+     - 4.55
+     - 4.33
+     - 4.55
+   * - Metal1 bottom and thickness (um)
+     - 1.04
+     - 0.93 and 0.40
+     - 1.04 and 0.42
+   * - Metal2, Metal3 and Metal5 bottoms (um)
+     - 2.00
+     - 1.88, 2.88, 4.88
+     - 2.00, 3.03, 5.09
+   * - Metal5 thickness (um)
+     -
+     - 0.45
+     - 0.49
+   * - Via1 to Via4 cuts a level in a 3.4 um stack
+     - 64
+     - 49
+     - 49
+   * - Cuts in a cell's emitter ground row
+     - 47
+     - 48
+     - 48
+   * - TopVia1 cuts in the VCC stack
+     - 68
+     -
+     - 34
+
+The figures that moved are given below, from ``make layout`` and ``python3 -m
+vartwa.wiring``. The tap inductances and every resistance of the cell's own paths are
+unchanged, and the drawing and its extraction are identical.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Before
+     - Now
+   * - GT tap, typical, high and low (ohm)
+     - 1.875, 3.697, 1.061
+     - 2.219, 4.462, 1.252
+   * - DT tap, typical, high and low (ohm)
+     - 1.708, 3.502, 0.921
+     - 2.052, 4.267, 1.113
+   * - Shared ground, typical, high and low (ohm)
+     - 0.0105, 0.0187, 0.0060
+     - 0.0125, 0.0224, 0.0071
+   * - Each cell's emitter via rows, typical (ohm)
+     - 0.383
+     - 0.375
+   * - Supply, typical, high and low (ohm)
+     - 0.1115, 0.2303, 0.0598
+     - 0.1777, 0.3644, 0.0933
+   * - Cell wiring inductance: collector, base, cascode base, damping (pH)
+     - 20.01, 2.74, 12.92, 2.62
+     - 19.84, 2.82, 12.99, 2.67
+
+On the extracted layout (``signoff sim signoff/vartwa.toml sp --corner typ,slow,fast
+--samples 0``) the flatness at slow rose from 1.35 to 1.41 dB and S22 at slow from
+-10.61 to -10.49 dB, while least S21 and mu moved by less than 0.04 dB and 0.001. The
+terminations' taps account for the flatness, because the same run with the old tap
+resistances gives 1.35 dB. RT and RD were shortened by the typical tap path of section
+11, so each termination now stands 0.34 ohm above its aim at typical (42.6 and 44.4 ohm
+with their taps).
 
 6. Simulator messages
 =====================
@@ -1655,49 +1761,49 @@ specification and with the skin-effect form of section 7.
    * - typ
      - fixed R
      - 11.66
-     - 0.65
-     - -11.17
-     - -10.36
+     - 0.66
+     - -11.16
+     - -10.34
      - 1.018
    * - typ
      - skin
      - 10.81
-     - 1.33
-     - -11.02
-     - -10.21
+     - 1.34
+     - -11.01
+     - -10.19
      - 1.021
    * - slow
      - fixed R
      - 9.51
-     - 1.35
-     - -12.02
-     - -10.61
+     - 1.41
+     - -11.92
+     - -10.49
      - 1.017
    * - slow
      - skin
      - 8.62
-     - 1.97
-     - -11.88
-     - -10.56
+     - 2.03
+     - -11.80
+     - -10.45
      - 1.019
    * - fast
      - fixed R
-     - 13.62
-     - 0.58
-     - -9.81
+     - 13.66
+     - 0.56
+     - -9.85
      - -9.02
      - 1.020
    * - fast
      - skin
      - 12.93
      - 1.10
-     - -9.91
+     - -9.94
      - -9.12
      - 1.023
 
 Every binding row is met with the specified inductor model, at 0.51 dB of least S21 and
-0.15 dB of flatness from the limits at slow. The skin-effect form misses both at slow
-(8.62 dB and 1.97 dB), and the targets are missed at slow (S21, flatness) and at fast
+0.09 dB of flatness from the limits at slow. The skin-effect form misses both at slow
+(8.62 dB and 2.03 dB), and the targets are missed at slow (S21, flatness) and at fast
 (S11, S22). S21 at 22 GHz, 1.1 times the band edge, is 11.40, 8.94 and 13.47 dB at typ,
 slow and fast in the last ``signoff run``, so the gain rolls off smoothly past the band
 with the taps' inductance in place. The attempts are listed below, all with ``signoff sim signoff/vartwa.toml sp

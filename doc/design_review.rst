@@ -233,8 +233,8 @@ user (U5, U8).
      - high
      - The bias side moved under the right-hand column and the pitch grew to 80 um, so
        every tap ends at the row's edge and a section's spiral spans one pitch. What is
-       left inside the cell (20.0 pH on the collector, 2.7 pH on the base, 12.9 pH and
-       2.6 pH in the cascode-base bypass loop) is added to the extraction at the device
+       left inside the cell (19.8 pH on the collector, 2.8 pH on the base, 13.0 pH and
+       2.7 pH in the cascode-base bypass loop) is added to the extraction at the device
        terminals, the terminations' paths (14.7 and 4.5 pH) are carried in the macro, and
        the sections were re-centred (0.46 nH).
      - ``make layout`` prints the terminations' taps, ``python3 -m vartwa.wiring`` the
@@ -261,8 +261,8 @@ user (U5, U8).
      - VSS pins are drawn on the strap at the row's left end, in every gap and at the
        right edge, and the analysis uses the drawn pins, each cell's emitter via rows and
        the corner's sheet and via set.
-     - ``make layout`` prints the shared ground at the three corners (0.0105, 0.0187 and
-       0.0060 ohm), design notes section 5.2.
+     - ``make layout`` prints the shared ground at the three corners (0.0125, 0.0224 and
+       0.0071 ohm), design notes section 5.2.
    * - U4
      - 0.73 dB of S21 and 0.21 dB of flatness were left at slow, less than the wiring, the
        taps and the skin-effect form take.
