@@ -21,7 +21,7 @@ reference devices halve VBB's impedance} 720 -160 0 0 0.25 0.25 {}
 T {QR1 to QR4: one emitter each,
 at the cells' current density} 1100 330 0 0 0.25 0.25 {}
 T {RR1 to RR4: 129 ohm, 8 x the cells'
-16.1 ohm degeneration} 1100 380 0 0 0.25 0.25 {}
+16.2 ohm degeneration} 1100 380 0 0 0.25 0.25 {}
 T {1095 ohm, R1 = R2:
 VCAS = VCC/2 + VBE} 1640 -170 0 0 0.25 0.25 {}
 T {2 VBE stack: cell MID near VCC/2,

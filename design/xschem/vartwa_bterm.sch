@@ -7,9 +7,9 @@ E {}
 T {------------------------------------------------------------
 vartwa_bterm.sch    Base-line termination and base bias feed
 ------------------------------------------------------------} 80 -220 0 0 0.3 0.3 {}
-T {42 ohm: base-line termination,
-a little under 50 ohm
-for flat gain at 1 GHz} 110 -100 0 0 0.25 0.25 {}
+T {40.4 ohm, 42.6 ohm with its drawn tap:
+base-line termination, a little
+under 50 ohm for flat gain at 1 GHz} 110 -100 0 0 0.25 0.25 {}
 T {22 pF as three 7.34 pF units: bypass, at least 18 pF
 at the low cap corner} 240 140 0 0 0.25 0.25 {}
 T {108 ohm: series stabilising

@@ -7,7 +7,8 @@ E {}
 T {------------------------------------------------------------
 vartwa_cterm.sch    Collector-line termination
 ------------------------------------------------------------} 80 -220 0 0 0.3 0.3 {}
-T {44 ohm: balances the choke's
+T {42.4 ohm, 44.4 ohm with its drawn
+tap: balances the choke's
 reactance at 1 GHz} 110 -80 0 0 0.25 0.25 {}
 T {22 pF as three 7.34 pF units:
 the termination carries no DC} 410 40 0 0 0.25 0.25 {}

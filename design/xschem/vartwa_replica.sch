@@ -18,7 +18,7 @@ cells' base-current
 drop} 700 260 0 0 0.25 0.25 {}
 T {Q2A..Q2D: cascode, one emitter each} 880 -160 0 0 0.25 0.25 {}
 T {Q1A..Q1D: one emitter each, four repeated instances make a half-size replica of the cell
-RE1A..RE1D: 129 ohm each, 8 x the cell's 16.1 ohm} 880 470 0 0 0.25 0.25 {}
+RE1A..RE1D: 129 ohm each, 8 x the cell's 16.2 ohm} 880 470 0 0 0.25 0.25 {}
 T {40 um in 8 fingers: collector
 switch to IREP, bulk on IREP} 1910 -190 0 0 0.25 0.25 {}
 T {S2, S4, S6, S7, 1 um: standby
