@@ -120,22 +120,22 @@ PATHS = {
         ("metal1",    5.0),                # stack pad and the 0.4 um strap to RB
         ("metal1",    6.3 / 0.3 / 3),      # RB's 0.3 um contact head, fed at its left end
     ],
-    # The peaking branch, E through CE and RCE to the plane. Cuts are those
-    # that fit the drawn via regions at the kit's least pitch.
+    # The peaking branch, E through CE and RCE to the plane, with the cuts
+    # counted in the GDS that Magic writes.
     "peaking": [
         ("metal2",    6.0),            # emitter strip from Q1 out to the E stack, 4.2 um wide past Q1
-        ("via2",      1 / 45),         # E stack up to TopMetal1
-        ("via3",      1 / 45),
-        ("via4",      1 / 45),
+        ("via2",      1 / 40),         # E stack up to TopMetal1
+        ("via3",      1 / 40),
+        ("via4",      1 / 40),
         ("topvia1",   1 / 8),
         ("topmetal1", 0.9),            # onto CE's top plate
         ("metal5",    0.5),            # CE's bottom plate to the PK stack under it
-        ("via1",      1 / 36),         # PK stack down to RCE's upper row
-        ("via2",      1 / 36),
-        ("via3",      1 / 36),
-        ("via4",      1 / 36),
-        ("via1",      1 / 19),         # RCE's lower row to the plane, beside it and by RE's ground row
-        ("via2",      1 / 19),
+        ("via1",      1 / 39),         # PK stack down to RCE's upper row
+        ("via2",      1 / 39),
+        ("via3",      1 / 39),
+        ("via4",      1 / 39),
+        ("via1",      1 / 20),         # RCE's lower row to the plane, beside it and by RE's ground row
+        ("via2",      1 / 20),
     ],
     "collector": [
         ("via1",      1 / 35),             # Q2's collector row
@@ -196,9 +196,9 @@ LOOP = {
         ("bar",   BOTTOM["topmetal1"] - BOTTOM["metal1"], 3.4),   # stack TopMetal1 to Metal1
     ],
     "peaking": [
-        ("strip", 4.20, 2.88 - 2.37, 0.49, 8.0),      # emitter strip out to the E stack
-        ("bar",   6.16 - 1.88, 2.5),                   # E stack Metal2 to TopMetal1
-        ("bar",   4.88 - 0.93, 1.7),                   # PK stack Metal5 to Metal1
+        ("strip", 4.20, BOTTOM["metal3"] - BOTTOM["metal2"] - THICK["metal2"], THICK["metal2"], 8.0),
+        ("bar",   BOTTOM["topmetal1"] - BOTTOM["metal2"], 2.5),   # E stack Metal2 to TopMetal1
+        ("bar",   BOTTOM["metal5"] - BOTTOM["metal1"], 1.7),      # PK stack Metal5 to Metal1
     ],
     "collector": [
         ("bar",   BOTTOM["topmetal2"] - BOTTOM["metal2"], 4.0),   # stack Metal2 to TopMetal2

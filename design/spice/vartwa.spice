@@ -13,7 +13,7 @@
 * are added to the extraction by vartwa/wiring.py.
 .param rtapgt = {wire == 1 ? 4.462  : wire == 2 ? 1.252  : 2.219}
 .param rtapdt = {wire == 1 ? 4.267  : wire == 2 ? 1.113  : 2.052}
-.param rgnd   = {wire == 1 ? 0.0224 : wire == 2 ? 0.0071 : 0.0125}
+.param rgnd   = {wire == 1 ? 0.0219 : wire == 2 ? 0.0069 : 0.0121}
 .param rvcc   = {wire == 1 ? 0.3644 : wire == 2 ? 0.0933 : 0.1777}
 .param ltapgt = 14.7p
 .param ltapdt = 4.5p
