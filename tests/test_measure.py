@@ -8,10 +8,10 @@ import numpy as np
 import pytest
 
 from vartwa.measure import (
-    MeasureError, band_max, band_mean, band_min, compression_point, db, dbm_from_amplitude,
-    group_delay, group_delay_spread, input_capacitance, lower_corner, mu, mu_min, noise_figure_db,
-    overshoot, peak_deviation, ripple, settling_time, spot, switching_levels, tone_amplitude,
-    transducer_gain_db, worst_levels,
+    MeasureError, band_max, band_mean, band_min, bit_levels, compression_point, db, dbm_from_amplitude,
+    eye, group_delay, group_delay_spread, input_capacitance, lower_corner, mu, mu_min, noise_figure_db,
+    overshoot, peak_deviation, period_change, ripple, run_sag, runs, settling_time, spot, switching_levels,
+    tone_amplitude, transducer_gain_db, worst_levels, worst_sag,
 )
 
 GHZ   = 1e9
@@ -611,3 +611,177 @@ def test_input_capacitance_of_one_picofarad():
 def test_input_capacitance_of_garbled_input_raises(current, frequency):
     with pytest.raises(MeasureError):
         input_capacitance(current, frequency)
+
+
+# ------------------------------------------------------------------------------
+# Eye and long runs
+# ------------------------------------------------------------------------------
+
+UI     = 40e-12
+TAU_HP = 1e-9
+STEPS  = 200        # samples a bit
+
+
+def high_pass_run(tau, length, before=3, after=3, sign=1.0):
+    """First-order high-pass response to a run of ones after a long run of zeros, bits from t = -before UI."""
+    bits = np.array([0] * before + [1] * length + [0] * after)
+    time = (np.arange(bits.size * STEPS + 1) / STEPS - before) * UI
+    rise = np.where(time >= 0.0, np.exp(-np.maximum(time, 0.0) / tau), 0.0)
+    fall = np.where(time >= length * UI, np.exp(-np.maximum(time - length * UI, 0.0) / tau), 0.0)
+    return time, sign * (rise - fall), bits
+
+
+@pytest.mark.parametrize("sign", [1.0, -1.0])
+@pytest.mark.parametrize("tau, length", [(TAU_HP, 7), (TAU_HP, 31), (0.25 * TAU_HP, 31), (4 * TAU_HP, 6)])
+def test_high_pass_run_sags_by_one_less_its_decay(tau, length, sign):
+    time, values, bits = high_pass_run(tau, length, sign=sign)
+    levels = bit_levels(time, values, -3 * UI, UI, bits.size, 0.5 * UI)
+    expected = 1.0 - math.exp(-(length - 1) * UI / tau)
+    assert run_sag(levels, 3, length) == pytest.approx(expected, rel=0.01)
+    assert worst_sag(levels, bits, 1) == (pytest.approx(expected, rel=0.01), length)
+
+
+def test_sag_tells_a_doubled_time_constant_and_a_rising_run_apart():
+    time, values, bits = high_pass_run(TAU_HP, 31)
+    levels = bit_levels(time, values, -3 * UI, UI, bits.size, 0.5 * UI)
+    doubled = bit_levels(*high_pass_run(2 * TAU_HP, 31)[:2], -3 * UI, UI, bits.size, 0.5 * UI)
+    assert run_sag(doubled, 3, 31) == pytest.approx(1.0 - math.exp(-30 * UI / (2 * TAU_HP)), rel=0.01)
+    assert run_sag(doubled, 3, 31) < 0.7 * run_sag(levels, 3, 31)
+    rising = np.concatenate([levels[:3], 1.0 - levels[3:34] + levels[3], levels[34:]])
+    assert run_sag(rising, 3, 31) < 0.0
+
+
+def test_worst_sag_takes_the_larger_of_two_runs_in_either_order():
+    bits = np.array([0, 1, 1, 1, 0, 1, 1, 1, 0])
+    less, more = [1.0, 0.95, 0.9], [1.0, 0.8, 0.7]
+    assert worst_sag([0.0, *less, 0.0, *more, 0.0], bits, 1) == (pytest.approx(0.3), 3)
+    assert worst_sag([0.0, *more, 0.0, *less, 0.0], bits, 1) == (pytest.approx(0.3), 3)
+    assert worst_sag([0.0, *more, -1.0, *less, 0.0], 1 - bits, 0) == (pytest.approx(0.3), 3)
+    assert worst_sag([-1.0, 1.0, 1.0, 1.0, -1.0, 1.0, 1.0, 1.0, -1.0], bits, 0) == (0.0, 1)
+
+
+def test_runs_leave_out_those_at_the_ends():
+    bits = [1, 1, 0, 1, 1, 1, 0, 0, 1, 0, 0]
+    assert runs(bits, 1) == [(3, 3), (8, 1)]
+    assert runs(bits, 0) == [(2, 1), (6, 2)]
+
+
+@pytest.mark.parametrize("levels, first, length", [
+    ([0.0, 1.0, 0.5], 0, 2),
+    ([0.0, 1.0, 0.5], 1, 3),
+    ([0.0, 1.0, 0.5], 1, 0),
+    ([1.0, 1.0, 0.5], 1, 2),
+    ([0.0, math.nan, 0.5], 1, 2),
+    ([0.0, 1.0, 0.5], 1.0, 2),
+    (None, 1, 2),
+])
+def test_sag_of_garbled_input_raises(levels, first, length):
+    with pytest.raises(MeasureError):
+        run_sag(levels, first, length)
+
+
+def test_worst_sag_of_garbled_input_raises():
+    with pytest.raises(MeasureError, match="no run"):
+        worst_sag([0.0, 1.0, 1.0], [0, 1, 1], 1)
+    with pytest.raises(MeasureError):
+        worst_sag([0.0, 1.0, 1.0, 0.0], [0, 1, 2, 0], 1)
+    with pytest.raises(MeasureError):
+        worst_sag([0.0, 1.0, 1.0], [0, 1, 1, 0], 1)
+
+
+BITS = np.random.default_rng(7).integers(0, 2, 200)
+
+
+def nrz(bits, delay, sign=1.0, edge=0.25, scale=None):
+    """Levels of +-1 with linear edges of edge bits, delayed; scale gives some bits' own level."""
+    levels = np.where(bits == 1, 1.0, -1.0) * (np.ones(bits.size) if scale is None else scale)
+    time = np.arange(-4 * STEPS, (bits.size + 20) * STEPS) / STEPS * UI
+    index = np.clip(np.floor((time - delay) / UI).astype(int), 0, bits.size - 1)
+    fraction = np.clip(((time - delay) / UI - np.floor((time - delay) / UI)) / edge, 0.0, 1.0)
+    before = levels[np.clip(index - 1, 0, bits.size - 1)]
+    return time, sign * (before + (levels[index] - before) * fraction)
+
+
+@pytest.mark.parametrize("sign", [1.0, -1.0])
+@pytest.mark.parametrize("where", [10, 150])
+def test_eye_of_known_opening(sign, where):
+    scale = np.ones(BITS.size)
+    one, zero = np.flatnonzero(BITS == 1), np.flatnonzero(BITS == 0)
+    scale[one[one > where][0]] = 0.6
+    scale[zero[zero < where][-1]] = 0.8
+    time, values = nrz(BITS, 2.3 * UI, sign, scale=scale)
+    found = eye(time, values, BITS, 0.0, UI, np.arange(0, 12 * STEPS) / STEPS * UI)
+    assert found.sign == sign
+    assert found.opening == pytest.approx(1.4, abs=1e-9)
+    assert found.swing == pytest.approx(2.0, abs=1e-9)
+    assert found.share == pytest.approx(0.7, abs=1e-9)
+    assert 2.55 * UI - UI / STEPS <= found.delay <= 3.3 * UI
+
+
+def test_eye_with_slow_edges_opens_best_after_the_edge():
+    time, values = nrz(BITS, 1.5 * UI, edge=1.0)
+    found = eye(time, values, BITS, 0.0, UI, np.arange(0, 6 * STEPS) / STEPS * UI)
+    assert found.share == pytest.approx(1.0, abs=1e-9)
+    assert found.delay == pytest.approx(2.5 * UI, abs=UI / STEPS)
+    assert eye(time, values, BITS, 0.0, UI, [2.0 * UI]).share == pytest.approx(0.0, abs=1e-9)
+
+
+def test_closed_eye_gives_a_share_below_zero():
+    scale = np.ones(BITS.size)
+    alone = np.flatnonzero((BITS[1:-1] == 1) & (BITS[:-2] == 0) & (BITS[2:] == 0)) + 1
+    scale[alone[5]] = -1.2
+    time, values = nrz(BITS, 0.0, scale=scale)
+    assert eye(time, values, BITS, 0.0, UI, np.arange(0, STEPS) / STEPS * UI).share == pytest.approx(-0.1, abs=1e-9)
+
+
+def test_eye_of_garbled_input_raises():
+    time, values = nrz(BITS, 0.0)
+    delays = np.arange(0, STEPS) / STEPS * UI
+    broken = values.copy()
+    broken[500] = math.nan
+    with pytest.raises(MeasureError, match="outside the record"):
+        eye(time[:-30 * STEPS], values[:-30 * STEPS], BITS, 0.0, UI, delays)
+    for args in [(time, broken, BITS), (time, values[1:], BITS), (time, None, BITS), (None, values, BITS),
+                 (time, values, np.ones(BITS.size, int)), (time, values, BITS * 2), (time, values, [])]:
+        with pytest.raises(MeasureError):
+            eye(*args, 0.0, UI, delays)
+    with pytest.raises(MeasureError):
+        eye(time, values, BITS, 0.0, -UI, delays)
+    with pytest.raises(MeasureError):
+        eye(time, np.zeros(time.size), BITS, 0.0, UI, delays)
+
+
+def test_bit_levels_of_a_short_record_raise():
+    time, values, bits = high_pass_run(TAU_HP, 7)
+    with pytest.raises(MeasureError, match="outside"):
+        bit_levels(time, values, -3 * UI, UI, bits.size + 1, 0.5 * UI)
+    with pytest.raises(MeasureError):
+        bit_levels(time, values, -3 * UI, UI, 0, 0.5 * UI)
+
+
+def test_period_change_takes_the_larger_mean_change_in_either_order():
+    pair = np.array([1, 1, 0, 1, 0, 0, 1, 1, 0, 1, 0, 0])
+    scatter = np.array([0, 0, 0, 0, 0, 0, 0.01, -0.01, 0.01, 0.0, -0.02, 0.01])
+    drift = np.where(pair == 1, 1.0, -1.0) + scatter + np.repeat([0.0, 0.1], 6)
+    assert period_change(drift, pair, 6) == pytest.approx(0.1)
+    assert period_change(scatter, pair, 6) == pytest.approx(0.0, abs=1e-12)
+    bits = np.array([1, 0, 1, 1, 0, 1])
+    gain = np.where(bits == 1, 1.0, -1.0) * np.array([1, 1, 1, 1.2, 1.2, 1.2])
+    assert period_change(gain, bits, 3) == pytest.approx(0.2)
+    uneven = np.array([1.0, -1.0, 1.0, 1.05, -1.2, 1.05])
+    assert period_change(uneven, bits, 3) == pytest.approx(0.2)
+    assert period_change(uneven[[3, 4, 5, 0, 1, 2]], bits, 3) == pytest.approx(0.2)
+
+
+@pytest.mark.parametrize("levels, bits, period", [
+    (np.zeros(6), [1, 0, 1, 1, 0, 1], 4),
+    (np.zeros(6), [1, 0, 1, 1, 0, 1], 0),
+    (np.zeros(6), [1, 0, 1, 1, 0, 1], 3.0),
+    (np.zeros(6), [1, 0, 1, 1, 1, 1], 3),
+    (np.zeros(6), [1, 1, 1, 1, 1, 1], 3),
+    (np.zeros(5), [1, 0, 1, 1, 0, 1], 3),
+    ([0, 0, 0, math.nan, 0, 0], [1, 0, 1, 1, 0, 1], 3),
+])
+def test_period_change_of_garbled_input_raises(levels, bits, period):
+    with pytest.raises(MeasureError):
+        period_change(levels, bits, period)

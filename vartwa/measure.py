@@ -4,6 +4,7 @@
 
 import math
 import numbers
+from typing import NamedTuple
 
 import numpy as np
 
@@ -401,3 +402,140 @@ def input_capacitance(current, frequency, volts=1.0):
     if np.any(capacitance <= 0.0):
         raise MeasureError("current: the input is not capacitive")
     return _result(capacitance)
+
+
+# ------------------------------------------------------------------------------
+# Eye and long runs
+# ------------------------------------------------------------------------------
+
+class Eye(NamedTuple):
+    share:   float          # inner opening over the full swing
+    opening: float          # V, lowest one less highest zero, after the sign
+    swing:   float          # V, highest one less lowest zero, after the sign
+    delay:   float          # s, from a bit's start at the input to its sampling instant
+    sign:    int            # -1 where the output inverts
+    levels:  np.ndarray     # every bit's sample at that instant
+
+
+def _bits(bits, name="bits"):
+    array = np.asarray(bits)
+    if array.ndim != 1 or array.size == 0 or array.dtype.kind not in "iub":
+        raise MeasureError(f"{name}: expected a 1-D vector of 0 and 1")
+    if not np.all((array == 0) | (array == 1)):
+        raise MeasureError(f"{name}: values other than 0 and 1")
+    return array.astype(int)
+
+
+def bit_levels(time, values, start, bit_time, count, delay):
+    """A waveform at start + delay + k bit_time for k from 0 to count - 1, interpolated linearly.
+
+    Every instant must lie inside the record.
+    """
+    values   = _array(values, "values", vector=True)
+    time     = _axis(time, "time", values)
+    start    = _scalar(start, "start")
+    bit_time = _scalar(bit_time, "bit_time", positive=True)
+    delay    = _scalar(delay, "delay")
+    if isinstance(count, bool) or not isinstance(count, numbers.Integral) or count < 1:
+        raise MeasureError(f"count: {count!r} is not a positive whole number")
+    instants = start + delay + bit_time * np.arange(count)
+    if instants[0] < time[0] or instants[-1] > time[-1]:
+        raise MeasureError(f"bits at {instants[0]:.6g}..{instants[-1]:.6g} s lie outside the record "
+                           f"{time[0]:.6g}..{time[-1]:.6g} s")
+    return np.interp(instants, time, values)
+
+
+def eye(time, values, bits, start, bit_time, delays):
+    """Vertical eye opening of a record whose bits begin at start, at the best of the given delays.
+
+    The delay and sign at which the mean one and the mean zero lie furthest apart align the
+    record with its bits. Within half a bit of that delay the sampling instant with the widest
+    inner opening is taken, and the share is that opening over the full swing at the same
+    instant. A closed eye gives a share below zero.
+    """
+    bits   = _bits(bits)
+    delays = _array(delays, "delays", vector=True)
+    ones   = bits == 1
+    if ones.all() or not ones.any():
+        raise MeasureError("bits: both ones and zeros are needed")
+    table = np.array([bit_levels(time, values, start, bit_time, bits.size, delay) for delay in delays])
+
+    # alignment and sign
+    separation = table[:, ones].mean(axis=1) - table[:, ~ones].mean(axis=1)
+    aligned    = int(np.argmax(np.abs(separation)))
+    if separation[aligned] == 0.0:
+        raise MeasureError("ones and zeros give the same mean level at every delay")
+    sign = 1 if separation[aligned] > 0.0 else -1
+
+    # best phase
+    signed  = sign * table
+    inner   = signed[:, ones].min(axis=1) - signed[:, ~ones].max(axis=1)
+    outer   = signed[:, ones].max(axis=1) - signed[:, ~ones].min(axis=1)
+    near    = np.abs(delays - delays[aligned]) <= bit_time * (0.5 + BAND_RTOL)
+    best    = int(np.argmax(np.where(near, inner, -np.inf)))
+    return Eye(float(inner[best] / outer[best]), float(inner[best]), float(outer[best]), float(delays[best]), sign,
+               table[best])
+
+
+def runs(bits, value):
+    """Every run of value in bits with a different bit on each side, as (first bit, length)."""
+    bits  = _bits(bits)
+    edges = np.flatnonzero(np.diff(bits)) + 1
+    found = []
+    for first, after in zip(edges[:-1], edges[1:]):
+        if bits[first] == value:
+            found.append((int(first), int(after - first)))
+    return found
+
+
+def run_sag(levels, first, length):
+    """Fall of a run's level from its first bit to its last, as a share of its step from the bit before.
+
+    The share keeps its sign for a run of either polarity, so a run that droops towards the
+    bit before gives a positive share and one that keeps rising a negative one.
+    """
+    levels = _array(levels, "levels", vector=True)
+    for number, name in ((first, "first"), (length, "length")):
+        if isinstance(number, bool) or not isinstance(number, numbers.Integral):
+            raise MeasureError(f"{name}: {number!r} is not a whole number")
+    if first < 1 or length < 1 or first + length > levels.size:
+        raise MeasureError(f"a run of {length} from bit {first} needs a bit before it and lies outside "
+                           f"the {levels.size} bits")
+    step = levels[first] - levels[first - 1]
+    if step == 0.0:
+        raise MeasureError(f"the run from bit {first} starts without a step")
+    return float((levels[first] - levels[first + length - 1]) / step)
+
+
+def worst_sag(levels, bits, value):
+    """Largest sag over the longest runs of value, with their length in bits."""
+    levels = _array(levels, "levels", vector=True)
+    bits   = _bits(bits)
+    if bits.size != levels.size:
+        raise MeasureError(f"{bits.size} bits for {levels.size} levels")
+    found = runs(bits, value)
+    if not found:
+        raise MeasureError(f"no run of {value} with a bit on each side")
+    longest = max(length for _first, length in found)
+    return max(run_sag(levels, first, length) for first, length in found if length == longest), longest
+
+
+def period_change(levels, bits, period):
+    """Change of the mean one and of the mean zero from one pattern period to the next, the larger.
+
+    Taking the means keeps the simulator's sample-to-sample scatter out, while a drifting
+    baseline moves both and a settling gain moves them apart.
+    """
+    levels = _array(levels, "levels", vector=True)
+    bits   = _bits(bits)
+    if bits.size != levels.size:
+        raise MeasureError(f"{bits.size} bits for {levels.size} levels")
+    if isinstance(period, bool) or not isinstance(period, numbers.Integral) or not 1 <= period <= levels.size // 2:
+        raise MeasureError(f"period: {period!r} bits, not two periods within the {levels.size} levels")
+    if np.any(bits[period:] != bits[:-period]):
+        raise MeasureError(f"bits: the pattern does not repeat after {period} bits")
+    change = levels[period:] - levels[:-period]
+    ones = bits[period:] == 1
+    if ones.all() or not ones.any():
+        raise MeasureError("bits: both ones and zeros are needed")
+    return float(max(abs(change[ones].mean()), abs(change[~ones].mean())))
