@@ -11,7 +11,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from vartwa import bench
+from vartwa import bench, measure
 from vartwa.measure import MeasureError
 from vartwa.ngspice import COMMAND_CHARS, Session, SimulationError
 from vartwa.tables import read_table
@@ -34,6 +34,7 @@ def corner(tmp_path, monkeypatch):
     monkeypatch.delenv("VARTWA_LINE_SCALE", raising=False)
     monkeypatch.delenv("VARTWA_CURVES", raising=False)
     monkeypatch.delenv("VARTWA_CELL_DTEMP", raising=False)
+    monkeypatch.delenv("VARTWA_CHOKE_NH", raising=False)
     return tmp_path
 
 
@@ -376,6 +377,7 @@ def environment(tmp_path, monkeypatch):
     monkeypatch.delenv("VARTWA_LINE_SCALE", raising=False)
     monkeypatch.delenv("VARTWA_CURVES", raising=False)
     monkeypatch.delenv("VARTWA_CELL_DTEMP", raising=False)
+    monkeypatch.delenv("VARTWA_CHOKE_NH", raising=False)
     monkeypatch.delenv("SPICE_USERINIT_DIR", raising=False)
     return tmp_path
 
@@ -692,3 +694,127 @@ def test_psrr_bench_on_a_garbled_netlist_exits_non_zero(environment, monkeypatch
     monkeypatch.setenv("SIGNOFF_NETLIST", str(garbled))
     assert bench.main(["psrr"]) == 1
     assert "Error" in capsys.readouterr().err
+
+
+# ---------------------------------------------------------------- choke setting
+@pytest.mark.parametrize("text, value", [("30", 30.0), (" 60 ", 60.0), ("15", 15.0), ("1e2", 100.0)])
+def test_choke_setting_reads_nanohenry(monkeypatch, text, value):
+    monkeypatch.setenv("VARTWA_CHOKE_NH", text)
+    assert bench.choke_nh() == value
+
+
+def test_choke_setting_unset_is_the_macro_own(monkeypatch):
+    monkeypatch.delenv("VARTWA_CHOKE_NH", raising=False)
+    assert bench.choke_nh() is None
+    assert bench.macro_choke_nh(bench.TOP.read_text()) == 15.0
+    with pytest.raises(bench.SettingError, match="lchoke"):
+        bench.macro_choke_nh(".subckt vartwa A B lsec=0.46n\n.ends\n")
+
+
+@pytest.mark.parametrize("text", ["abc", "15e-9", "5", "500", "nan", "-30", "30n"])
+def test_garbled_choke_setting_exits_non_zero(corner, monkeypatch, capsys, text):
+    monkeypatch.setenv("SIGNOFF_IREF", "100e-6")
+    monkeypatch.setenv("VARTWA_CHOKE_NH", text)
+    assert bench.main(["prbs"]) == 1
+    assert "VARTWA_CHOKE_NH" in capsys.readouterr().err
+
+
+def test_choke_setting_reaches_the_macro_instance(environment, monkeypatch, capsys):
+    own = bench.Bench("RSRC rfin 0 50\nRLOAD rfout 0 50")
+    assert "lchoke" not in own.deck
+    monkeypatch.setenv("VARTWA_CHOKE_NH", "60")
+    larger = bench.Bench("RSRC rfin 0 50\nRLOAD rfout 0 50")
+    assert re.search(r"(?m)^XDUT .* vartwa wire=0 lchoke=60n$", larger.deck)
+    assert "choke_nh = 60" in capsys.readouterr().out
+
+
+# ---------------------------------------------------------------- prbs patterns
+def longest(bits, value):
+    return max(length for _first, length in measure.runs(np.tile(bits, 3), value))
+
+
+def test_prbs7_is_a_maximal_length_sequence():
+    bits = bench.prbs7()
+    assert bits.size == 127 and bits.sum() == 64
+    windows = {tuple(np.roll(bits, -index)[:7]) for index in range(127)}
+    assert len(windows) == 127 and (0,) * 7 not in windows
+    assert longest(bits, 1) == 7 and longest(bits, 0) == 6
+
+
+def test_long_run_pattern_holds_one_run_of_31_each_way():
+    bits = bench.long_run_pattern()
+    assert bits.size == 127 + 62 and bits.sum() == 64 + 31
+    for value in (0, 1):
+        lengths = sorted({length for _first, length in measure.runs(np.tile(bits, 3), value)})
+        assert lengths[-1] == 31 and lengths[-2] <= 7
+
+
+@pytest.mark.parametrize("pattern", [bench.prbs7, bench.long_run_pattern])
+def test_nrz_points_give_the_bits_mid_bit_and_repeat_seamlessly(pattern):
+    bits = pattern()
+    points = np.array(bench.nrz_points(bits, 0.1))
+    assert np.all(np.diff(points[:, 0]) > 0)
+    assert points[0, 1] == points[-1, 1] and points[-1, 0] == pytest.approx(bits.size * bench.BIT_TIME)
+    middle = np.interp((np.arange(bits.size) + 0.5) * bench.BIT_TIME, points[:, 0], points[:, 1])
+    assert np.array_equal(middle > 0, bits == 1) and np.allclose(np.abs(middle), 0.1, rtol=0, atol=1e-12)
+    edge = np.interp(bench.EDGE_TIME / 2, points[:, 0], points[:, 1])
+    assert edge == pytest.approx(0.0 if bits[0] != bits[-1] else points[0, 1], abs=1e-12)
+
+
+class Holder:
+    def __init__(self, session):
+        self.session = session
+
+
+def test_patterns_switch_and_repeat_in_ngspice(environment):
+    session = Session()
+    session.load(f"* patterns\n{bench.prbs_ports()}\nRIN rfin 0 50\nRFAR rfout 0 1")
+    for name, pattern in bench.PATTERNS.items():
+        bits = pattern()
+        bench.select_pattern(Holder(session), name)
+        session.command("save v(src)")
+        session.command(f"tran 1p {2 * bits.size * bench.BIT_TIME:g} 0 5p")
+        instants = (np.arange(2 * bits.size) + 0.5) * bench.BIT_TIME
+        middle = np.interp(instants, np.real(session.vector("time")), np.real(session.vector("v(src)")))
+        assert np.allclose(middle, np.where(np.tile(bits, 2) == 1, 0.1, -0.1), atol=1e-9)
+
+
+def nrz_record(bits, sign=1.0, drift=0.0):
+    """Ideal NRZ for settle, the record and its tail, delayed 100 ps, with a drift in V a period."""
+    settle = 2 * bits.size * bench.BIT_TIME
+    time = np.arange(0, settle + 2 * bits.size * bench.BIT_TIME + 0.6e-9, 1e-12)
+    points = np.array(bench.nrz_points(bits, 0.2))
+    source = np.interp((time - 100e-12) % (bits.size * bench.BIT_TIME), points[:, 0], points[:, 1])
+    return time, sign * source + drift * time / (bits.size * bench.BIT_TIME), settle
+
+
+@pytest.mark.parametrize("sign", [1.0, -1.0])
+def test_pattern_figures_of_ideal_nrz(sign):
+    bits = bench.prbs7()
+    time, out, settle = nrz_record(bits, sign)
+    delays = np.arange(0, 500) * 1e-12
+    found, figures = bench.pattern_figures("prbs7", time, out, bits, settle, delays)
+    assert found.sign == sign
+    assert figures["prbs7_eye_pct"] == pytest.approx(100.0)
+    assert figures["prbs7_swing_mv"] == pytest.approx(400.0)
+    assert figures["prbs7_sag_ones_pct"] == pytest.approx(0.0, abs=1e-9)
+    assert figures["prbs7_run_ones_bits"] == 7 and figures["prbs7_run_zeros_bits"] == 6
+    assert 120 <= figures["prbs7_delay_ps"] <= 140
+
+
+def test_pattern_figures_of_an_unsettled_record_raise():
+    bits = bench.long_run_pattern()
+    time, out, settle = nrz_record(bits, drift=0.002)
+    with pytest.raises(MeasureError, match="not settled"):
+        bench.pattern_figures("run31", time, out, bits, settle, np.arange(0, 500) * 1e-12)
+
+
+def test_lower_corner_is_taken_against_s21_at_1_ghz():
+    freq = np.logspace(6, math.log10(2e9), 167)
+    corner = 150e6
+    s21 = 4 * (1j * freq / corner) / (1 + 1j * freq / corner)
+    figures = bench.lower_corner_figures(freq, measure.db(s21))
+    at_1ghz = abs(4 * (1j * 1e9 / corner) / (1 + 1j * 1e9 / corner))
+    assert figures["s21_1ghz_db"] == pytest.approx(20 * math.log10(at_1ghz), abs=1e-3)
+    ratio = (at_1ghz / 4) ** 2 / 2
+    assert figures["lower_corner_mhz"] == pytest.approx(corner * math.sqrt(ratio / (1 - ratio)) / 1e6, rel=5e-3)

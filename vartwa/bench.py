@@ -28,6 +28,8 @@ SECTIONS      = ("lsec", "lendg", "lendd")
 CURVE_SETTING = "VARTWA_CURVES"
 DTEMP_SETTING = "VARTWA_CELL_DTEMP"
 RC_VIEW_SETTING = "VARTWA_RC_VIEW"
+CHOKE_SETTING = "VARTWA_CHOKE_NH"
+CHOKE_RANGE   = (10.0, 200.0)    # nH, catches a value given in H
 
 # A save line past about 512 characters loses its tail to stray bytes in
 # ngspice's parser, though echo takes 1023, so save lists go in short lines.
@@ -176,6 +178,28 @@ def line_scale():
     return value
 
 
+def choke_nh():
+    """The choke's inductance in nH from VARTWA_CHOKE_NH, or None for the macro's own."""
+    text = os.environ.get(CHOKE_SETTING, "").strip()
+    if not text:
+        return None
+    try:
+        value = float(text)
+    except ValueError:
+        raise SettingError(f"{CHOKE_SETTING} is '{text}', not an inductance in nH") from None
+    if not CHOKE_RANGE[0] <= value <= CHOKE_RANGE[1]:
+        raise SettingError(f"{CHOKE_SETTING} is '{text}', outside {CHOKE_RANGE[0]:g} to {CHOKE_RANGE[1]:g} nH")
+    return value
+
+
+def macro_choke_nh(text):
+    """The choke's default inductance in nH on the macro's subcircuit line."""
+    match = re.search(r"(?i)\blchoke=([0-9.]+)n\b", text)
+    if not match:
+        raise SettingError(f"no lchoke default in {TOP.name}")
+    return float(match[1])
+
+
 def scaled_sections(text, scale):
     """The macro with its section inductances' defaults times scale; the choke is left alone."""
     def scaled(match):
@@ -221,6 +245,7 @@ class Bench:
         self.temp = float(os.environ["SIGNOFF_TEMP"])
         self.iref = reference_current()
         self.dtemp = cell_dtemp()
+        self.choke = choke_nh()
         self.folder = Path(os.environ.get("SIGNOFF_DIR", "."))
         macro_netlists = macro(self.folder)
         self.wiring = wiring_set()
@@ -245,13 +270,16 @@ class Bench:
             f"VTEST test 0 dc 0 {pins}".rstrip(),
             f"VIREP irep 0 dc {IREP_VOLTS}",
             "XDUT rfin rfout vcc 0 iref trim3 trim2 trim1 trim0 test irep "
-            + "".join(f"t_{tap} " for tap in taps) + f"vartwa wire={WIRE_SWITCH[self.wiring]}",
+            + "".join(f"t_{tap} " for tap in taps) + f"vartwa wire={WIRE_SWITCH[self.wiring]}"
+            + (f" lchoke={self.choke:g}n" if self.choke else ""),
             ports,
         ]
         self.deck = "\n".join(deck)
         self.session.load(self.deck)
         if self.dtemp:
             report(cell_dtemp_k=self.dtemp)
+        if self.choke:
+            report(choke_nh=self.choke)
 
     # ---------------------------------------------------------------- conditions
     def set(self, vdd, temp, code, test):
@@ -880,6 +908,148 @@ def run_settle():
     bench.reread()
 
 
+# ---------------------------------------------------------------- prbs
+# NRZ at 25 Gb/s from a 50 ohm source, 100 mV peak to peak at a matched RFIN. Its
+# 50 mV peak lies about 10 dB under the input's 1-dB point at 5 GHz, so the eye shows
+# the linear response alone. Under the signal the cells' bias settles with a time
+# constant of about 9 ns, so each pattern runs whole periods for at least 45 ns before
+# its record of PRBS_PERIODS periods.
+BIT_TIME       = 40e-12
+EDGE_TIME      = 20e-12       # 0 to 100 %, linear, 12 ps from 20 to 80 %
+PRBS_EMF       = 0.1          # V, either side of 0
+LONG_RUN       = 31
+PRBS_SETTLE    = 45e-9        # least settling time before the record
+PRBS_PERIODS   = 2
+PRBS_STEPS     = 64           # sampling instants tried in a bit
+PRBS_DELAY     = 0.5e-9       # latest sampling instant searched after a bit's start
+PRBS_STEP      = 2e-12        # largest time step
+SETTLED_SHARE  = 0.001        # of the swing, mean levels from one period to the next
+EYE_POINTS     = 32           # in a bit, in the saved record
+CORNER_BAND    = (1e6, 2e9)
+CORNER_POINTS  = 50           # a decade
+CORNER_REF_HZ  = 1e9
+PWL_PAIRS      = 8            # time-value pairs a deck line
+
+
+def prbs7():
+    """One period of PRBS7, x^7 + x^6 + 1, from the register all ones."""
+    state, bits = 0x7F, []
+    for _ in range(127):
+        bit = (state >> 6 ^ state >> 5) & 1
+        state = (state << 1 | bit) & 0x7F
+        bits.append(bit)
+    return np.array(bits)
+
+
+def long_run_pattern():
+    """PRBS7 from one of its 0-to-1 edges, then a run of 31 ones and one of 31 zeros, which the
+    pattern's own last 0 and first 1 bound, so each run is exactly LONG_RUN bits."""
+    bits = prbs7()
+    start = next(index for index in range(bits.size) if bits[index - 1] == 0 and bits[index] == 1)
+    return np.concatenate([np.roll(bits, -start), np.ones(LONG_RUN, int), np.zeros(LONG_RUN, int)])
+
+
+def nrz_points(bits, amplitude):
+    """PWL points of one period of NRZ, which ends at the level it starts from so that r=0 repeats it."""
+    levels = [amplitude if bit else -amplitude for bit in bits]
+    points = [(0.0, levels[-1])]
+    for index, level in enumerate(levels):
+        before = levels[index - 1]
+        if level != before:
+            if index:
+                points.append((index * BIT_TIME, before))
+            points.append((index * BIT_TIME + EDGE_TIME, level))
+    points.append((len(bits) * BIT_TIME, levels[-1]))
+    return points
+
+
+def pwl_source(name, node, points, ac=False):
+    pairs = [f"{time:.6g} {value:g}" for time, value in points]
+    lines = [" ".join(pairs[index:index + PWL_PAIRS]) for index in range(0, len(pairs), PWL_PAIRS)]
+    head = f"{name} {node} 0 dc 0" + (" ac 1" if ac else "")
+    return "\n".join([f"{head} pwl(", *(f"+ {line}" for line in lines), "+ ) r=0"])
+
+
+PATTERNS = {"prbs7": prbs7, "run31": long_run_pattern}
+
+
+# The two patterns add through VCVS whose gains switch one on at a time, because a PWL
+# source of that length cannot be altered through the shared library's 1023 characters.
+# The AC sweep takes the PRBS7 source's AC value through the same gain.
+def prbs_ports():
+    return "\n".join([
+        pwl_source("VPRBS7", "prbs7", nrz_points(prbs7(), PRBS_EMF), ac=True),
+        pwl_source("VRUN31", "run31", nrz_points(long_run_pattern(), PRBS_EMF)),
+        "EPRBS7 src mix prbs7 0 1",
+        "ERUN31 mix 0 run31 0 0",
+        f"RSRC src rfin {SOURCE_OHM}",
+        f"RLOAD rfout 0 {SOURCE_OHM}",
+    ])
+
+
+def select_pattern(bench, name):
+    for pattern in PATTERNS:
+        bench.session.command(f"alter @e{pattern}[gain]={1 if pattern == name else 0}")
+
+
+def lower_corner_figures(freq, s21_db):
+    """S21 at 1 GHz and the highest frequency below it with S21 3 dB under that."""
+    reference = measure.spot(freq, s21_db, CORNER_REF_HZ)
+    return {"s21_1ghz_db": reference,
+            "lower_corner_mhz": measure.lower_corner(freq, s21_db, reference, CORNER_REF_HZ) / 1e6}
+
+
+def pattern_figures(name, time, out, bits, settle, delays):
+    """The eye and the longest runs' sag over the record's PRBS_PERIODS periods, from settle on."""
+    record = np.tile(bits, PRBS_PERIODS)
+    found = measure.eye(time, out, record, settle, BIT_TIME, delays)
+    change = measure.period_change(found.levels, record, bits.size) / found.swing
+    if change > SETTLED_SHARE:
+        raise measure.MeasureError(f"{name}: the record's periods differ by {100 * change:.3g} % of the swing, "
+                                   f"so the response has not settled")
+    sag_ones, run_ones = measure.worst_sag(found.levels, record, 1)
+    sag_zeros, run_zeros = measure.worst_sag(found.levels, record, 0)
+    return found, {f"{name}_eye_pct": 100 * found.share, f"{name}_swing_mv": found.swing * 1e3,
+                   f"{name}_sag_ones_pct": 100 * sag_ones, f"{name}_run_ones_bits": run_ones,
+                   f"{name}_sag_zeros_pct": 100 * sag_zeros, f"{name}_run_zeros_bits": run_zeros,
+                   f"{name}_delay_ps": found.delay * 1e12, f"{name}_period_change_pct": 100 * change}
+
+
+def run_prbs():
+    bench = Bench(prbs_ports())
+    bench.trim()
+    report(choke_nh=bench.choke or macro_choke_nh(TOP.read_text()), bit_rate_gbps=1e-9 / BIT_TIME,
+           input_mvpp=PRBS_EMF * 1e3)
+
+    # lower corner against S21 at 1 GHz, 1 V of AC behind 50 ohm
+    bench.save("v(rfout)")
+    bench.session.command(f"ac dec {CORNER_POINTS} {CORNER_BAND[0]:g} {CORNER_BAND[1]:g}")
+    freq = np.real(bench.session.vector("frequency"))
+    report(**lower_corner_figures(freq, measure.db(2 * bench.session.vector("v(rfout)"))))
+
+    # each pattern, PRBS7 first: its delay places the search for the long runs' pattern
+    delays = np.arange(round(PRBS_DELAY / BIT_TIME * PRBS_STEPS)) * BIT_TIME / PRBS_STEPS
+    for name in PATTERNS:
+        bits = PATTERNS[name]()
+        period = bits.size * BIT_TIME
+        settle = math.ceil(PRBS_SETTLE / period) * period
+        stop = settle + PRBS_PERIODS * period + PRBS_DELAY + BIT_TIME
+        select_pattern(bench, name)
+        bench.save("v(rfout)")
+        bench.session.command(f"tran {PRBS_STEP / 2:g} {stop:g} {settle - BIT_TIME:g} {PRBS_STEP:g}")
+        time = np.real(bench.session.vector("time"))
+        out = np.real(bench.session.vector("v(rfout)"))
+        found, figures = pattern_figures(name, time, out, bits, settle, delays)
+        report(**figures)
+        if name == "prbs7":
+            report(rfout_sign=found.sign)
+            delays = found.delay + (np.arange(PRBS_STEPS + 1) - PRBS_STEPS // 2) * BIT_TIME / PRBS_STEPS
+        grid = settle + np.arange(math.floor((stop - settle) / BIT_TIME * EYE_POINTS) + 1) * BIT_TIME / EYE_POINTS
+        tables.write_table(bench.folder / f"{name}.csv", ["time_s", "rfout_v"],
+                           [grid - settle, np.interp(grid, time, out)])
+    bench.reread()
+
+
 # ---------------------------------------------------------------- model
 MODEL_STEP     = 0.1e9
 RECORD_SETTING = "VARTWA_RECORD"
@@ -937,7 +1107,7 @@ def run_model():
 
 
 BENCHES = {"model": run_model, "sp": run_sp, "noise": run_noise, "tran": run_tran, "dc": run_dc, "p1db": run_p1db,
-           "psrr": run_psrr, "settle": run_settle, "stress": run_stress}
+           "psrr": run_psrr, "settle": run_settle, "stress": run_stress, "prbs": run_prbs}
 
 
 def main(argv=None):
