@@ -255,7 +255,69 @@ def parts_table(run, macro=MACRO, models=MODELS):
     return "\n".join(lines)
 
 
-BUILDERS = {"parts": ("dc", parts_table)}
+# ---------------------------------------------------------------- low-frequency corner
+# Each folder under the run holds the prbs and psrr benches at typ for one choke.
+PRBS_CORNER  = "typ"
+PRBS_COLUMNS = (
+    ("Lower corner (MHz)",                          "prbs", "lower_corner_mhz",    0),
+    ("PRBS7 eye opening (%)",                       "prbs", "prbs7_eye_pct",       0),
+    ("PRBS7 sag, {prbs7_run_ones_bits} ones (%)",   "prbs", "prbs7_sag_ones_pct",  0),
+    ("PRBS7 sag, {prbs7_run_zeros_bits} zeros (%)", "prbs", "prbs7_sag_zeros_pct", 0),
+    ("With 31-bit runs, eye opening (%)",           "prbs", "run31_eye_pct",       0),
+    ("Sag, {run31_run_ones_bits} ones (%)",         "prbs", "run31_sag_ones_pct",  0),
+    ("Sag, {run31_run_zeros_bits} zeros (%)",       "prbs", "run31_sag_zeros_pct", 0),
+    ("VCC to RFOUT, largest (dB)",                  "psrr", "vcc_rfout_max_db",    1),
+    ("At (MHz)",                                    "psrr", "vcc_rfout_max_ghz",   0, 1e3),
+)
+
+
+def choke_runs(run):
+    """(choke in nH, {bench: figures}) of every folder under run, by choke."""
+    own = round(macro_defaults()["lchoke"] * 1e9, 6)
+    folders = sorted(path for path in Path(run).iterdir() if path.is_dir()) if Path(run).is_dir() else []
+    if not folders:
+        raise TableError(f"{run}: no prbs runs")
+    found = {}
+    for folder in folders:
+        logs = {bench: folder / "spec" / bench / PRBS_CORNER / "command.log" for bench in ("prbs", "psrr")}
+        missing = [bench for bench, log in logs.items() if not log.is_file()]
+        if missing:
+            raise TableError(f"{folder}: no {' or '.join(missing)} run at {PRBS_CORNER}")
+        values = {bench: figures(log) for bench, log in logs.items()}
+        chokes = {values["prbs"].get("choke_nh"), values["psrr"].get("choke_nh", own)}
+        if None in chokes or len(chokes) != 1:
+            raise TableError(f"{folder}: the prbs and psrr runs do not name one choke")
+        choke = chokes.pop()
+        if choke in found:
+            raise TableError(f"{folder}: a second run with the {choke:g} nH choke")
+        found[choke] = values
+    if own not in found:
+        raise TableError(f"{run}: no run with the macro's own {own:g} nH choke")
+    return sorted(found.items())
+
+
+def prbs_table(run):
+    rows = choke_runs(run)
+    headings = []
+    for heading, *_rest in PRBS_COLUMNS:
+        names = re.findall(r"\{(\w+)\}", heading)
+        for name in names:
+            counts = {values["prbs"].get(name) for _choke, values in rows}
+            if None in counts or len(counts) != 1:
+                raise TableError(f"{run}: the runs do not give one {name}")
+        headings.append(heading.format(**{name: f"{rows[0][1]['prbs'][name]:g}" for name in names}))
+
+    lines = [".. list-table::", "   :header-rows: 1", "", "   * - Choke (nH)", *(f"     - {text}" for text in headings)]
+    for choke, values in rows:
+        lines.append(f"   * - {choke:g}")
+        for heading, bench, figure, decimals, *scale in PRBS_COLUMNS:
+            if figure not in values[bench]:
+                raise TableError(f"{run}: the {bench} run with the {choke:g} nH choke gives no {figure}")
+            lines.append(f"     - {values[bench][figure] * (scale[0] if scale else 1.0):.{decimals}f}")
+    return "\n".join(lines)
+
+
+BUILDERS = {"parts": ("dc", parts_table), "prbs": ("prbs", prbs_table)}
 
 
 def splice(name, run, document):

@@ -150,3 +150,70 @@ def test_parts_fail_on_a_changed_loss_form_or_missing_current(run, tmp_path):
     log.write_text(log.read_text().replace("choke_current_ma", "choke_ma"))
     with pytest.raises(bench_tables.TableError, match="choke_current_ma"):
         bench_tables.parts_table(run)
+
+
+# ---------------------------------------------------------------- low-frequency corner
+@pytest.fixture
+def chokes(tmp_path):
+    copy = tmp_path / "prbs"
+    shutil.copytree(CASES / "prbs", copy)
+    return copy
+
+
+def prbs_rows(text):
+    cells = [re.sub(r"^(\* )?- ", "", line.strip()) for line in text.split("\n")
+             if line.strip().startswith(("* - ", "- "))]
+    width = 1 + len(bench_tables.PRBS_COLUMNS)
+    return [cells[index:index + width] for index in range(0, len(cells), width)]
+
+
+def test_prbs_table_in_choke_order_with_run_lengths(chokes):
+    table = prbs_rows(bench_tables.prbs_table(chokes))
+    assert table[0][:4] == ["Choke (nH)", "Lower corner (MHz)", "PRBS7 eye opening (%)", "PRBS7 sag, 7 ones (%)"]
+    assert "Sag, 31 zeros (%)" in table[0]
+    assert [row[0] for row in table[1:]] == ["15", "30", "60"]
+    assert table[1][1:] == ["174", "48", "14", "17", "5", "42", "85", "-2.4", "191"]
+    assert table[3][1] == "64" and table[3][-1] == "96"
+
+
+def test_prbs_table_needs_the_own_choke_and_one_run_a_choke(chokes):
+    shutil.rmtree(chokes / "own")
+    with pytest.raises(bench_tables.TableError, match="own 15 nH"):
+        bench_tables.prbs_table(chokes)
+    shutil.copytree(chokes / "choke_30", chokes / "choke_30_again")
+    with pytest.raises(bench_tables.TableError, match="second run"):
+        bench_tables.prbs_table(chokes)
+
+
+def test_prbs_table_fails_on_a_missing_run_or_figure(chokes, tmp_path):
+    shutil.rmtree(chokes / "choke_60/spec/psrr")
+    with pytest.raises(bench_tables.TableError, match="no psrr run"):
+        bench_tables.prbs_table(chokes)
+    (chokes / "choke_60").rename(tmp_path / "spare")
+    log = chokes / "choke_30/spec/prbs/typ/command.log"
+    log.write_text(log.read_text().replace("run31_eye_pct", "run31_eye"))
+    with pytest.raises(bench_tables.TableError, match="run31_eye_pct"):
+        bench_tables.prbs_table(chokes)
+    with pytest.raises(bench_tables.TableError, match="no prbs runs"):
+        bench_tables.prbs_table(tmp_path / "absent")
+
+
+def test_prbs_table_fails_on_runs_that_disagree(chokes):
+    log = chokes / "choke_30/spec/psrr/typ/command.log"
+    log.write_text(log.read_text().replace("choke_nh = 30", "choke_nh = 33"))
+    with pytest.raises(bench_tables.TableError, match="one choke"):
+        bench_tables.prbs_table(chokes)
+    log.write_text(log.read_text().replace("choke_nh = 33", "choke_nh = 30"))
+    log = chokes / "choke_60/spec/prbs/typ/command.log"
+    log.write_text(log.read_text().replace("run31_run_ones_bits = 31", "run31_run_ones_bits = 30"))
+    with pytest.raises(bench_tables.TableError, match="run31_run_ones_bits"):
+        bench_tables.prbs_table(chokes)
+
+
+def test_prbs_table_splices_between_its_markers(chokes, tmp_path):
+    document = tmp_path / "datasheet.rst"
+    begin, end = bench_tables.markers("prbs")
+    document.write_text(f"8.4 Lower corner\n\n{begin}\n\nold\n\n{end}\n\nAfter.\n")
+    assert bench_tables.main(["prbs", str(chokes), str(document)]) == 0
+    text = document.read_text()
+    assert "old" not in text and text.count("   * - 60") == 1 and text.endswith("After.\n")
