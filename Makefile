@@ -10,7 +10,7 @@ BENCH    ?= sp
 CORNER   ?= typ
 JOBS     ?= 2
 
-.PHONY: all netlists layout spirals pictures test signoff signoff-all sim sizing skin tolerance crossings curves psrr settle ratings touchstone yield results pins clean
+.PHONY: all netlists layout spirals pictures test signoff signoff-all sim sizing skin tolerance crossings curves psrr prbs settle ratings touchstone yield results pins clean
 
 all: netlists
 
@@ -132,6 +132,22 @@ psrr: netlists layout
 	rm -rf build/psrr
 	-signoff sim signoff/vartwa.toml psrr --corner typ,slow,fast --samples 0 -j $(JOBS) --out build/psrr
 	python3 -m vartwa.supply build/psrr doc/curves/supply_rejection.png
+
+# The prbs bench beside the psrr bench at typ, with the macro's own choke and with
+# larger ones through VARTWA_CHOKE_NH, each in its own folder. Every folder is made
+# first, so that the table step fails on a run that left nothing.
+PRBS        := build/prbs
+PRBS_CHOKES := 30 60
+
+prbs: netlists layout
+	rm -rf $(PRBS)
+	mkdir -p $(PRBS)/own $(PRBS_CHOKES:%=$(PRBS)/choke_%)
+	-signoff sim signoff/vartwa.toml prbs psrr --corner typ --samples 0 -j $(JOBS) --out $(PRBS)/own
+	-for nh in $(PRBS_CHOKES); do \
+		VARTWA_CHOKE_NH=$$nh signoff sim signoff/vartwa.toml prbs psrr --corner typ --samples 0 -j $(JOBS) --out $(PRBS)/choke_$$nh; \
+	done
+	python3 doc/bench_tables.py prbs $(PRBS) doc/datasheet.rst
+	python3 -m vartwa.eyes $(PRBS)/own doc/curves/eye.png
 
 # The settle bench at the three corners and at the supply and temperature ends,
 # gathered in one folder for the datasheet's control-pin and settling tables.

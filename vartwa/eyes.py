@@ -17,12 +17,12 @@ from .tables import TableError, read_table
 
 plt.switch_backend("Agg")
 
-HEADER = ["time_s", "rfout_v"]
-TITLES = {"prbs7": "PRBS7", "run31": "PRBS7 with runs of 31 ones and 31 zeros"}
-CORNER = "typ"
-SPAN   = 2          # bits shown, centred on the sampling instant
+HEADER       = ["time_s", "rfout_v"]
+TITLES       = {"prbs7": "PRBS7", "run31": "PRBS7 with runs of 31 ones and 31 zeros"}
+CORNER       = "typ"
+SPAN         = 2            # bits shown, centred on the sampling instant
 TRACE_POINTS = 1025
-DENSITY_BINS = (160, 150)    # across and up
+DENSITY_BINS = (160, 150)   # across and up
 
 
 def read_record(folder, name):

@@ -523,8 +523,8 @@ def worst_sag(levels, bits, value):
 def period_change(levels, bits, period):
     """Change of the mean one and of the mean zero from one pattern period to the next, the larger.
 
-    Taking the means keeps the simulator's sample-to-sample scatter out, while a drifting
-    baseline moves both and a settling gain moves them apart.
+    The means average out the change at single bits, while a drifting baseline moves both
+    and a settling gain moves them apart.
     """
     levels = _array(levels, "levels", vector=True)
     bits   = _bits(bits)

@@ -90,6 +90,8 @@ The model (`vartwa/model.py`) gives S21, S11, S22 and the noise figure from the 
 
 `make psrr` runs the psrr bench at the three corners, which drives VCC with an AC source of 1 V after trim, with 50 ohm on RFIN and RFOUT, and sweeps from 10 MHz to 20 GHz. It prints the largest gain from VCC to RFOUT with its frequency, the largest from 1 to 20 GHz and the gain at 0.1, 1 and 10 GHz, keeps them in `build/psrr/figures.txt`, and redraws `doc/curves/supply_rejection.png` with `python3 -m vartwa.supply`.
 
+The prbs bench (`python3 -m vartwa.bench prbs`) drives RFIN after trim with 25 Gb/s NRZ of 100 mV peak to peak from 50 ohm, first PRBS7 and then PRBS7 with a run of 31 ones and one of 31 zeros appended, into 50 ohm on RFOUT. It prints the lower corner frequency against S21 at 1 GHz, and for each pattern the eye's opening at its best sampling instant as a share of the swing and the sag of the longest runs of ones and of zeros, and leaves the two records in `prbs7.csv` and `run31.csv`. A run takes about 5 minutes, and no row reads it, so `signoff run` leaves it out. Every command bench takes the choke's inductance in nH from `VARTWA_CHOKE_NH` (10 to 200, unset is the macro's own 15 nH) and prints it as `choke_nh`. `make prbs` runs the prbs and psrr benches at typ with the macro's own choke and with 30 and 60 nH, writes the datasheet's table of the lower corner from those runs and redraws `doc/curves/eye.png` with `python3 -m vartwa.eyes`. It takes about 15 minutes.
+
 `make touchstone` runs the sp bench at the three corners and writes `build/touchstone/vartwa_typ.s2p`, `vartwa_slow.s2p` and `vartwa_fast.s2p` (Touchstone 1, 0.1 to 60 GHz, 50 ohm, trimmed, on the extracted core) with `python3 -m vartwa.touchstone`.
 
 ## Trim
