@@ -1821,3 +1821,64 @@ open pad the safe state (replica off, IREP's path open), and a long hv NMOS with
 on VCC would do it for a few um² and 1 to 3 uA while TEST is high. It is not drawn,
 because the chip drives TEST from its own logic. Pull-downs on the trim pins would
 default the code to 0, 31 % low, and would draw current whenever a bit is high.
+
+15. Lower corner and long runs
+==============================
+
+The prbs bench (``python3 -m vartwa.bench prbs``, ``make prbs``) trims the macro, sweeps
+S21 from 1 MHz to 2 GHz for the lower corner against its value at 1 GHz, and then drives
+RFIN with 25 Gb/s NRZ of 100 mV peak to peak from 50 ohm, with linear edges of 20 ps. The
+long runs are appended rather than placed in the pattern: PRBS7 is started at one of its
+0-to-1 edges and followed by 31 ones and 31 zeros, so the pattern's own last zero and
+first one bound each run at exactly 31 bits (189 bits a period). The two patterns are PWL
+sources that repeat with r=0 and are switched by the gains of two VCVS, because a PWL
+source of that length cannot be altered through the 1023 characters that the shared
+library takes. Each pattern runs whole periods for at least 45 ns and is then recorded for
+two periods and 0.54 ns more, with the time step held to 2 ps, and only RFOUT is saved.
+The eye is aligned by the delay and sign at which the mean one and mean zero lie furthest
+apart, and the sampling instant is taken within half a bit of that, where the inner
+opening is widest. The 31-bit pattern is searched only within half a bit of the PRBS7
+instant. At typ with the 15 nH choke the instant lies 97.5 ps after a bit's start at the
+source, and RFOUT is inverted.
+
+The runs of ``make prbs`` (typical corner, extracted layout, after trim) gave the
+figures of the datasheet's table in section 8.4. With 15, 30 and 60 nH the lower corner
+is 174, 99 and 64 MHz, the PRBS7 eye 48, 54 and 71 % of its swing and the eye with 31-bit
+runs 5, 13 and 30 %. The sag of the 31-bit runs is 42 and 85 % (ones and zeros) at 15 nH
+and 32 and 24 % at 60 nH. The zeros' run follows the ones' run, so it starts from a level
+that has already drooped, and with 15 nH it sags further than the ones. On PRBS7's runs of
+7 ones and 6 zeros the sag is 14 and 17 % at 15 nH, 16 and 16 % at 30 nH and 8 % at
+60 nH. It does not fall from 15 to 30 nH while the eye opens, and the cause was not
+looked into further. The psrr bench beside each run keeps its largest gain from VCC to
+RFOUT at -2.35, -2.26 and -2.28 dB, at 191, 132 and 96 MHz.
+
+Three checks were run once at typ with the 15 nH choke and are not part of ``make prbs``:
+
+- A time step of 1 ps instead of 2 ps moved the PRBS7 eye from 47.95 to 47.63 % and every
+  sag by 0.4 points or less (both with 20 ns of settling).
+- Settling for 90 ns instead of 45 ns moved the eyes and sags by 0.02 points or less.
+- Half the level (50 mV peak to peak) gave the PRBS7 eye at 47.98 against 48.08 %, the
+  PRBS7 sags at 13.9 and 17.6 % against 14.4 and 17.0 %, and the 31-bit eye at 5.46
+  against 5.47 %, so the figures are those of the linear response to within 0.6 points.
+
+15.1 Bias settling under the pattern
+------------------------------------
+
+The first version settled each pattern for 20 ns. The two recorded periods then differed
+by up to 3 mV at a bit on a swing of 590 mV, and the difference did not shrink with a
+time step of 1 ps, so it was not the simulator's scatter. The mean one and the mean zero
+moved apart by 0.3 % of the swing from one period to the next, because under the signal
+the cells' bias settles with a time constant of about 9 ns, as the p1db bench found
+(section 4.21). The settling time is now at least 45 ns. The bench compares the mean one
+and the mean zero of the two recorded periods, which a drifting baseline moves together
+and a settling gain moves apart, and fails above 0.1 % of the swing. The runs of ``make
+prbs`` read 0.011 to 0.014 %, and the largest change at a single bit is 0.3 to 0.7 mV.
+
+15.2 Edges that rang at the line cutoff
+---------------------------------------
+
+With edges of 10 ps the output rang at about 33 GHz for several bits after each edge,
+where S21 has a small peak just under the lines' sharp cutoff (section 6 of the
+datasheet). The PRBS7 eye read 46.3 % of an outer swing of 627 mV. The edges are now 20 ps
+from 0 to 100 % (12 ps from 20 to 80 %), and with the same 20 ns of settling the eye reads
+48.0 % of 587 mV. The ringing that is left is part of the figures.
