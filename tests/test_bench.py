@@ -818,3 +818,17 @@ def test_lower_corner_is_taken_against_s21_at_1_ghz():
     assert figures["s21_1ghz_db"] == pytest.approx(20 * math.log10(at_1ghz), abs=1e-3)
     ratio = (at_1ghz / 4) ** 2 / 2
     assert figures["lower_corner_mhz"] == pytest.approx(corner * math.sqrt(ratio / (1 - ratio)) / 1e6, rel=5e-3)
+
+
+def test_stability_figures_over_the_wide_band():
+    freq = np.linspace(0.1e9, 100e9, 1000)
+    s = {"s_1_1": np.full(1000, 0.3 + 0j), "s_1_2": np.full(1000, 0.1 + 0j),
+         "s_2_1": np.full(1000, 2.0 + 0j), "s_2_2": np.full(1000, 0.4 + 0j)}
+    s["s_2_1"][330] = 8.0
+    s["s_1_2"][900] = 0.6
+    figures = bench.stability_figures(freq, s)
+    assert figures["s21_peak_db"] == pytest.approx(20 * math.log10(8.0), rel=1e-12)
+    assert figures["s21_peak_ghz"] == pytest.approx(freq[330] / 1e9, rel=1e-12)
+    assert figures["mu_min_100_ghz"] == pytest.approx(freq[900] / 1e9, rel=1e-12)
+    assert figures["k_min_100"] == pytest.approx(measure.rollett_k(0.3, 0.6, 2.0, 0.4), rel=1e-12)
+    assert figures["k_min_100"] < 1 < measure.rollett_k(0.3, 0.1, 2.0, 0.4)

@@ -7,7 +7,7 @@ import math
 import numpy as np
 import pytest
 
-from vartwa.measure import (
+from vartwa.measure import (k_min, rollett_k, 
     MeasureError, band_max, band_mean, band_min, bit_levels, compression_point, db, dbm_from_amplitude,
     eye, group_delay, group_delay_spread, input_capacitance, lower_corner, mu, mu_min, noise_figure_db,
     overshoot, peak_deviation, period_change, ripple, run_sag, runs, settling_time, spot, switching_levels,
@@ -208,6 +208,36 @@ def test_mu_min():
     assert where == 7 * GHZ
     with pytest.raises(MeasureError):
         mu_min(FREQ[:-1], s11, s12, s21, s22, 2 * GHZ, 19 * GHZ)
+
+
+def test_rollett_k_of_a_matched_attenuator():
+    # S11 = S22 = 0, S12 = S21 = 0.5: Delta = -0.25, K = (1 + 0.0625) / 0.5
+    assert rollett_k(0, 0.5, 0.5, 0) == pytest.approx(2.125, rel=1e-12)
+
+
+def test_rollett_k_with_gain_and_feedback():
+    # Delta = 0.12 - 0.2 = -0.08, K = (1 - 0.09 - 0.16 + 0.0064) / 0.4
+    assert rollett_k(0.3, 0.1, 2.0, 0.4) == pytest.approx(1.891, rel=1e-12)
+    assert rollett_k(0.3, 0.1, -2.0, 0.4) == pytest.approx((1 - 0.09 - 0.16 + 0.32 ** 2) / 0.4, rel=1e-12)
+
+
+def test_rollett_k_rejects():
+    with pytest.raises(MeasureError):
+        rollett_k(1.0, 0.0, 2.0, 0.0)
+    with pytest.raises(MeasureError):
+        rollett_k([0.1, 0.2], [0.1], [2.0, 2.0], [0.1, 0.1])
+
+
+def test_k_min_picks_the_lowest_in_either_order():
+    s11 = np.full(20, 0.3 + 0j)
+    s12 = np.full(20, 0.1 + 0j)
+    s21 = np.full(20, 2.0 + 0j)
+    s22 = np.full(20, 0.4 + 0j)
+    s12[4], s12[12] = 0.2, 0.15
+    value, where = k_min(FREQ, s11, s12, s21, s22, 1 * GHZ, 20 * GHZ)
+    assert where == 5 * GHZ and value == pytest.approx(rollett_k(0.3, 0.2, 2.0, 0.4), rel=1e-12)
+    s12[4], s12[12] = 0.15, 0.2
+    assert k_min(FREQ, s11, s12, s21, s22, 1 * GHZ, 20 * GHZ)[1] == 13 * GHZ
 
 
 # ------------------------------------------------------------------------------

@@ -26,6 +26,7 @@ SCALE_SETTING = "VARTWA_LINE_SCALE"
 SCALE_RANGE   = (0.5, 2.0)
 SECTIONS      = ("lsec", "lendg", "lendd")
 CURVE_SETTING = "VARTWA_CURVES"
+STABILITY_SETTING = "VARTWA_STABILITY"
 DTEMP_SETTING = "VARTWA_CELL_DTEMP"
 RC_VIEW_SETTING = "VARTWA_RC_VIEW"
 CHOKE_SETTING = "VARTWA_CHOKE_NH"
@@ -46,6 +47,7 @@ REREAD_TOLERANCE = 1e-6
 # ---------------------------------------------------------------- measurement
 BAND       = (1e9, 20e9)
 MU_BAND    = (0.1e9, 60e9)
+WIDE_BAND  = (0.1e9, 100e9)    # stability record beyond the row's band
 EDGE_CHECK_HZ = 22e9        # 1.1 times the band edge, where tap inductance shows first
 PASS_S21   = 8.0
 TONE_DBM   = -25.0
@@ -398,7 +400,20 @@ def run_sp():
            s21_22ghz_db=float(np.interp(EDGE_CHECK_HZ, freq, measure.db(s["s_2_1"]))))
     if wanted:
         sweep_sparams(bench, f"dec {LOW_POINTS} {LOW_BAND[0]} {LOW_BAND[1]}", "sparams_low.csv")
+    if switched_on(STABILITY_SETTING):
+        freq, s = sweep_sparams(bench, f"lin 1000 {WIDE_BAND[0]} {WIDE_BAND[1]}", "sparams_wide.csv")
+        report(**stability_figures(freq, s))
     bench.reread()
+
+
+def stability_figures(freq, s):
+    """mu, Rollett's K and the S21 peak from 0.1 to 100 GHz."""
+    vectors = (s["s_1_1"], s["s_1_2"], s["s_2_1"], s["s_2_2"])
+    mu_value, mu_freq = measure.mu_min(freq, *vectors, *WIDE_BAND)
+    k_value, k_freq = measure.k_min(freq, *vectors, *WIDE_BAND)
+    peak, peak_freq = measure.band_max(freq, measure.db(s["s_2_1"]), *WIDE_BAND)
+    return {"mu_min_100": mu_value, "mu_min_100_ghz": mu_freq / 1e9, "k_min_100": k_value,
+            "k_min_100_ghz": k_freq / 1e9, "s21_peak_db": peak, "s21_peak_ghz": peak_freq / 1e9}
 
 
 # ---------------------------------------------------------------- noise

@@ -145,6 +145,24 @@ def mu(s11, s12, s21, s22):
     return _result(value)
 
 
+def rollett_k(s11, s12, s21, s22):
+    """Rollett's K, (1 - |S11|^2 - |S22|^2 + |Delta|^2) / (2 |S12 S21|)."""
+    s11, s12, s21, s22 = (_array(s, n, complex_ok=True) for s, n in zip((s11, s12, s21, s22), S_NAMES))
+    if not s11.shape == s12.shape == s21.shape == s22.shape:
+        raise MeasureError("s-parameters differ in shape")
+    delta = s11 * s22 - s12 * s21
+    with np.errstate(divide="ignore", invalid="ignore"):
+        value = (1.0 - np.abs(s11) ** 2 - np.abs(s22) ** 2 + np.abs(delta) ** 2) / (2.0 * np.abs(s12 * s21))
+    if np.any(np.isnan(value)):
+        raise MeasureError("K is undefined where S12 S21 = 0 and the numerator is zero")
+    return _result(value)
+
+
+def k_min(freq, s11, s12, s21, s22, f_lo, f_hi):
+    vectors = [_array(s, n, complex_ok=True, vector=True) for s, n in zip((s11, s12, s21, s22), S_NAMES)]
+    return _extreme(np.argmin, freq, rollett_k(*vectors), f_lo, f_hi)
+
+
 def mu_min(freq, s11, s12, s21, s22, f_lo, f_hi):
     vectors = [_array(s, n, complex_ok=True, vector=True) for s, n in zip((s11, s12, s21, s22), S_NAMES)]
     return _extreme(np.argmin, freq, mu(*vectors), f_lo, f_hi)
