@@ -830,5 +830,7 @@ def test_stability_figures_over_the_wide_band():
     assert figures["s21_peak_db"] == pytest.approx(20 * math.log10(8.0), rel=1e-12)
     assert figures["s21_peak_ghz"] == pytest.approx(freq[330] / 1e9, rel=1e-12)
     assert figures["mu_min_100_ghz"] == pytest.approx(freq[900] / 1e9, rel=1e-12)
-    assert figures["k_min_100"] == pytest.approx(measure.rollett_k(0.3, 0.6, 2.0, 0.4), rel=1e-12)
+    # K is lowest at the gain peak, mu where the feedback peaks
+    assert figures["k_min_100"] == pytest.approx(measure.rollett_k(0.3, 0.1, 8.0, 0.4), rel=1e-12)
+    assert figures["k_min_100_ghz"] == pytest.approx(freq[330] / 1e9, rel=1e-12)
     assert figures["k_min_100"] < 1 < measure.rollett_k(0.3, 0.1, 2.0, 0.4)
