@@ -10,7 +10,7 @@ BENCH    ?= sp
 CORNER   ?= typ
 JOBS     ?= 2
 
-.PHONY: all netlists layout spirals pictures test signoff signoff-all sim sizing skin tolerance crossings curves psrr prbs settle ratings touchstone yield results pins clean
+.PHONY: all netlists layout spirals pictures test signoff signoff-all sim sizing skin stability tolerance crossings curves psrr prbs settle ratings touchstone yield results pins clean
 
 all: netlists
 
@@ -86,6 +86,16 @@ skin: netlists layout
 	-signoff sim signoff/vartwa.toml sp --corner typ,slow,fast --samples 0 -j $(JOBS) --out build/skin/series
 	-VARTWA_LINE_INDUCTOR=skin signoff sim signoff/vartwa.toml sp --corner typ,slow,fast --samples 0 -j $(JOBS) --out build/skin/skin
 	python3 -m vartwa.crossings skin build/skin/series build/skin/skin
+
+# The spirals' coupling as drawn and with the collector row wound the other
+# way, at fast on the trimmed code and codes 0 and 15, swept to 100 GHz.
+STABILITY := build/stability
+
+stability: netlists layout
+	rm -rf $(STABILITY)
+	-VARTWA_STABILITY=1 signoff sim signoff/vartwa.toml sp --corner fast --samples 0 -j $(JOBS) --out $(STABILITY)/drawn
+	-VARTWA_STABILITY=1 VARTWA_SPIRAL_SENSE=mirrored signoff sim signoff/vartwa.toml sp --corner fast --samples 0 -j $(JOBS) --out $(STABILITY)/mirrored
+	python3 -m vartwa.crossings stability "drawn=$(STABILITY)/drawn" "mirrored=$(STABILITY)/mirrored"
 
 # Every line section 5 % short and 5 % long, the tolerance that the datasheet
 # gives the chip for a spiral with its leads.

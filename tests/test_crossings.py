@@ -120,3 +120,31 @@ def test_compare_with_a_missing_run_fails(tmp_path):
     assert crossings.main(["compare", f"low={low}", f"high={tmp_path / 'absent'}"]) == 2
     with pytest.raises(SystemExit):
         crossings.main(["compare", str(low)])
+
+
+def stability_runs(folder, mu_by_code):
+    for code, mu in mu_by_code.items():
+        where = "fast" if code == "trim" else f"fast_trim_code_{code}"
+        run = folder / "spec" / "sp" / where
+        run.mkdir(parents=True)
+        run.joinpath("command.log").write_text(
+            f"mu_min = 1.02\nmu_min_100 = {mu}\nmu_min_100_ghz = 33.3\nk_min_100 = 1.5\nk_min_100_ghz = 80\n"
+            "s21_peak_db = 16.5\ns21_peak_ghz = 33.4\n")
+    return folder
+
+
+def test_stability_table_gives_each_code_of_each_run(tmp_path):
+    drawn = stability_runs(tmp_path / "drawn", {"trim": 1.06, "0": 1.08, "15": 1.04})
+    mirrored = stability_runs(tmp_path / "mirrored", {"trim": 0.97, "0": 1.01, "15": 0.93})
+    lines = crossings.stability_table([("drawn", drawn), ("mirrored", mirrored)]).split("\n")
+    assert lines[0].split()[:4] == ["run", "code", "mu_min", "mu_min_100"]
+    assert [line.split()[:2] for line in lines[1:]] == [["drawn", "trim"], ["drawn", "0"], ["drawn", "15"],
+                                                       ["mirrored", "trim"], ["mirrored", "0"], ["mirrored", "15"]]
+    assert [line.split()[3] for line in lines[1:]] == ["1.06", "1.08", "1.04", "0.97", "1.01", "0.93"]
+
+
+def test_stability_table_without_a_code_fails(tmp_path):
+    drawn = stability_runs(tmp_path / "drawn", {"trim": 1.06, "0": 1.08})
+    with pytest.raises(RunError):
+        crossings.stability_table([("drawn", drawn)])
+    assert crossings.main(["stability", f"drawn={drawn}"]) == 2

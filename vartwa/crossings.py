@@ -179,6 +179,24 @@ def compare_table(labelled):
     return aligned(header, rows)
 
 
+STABILITY_FIGURES = ("mu_min", "mu_min_100", "mu_min_100_ghz", "k_min_100", "k_min_100_ghz", "s21_peak_db",
+                     "s21_peak_ghz")
+
+
+def stability_table(labelled, corner="fast"):
+    """mu to 60 and to 100 GHz, Rollett's K and the S21 peak of each run at the trimmed code and
+    codes 0 and 15."""
+    if not labelled:
+        raise RunError("no runs to compare")
+    header = ["run", "code", *STABILITY_FIGURES]
+    rows = []
+    for label, folder in labelled:
+        runs = {}
+        for code, where in (("trim", corner), ("0", f"{corner} trim_code=0"), ("15", f"{corner} trim_code=15")):
+            rows.append([label, code, *(f"{figure(runs, folder, 'sp', where, name):.4g}" for name in STABILITY_FIGURES)])
+    return aligned(header, rows)
+
+
 def labelled_run(text):
     label, _, folder = text.partition("=")
     if not label or not folder:
@@ -234,6 +252,9 @@ def main(argv=None):
     skin.add_argument("skin", type=Path)
     compare = commands.add_parser("compare", help="sp figures of several runs side by side")
     compare.add_argument("runs", type=labelled_run, nargs="+", metavar="LABEL=FOLDER")
+    stability = commands.add_parser("stability", help="mu, K and the S21 peak to 100 GHz of several runs")
+    stability.add_argument("runs", type=labelled_run, nargs="+", metavar="LABEL=FOLDER")
+    stability.add_argument("--corner", default="fast")
     corners = commands.add_parser("corners", help="figures of a corner configuration against its rows")
     corners.add_argument("config", type=Path)
     corners.add_argument("out", type=Path)
@@ -242,6 +263,9 @@ def main(argv=None):
     try:
         if args.command == "skin":
             print(skin_table(args.series, args.skin))
+            return 0
+        if args.command == "stability":
+            print(stability_table(args.runs, args.corner))
             return 0
         if args.command == "compare":
             print(compare_table(args.runs))
