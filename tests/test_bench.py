@@ -34,6 +34,7 @@ def corner(tmp_path, monkeypatch):
     monkeypatch.delenv("VARTWA_LINE_SCALE", raising=False)
     monkeypatch.delenv("VARTWA_CURVES", raising=False)
     monkeypatch.delenv("VARTWA_CELL_DTEMP", raising=False)
+    monkeypatch.delenv("VARTWA_SPIRAL_SENSE", raising=False)
     return tmp_path
 
 
@@ -90,10 +91,23 @@ def test_skin_line_form_swaps_every_line_inductor(corner, monkeypatch):
     *product, copy = bench.macro(corner)
     text = copy.read_text()
     assert product == bench.MACRO[:-1] and copy.parent == corner
-    assert len(re.findall(r"(?m)^XL[GD]\d .* vartwa_lline_skin l=", text)) == 14
-    assert not re.search(r"vartwa_lline(?!_skin)", text)
+    assert len(re.findall(r"(?m)^XL[GD]\d .* vartwa_lloss_skin l=", text)) == 14
+    assert not re.search(r"(?m)^[^*].*vartwa_lloss(?!_skin)", text)
+    assert re.search(r"(?m)^\+ .*\blmain=0\.939$", text)
     assert "XCH   VCC DT vartwa_choke" in text
-    assert text.replace("vartwa_lline_skin", "vartwa_lline") == bench.TOP.read_text()
+    product_text = bench.TOP.read_text()
+    assert text.replace("vartwa_lloss_skin", "vartwa_lloss").replace("lmain=0.939", "lmain=1") == product_text
+
+
+def test_skin_main_winding_matches_the_inductor_models():
+    body = re.search(r"(?s)\.subckt vartwa_lline_skin .*?\.ends", bench.INDUCTORS.read_text())[0]
+    assert re.search(r"(?m)^L0 A M \{([0-9.]+)\*l\}", body)[1] == str(bench.SKIN_MAIN)
+    assert "vartwa_lloss_skin" in body
+
+
+def test_skin_form_of_a_macro_without_lmain_fails():
+    with pytest.raises(bench.SettingError, match="lmain"):
+        bench.skin_sections(bench.TOP.read_text().replace(" lmain=1", ""))
 
 
 @pytest.mark.parametrize("form", ["Skin", "parallel", ""])
@@ -126,7 +140,7 @@ def test_line_scale_and_skin_form_together(corner, monkeypatch):
     monkeypatch.setenv("VARTWA_LINE_INDUCTOR", "skin")
     copy = bench.macro(corner)[-1]
     text = copy.read_text()
-    assert len(re.findall(r"(?m)^XL[GD]\d .* vartwa_lline_skin l=", text)) == 14
+    assert len(re.findall(r"(?m)^XL[GD]\d .* vartwa_lloss_skin l=", text)) == 14
     assert section_defaults(text)["lsec"] == pytest.approx(1.05 * section_defaults(bench.TOP.read_text())["lsec"])
 
 
@@ -141,6 +155,92 @@ def test_garbled_line_scale_exits_non_zero(corner, monkeypatch, capsys, text):
     monkeypatch.setenv("VARTWA_LINE_SCALE", text)
     assert bench.main(["sp"]) == 1
     assert "VARTWA_LINE_SCALE" in capsys.readouterr().err
+
+
+# ---------------------------------------------------------------- spiral sense
+def coupling_values(text):
+    return {match[0].split()[0]: float(match[4]) for match in map(bench.COUPLING.fullmatch, text.split("\n"))
+            if match}
+
+
+def test_drawn_sense_is_the_product_netlist(corner, monkeypatch):
+    monkeypatch.setenv("VARTWA_SPIRAL_SENSE", "drawn")
+    assert bench.macro(corner) == bench.MACRO
+    assert len(coupling_values(bench.TOP.read_text())) == 91
+
+
+def test_mirrored_sense_flips_base_to_collector_only(corner, monkeypatch):
+    monkeypatch.setenv("VARTWA_SPIRAL_SENSE", "mirrored")
+    copy = bench.macro(corner)[-1]
+    product, mirrored = coupling_values(bench.TOP.read_text()), coupling_values(copy.read_text())
+    assert product.keys() == mirrored.keys()
+    across = [name for name in product if name[1] != name[3]]
+    assert len(across) == 49 and "KG1D1" in across and "KG1G2" not in across
+    for name, value in product.items():
+        assert mirrored[name] == (-value if name in across else value)
+    assert product["KG1G2"] < 0 < product["KG1D1"]
+    assert copy.read_text().count("\n") == bench.TOP.read_text().count("\n")
+
+
+def test_off_sense_removes_every_coupling(corner, monkeypatch):
+    monkeypatch.setenv("VARTWA_SPIRAL_SENSE", "off")
+    text = bench.macro(corner)[-1].read_text()
+    assert not re.search(r"(?im)^K", text)
+    kept = [line for line in bench.TOP.read_text().split("\n") if not bench.COUPLING.fullmatch(line)]
+    assert text == "\n".join(kept)
+
+
+def test_sense_and_skin_form_together(corner, monkeypatch):
+    monkeypatch.setenv("VARTWA_SPIRAL_SENSE", "mirrored")
+    monkeypatch.setenv("VARTWA_LINE_INDUCTOR", "skin")
+    text = bench.macro(corner)[-1].read_text()
+    assert "lmain=0.939" in text
+    assert coupling_values(text)["KG3D3"] == -coupling_values(bench.TOP.read_text())["KG3D3"]
+    assert len(re.findall(r"(?m)^XL[GD]\d .* vartwa_lloss_skin l=", text)) == 14
+
+
+def test_uncoupled_macro_has_no_k_lines_whatever_the_sense(corner, monkeypatch):
+    monkeypatch.setenv("VARTWA_SPIRAL_SENSE", "mirrored")
+    text = bench.macro(corner, coupled=False)[-1].read_text()
+    assert not re.search(r"(?im)^K", text) and re.search(r"(?m)^LG1 ", text)
+
+
+@pytest.mark.parametrize("name, coupled", [("tran", False), ("p1db", False), ("dc", False), ("stress", False),
+                                           ("settle", False), ("sp", True), ("noise", True), ("psrr", True),
+                                           ("model", True)])
+def test_only_small_signal_benches_carry_the_coupling(corner, monkeypatch, name, coupled):
+    seen = {}
+
+    def stop(*_args, **settings):
+        seen.update(settings)
+        raise bench.SettingError("stopped before the simulation")
+
+    monkeypatch.setattr(bench, "Bench", stop)
+    monkeypatch.setenv("SIGNOFF_IREF", "100e-6")
+    assert bench.main([name]) == 1
+    assert seen.get("coupled", True) is coupled
+
+
+@pytest.mark.parametrize("text", ["Drawn", "mirror", "", "1"])
+def test_unknown_spiral_sense_exits_non_zero(corner, monkeypatch, capsys, text):
+    monkeypatch.setenv("SIGNOFF_IREF", "100e-6")
+    monkeypatch.setenv("VARTWA_SPIRAL_SENSE", text)
+    assert bench.main(["sp"]) == 1
+    assert "VARTWA_SPIRAL_SENSE" in capsys.readouterr().err
+
+
+def test_mirroring_a_macro_without_cross_coupling_fails():
+    text = "\n".join(line for line in bench.TOP.read_text().split("\n")
+                     if not (bench.COUPLING.fullmatch(line) and line.split()[1][1] != line.split()[2][1]))
+    with pytest.raises(bench.SettingError, match="base-to-collector"):
+        bench.sensed(text, "mirrored")
+
+
+def test_a_hand_written_coupling_fails():
+    text = bench.TOP.read_text().replace("KG1G2 LG1 LG2 {", "KG1G2 LG1 LG2 0.03 {")
+    for sense in ("mirrored", "off"):
+        with pytest.raises(bench.SettingError, match="KG1G2"):
+            bench.sensed(text, sense)
 
 
 def test_scaling_a_macro_without_its_sections_fails():

@@ -86,13 +86,13 @@ def macro():
 def test_macro_ports_and_parameters():
     ports, parameters, _inductors = macro()
     assert ports == PORTS
-    assert parameters == close({"lsec": 0.4e-9, "lendg": 0.40e-9, "lendd": 0.42e-9, "lchoke": 15e-9})
+    assert parameters == close({"lsec": 0.4e-9, "lendg": 0.40e-9, "lendd": 0.42e-9, "lchoke": 15e-9, "lmain": 1.0})
 
 
 def test_product_macro_reads_with_every_section():
     ports, parameters, inductors = blocks.macro_parts(PRODUCT.read_text())
     assert ports == PORTS
-    assert {"lsec", "lendg", "lendd", "lchoke", "wire"} <= set(parameters)
+    assert {"lsec", "lendg", "lendd", "lchoke", "wire", "lmain"} <= set(parameters)
     assert len(inductors) == 15 and all(inductor.henry > 0 for inductor in inductors)
 
 
@@ -118,7 +118,61 @@ def test_macro_inductors():
             assert inductor.henry == close(0.4e-9)
 
 
-@pytest.mark.parametrize("case", ["no_subckt", "no_l", "unknown_parameter", "no_inductors", "garbled_value"])
+def skin_copy(text):
+    return text.replace("vartwa_lloss l=", "vartwa_lloss_skin l=").replace("lmain=1", "lmain=0.939")
+
+
+def test_skin_sections_read_as_whole_skin_models():
+    series = macro()[2]
+    skin = blocks.macro_parts(skin_copy(MACRO.read_text()))[2]
+    assert [(inductor.name, inductor.nodes, inductor.henry) for inductor in skin] == \
+           [(inductor.name, inductor.nodes, inductor.henry) for inductor in series]
+    assert {inductor.model for inductor in skin} == {"vartwa_lline_skin", "vartwa_choke"}
+
+
+def test_whole_section_instance_still_reads():
+    inductors = blocks.macro_parts((CASES / "whole_section.spice").read_text())[2]
+    assert inductors == [blocks.Inductor("xlg1", ("g1", "g2"), "vartwa_lline_skin", close(0.4e-9))]
+
+
+def test_couplings_are_evaluated_with_lmain():
+    text = MACRO.read_text()
+    assert blocks.couplings(text) == [("kg1g2", close(-0.0259)), ("kg1d1", close(0.00086)),
+                                      ("kd5d6", close(-0.0245))]
+    assert blocks.couplings(skin_copy(text))[0] == ("kg1g2", close(-0.0259 / 0.939))
+
+
+def test_product_couplings_stay_below_one():
+    found = blocks.couplings(PRODUCT.read_text())
+    assert len(found) == 91 and all(abs(value) < 0.1 for _name, value in found)
+
+
+def test_coupling_of_one_or_more_fails():
+    with pytest.raises(SimulationError, match="KG1G2"):
+        blocks.couplings((CASES / "strong_coupling.spice").read_text())
+
+
+def test_hold_switches_the_coupling_off_and_back():
+    session = Recorder()
+    ports = Ports(macro()[2], blocks.couplings(MACRO.read_text()))
+    ports.hold(session, True)
+    assert session.commands[-3:] == ["alter k.xdut.kg1g2 = 0", "alter k.xdut.kg1d1 = 0", "alter k.xdut.kd5d6 = 0"]
+    ports.hold(session, False)
+    assert session.commands[-3:] == ["alter k.xdut.kg1g2 = -0.0259", "alter k.xdut.kg1d1 = 0.00086",
+                                     "alter k.xdut.kd5d6 = -0.0245"]
+    assert sum(command.startswith("alter chold") for command in session.commands) == 2 * len(ports.nodes)
+
+
+class Recorder:
+    def __init__(self):
+        self.commands = []
+
+    def command(self, text):
+        self.commands.append(text)
+
+
+@pytest.mark.parametrize("case", ["no_subckt", "no_l", "unknown_parameter", "no_inductors", "garbled_value",
+                                  "winding_mismatch", "no_winding"])
 def test_garbled_macro_fails(case):
     with pytest.raises(SimulationError):
         blocks.macro_parts((CASES / f"{case}.spice").read_text())

@@ -20,8 +20,11 @@ MACRO     = [INDUCTORS, TOP]
 
 # ---------------------------------------------------------------- settings
 IREF_RANGE    = (1e-6, 1e-3)     # A, catches a value given in uA
-LINE_FORMS    = {"series": "vartwa_lline", "skin": "vartwa_lline_skin"}
+LINE_FORMS    = {"series": "vartwa_lloss", "skin": "vartwa_lloss_skin"}
 LINE_SETTING  = "VARTWA_LINE_INDUCTOR"
+SKIN_MAIN     = 0.939       # share of a section in its main winding, skin-effect form
+SENSE_SETTING = "VARTWA_SPIRAL_SENSE"
+SENSES        = ("drawn", "mirrored", "off")
 SCALE_SETTING = "VARTWA_LINE_SCALE"
 SCALE_RANGE   = (0.5, 2.0)
 SECTIONS      = ("lsec", "lendg", "lendd")
@@ -187,27 +190,78 @@ def scaled_sections(text, scale):
     return text
 
 
-def macro(folder):
-    """The macro's netlists, with the line inductors of the form that VARTWA_LINE_INDUCTOR names
-    and the sections scaled by VARTWA_LINE_SCALE.
+def spiral_sense():
+    """The spirals' coupling that VARTWA_SPIRAL_SENSE asks for; unset is the drawn product."""
+    text = os.environ.get(SENSE_SETTING, "drawn")
+    if text not in SENSES:
+        raise SettingError(f"{SENSE_SETTING} is '{text}', not one of {', '.join(SENSES)}")
+    return text
 
-    Either change is made on a copy in the run's folder, so the product netlist stays as it is.
+
+def skin_sections(text):
+    """The macro with every section's loss in the skin-effect form and its main winding cut to match."""
+    text, count = re.subn(r"(?im)^(x\S+\s+\S+\s+\S+\s+)vartwa_lloss(?=\s|$)", rf"\g<1>{LINE_FORMS['skin']}", text)
+    if count == 0 or re.search(r"(?im)^x.*\svartwa_lloss(\s|$)", text):
+        raise SettingError(f"the line sections of {TOP.name} could not all be swapped")
+    text, count = re.subn(r"(?i)\blmain=1(?=\s|$)", f"lmain={SKIN_MAIN}", text)
+    if count != 1:
+        raise SettingError(f"{count} lmain=1 defaults found in {TOP.name}, not 1")
+    return text
+
+
+COUPLING = re.compile(r"(?i)(K\S+\s+L([GD])\d+\s+L([GD])\d+\s+\{)([-+]?[0-9.]+(?:e[-+]?\d+)?)(/lmain\}\s*)")
+
+
+def sensed(text, sense):
+    """The macro with its K lines as VARTWA_SPIRAL_SENSE asks: every base-to-collector sign
+    flipped (the collector row wound the other way), or every K line removed."""
+    kept, mirrored = [], 0
+    for line in text.split("\n"):
+        match = COUPLING.fullmatch(line)
+        if line.lower().startswith("k") and match is None:
+            raise SettingError(f"{line.split()[0]} of {TOP.name} is not a K line of the generated form")
+        if match and sense == "off":
+            continue
+        if match and match[2].upper() != match[3].upper():
+            line = f"{match[1]}{-float(match[4]):.4g}{match[5]}"
+            mirrored += 1
+        kept.append(line)
+    if sense == "mirrored" and mirrored == 0:
+        raise SettingError(f"{TOP.name} has no base-to-collector K line to mirror")
+    return "\n".join(kept)
+
+
+# ngspice 45 reads and writes freed memory (valgrind: 8 bytes each way) at DC sweep
+# points and at the start of a transient once a deck holds both K lines and the kit's
+# npn13G2. It crashed the settle bench or moved its re-read. The benches that run either
+# analysis (tran, p1db, dc, stress, settle) therefore ask for no coupling, which has no
+# DC effect; op, sp, ac and noise were clean under valgrind with the coupling.
+def macro(folder, coupled=True):
+    """The macro's netlists, with the line inductors of the form that VARTWA_LINE_INDUCTOR names,
+    the sections scaled by VARTWA_LINE_SCALE and the spirals' coupling that VARTWA_SPIRAL_SENSE
+    asks for, or none when coupled is false.
+
+    Any change is made on a copy in the run's folder, so the product netlist stays as it is.
     """
     form = os.environ.get(LINE_SETTING, "series")
     if form not in LINE_FORMS:
         raise SettingError(f"{LINE_SETTING} is '{form}', not one of {', '.join(LINE_FORMS)}")
     scale = line_scale()
-    if form == "series" and scale == 1.0:
+    sense = spiral_sense()
+    if not coupled:
+        sense = "off"
+    if form == "series" and scale == 1.0 and sense == "drawn":
         return list(MACRO)
     text = TOP.read_text()
     if form != "series":
-        text, count = re.subn(r"(?im)^(x\S+\s+\S+\s+\S+\s+)vartwa_lline(?=\s|$)", rf"\g<1>{LINE_FORMS[form]}",
-                              text)
-        if count == 0 or re.search(r"(?im)^x.*\svartwa_lline(\s|$)", text):
-            raise SettingError(f"the line inductors of {TOP.name} could not all be swapped")
+        text = skin_sections(text)
     if scale != 1.0:
         text = scaled_sections(text, scale)
         report(line_scale=scale)
+    if sense != "drawn":
+        text = sensed(text, sense)
+        report(spiral_mirrored=int(sense == "mirrored"),
+               spiral_k_lines=sum(bool(COUPLING.fullmatch(line)) for line in text.split("\n")))
     copy = Path(folder, f"vartwa_{form}.spice")
     copy.write_text(text)
     return [INDUCTORS, copy]
@@ -216,13 +270,13 @@ def macro(folder):
 class Bench:
     """One ngspice session: trim at 2.5 V and 25 C, then the measurement at the corner."""
 
-    def __init__(self, ports, extra="", taps=(), pins=""):
+    def __init__(self, ports, extra="", taps=(), pins="", coupled=True):
         self.vdd = float(os.environ["SIGNOFF_VDD"])
         self.temp = float(os.environ["SIGNOFF_TEMP"])
         self.iref = reference_current()
         self.dtemp = cell_dtemp()
         self.folder = Path(os.environ.get("SIGNOFF_DIR", "."))
-        macro_netlists = macro(self.folder)
+        macro_netlists = macro(self.folder, coupled)
         self.wiring = wiring_set()
         if taps:
             copy = self.folder / "vartwa_taps.spice"
@@ -441,7 +495,7 @@ def tone_ports(frequency):
 
 
 def run_tran():
-    bench = Bench(tone_ports(TONE_HZ))
+    bench = Bench(tone_ports(TONE_HZ), coupled=False)
     bench.trim()
     out = tone_gain(bench, TONE_HZ, emf(TONE_DBM))
     report(gain_db=measure.transducer_gain_db(out, emf(TONE_DBM)), tone_out_dbm=measure.dbm_from_amplitude(out))
@@ -450,7 +504,7 @@ def run_tran():
 
 # ---------------------------------------------------------------- p1db
 def run_p1db():
-    bench = Bench(tone_ports(P1DB_HZ))
+    bench = Bench(tone_ports(P1DB_HZ), coupled=False)
     bench.trim()
     powers, outputs = [], []
     for dbm in P1DB_POWERS:
@@ -577,7 +631,8 @@ def drift_pct(current, reference):
 
 def run_dc():
     ramp = 1e-6
-    bench = Bench("RSRC rfin 0 50\nRLOAD rfout 0 50", extra=f"pwl(0 0 {ramp} {float(os.environ['SIGNOFF_VDD'])})")
+    bench = Bench("RSRC rfin 0 50\nRLOAD rfout 0 50", extra=f"pwl(0 0 {ramp} {float(os.environ['SIGNOFF_VDD'])})",
+                  coupled=False)
     bench.trim()
     devices = hbts(bench.netlists, ports=PORTS)
     nodes = sorted({node for device in devices for node in device[1:] if node != "0"})
@@ -666,7 +721,7 @@ def junction_peaks(devices, vector):
 
 
 def run_stress():
-    bench = Bench(tone_ports(P1DB_HZ))
+    bench = Bench(tone_ports(P1DB_HZ), coupled=False)
     bench.trim()
     devices = hbts(bench.netlists, ports=PORTS)
     nodes = sorted({node for device in devices for node in device[1:] if node != "0"})
@@ -793,7 +848,7 @@ def run_settle():
     # An op or a sweep takes the pins' dc values and a transient their pwl, so
     # set() and drive() leave each other's settings alone.
     bench = Bench("RSRC rfin 0 50\nRLOAD rfout 0 50", extra=f"pwl(0 0 {first_ramp:g} {vdd:g})",
-                  pins="pwl(0 0 1 0)")
+                  pins="pwl(0 0 1 0)", coupled=False)
     bench.trim()
     report(vdd_v=bench.vdd, temp_c=bench.temp)
     final = bench.cell_current()
@@ -888,8 +943,8 @@ RECORD_SETTING = "VARTWA_RECORD"
 def run_model():
     """The transistors and the model on one netlist, one trim and one mismatch draw."""
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
-    _, _, inductors = blocks.macro_parts(Path(macro(folder)[-1]).read_text())
-    ports = blocks.Ports(inductors)
+    text = Path(macro(folder)[-1]).read_text()
+    ports = blocks.Ports(blocks.macro_parts(text)[2], blocks.couplings(text))
     bench = Bench(ports.deck(), taps=blocks.TAPS)
     bench.trim()
     currents = bench.cell_currents()

@@ -2,6 +2,7 @@
 # blocks.py    Block simulations of the macro for the model
 # ------------------------------------------------------------------------------
 
+import math
 import re
 from dataclasses import dataclass
 from pathlib import Path
@@ -23,6 +24,8 @@ FREE_FARAD  = 1e-21     # node let go, 2.6 Gohm at 60 GHz
 SENSE_OHM   = 1e-3      # noiseless, reads a tap's short-circuit noise current
 LOAD_OHMS   = (50.0, 200.0)     # base tap loads that give the cells' noise correlation
 INDUCTOR_MODELS = ("vartwa_lline", "vartwa_lline_skin", "vartwa_choke")
+LOSS_MODELS     = {"vartwa_lloss": "vartwa_lline", "vartwa_lloss_skin": "vartwa_lline_skin"}
+INSTANCE        = "xdut"     # the macro's instance in the benches
 SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
 
 
@@ -69,13 +72,26 @@ def evaluate(expression, parameters):
         raise SimulationError(f"cannot evaluate '{expression}': {exc}") from None
 
 
-def macro_parts(text):
-    """The macro's header, its default parameters and its inductor instances."""
+def macro_body(text):
+    """The macro's header words and the lines of its body, continuations joined."""
     joined = re.sub(r"\n\+", " ", text)
     header = re.search(r"(?im)^\.subckt\s+vartwa\s+(.*)$", joined)
     if not header:
         raise SimulationError("no .subckt vartwa in the macro")
-    words = header[1].split()
+    end = joined.lower().find(".ends vartwa", header.end())
+    if end < 0:
+        raise SimulationError("the macro has no .ends vartwa")
+    return header[1].split(), joined[header.end():end].split("\n")
+
+
+def macro_parts(text):
+    """The macro's header, its default parameters and its inductor instances.
+
+    A line section is either a whole-section instance (vartwa_lline) or an inline main
+    winding LG1 followed by its loss XLG1 (vartwa_lloss); both give one Inductor of the
+    whole section, named after the instance, with the model that the block runs copy.
+    """
+    words, body = macro_body(text)
     ports = [word.lower() for word in words if "=" not in word]
     parameters = {}
     for word in words:
@@ -83,22 +99,51 @@ def macro_parts(text):
             name, value = word.split("=", 1)
             parameters[name.lower()] = number(value)
 
-    end = joined.lower().find(".ends vartwa", header.end())
-    if end < 0:
-        raise SimulationError("the macro has no .ends vartwa")
-    body = joined[header.end():end]
-    inductors = []
-    for line in body.split("\n"):
+    windings, inductors = {}, []
+    for line in body:
         words = line.split()
-        if len(words) >= 4 and words[0][0] in "xX" and words[3].lower() in INDUCTOR_MODELS:
-            settings = dict(word.split("=", 1) for word in words[4:] if "=" in word)
-            if "l" not in settings:
-                raise SimulationError(f"{words[0]} gives no l")
-            inductors.append(Inductor(words[0].lower(), (words[1].lower(), words[2].lower()), words[3].lower(),
-                                      evaluate(settings["l"], parameters)))
+        if len(words) >= 4 and words[0][0] in "lL":
+            windings[words[0].lower()] = (words[1].lower(), words[2].lower(), words[3])
+    for line in body:
+        words = line.split()
+        if len(words) < 4 or words[0][0] not in "xX":
+            continue
+        model = words[3].lower()
+        if model not in INDUCTOR_MODELS and model not in LOSS_MODELS:
+            continue
+        settings = dict(word.split("=", 1) for word in words[4:] if "=" in word)
+        if "l" not in settings:
+            raise SimulationError(f"{words[0]} gives no l")
+        name, nodes, henry = words[0].lower(), (words[1].lower(), words[2].lower()), evaluate(settings["l"], parameters)
+        if model in LOSS_MODELS:
+            winding = windings.get(name[1:])
+            if winding is None or winding[1] != nodes[0]:
+                raise SimulationError(f"{words[0]} has no main winding {name[1:].upper()} ending at {nodes[0]}")
+            main = evaluate(winding[2], parameters)
+            if not math.isclose(main, henry * parameters.get("lmain", 1.0), rel_tol=1e-9):
+                raise SimulationError(f"{name[1:].upper()} is {main:.6g} H, not lmain times {words[0]}'s l")
+            nodes, model = (winding[0], nodes[1]), LOSS_MODELS[model]
+        inductors.append(Inductor(name, nodes, model, henry))
     if not inductors:
         raise SimulationError("no inductor models in the macro")
     return ports, parameters, inductors
+
+
+def couplings(text):
+    """The macro's K lines, as (name, coefficient) with the coefficient evaluated."""
+    words, body = macro_body(text)
+    parameters = {word.split("=", 1)[0].lower(): number(word.split("=", 1)[1]) for word in words if "=" in word}
+    found = []
+    for line in body:
+        words = line.split()
+        if words and words[0][0] in "kK":
+            if len(words) != 4:
+                raise SimulationError(f"{words[0]} is not a K line of two inductors and a coefficient")
+            value = evaluate(words[3], parameters)
+            if not abs(value) < 1:
+                raise SimulationError(f"{words[0]} couples by {value:.6g}, not less than 1")
+            found.append((words[0].lower(), value))
+    return found
 
 
 def tapped(text):
@@ -119,8 +164,9 @@ class Ports:
     while the whole macro runs, and otherwise holds it at AC ground or drives it with 1 V.
     """
 
-    def __init__(self, inductors):
+    def __init__(self, inductors, couplings=()):
         self.inductors = inductors
+        self.couplings = list(couplings)
         self.copies = {}
         for inductor in inductors:
             self.copies.setdefault((inductor.model, inductor.henry), f"b{len(self.copies) + 1}")
@@ -141,9 +187,14 @@ class Ports:
                       f"VD{k} r{k} 0 dc 0 ac 0"]
         return "\n".join(lines)
 
+    # The spirals' coupling is switched off while the nodes are held. Each section then lies
+    # between two held taps, and core_admittance takes out its own branch alone, so a mutual
+    # term would stay in the core's Y-matrix.
     def hold(self, session, held):
         for k in range(len(self.nodes)):
             session.command(f"alter chold{k} = {HOLD_FARAD if held else FREE_FARAD}")
+        for name, value in self.couplings:
+            session.command(f"alter k.{INSTANCE}.{name} = {0 if held else value!r}")
 
     def admittance(self, session, sweep):
         """Y-matrix of the held nodes, one AC run for each node driven with the rest held."""

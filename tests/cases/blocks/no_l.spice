@@ -1,7 +1,9 @@
 * macro with a line inductor that gives no l
 .subckt vartwa RFIN RFOUT VCC VSS
-+ lsec=0.4n
-XLG1  G1 G2 vartwa_lline l={lsec}
-XLG2  G2 G3 vartwa_lline w=10u
++ lsec=0.4n lmain=1
+LG1   G1  NG1  {lsec*lmain}
+XLG1  NG1  G2   vartwa_lloss l={lsec}
+LG2   G2  NG2  {lsec*lmain}
+XLG2  NG2  G3   vartwa_lloss w=10u
 XCH   VCC DT vartwa_choke l=15n
 .ends vartwa

@@ -1,6 +1,7 @@
 * macro whose top cell has another name
 .subckt vartwa_top RFIN RFOUT VCC VSS
-+ lsec=0.4n
-XLG1  G1 G2 vartwa_lline l={lsec}
++ lsec=0.4n lmain=1
+LG1   G1  NG1  {lsec*lmain}
+XLG1  NG1  G2   vartwa_lloss l={lsec}
 XCH   VCC DT vartwa_choke l=15n
 .ends vartwa_top
