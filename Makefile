@@ -10,7 +10,7 @@ BENCH    ?= sp
 CORNER   ?= typ
 JOBS     ?= 2
 
-.PHONY: all netlists layout spirals pictures test signoff signoff-all sim sizing skin tolerance crossings curves psrr settle ratings touchstone yield results pins clean
+.PHONY: all netlists layout spirals coupling pictures test signoff signoff-all sim sizing skin tolerance crossings curves psrr settle ratings touchstone yield results pins clean
 
 all: netlists
 
@@ -49,6 +49,11 @@ build/layout/vartwa_core.mag: $(filter-out build/layout/vartwa_core.mag,$(LAYOUT
 # The spiral each line section needs at the cell pitch, on the kit's PCell.
 spirals:
 	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/spirals.py -rd macro=design/spice/vartwa.spice
+
+# The spirals' mutual inductance as layout/spirals.csv places them: the macro's
+# K lines and the datasheet's placement table.
+coupling:
+	python3 -m vartwa.coupling --write design/spice/vartwa.spice --datasheet doc/datasheet.rst
 
 # The committed picture of the core; remade with `make pictures`.
 pictures: layout/vartwa_core.png

@@ -233,3 +233,24 @@ def test_placement_value_the_macro_lacks_fails(product):
     spirals = product[0]
     with pytest.raises(CouplingError, match="lendd"):
         coupling.inductances(spirals, coupling.MACRO.read_text().replace(" lendd=0.42n", ""))
+
+
+# ---------------------------------------------------------------- datasheet table
+def test_pair_classes_split_every_pair_once(product):
+    classes = dict(coupling.pair_classes(product[2]))
+    assert [len(members) for members in classes.values()] == [12, 10, 20, 49]
+    assert all(pair.k > 0 for pair in classes["Base and collector"])
+    assert all(pair.k < 0 for name, members in classes.items() if name != "Base and collector" for pair in members)
+
+
+def test_datasheet_table_is_spliced_between_its_markers(product, tmp_path):
+    spirals, _henries, found = product
+    document = tmp_path / "datasheet.rst"
+    document.write_text(f"head\n{coupling.DOC_BEGIN}\nold\n{coupling.DOC_END}\ntail\n")
+    coupling.write_datasheet(document, spirals, found)
+    text = document.read_text()
+    assert "old" not in text and text.startswith("head\n") and text.endswith(f"{coupling.DOC_END}\ntail\n")
+    assert "   * - LD0\n     - DT to D1\n     - 251.425\n     - 322.050" in text
+    document.write_text("head\n")
+    with pytest.raises(CouplingError, match="markers"):
+        coupling.write_datasheet(document, spirals, found)

@@ -271,21 +271,37 @@ def write_macro(path, found):
 # ---------------------------------------------------------------- tables
 def placement_rst(spirals, found):
     lines = [".. list-table::", "   :header-rows: 1", ""]
-    head = ["Section", "Between", "Centre x (um)", "Centre y (um)", "PCell", "Inner diameter (um)",
-            "Outline (um)", "Feet", "Sense"]
+    head = ["Section", "Between", "Centre x (um)", "Centre y (um)", "PCell, turns", "Inner diameter (um)",
+            "Across flats (um)", "Terminals", "Current seen from above"]
     lines += [f"   * - {head[0]}", *(f"     - {cell}" for cell in head[1:])]
     for spiral in spirals:
-        cells = [spiral.section, " to ".join(taps(spiral.section)), f"{spiral.x:.2f}", f"{spiral.y:.2f}",
+        cells = [spiral.section, " to ".join(taps(spiral.section)), f"{spiral.x:.3f}", f"{spiral.y:.3f}",
                  f"{spiral.pcell}, {spiral.turns}", f"{spiral.inner:.2f}", f"{spiral.outer:.1f}", spiral.feet,
                  "clockwise" if spiral.sense == "cw" else "anticlockwise"]
         lines += [f"   * - {cells[0]}", *(f"     - {cell}" for cell in cells[1:])]
-    largest = sorted(found, key=lambda pair: -abs(pair.k))[:8]
-    lines += ["", "The largest coupling coefficients are listed below.", "", ".. list-table::",
-              "   :header-rows: 1", "", "   * - Sections", "     - M (pH)", "     - k"]
-    for pair in largest:
-        lines += [f"   * - {pair.first} and {pair.second}", f"     - {pair.henry * 1e12:.2f}",
-                  f"     - {pair.k:+.4f}"]
+    lines += ["", "The coupling coefficients of every pair fall in the ranges below.", "", ".. list-table::",
+              "   :header-rows: 1", "", "   * - Pairs", "     - Count", "     - Least k", "     - Greatest k",
+              "     - Strongest pair"]
+    for name, members in pair_classes(found):
+        strongest = max(members, key=lambda pair: abs(pair.k))
+        lines += [f"   * - {name}", f"     - {len(members)}", f"     - {min(pair.k for pair in members):+.5f}",
+                  f"     - {max(pair.k for pair in members):+.5f}",
+                  f"     - {strongest.first} and {strongest.second}, {strongest.henry * 1e12:.2f} pH"]
     return "\n".join(lines) + "\n"
+
+
+def pair_classes(found):
+    classes = {"Neighbours in one row": [], "One section apart in one row": [],
+               "Further apart in one row": [], "Base and collector": []}
+    for pair in found:
+        if pair.first[1] != pair.second[1]:
+            classes["Base and collector"].append(pair)
+        else:
+            apart = abs(int(pair.first[2]) - int(pair.second[2]))
+            name = ("Neighbours in one row", "One section apart in one row")[apart - 1] if apart < 3 \
+                else "Further apart in one row"
+            classes[name].append(pair)
+    return [(name, members) for name, members in classes.items() if members]
 
 
 def write_datasheet(path, spirals, found):

@@ -76,7 +76,7 @@ The tests of the trim procedure, the measurement code and the bench driver run w
 
     make test
 
-`make results` writes the table of the last `signoff run` into this README and into the datasheet, with the datasheet's other tables that come from that run (model agreement, external parts, supply current, supply rejection and power-up) and its list of open items from `signoff/pending`. It reads `build/signoff/vartwa/`, so it needs a finished `make signoff` (`RUN` names another run's folder), and it stops with a message when there is none. `make pins` writes the core's pin table into the datasheet from its layout. `make sim BENCH=sp CORNER=typ` runs one bench at one corner, and `make sizing` repeats the cell-count study of the design notes. `make layout` draws the leaves and the core (it prints the terminations' taps and the core's shared ground and supply resistances at each corner in `build/layout/vartwa_core.log`), `make pictures` renders `layout/vartwa_core.png`, and `make spirals` prints the kit's inductor PCell that each line section needs at the cell pitch. `python3 -m vartwa.wiring` prints the gain cell's own wiring as it is added to the extraction.
+`make results` writes the table of the last `signoff run` into this README and into the datasheet, with the datasheet's other tables that come from that run (model agreement, external parts, supply current, supply rejection and power-up) and its list of open items from `signoff/pending`. It reads `build/signoff/vartwa/`, so it needs a finished `make signoff` (`RUN` names another run's folder), and it stops with a message when there is none. `make pins` writes the core's pin table into the datasheet from its layout. `make sim BENCH=sp CORNER=typ` runs one bench at one corner, and `make sizing` repeats the cell-count study of the design notes. `make layout` draws the leaves and the core (it prints the terminations' taps and the core's shared ground and supply resistances at each corner in `build/layout/vartwa_core.log`), `make pictures` renders `layout/vartwa_core.png`, and `make spirals` prints the kit's inductor PCell that each line section needs at the cell pitch. `make coupling` (`python3 -m vartwa.coupling`) computes the mutual inductance of the spirals as `layout/spirals.csv` places them, rewrites the macro's K lines and the datasheet's placement table, and prints every pair's M and k. The benches take the coupling's sense from `VARTWA_SPIRAL_SENSE`: unset or `drawn` is the product, `mirrored` flips every base-to-collector K (a collector row wound the other way) and `off` removes every K, for comparisons only. `python3 -m vartwa.wiring` prints the gain cell's own wiring as it is added to the extraction.
 
 Five checks outside CI are recorded in the design notes. `make skin` runs the sp bench at the three corners with the fixed-resistance line inductors and again with their skin-effect form (the bench takes the form from `VARTWA_LINE_INDUCTOR`, `series` or `skin`), and prints both sets of figures. `make crossings` runs the sp, dc and dac benches at the crossings of the specification's ranges set in `benches/crossings.toml`, and prints their figures against the limits with every miss. `make rcview` runs the sp bench at typ and slow on the core extracted with Magic's wiring resistance (`benches/rcview.toml`, with `VARTWA_RC_VIEW=1`, which keeps the computed cell wiring off an extraction that holds its own), once as drawn and once with the VSS port on the ground strap, and classifies the extracted resistors. `make tolerance` runs the sp bench at the three corners with every line section 5 % short and 5 % long (`VARTWA_LINE_SCALE`, a factor on the sections' inductance, unset is 1) and prints both beside the nominal run. `make ratings` runs the stress bench at the three corners, which applies the absolute maximum ratings after trim (VCC of 3.0 V, then 10 dBm at 5 GHz into RFIN, then 150 uA into IREF) and prints the largest junction voltages over every HBT, and writes the datasheet's stress table. Its transient takes 6 to 12 minutes a corner, so the bench has no row and `signoff run` leaves it out. `JOBS` sets the number of simulations run at once (default 2).
 
