@@ -586,11 +586,12 @@ space).
 
 A line section's spiral leaves 9.6 um of space to its neighbour at the 80 um pitch, and
 the PCell's fill keep-out (about 130 um square) overlaps its neighbour's, which is
-allowed. The coupling between neighbouring spirals is not modelled. The half sections
+allowed. Their coupling is worked out in section 5.8. The half sections
 need one turn, 80 um across, because two turns of 3 um cannot be drawn below about
 280 pH; they sit beyond the row's ends, the base line's under the gap beside cell 6
 and the collector line's above the collector termination, with their longer leads
-counted. The base end section's spiral sits under the input DC block.
+counted. The base end section's spiral sits one pitch left of LG1, partly under the input
+DC block.
 
 The collector taps end at the row's top edge. What is left of each tap is the cell's
 own wiring from its devices to its pins, which ``vartwa/wiring.py`` adds to the
@@ -1194,6 +1195,185 @@ together come to 2.1 %. The decision holds at the hand rule's 2.5 % a kelvin too
 would give 1.8 % at the hot end and 3.3 % with that drift. With the bias side above the
 cells at a 30 um pitch, the same estimate gave 0.86 K and the same run +0.70 %, because
 the cells then heated one another more.
+
+5.8 Mutual inductance of the line spirals
+-----------------------------------------
+
+The spirals sit 9.6 um apart in each row, so each section couples to its neighbours, and
+the sign-off view carries that coupling as K elements on the sections' main windings.
+``vartwa/coupling.py`` computes it from filaments. Each turn is a closed regular octagon
+at its centreline, with its flats facing x and y as the PCell draws it. This was checked
+in KLayout by listing the TopMetal2 polygons of a 50.2 um inductor3, whose turns' edges lie
+at 25.1 and 29.1 um and at 31.21 and 35.21 um from the centre with 45-degree corners, so the
+centrelines are 54.2 and 66.4 um across. Both turns carry the section current in one
+sense, and the leads, the crossovers and the centre tap's stub are left out. M of two
+filaments is the Neumann integral, taken segment by segment with eight Gauss-Legendre
+points on pieces no longer than half the least distance between the two filaments, and M
+of two sections is the sum over their turns. k is M over the square root of the two
+sections' values from the macro's header (lsec, lsec/2, lendg and lendd), which count the
+leads, so it is about 8 % below a k taken on the spirals' own 425 pH.
+
+The placement is ``layout/spirals.csv`` (datasheet, section 7.1). The PCell's feeds were
+read in KLayout too: the left terminal's TopMetal1 strip reaches the inner turn's left half
+through TopVia2 cuts, and that half runs up its left side, away from the terminals. Every
+section is entered at its left terminal, so a base spiral (terminals up) carries its
+current anticlockwise and a collector spiral (terminals down) clockwise. The two rows
+therefore couple with a positive k, and the spirals within a row with a negative k. The
+inductance matrix of the 14 sections is checked to be positive definite.
+
+The unit cases in ``tests/test_coupling.py`` compare two coaxial circular loops, drawn as
+240-sided polygons, with Maxwell's formula (complete elliptic integrals by the
+arithmetic-geometric mean) within 1 %, and two parallel straight filaments with the
+closed form within 1e-6. They also check that reversing one loop flips the sign, that the
+order of a pair leaves M alone, that a garbled, incomplete or overlapping placement fails,
+and that the placement keeps its rules at the taps of the drawn core. The largest values
+are given below from ``python3 -m vartwa.coupling``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pairs
+     - M (pH)
+     - k
+   * - Neighbours, LG1 to LG5 and LD1 to LD5
+     - -11.92
+     - -0.0259
+   * - LG5 and LG6 (half section)
+     - -11.69
+     - -0.0359
+   * - LD5 and LD6 (collector end section)
+     - -10.76
+     - -0.0245
+   * - LG0 and LG1 (base end section)
+     - -8.94
+     - -0.0208
+   * - One section apart
+     - -0.99
+     - -0.0022
+   * - Base and collector spirals of one cell
+     - +0.40
+     - +0.0009
+
+With the spirals' own 425 pH the neighbours' k is -0.028 and the k one section apart
+-0.0023, as in the filament estimate of the design review. That estimate also gave -0.003
+to -0.0012 between the rows, with every spiral in one sense and the turns 5 um from the
+row. Here the PCell's terminals (31 um) lie between the row and the turns, so the rows'
+centres are 214 um apart, and the rows carry their currents in opposite senses.
+
+The main windings had to move inline into ``.subckt vartwa``, because ngspice couples only
+inductors of the subcircuit that holds the K line. Each section is now its main winding
+(lmain times its value) and the loss subcircuit ``vartwa_lloss`` in series, which together
+equal ``vartwa_lline``. The skin-effect form swaps in ``vartwa_lloss_skin`` and sets lmain
+to 0.939, the main winding's share in that form. The runs below are the sp bench at the
+three corners with the coupling as drawn, mirrored (``VARTWA_SPIRAL_SENSE=mirrored``) and
+off (``signoff sim signoff/vartwa.toml sp --corner typ,slow,fast --samples 0 -j 2``,
+extracted layout). The view with the coupling off gives exactly the figures of the macro
+before the change at typ.
+
+.. list-table::
+   :header-rows: 1
+
+Codes 0 and 15 at the fast corner come from the same runs, where the row mu_code_ends forces
+the code through SIGNOFF_TRIM_CODE.
+
+   * - Corner, code
+     - Sense
+     - Least S21 (dB)
+     - Flatness (dB)
+     - S11 (dB)
+     - S22 (dB)
+     - Least mu, at (GHz)
+   * - typ, 7
+     - drawn
+     - 11.82
+     - 0.50
+     - -11.48
+     - -10.56
+     - 1.0182 at 60
+   * - typ, 7
+     - mirrored
+     - 11.79
+     - 0.52
+     - -11.42
+     - -10.57
+     - 1.0182 at 60
+   * - typ, 7
+     - off
+     - 11.66
+     - 0.65
+     - -11.17
+     - -10.36
+     - 1.0184 at 60
+   * - slow, 10
+     - drawn
+     - 9.68
+     - 1.26
+     - -12.11
+     - -10.92
+     - 1.0169 at 60
+   * - slow, 10
+     - mirrored
+     - 9.65
+     - 1.27
+     - -12.14
+     - -11.00
+     - 1.0169 at 60
+   * - slow, 10
+     - off
+     - 9.51
+     - 1.35
+     - -12.02
+     - -10.61
+     - 1.0170 at 60
+   * - fast, 5
+     - drawn
+     - 13.59
+     - 0.47
+     - -10.34
+     - -9.30
+     - 1.0201 at 60
+   * - fast, 5
+     - mirrored
+     - 13.59
+     - 0.51
+     - -10.33
+     - -9.23
+     - 1.0202 at 60
+   * - fast, 5
+     - off
+     - 13.62
+     - 0.58
+     - -9.81
+     - -9.02
+     - 1.0203 at 60
+
+The coupling raises the least S21 by 0.17 dB at typ and slow and lowers it by 0.03 dB at
+fast. It brings the flatness down by 0.10 to 0.15 dB and S22 at fast down by 0.28 dB. The
+mirrored sense keeps most of that (S22 at fast -9.23 dB). mu holds in every case, with its
+least value at 60 GHz, the sweep's end. The design review's case of mu 0.947 at 33.6 GHz
+on code 15 at fast was not found. With the turns placed 5 um from the row as in the
+review (base-to-collector k of up to 0.0025), the fast runs on codes 0, 5 and 15 gave mu
+of 1.0201 to 1.0202 in either sense as well.
+
+The model bench holds every tap for its block runs and takes each inductor's own branch
+out of the held Y-matrix, so a mutual term between two sections would stay in the core.
+Run with the coupling in place, the model missed the transistors' S21 by 10.5 dB at 1 GHz
+and gave S11 of +4.0 dB. The block runs therefore switch every K off while the taps are
+held (``alter k.xdut.NAME = 0``) and restore it afterwards, on the same session. The model
+itself has no coupling. At typ the model's figures are then those of the uncoupled view,
+and its S21 differs from the coupled transistors' by 0.26 dB at 6.1 GHz (0.034 dB with the
+coupling off), against the row's 1 dB (``signoff sim signoff/vartwa.toml model --corner typ
+--samples 0``, extracted layout).
+
+The settle bench crashed ("corrupted double-linked list", a bus error) or failed its
+re-read with the K lines in place. Under valgrind, ngspice 45 reads and writes 8 bytes of
+freed memory at the start of every transient and during DC sweeps whenever a deck holds K
+elements and the kit's npn13G2. Two coupled inductors with
+one npn13G2 show it, while the same deck without the K line, or with a diode in place of
+the HBT, is clean, and setting k to 0 does not help. op, ac, sp and noise were clean,
+including the sp and noise benches' own command sequences on the schematic. The tran,
+p1db, dc, stress and settle benches therefore run on a copy of the macro without the K
+lines, which changes no DC figure.
 
 6. Simulator messages
 =====================
