@@ -7,8 +7,10 @@ VARTWA design notes
 
 VARTWA holds six cascode cells on two lumped 50-ohm lines of 0.46 nH and about 184 fF
 per section. Each cell is an npn13G2 of eight emitters with 16 ohm of rppd emitter
-degeneration and a 38 ohm series base resistor, under an equal cascode device whose base
-is bypassed by 600 fF and 11 ohm. cap_cmim padding of 8.8 um square (about 117 fF) on
+degeneration and a 45 ohm series base resistor, under an equal cascode device whose base
+is bypassed by 600 fF through a 0.6 ohm rsil link. 441 fF in series with 15 ohm across the
+degeneration lifts the cells' transconductance from about 10 GHz against the lines' loss
+(section 16). cap_cmim padding of 8.8 um square (about 117 fF) on
 the base node and 10 um square (about 150 fF) on the collector node brings each line
 node to its share of the section with the drawn wiring (section 11). The
 end sections are 0.40 nH (base line, input end) and 0.42 nH (collector line, output end)

@@ -14,10 +14,10 @@ set devices [list \
     "${leaf}_rb rppd w=6.4u l=0.865u b=0" \
     "${leaf}_re rppd w=20u l=0.975u b=0" \
     "${leaf}_rcb rppd w=1u l=1.590u b=0" \
-    "${leaf}_rdmp rsil w=20u l=0.5u b=0" \
+    "${leaf}_rdmp rsil w=5u l=0.5u b=0" \
     "${leaf}_cpb cmim w=8.8u l=8.8u" \
     "${leaf}_ccb cmim w=20u l=20u" \
-    "${leaf}_cpc cmim w=10.0u l=10.0u" \
+    "${leaf}_cpc cmim w=10.5u l=10.5u" \
     "${leaf}_ce cmim w=18.5u l=15.8u" \
     "${leaf}_rce rppd w=12u l=0.500u b=0" \
     "${leaf}_tap ptap1 w=18.25u l=0.5u"]
@@ -39,7 +39,7 @@ place ${leaf}_tap  [expr {$qx - 2.65}] [expr {$q1y + 3.08}]
 place ${leaf}_rdmp 1.4  33.0
 place ${leaf}_rcb  20.0 35.2
 place ${leaf}_ccb  1.4  40.0
-place ${leaf}_cpc  7.07 62.0
+place ${leaf}_cpc  7.07 61.5
 place ${leaf}_ce   6.8  11.6
 place ${leaf}_rce  13.7 14.4
 

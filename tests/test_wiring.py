@@ -132,9 +132,9 @@ def test_missing_device_fails():
 
 
 def test_duplicated_device_fails():
-    extra = "X18 xc4_cbd VSS VSS rsil l=0.5u w=20u b=0\nX99 xc4_cbd VSS VSS rsil l=0.5u w=20u b=0\n"
+    extra = "X18 xc4_cbd VSS VSS rsil l=0.5u w=5u b=0\nX99 xc4_cbd VSS VSS rsil l=0.5u w=5u b=0\n"
     with pytest.raises(WiringError, match="cell 4, RDMP"):
-        annotate(CORE.replace("X18 xc4_cbd VSS VSS rsil l=0.5u w=20u b=0\n", extra))
+        annotate(CORE.replace("X18 xc4_cbd VSS VSS rsil l=0.5u w=5u b=0\n", extra))
 
 
 def test_collector_pad_found_by_the_collector_net():

@@ -91,10 +91,10 @@ PATHS = {
         ("via2",      1 / 49),
         ("via3",      1 / 49),
         ("via4",      1 / 49),
-        ("metal1",    0.9),            # strap spreading over RDMP's 20 um contact row
-        ("via1",      1 / 48),         # RDMP's ground row, y 32.52 to 32.92
-        ("via2",      1 / 28),         # two groups of 14 beside the collector stack's cut
-        ("metal2",    0.26),           # row ends towards those groups, 3.9 um each way
+        ("metal1",    2.2),            # strap from the stack along to RDMP's 5 um contact row
+        ("via1",      1 / 12),         # the ground row's cuts under RDMP, y 32.52 to 32.92
+        ("via2",      1 / 14),         # the group of 14 beside RDMP
+        ("metal2",    0.1),            # row towards that group
     ],
     "cascode_base": [
         ("metal1",    14.9 / 0.24 / 3),    # Q2's base contact strip, fed at its right end
@@ -207,7 +207,7 @@ LOOP = {
     "damping": [
         ("sheet", BOTTOM["metal5"] - PLANE_TOP + THICK["metal5"] / 2, 1.4),   # CCB's bottom plate over Metal4
         ("bar",   BOTTOM["metal5"] - BOTTOM["metal1"], 3.4),      # stack Metal5 to Metal1
-        ("strip", 1.60, GAP_METAL1, THICK["metal1"], 1.25),       # strap, lengths weighted by current squared
+        ("strip", 1.60, GAP_METAL1, THICK["metal1"], 3.5),        # strap from the stack to RDMP
     ],
 }
 

@@ -9,13 +9,13 @@ vartwa_cell.sch    Cascode gain cell for one line section
 ------------------------------------------------------------} 160 -260 0 0 0.3 0.3 {}
 T {480 ohm: isolates each cascode base
 from the shared VCAS} 250 -80 0 0 0.25 0.25 {}
-T {600 fF + 0.6 ohm rsil: cascode base bypass.
-Its route damps it; more than about 5 ohm
-here lets mu fall below 1 near the line cutoff
-with the spirals' coupling} 480 120 0 1 0.25 0.25 {}
+T {600 fF + 2.5 ohm rsil: cascode base bypass.
+Above about 5 ohm mu falls below 1 near the
+line cutoff; below 1 ohm the bypass rings near
+50 GHz and the transient benches crawl} 480 120 0 1 0.25 0.25 {}
 T {cascode, same size as Q1} 690 30 0 0 0.25 0.25 {}
-T {152 fF: pads the collector node
-toward the 160 fF section} 860 -70 0 0 0.25 0.25 {}
+T {167 fF: pads the collector node; set
+for S22 at fast} 860 -70 0 0 0.25 0.25 {}
 T {45 ohm: base loss near the line cutoff,
 for mu above 1 at code 15 (fast)} 360 230 0 0 0.25 0.25 {}
 T {118 fF: pads the base node toward the 160 fF section} 160 440 0 0 0.25 0.25 {}
@@ -101,7 +101,7 @@ l=20u
 m=1
 spiceprefix=X}
 C {sg13g2_pr/rsil.sym} 500 150 0 0 {name=RDMP
-w=20u
+w=5u
 l=0.5u
 model=rsil
 body=VSS
@@ -111,8 +111,8 @@ m=1
 }
 C {sg13g2_pr/cap_cmim.sym} 760 -40 0 0 {name=CPC
 model=cap_cmim
-w=10.0u
-l=10.0u
+w=10.5u
+l=10.5u
 m=1
 spiceprefix=X}
 C {lab_pin.sym} 520 300 0 0 {name=l1 sig_type=std_logic lab=BI}

@@ -3,7 +3,7 @@
 X0 xc1_cb xc1_cbd cap_cmim l=20u w=20u
 X1 xc1_bi G1 VSS rppd l=1.2u w=10u b=0
 X2 xc1_cb vcas VSS rppd l=1.59u w=1u b=0
-X3 xc1_cbd VSS VSS rsil l=0.5u w=20u b=0
+X3 xc1_cbd VSS VSS rsil l=0.5u w=5u b=0
 X71 xc1_e xc1_pk cap_cmim l=15.8u w=18.5u
 X81 xc1_pk VSS VSS rppd l=0.5u w=12u b=0
 X4 xc1_e VSS VSS rppd l=0.975u w=20u b=0
@@ -14,7 +14,7 @@ Cw1 VSS xc1_cbd 4.28569e-14
 X5 xc2_cb xc2_cbd cap_cmim l=20u w=20u
 X6 xc2_bi G2 VSS rppd l=1.2u w=10u b=0
 X7 xc2_cb vcas VSS rppd l=1.59u w=1u b=0
-X8 xc2_cbd VSS VSS rsil l=0.5u w=20u b=0
+X8 xc2_cbd VSS VSS rsil l=0.5u w=5u b=0
 X72 xc2_e xc2_pk cap_cmim l=15.8u w=18.5u
 X82 xc2_pk VSS VSS rppd l=0.5u w=12u b=0
 X9 xc2_e VSS VSS rppd l=0.975u w=20u b=0
@@ -25,7 +25,7 @@ Cw2 VSS xc2_cbd 4.28569e-14
 X10 xc3_cb xc3_cbd cap_cmim l=20u w=20u
 X11 xc3_bi G3 VSS rppd l=1.2u w=10u b=0
 X12 xc3_cb vcas VSS rppd l=1.59u w=1u b=0
-X13 xc3_cbd VSS VSS rsil l=0.5u w=20u b=0
+X13 xc3_cbd VSS VSS rsil l=0.5u w=5u b=0
 X73 xc3_e xc3_pk cap_cmim l=15.8u w=18.5u
 X83 xc3_pk VSS VSS rppd l=0.5u w=12u b=0
 X14 xc3_e VSS VSS rppd l=0.975u w=20u b=0
@@ -36,7 +36,7 @@ Cw3 VSS xc3_cbd 4.28569e-14
 X15 xc4_cb xc4_cbd cap_cmim l=20u w=20u
 X16 xc4_bi G4 VSS rppd l=1.2u w=10u b=0
 X17 xc4_cb vcas VSS rppd l=1.59u w=1u b=0
-X18 xc4_cbd VSS VSS rsil l=0.5u w=20u b=0
+X18 xc4_cbd VSS VSS rsil l=0.5u w=5u b=0
 X74 xc4_e xc4_pk cap_cmim l=15.8u w=18.5u
 X84 xc4_pk VSS VSS rppd l=0.5u w=12u b=0
 X19 xc4_e VSS VSS rppd l=0.975u w=20u b=0
@@ -47,7 +47,7 @@ Cw4 VSS xc4_cbd 4.28569e-14
 X20 xc5_cb xc5_cbd cap_cmim l=20u w=20u
 X21 xc5_bi G5 VSS rppd l=1.2u w=10u b=0
 X22 xc5_cb vcas VSS rppd l=1.59u w=1u b=0
-X23 xc5_cbd VSS VSS rsil l=0.5u w=20u b=0
+X23 xc5_cbd VSS VSS rsil l=0.5u w=5u b=0
 X75 xc5_e xc5_pk cap_cmim l=15.8u w=18.5u
 X85 xc5_pk VSS VSS rppd l=0.5u w=12u b=0
 X24 xc5_e VSS VSS rppd l=0.975u w=20u b=0
@@ -58,7 +58,7 @@ Cw5 VSS xc5_cbd 4.28569e-14
 X25 xc6_cb xc6_cbd cap_cmim l=20u w=20u
 X26 xc6_bi G6 VSS rppd l=1.2u w=10u b=0
 X27 xc6_cb vcas VSS rppd l=1.59u w=1u b=0
-X28 xc6_cbd VSS VSS rsil l=0.5u w=20u b=0
+X28 xc6_cbd VSS VSS rsil l=0.5u w=5u b=0
 X76 xc6_e xc6_pk cap_cmim l=15.8u w=18.5u
 X86 xc6_pk VSS VSS rppd l=0.5u w=12u b=0
 X29 xc6_e VSS VSS rppd l=0.975u w=20u b=0
