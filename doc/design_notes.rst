@@ -517,6 +517,18 @@ Every datasheet table that comes from a bench run is now written by a script fro
 run's logs (``doc/bench_tables.py``, with the results, model and pin tables as before),
 and ``make results`` writes them all from one sign-off run.
 
+4.29 A ringing bypass slowed the transient benches
+-------------------------------------------------
+
+With the cascode base's return at 0.6 ohm, the p1db bench at fast did not finish in its
+15 minutes in ``signoff run``, and the tran bench at fast took 74 s against 11 s at typ.
+The bypass (600 fF) and its loop's 16 pH then ring near 50 GHz with a Q of about 2.5 in
+every cell, and the simulator follows that ringing with small steps wherever the signal
+excites it. A 2.5 ohm return damps it: the tran bench at fast on a copy of the extraction
+took 15 s with 2.5 ohm, 16 s with 4.5 ohm and 81 s with 0.6 ohm, and mu at fast on code 15
+holds with the coupling in either sense up to about 5 ohm (section 16.1). RDMP is now a
+5 um rsil of 2.5 ohm.
+
 5. Layout
 =========
 
@@ -2170,3 +2182,147 @@ where S21 has a small peak just under the lines' sharp cutoff (section 6 of the
 datasheet). The PRBS7 eye read 46.3 % of an outer swing of 627 mV. The edges are now 20 ps
 from 0 to 100 % (12 ps from 20 to 80 %), and with the same 20 ns of settling the eye reads
 48.0 % of 587 mV. The ringing that is left is part of the figures.
+
+16. The cell re-sized for margin
+================================
+
+On the view with the spirals' coupling (section 5.9) the design of section 11 met every
+row, but with 0.32 dB of flatness and 0.68 dB of least S21 at slow, and with the
+skin-effect form it missed both at slow (8.62 dB and 2.03 dB). The re-centrings of
+section 11 had moved only passives. This section sizes the cell itself: its
+degeneration, its base resistor, the padding, the cascode-base return and an emitter
+peaking branch, judged at slow under both inductor forms and at fast on code 15 with the
+coupling in either sense.
+
+16.1 The sweep
+--------------
+
+The candidates were run on copies of the flat extraction with the cells' wiring added,
+with device sizes edited in the copies (RE together with the matched row's resistors, RB,
+the padding, RDMP) and the peaking branch first added as ideal elements between each
+cell's emitter and ground. Each copy ran the sp bench at slow with both inductor forms and
+at fast on code 15. Until the coupling command existed, the line sections carried the
+design review's filament estimate (neighbours -0.028, one section apart -0.0023, the rows
+-0.003 to -0.001) with the rows' sign taken negative, which is the harsher sense. The
+table gives the candidates that decided the choice. "Skin" is the skin-effect form, "mu"
+the least mu at fast on code 15 from 0.1 to 60 GHz.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Candidate
+     - Skin, slow: S21, flatness (dB)
+     - Fixed R, slow: S21, flatness (dB)
+     - Fast flatness (dB)
+     - mu
+     - Outcome
+   * - Section 11's cell (56 mV, RB 38 ohm), coupled
+     - 8.72, 1.90
+     - not run
+     - 0.56
+     - 0.867 at 33.6 GHz
+     - rejected: skin misses, mu below 1
+   * - 40 mV, RB 38 ohm, uncoupled
+     - 9.57, 2.11
+     - 10.46, 1.49
+     - not run
+     - 1.020
+     - rejected: flatness
+   * - 32 mV, RB 38 ohm, uncoupled
+     - 10.06, 2.21
+     - 10.96, 1.59
+     - 0.59 (code 15)
+     - 0.979
+     - rejected: flatness, mu
+   * - 56 mV, RB 20 ohm, uncoupled
+     - 9.34, 1.62
+     - 10.23, 1.01
+     - 0.61 (code 15)
+     - -0.056
+     - rejected: mu
+   * - 500 fF across RE, RB 38 ohm, uncoupled
+     - 11.81, 0.38
+     - 11.47, 0.98
+     - 2.04 (code 15)
+     - -1.08
+     - rejected: mu, fast flatness
+   * - 400 fF + 20 ohm across RE, RB 56 ohm, coupled
+     - 9.84, 1.35
+     - 10.77, 0.72
+     - 1.09
+     - 1.020
+     - basis of the drawn branch
+   * - 300 fF + 22 ohm, RB 56 ohm, coupled
+     - 9.63, 1.44
+     - 10.56, 0.81
+     - 0.93
+     - 0.996
+     - rejected: mu
+   * - 44 mV, 600 fF + 15 ohm, RB 56 ohm, coupled
+     - 10.34, 1.55
+     - 11.26, 0.92
+     - 1.06
+     - 1.020
+     - rejected: skin flatness
+   * - Drawn branch 441 fF + 15 ohm, RB 60 ohm, RDMP 11 ohm, coupled
+     - 9.63, 1.46
+     - 10.55, 0.83
+     - 1.13
+     - 0.784 at 33.3 GHz
+     - rejected: mu
+   * - Same, RB 66 ohm
+     - 9.36, 1.59
+     - 10.28, 0.96
+     - 1.07
+     - 1.020
+     - rejected: skin flatness
+   * - Same, RB 60 ohm, RDMP 16 ohm
+     - 9.67, 1.44
+     - not run
+     - 1.16
+     - -0.203 at 33.2 GHz
+     - rejected: mu
+   * - Same, RB 45 ohm, RDMP 0.6 ohm
+     - 10.21, 1.18
+     - 11.13, 0.55
+     - 1.19
+     - 1.020
+     - rejected: transient benches five times slower (section 4.29)
+   * - Chosen: RB 45 ohm, RDMP 2.5 ohm rsil, collector padding 10.5 um
+     - FINAL_SKIN
+     - FINAL_SLOW
+     - FINAL_FASTFLAT
+     - FINAL_MU
+     - drawn, signed off
+
+Lower degeneration buys least S21 everywhere but tilts the response further, because the
+base line's loss rises with the cells' input conductance, so on its own it moves the
+flatness the wrong way at slow. Emitter peaking (a capacitor across the degeneration)
+lifts the transconductance from its zero upwards, where the lines' loss rises, and is the
+lever that flattens the slow corner. Without a series resistor it makes the base's input
+resistance negative near the lines' cutoff, and mu falls below 1 at fast at any RB that
+leaves gain. With 15 to 20 ohm in series the lift levels off above about 20 GHz, and the
+instability near 33 GHz then depends on two dampers together: RB, whose loss rises with
+frequency squared, and the cascode base's return. A small return resistance keeps the
+cascode's bypass effective near the cutoff, and with it RB can drop from 60 to 45 ohm,
+which pays for the skin-effect form's tilt. Emitter size and the cells' current were not
+swept on the macro. Either moves the mirror ratio, the replica and the trim target
+together, and at 57 mW typical the power leaves under 8 mW. The degeneration stays at
+56 mV, so the bias side and the replica are unchanged and the trim target is the same.
+
+16.2 The drawn branch
+---------------------
+
+CE (cap_cmim 18.5 um by 15.8 um, 441 fF) lies over RE and Q1, its top plate on the
+emitter and its bottom plate on the new node PK. RCE (rppd 12 um by 0.5 um, 15.1 ohm) sits
+in RB's row, where RB was narrowed to 6.4 um (0.865 um long, 45 ohm). The emitter reaches
+the top plate through a Metal2 strip and a via stack beyond the plate's right edge, and
+RCE's upper row reaches the bottom plate through a stack under it, so the cell grew from
+22.8 to 29.2 um wide. RCE's lower row goes to the plane beside it and along RE's ground
+row. ``vartwa/wiring.py`` adds this branch's path (3.36 ohm typical, 6.74 ohm at the high
+set, 3.3 pH) at RCE's ground end, with its cuts counted in the GDS that Magic writes. RDMP
+is a 5 um rsil of 2.5 ohm, and the strap to it and its ground cuts add 2.50 ohm (typical).
+The collector padding is 10.5 um square (167 fF), which brings S22 at fast under -10 dB.
+The cell's own rows in ``signoff/vartwa_rf.toml`` were re-centred on the peaked cell:
+its transconductance at 10 GHz is 38.9 mS at typ (34.6 to 44.4 mS over the corners,
+window 31 to 48 mS) and its collector node 205 fF (window 174 to 236 fF).

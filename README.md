@@ -25,40 +25,40 @@ Figures from `signoff run signoff/vartwa.toml` (signoff 1.6c, verdict PASS). Sou
 
 | Name | Row | Limit | Worst | Unit | Where | Least | Greatest | Status | Source |
 |---|---|---|---|---|---|---|---|---|---|
-| s21 | S21, least from 1 to 20 GHz | at least 9 | 9.5109 | dB | slow | 9.5109 | 13.62 | met | extracted layout |
-| flatness | Gain flatness, half the S21 spread from 1 to 20 GHz | at most 1.5 | 1.3546 | dB | slow | 0.57531 | 1.3546 | met | extracted layout |
-| s11 | S11, greatest from 1 to 20 GHz | at most -8 | -9.8105 | dB | fast | -12.019 | -9.8105 | met | extracted layout |
-| s22 | S22, greatest from 1 to 20 GHz | at most -8 | -9.0216 | dB | fast | -10.613 | -9.0216 | met | extracted layout |
-| mu | Stability factor mu, least from 0.1 to 60 GHz, at the trimmed code | at least 1 | 1.017 |  | slow | 1.017 | 1.0203 | met | extracted layout |
-| mu_code_ends | Stability factor mu, least from 0.1 to 60 GHz, at trim codes 0 and 15 | at least 1 | 1.017 |  | slow trim_code=15 | 1.017 | 1.0203 | met | extracted layout |
-| noise_figure | Noise figure at 10 GHz from .noise, source at 290 K | at most 7 | 5.3409 | dB | slow | 2.9502 | 5.3409 | met | extracted layout |
+| s21 | S21, least from 1 to 20 GHz | at least 9 | 10.904 | dB | slow | 10.904 | 13.636 | met | extracted layout |
+| flatness | Gain flatness, half the S21 spread from 1 to 20 GHz | at most 1.5 | 1.0567 | dB | fast | 0.35849 | 1.0567 | met | extracted layout |
+| s11 | S11, greatest from 1 to 20 GHz | at most -8 | -10.495 | dB | fast | -12.334 | -10.495 | met | extracted layout |
+| s22 | S22, greatest from 1 to 20 GHz | at most -8 | -10.029 | dB | fast | -11.476 | -10.029 | met | extracted layout |
+| mu | Stability factor mu, least from 0.1 to 60 GHz, at the trimmed code | at least 1 | 1.0168 |  | slow | 1.0168 | 1.0199 | met | extracted layout |
+| mu_code_ends | Stability factor mu, least from 0.1 to 60 GHz, at trim codes 0 and 15 | at least 1 | 1.0168 |  | slow trim_code=15 | 1.0168 | 1.0199 | met | extracted layout |
+| noise_figure | Noise figure at 10 GHz from .noise, source at 290 K | at most 7 | 5.5463 | dB | slow | 3.1282 | 5.5463 | met | extracted layout |
 | yield | Share of 50 fixed-seed mismatch samples, each trimmed, with S21 of 8 dB or more from 1 to 20 GHz | at least 0.9 | 1 |  | slow temp=85 vdd=2.25, mean of 50 samples | 1 | 1 | met | extracted layout |
-| power | Supply power with TEST low, quiescent, from a transient after power-up | at most 65 | 56.853 | mW | typ | 56.853 | 56.853 | met | extracted layout |
-| vce_max | Largest quiescent collector-emitter voltage of any HBT with TEST low, at 2.75 V and 85 C | at most 1.5 | 1.3436 | V | slow temp=85 vdd=2.75 | 1.3176 | 1.3436 | met | extracted layout |
-| function_typ | Transient gain of a 10 GHz tone at -25 dBm between 50-ohm ports, whole circuit | at least 9 | 12.36 |  | typ | 12.36 | 12.36 | met | extracted layout |
-| function | Transient gain of a 10 GHz tone at -25 dBm between 50-ohm ports, whole circuit | at least 9 | 10.456 |  | slow | 10.456 | 14.472 | met | extracted layout |
-| model_s21 | Largest S21 difference between the model and the transistors from 1 to 20 GHz | at most 1 | 0.053095 | dB | fast | 0.023745 | 0.053095 | met | model |
-| p1db | Output 1-dB compression point at 5 GHz, in transient | at least -5 | 5.992 | dBm | slow | 5.992 | 7.1532 | met (stretch) | extracted layout |
+| power | Supply power with TEST low, quiescent, from a transient after power-up | at most 65 | 56.793 | mW | typ | 56.793 | 56.793 | met | extracted layout |
+| vce_max | Largest quiescent collector-emitter voltage of any HBT with TEST low, at 2.75 V and 85 C | at most 1.5 | 1.3436 | V | slow temp=85 vdd=2.75 | 1.3177 | 1.3436 | met | extracted layout |
+| function_typ | Transient gain of a 10 GHz tone at -25 dBm between 50-ohm ports, whole circuit | at least 9 | 13.447 |  | typ | 13.447 | 13.447 | met | extracted layout |
+| function | Transient gain of a 10 GHz tone at -25 dBm between 50-ohm ports, whole circuit | at least 9 | 11.717 |  | slow | 11.717 | 15.358 | met | extracted layout |
+| model_s21 | Largest S21 difference between the model and the transistors from 1 to 20 GHz | at most 1 | 0.26816 | dB | slow | 0.26312 | 0.26816 | met | model |
+| p1db | Output 1-dB compression point at 5 GHz, in transient | at least -5 | 5.7953 | dBm | slow | 5.7953 | 7.0601 | met (stretch) | extracted layout |
 | model_yield | Model pass less transistor pass on each of the 50 samples of the row yield; the mean is the yield gap | at least -0.05, at most 0.05 | 0 |  | slow temp=85 vdd=2.25, mean of 50 samples | 0 | 0 | met (stretch) | model |
-| iref_headroom | VCC less the IREF pin voltage, at the lowest supply and both temperature ends | at least 0.5 | 0.92942 | V | slow temp=85 vdd=2.25 | 0.92942 | 1.0416 | met | extracted layout |
-| test_shift | Change of the mean gain-cell current when TEST goes high | at most 0.5 | 0.34709 | % | slow | 0.039016 | 0.34709 | met | extracted layout |
-| rf_headroom | Least quiescent V_CE of a gain-cell HBT, at both supply and temperature ends | at least 0.75 | 0.95149 | V | fast temp=-40 vdd=2.25 | 0.95149 | 1.2171 | met | extracted layout |
+| iref_headroom | VCC less the IREF pin voltage, at the lowest supply and both temperature ends | at least 0.5 | 0.92935 | V | slow temp=85 vdd=2.25 | 0.92935 | 1.0416 | met | extracted layout |
+| test_shift | Change of the mean gain-cell current when TEST goes high | at most 0.5 | 0.34694 | % | slow | 0.03902 | 0.34694 | met | extracted layout |
+| rf_headroom | Least quiescent V_CE of a gain-cell HBT, at both supply and temperature ends | at least 0.75 | 0.95165 | V | fast temp=-40 vdd=2.25 | 0.95165 | 1.2174 | met | extracted layout |
 | vce_budget | Largest quiescent V_CE of any HBT with TEST low, at both supply and temperature ends | at most 1.4 | 1.3436 | V | slow temp=85 vdd=2.75 | 1.0738 | 1.3436 | met | extracted layout |
 | trim_in_range | Trim range flag: the nearest replica reading at code 0 or 15 lies more than half a step from the target | at most 0 | 0 |  | typ | 0 | 0 | met | extracted layout |
-| trim_residual | Replica current after trim less its target, in mean DAC steps | at least -0.5, at most 0.5 | 0.2057 | step | fast | 0.0038729 | 0.2057 | met | extracted layout |
-| ramp_vce | Largest V_CE of any HBT over the supply ramp from 0 V, IREP held at 2.5 V from the start, TEST low | at most 1.5 | 1.3501 | V | slow temp=85 vdd=2.75 | 1.3139 | 1.3501 | met | extracted layout |
-| bias_drift | Mean gain-cell current at the trimmed code against its value at 2.5 V and 25 C, at both supply and temperature ends | at least -4, at most 4 | 1.8825 | % | slow temp=-40 vdd=2.75 | -1.7109 | 1.8825 | met | extracted layout |
+| trim_residual | Replica current after trim less its target, in mean DAC steps | at least -0.5, at most 0.5 | 0.20581 | step | fast | 0.0042212 | 0.20581 | met | extracted layout |
+| ramp_vce | Largest V_CE of any HBT over the supply ramp from 0 V, IREP held at 2.5 V from the start, TEST low | at most 1.5 | 1.3502 | V | slow temp=85 vdd=2.75 | 1.314 | 1.3502 | met | extracted layout |
+| bias_drift | Mean gain-cell current at the trimmed code against its value at 2.5 V and 25 C, at both supply and temperature ends | at least -4, at most 4 | 1.9071 | % | slow temp=-40 vdd=2.75 | -1.7272 | 1.9071 | met | extracted layout |
 | dac_span_low | Replica current at code 0 over code 7, at a fixed IREF | at most 0.7 | 0.68897 |  | slow | 0.68699 | 0.68897 | met | extracted layout |
 | dac_span_high | Replica current at code 15 over code 7, at a fixed IREF | at least 1.3 | 1.3498 |  | slow | 1.3498 | 1.3551 | met | extracted layout |
 | dac_step | Largest trim step over the code-7 replica current | at most 0.05 | 0.044853 |  | fast | 0.044677 | 0.044853 | met | extracted layout |
-| dac_step_least | Smallest trim step over the code-7 replica current | at least 0.03 | 0.043342 |  | slow | 0.043342 | 0.044231 | met | extracted layout |
+| dac_step_least | Smallest trim step over the code-7 replica current | at least 0.03 | 0.043344 |  | slow | 0.043344 | 0.044231 | met | extracted layout |
 | dac_monotonic_ends | Every trim step positive, at 2.25 V and both temperature ends | at least 1 | 1 |  | slow temp=-40 | 1 | 1 | met | extracted layout |
-| model_s21_least | The model's own least S21 from 1 to 20 GHz, on the block simulations of the extraction | at least 9 | 9.4956 | dB | slow | 9.4956 | 13.645 | met | model |
-| s21_target | Design target: S21, least from 1 to 20 GHz, at the slow corner | at least 10.5 | 9.5109 | dB | slow | 9.5109 | 9.5109 | missed (stretch) | extracted layout |
-| flatness_target | Design target: gain flatness, half the S21 spread from 1 to 20 GHz | at most 1 | 1.3546 | dB | slow | 0.57531 | 1.3546 | missed (stretch) | extracted layout |
-| s11_target | Design target: S11, greatest from 1 to 20 GHz | at most -10 | -9.8105 | dB | fast | -12.019 | -9.8105 | missed (stretch) | extracted layout |
-| s22_target | Design target: S22, greatest from 1 to 20 GHz | at most -10 | -9.0216 | dB | fast | -10.613 | -9.0216 | missed (stretch) | extracted layout |
-| psrr_target | Design target: gain from VCC to RFOUT, greatest from 1 to 20 GHz, 50-ohm ports | at most -10 | -13.141 | dB | slow | -14.081 | -13.141 | met (stretch) | extracted layout |
+| model_s21_least | The model's own least S21 from 1 to 20 GHz, on the block simulations of the extraction | at least 9 | 10.729 | dB | slow | 10.729 | 13.692 | met | model |
+| s21_target | Design target: S21, least from 1 to 20 GHz, at the slow corner | at least 10.5 | 10.904 | dB | slow | 10.904 | 10.904 | met (stretch) | extracted layout |
+| flatness_target | Design target: gain flatness, half the S21 spread from 1 to 20 GHz | at most 1 | 1.0567 | dB | fast | 0.35849 | 1.0567 | missed (stretch) | extracted layout |
+| s11_target | Design target: S11, greatest from 1 to 20 GHz | at most -10 | -10.495 | dB | fast | -12.334 | -10.495 | met (stretch) | extracted layout |
+| s22_target | Design target: S22, greatest from 1 to 20 GHz | at most -10 | -10.029 | dB | fast | -11.476 | -10.029 | met (stretch) | extracted layout |
+| psrr_target | Design target: gain from VCC to RFOUT, greatest from 1 to 20 GHz, 50-ohm ports | at most -10 | -13.062 | dB | slow | -14.053 | -13.062 | met (stretch) | extracted layout |
 
 <!-- end of results -->
 
