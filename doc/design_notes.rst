@@ -2138,21 +2138,23 @@ two periods and 0.54 ns more, with the time step held to 2 ps, and only RFOUT is
 The eye is aligned by the delay and sign at which the mean one and mean zero lie furthest
 apart, and the sampling instant is taken within half a bit of that, where the inner
 opening is widest. The 31-bit pattern is searched only within half a bit of the PRBS7
-instant. At typ with the 15 nH choke the instant lies 97.5 ps after a bit's start at the
+instant. At typ with the 15 nH choke the instant lies 93.1 ps after a bit's start at the
 source, and RFOUT is inverted.
 
-The runs of ``make prbs`` (typical corner, extracted layout, after trim) gave the
-figures of the datasheet's table in section 8.4. With 15, 30 and 60 nH the lower corner
-is 174, 99 and 64 MHz, the PRBS7 eye 48, 54 and 71 % of its swing and the eye with 31-bit
-runs 5, 13 and 30 %. The sag of the 31-bit runs is 42 and 85 % (ones and zeros) at 15 nH
-and 32 and 24 % at 60 nH. The zeros' run follows the ones' run, so it starts from a level
-that has already drooped, and with 15 nH it sags further than the ones. On PRBS7's runs of
-7 ones and 6 zeros the sag is 14 and 17 % at 15 nH, 16 and 16 % at 30 nH and 8 % at
-60 nH. It does not fall from 15 to 30 nH while the eye opens, and the cause was not
-looked into further. The psrr bench beside each run keeps its largest gain from VCC to
-RFOUT at -2.35, -2.26 and -2.28 dB, at 191, 132 and 96 MHz.
+The runs of ``make prbs`` on the re-sized cell of section 16 (typical corner, extracted
+layout, after trim) gave the figures of the datasheet's table in section 8.4. With 15, 30
+and 60 nH the lower corner is 175, 99 and 64 MHz, the PRBS7 eye 54, 54 and 74 % of its
+swing and the eye with 31-bit runs 6, 16 and 31 %. The sag of the 31-bit runs is 44 and
+85 % (ones and zeros) at 15 nH and 30 and 22 % at 60 nH. The zeros' run follows the ones'
+run, so it starts from a level that has already drooped, and with 15 nH it sags further
+than the ones. On PRBS7's runs of 7 ones and 6 zeros the sag is 10 and 9 % at 15 nH, 18
+and 14 % at 30 nH and 8 and 3 % at 60 nH. It does not fall from 15 to 30 nH while the eye
+holds, and the cause was not looked into further. The psrr bench beside each run keeps its
+largest gain from VCC to RFOUT at -2.35, -2.26 and -2.29 dB, at 191, 132 and 96 MHz. On
+the cell of section 11 the same runs gave a PRBS7 eye of 48, 54 and 71 %.
 
-Three checks were run once at typ with the 15 nH choke and are not part of ``make prbs``:
+Three checks were run once at typ with the 15 nH choke, on the cell of section 11, and are
+not part of ``make prbs``:
 
 - A time step of 1 ps instead of 2 ps moved the PRBS7 eye from 47.95 to 47.63 % and every
   sag by 0.4 points or less (both with 20 ns of settling).
@@ -2172,7 +2174,7 @@ the cells' bias settles with a time constant of about 9 ns, as the p1db bench fo
 (section 4.21). The settling time is now at least 45 ns. The bench compares the mean one
 and the mean zero of the two recorded periods, which a drifting baseline moves together
 and a settling gain moves apart, and fails above 0.1 % of the swing. The runs of ``make
-prbs`` read 0.011 to 0.014 %, and the largest change at a single bit is 0.3 to 0.7 mV.
+prbs`` read 0.012 to 0.014 %.
 
 15.2 Edges that rang at the line cutoff
 ---------------------------------------
@@ -2289,10 +2291,10 @@ the least mu at fast on code 15 from 0.1 to 60 GHz.
      - 1.020
      - rejected: transient benches five times slower (section 4.29)
    * - Chosen: RB 45 ohm, RDMP 2.5 ohm rsil, collector padding 10.5 um
-     - FINAL_SKIN
-     - FINAL_SLOW
-     - FINAL_FASTFLAT
-     - FINAL_MU
+     - 9.97, 1.35
+     - 10.90, 0.71
+     - 1.06
+     - 1.020
      - drawn, signed off
 
 Lower degeneration buys least S21 everywhere but tilts the response further, because the
@@ -2326,3 +2328,147 @@ The collector padding is 10.5 um square (167 fF), which brings S22 at fast under
 The cell's own rows in ``signoff/vartwa_rf.toml`` were re-centred on the peaked cell:
 its transconductance at 10 GHz is 38.9 mS at typ (34.6 to 44.4 mS over the corners,
 window 31 to 48 mS) and its collector node 205 fF (window 174 to 236 fF).
+
+16.3 Stability with the coupling
+--------------------------------
+
+``make stability`` runs the sp bench at fast, swept to 100 GHz (``VARTWA_STABILITY=1``),
+on the trimmed code (5) and on codes 0 and 15, with the coupling as drawn and with the
+collector row wound the other way (``VARTWA_SPIRAL_SENSE=mirrored``). Its table is given
+below (extracted layout). mu's least value up to 100 GHz lies at 100 GHz, and K's least
+near 29 GHz. The gain's peak lies inside the band, and the lines' cutoff near 34 GHz shows
+no peak.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Sense
+     - Code
+     - mu to 60 GHz
+     - mu to 100 GHz
+     - K, least (at GHz)
+     - S21 peak (dB at GHz)
+   * - drawn
+     - 5
+     - 1.020
+     - 1.006
+     - 6.49 at 29.4
+     - 15.75 at 17.9
+   * - drawn
+     - 0
+     - 1.020
+     - 1.006
+     - 7.61 at 29.4
+     - 14.87 at 17.6
+   * - drawn
+     - 15
+     - 1.020
+     - 1.006
+     - 5.39 at 29.5
+     - 16.74 at 18.2
+   * - mirrored
+     - 5
+     - 1.020
+     - 1.006
+     - 5.86 at 29.3
+     - 15.73 at 17.8
+   * - mirrored
+     - 0
+     - 1.020
+     - 1.006
+     - 6.86 at 29.2
+     - 14.85 at 17.6
+   * - mirrored
+     - 15
+     - 1.020
+     - 1.006
+     - 4.88 at 29.4
+     - 16.72 at 18.1
+
+``make skin`` on the same design (sp bench, three corners, trimmed, both inductor forms)
+gives the table below. Every binding row is met with the skin-effect form too.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Form
+     - Least S21 (dB)
+     - Flatness (dB)
+     - S11 (dB)
+     - S22 (dB)
+     - mu
+   * - typ
+     - fixed R
+     - 12.89
+     - 0.36
+     - -11.87
+     - -11.48
+     - 1.018
+   * - typ
+     - skin
+     - 12.56
+     - 0.48
+     - -11.65
+     - -11.34
+     - 1.020
+   * - slow
+     - fixed R
+     - 10.90
+     - 0.71
+     - -12.33
+     - -11.43
+     - 1.017
+   * - slow
+     - skin
+     - 9.97
+     - 1.35
+     - -12.27
+     - -11.44
+     - 1.019
+   * - fast
+     - fixed R
+     - 13.64
+     - 1.06
+     - -10.49
+     - -10.03
+     - 1.020
+   * - fast
+     - skin
+     - 13.84
+     - 0.73
+     - -10.59
+     - -10.03
+     - 1.022
+
+16.4 A second draw of mismatch
+------------------------------
+
+``signoff sim signoff/vartwa.toml sp --corner slow --samples 50 --seed 1001`` runs the sp
+bench on 50 mismatch samples of another draw at slow, 2.25 V and 85 C, each trimmed
+(extracted layout, coupled). Over the 50 samples the least S21 is 10.58 to 11.05 dB, the
+flatness 0.64 to 0.88 dB, S11 at most -10.92 dB, S22 at most -10.79 dB and mu at least
+1.016. The design review had reported a flatness of up to 1.473 dB at slow on seeds 1001
+to 1050 for the cell of section 11.
+
+16.5 The design targets on the re-sized cell
+--------------------------------------------
+
+In the last ``signoff run`` the stretch rows s21_target (10.90 dB at slow), s11_target
+(-10.50 dB at fast) and s22_target (-10.03 dB at fast) are met, and flatness_target is
+missed at fast (1.06 dB against 1.0 dB). Three attempts were made on copies of the
+final extraction, each with the sp bench at slow in both forms and at fast and typ:
+
+1. The peaking branch's resistor at 17 ohm: the flatness at fast 1.02 dB, the skin
+   form's flatness at slow 1.39 dB, the least S21 at slow 10.82 dB.
+2. The same at 19 ohm: the flatness at fast 0.99 dB, which meets the target, the skin
+   form's flatness at slow 1.43 dB and the least S21 at slow 10.75 dB.
+3. Collector padding of 10.75 um square: the flatness at fast 0.98 dB, S22 at fast
+   -10.60 dB, the skin form's flatness at slow 1.47 dB and the least S21 at slow
+   10.66 dB.
+
+Each attempt buys the last 0.06 dB at fast with the skin-effect form's margin at slow,
+which it narrows from 0.15 dB to between 0.03 and 0.11 dB. That form is the nearer
+picture of a real spiral, so 15 ohm and 10.5 um were kept, and the target stands in
+signoff/pending with its figure.
+

@@ -327,3 +327,75 @@ user (U5, U8).
      - tests/test_trim.py (target and readings in mA, out-of-range picks at both ends);
        the row in ``signoff run``; the README's commands on a clean clone; ``make
        yield``; design notes sections 4.26 and 4.27.
+
+4. Review of the faithful view
+==============================
+
+The macro on its faithful view was run at the crossings, on a second set of mismatch
+seeds, with an estimate of the spirals' coupling and with the skin-effect form of the line
+inductors. Every binding row held, and the faults below concern margin and what the view
+left out. V5 is not covered yet and stands in signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - V1
+     - The spirals' mutual inductance was not in the view; with a filament estimate on the
+       line sections, mu at fast on code 15 fell to 0.947 at 33.6 GHz, where the gain
+       peaks at the lines' cutoff with little loss to hold it.
+     - high
+     - The coupling of all 91 pairs is worked out from the PCell's turns and the placement
+       that the datasheet fixes (section 7.1), and is carried as K lines in the sign-off
+       macro. The cell's damping near the cutoff was re-sized (RB, the cascode base's
+       return, the peaking branch's series resistor), so that mu holds with the rows'
+       coupling of either sign.
+     - tests/test_coupling.py (coaxial loops against Maxwell's formula, parallel
+       filaments); every row of ``signoff run`` on the coupled macro; ``make stability``
+       (fast, trimmed code and codes 0 and 15, each sense, mu, K and S21 peak to
+       100 GHz); design notes sections 5.9 and 16.3.
+   * - V2
+     - A neighbour k of +0.05 took the flatness at slow to 1.60 dB; mismatch seeds
+       1001-1050 gave 1.473 dB at slow and S22 of -8.66 dB at fast.
+     - high
+     - The cell was re-sized with the coupling carried (V3). The worst flatness is now
+       1.06 dB at fast and 0.66 dB at slow (row 1.5 dB), and S22 at fast -10.03 dB (row
+       -8 dB). With the skin-effect form the flatness at slow is 1.35 dB, and on seeds 1001 to 1050 at slow at most 0.88 dB.
+     - ``signoff run`` on the coupled macro; the sp bench on seeds 1001 to 1050 at slow
+       (design notes section 16.4); ``make skin``.
+   * - V3
+     - The degeneration, current and base resistor had never been sized against the
+       margin, and the skin-effect form missed at slow (8.62 dB, 2.03 dB).
+     - high
+     - Degeneration, RB, the padding and the cascode-base return were swept with an
+       emitter peaking branch (441 fF and 15 ohm across RE) at slow under both inductor
+       forms and at fast on code 15; the chosen cell was drawn and signed off. Emitter size
+       and current were not swept on the macro (design notes section 16.1 gives the
+       reason).
+     - The candidate table of design notes section 16.1; ``make skin`` with every binding
+       row met at the three corners; the sign-off run.
+   * - V4
+     - The choke and the DC blocks set a lower corner near 160 MHz, with a 25 Gb/s eye
+       that sags on long runs and supply rejection of -2.35 dB near 0.19 GHz, none of it
+       in the datasheet.
+     - medium
+     - The datasheet states the lower corner, the eye and its sag on PRBS7 and on 31-bit
+       runs, the supply rejection near the corner, and the larger choke and damped
+       decoupling that the chip must add (section 8.4).
+     - The prbs bench in ``make prbs`` (typ, with 15, 30 and 60 nH); the psrr bench;
+       tests/test_eyes.py; design notes section 15.
+   * - V6
+     - Padding comments gave 103 and 114 fF for plates of 8.8 and 10 um; the core script
+       and vartwa/wiring.py each kept the core's wiring geometry (a TopMetal2 height of
+       11.23 and 11.16 um); a package outside the imports was asked for.
+     - low
+     - Every device comment was checked against the kit's values; one geometry table,
+       ``layout/vartwa_core_geometry.txt``, is read by the core script, vartwa/wiring.py and
+       layout/spirals.py; requirements.txt holds exactly the imported packages.
+     - tests/test_geometry.py (both readers, bad tables); tests/test_requirements.py;
+       the layout and the sign-off run from the one table; design notes section 5.8.

@@ -92,6 +92,8 @@ The model (`vartwa/model.py`) gives S21, S11, S22 and the noise figure from the 
 
 The prbs bench (`python3 -m vartwa.bench prbs`) drives RFIN after trim with 25 Gb/s NRZ of 100 mV peak to peak from 50 ohm, first PRBS7 and then PRBS7 with a run of 31 ones and one of 31 zeros appended, into 50 ohm on RFOUT. It prints the lower corner frequency against S21 at 1 GHz, and for each pattern the eye's opening at its best sampling instant as a share of the swing and the sag of the longest runs of ones and of zeros, and leaves the two records in `prbs7.csv` and `run31.csv`. A run takes about 5 minutes, and no row reads it, so `signoff run` leaves it out. Every command bench takes the choke's inductance in nH from `VARTWA_CHOKE_NH` (10 to 200, unset is the macro's own 15 nH) and prints it as `choke_nh`. `make prbs` runs the prbs and psrr benches at typ with the macro's own choke and with 30 and 60 nH, writes the datasheet's table of the lower corner from those runs and redraws `doc/curves/eye.png` with `python3 -m vartwa.eyes`. It takes about 15 minutes.
 
+The line spirals' mutual inductance is carried in `design/spice/vartwa.spice` as K lines that `make coupling` (`python3 -m vartwa.coupling`) works out from the placement in `layout/spirals.csv` and writes there and into the datasheet. The command benches take `VARTWA_SPIRAL_SENSE`: unset or `drawn` is the product, `mirrored` flips every base-to-collector K (a collector row wound the other way) and `off` removes them. `make stability` runs the sp bench at fast on the trimmed code and codes 0 and 15 with the coupling in each sense and `VARTWA_STABILITY=1`, which adds a sweep to 100 GHz, and prints mu, Rollett's K and the S21 peak of each run with `python3 -m vartwa.crossings stability`.
+
 `make touchstone` runs the sp bench at the three corners and writes `build/touchstone/vartwa_typ.s2p`, `vartwa_slow.s2p` and `vartwa_fast.s2p` (Touchstone 1, 0.1 to 60 GHz, 50 ohm, trimmed, on the extracted core) with `python3 -m vartwa.touchstone`.
 
 ## Trim
