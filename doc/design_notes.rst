@@ -543,7 +543,7 @@ notch above it. At the left end the input DC block (below) and the collector ter
 (above, mirrored) form a column 147 um tall, and at the right end the base termination
 (below) and the output DC block (above, mirrored) form another. The bias side sits upside
 down under the right-hand column, so no tap crosses it. VBB and VCAS rise to the row in
-the 65 um gap beside cell 6, which also holds the output damping resistor between D6 and
+the 59 um gap beside cell 6 (65 um before the cell widened in section 16), which also holds the output damping resistor between D6 and
 DOUT. IREF, TRIM3 to TRIM0, TEST and IREP leave on the core's right edge and VCC on its
 bottom edge. G0 and GT join the row's bottom edge, DT lies on the notch's left wall at the
 collector termination's port and DOUT on its right wall at the foot of the output DC
@@ -816,7 +816,7 @@ from ``benches/biasgen.sp``). On the extraction the replica reads 1.69 mA (typ),
 5.4 The RF leaves
 -----------------
 
-The gain cell (22.8 um by 72 um), the two terminations (223.7 um by 74.5 um) and the
+The gain cell (29.2 um by 72 um since section 16), the two terminations (223.7 um by 74.5 um) and the
 DC block (222.1 um by 71.1 um) are signed off alone by ``signoff run
 signoff/vartwa_rf.toml``, with rows from ``benches/cell.sp``, ``bterm.sp``, ``cterm.sp``
 and ``dcblock.sp`` on the extraction. Each cell carries a full-area ground plane on
