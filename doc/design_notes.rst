@@ -2091,11 +2091,13 @@ the compression sweep, so the bench runs outside the sign-off, and it has no row
 The external sections' tolerance was found with ``make tolerance``, which runs the sp
 bench at the three corners with every section's inductance scaled by
 ``VARTWA_LINE_SCALE`` (0.95 and 1.05) on a copy of the macro and prints the figures of
-both beside the nominal run, on the extracted layout. With the sections 5 % short the
-least S21 at slow falls from 9.51 to 9.36 dB and the flatness at slow rises from 1.355 to
-1.426 dB. With them 5 % long S22 at fast rises from -9.02 to -8.59 dB and S11 at fast
-from -9.81 to -9.65 dB. mu stays at 1.017 to 1.021 at every corner on codes 0, 15 and the
-trimmed code. Every binding row of the sp bench holds at both ends, so the datasheet
+both beside the nominal run, on the extracted layout. On the re-sized cell of section 16,
+with the sections 5 % short the least S21 at slow falls from 10.90 to 10.79 dB and the
+flatness at slow rises from 0.71 to 0.76 dB. With them 5 % long the flatness at fast rises
+from 1.06 to 1.14 dB, S22 at fast from -10.03 to -9.83 dB and S11 at fast from -10.49 to
+-10.30 dB. mu stays at 1.016 to 1.020 at every corner on codes 0, 15 and the trimmed code.
+On the cell of section 11 the same runs had taken the least S21 at slow to 9.36 dB and S22
+at fast to -8.59 dB. Every binding row of the sp bench holds at both ends, so the datasheet
 gives the chip a tolerance of 5 % on each section. The scaling moves all sections
 together, and sections that err in different directions are not covered by this run.
 
