@@ -68,9 +68,9 @@ The main job builds the leaf netlists from their schematics, draws every cell in
 
     make signoff
 
-It takes about 10 minutes on 8 cores and keeps every core busy, because `signoff` runs the benches' corners, supply and temperature points and 50 mismatch samples side by side. Its last line is the verdict, and its figures stay in `build/signoff/vartwa/` until the next run. The sign-off compares `signoff/vartwa.limits.toml` with the locked limits in `../shared/lock`, so a clone must have the shared folder (the specification and its lock) beside it, as CI has.
+It takes about 15 minutes on 8 cores, most of it the p1db bench at fast, and keeps every core busy, because `signoff` runs the benches' corners, supply and temperature points and 50 mismatch samples side by side. Its last line is the verdict, and its figures stay in `build/signoff/vartwa/` until the next run. The sign-off compares `signoff/vartwa.limits.toml` with the locked limits in `../shared/lock`, so a clone must have the shared folder (the specification and its lock) beside it, as CI has.
 
-Besides the macro's configuration, three configurations of kind analog sign off drawn cells alone with DRC, LVS, extraction and rows of their own: `signoff/vartwa_core.toml` (the core, with the planted layout fault), `signoff/vartwa_rf.toml` (gain cell, terminations, DC block) and `signoff/vartwa_biasgen.toml` (the bias side). `make signoff-all` signs off all four in turn (about 11 minutes on 8 cores), and `bash .ci/run` repeats the whole of CI from a clean build.
+Besides the macro's configuration, three configurations of kind analog sign off drawn cells alone with DRC, LVS, extraction and rows of their own: `signoff/vartwa_core.toml` (the core, with the planted layout fault), `signoff/vartwa_rf.toml` (gain cell, terminations, DC block) and `signoff/vartwa_biasgen.toml` (the bias side). `make signoff-all` signs off all four in turn (about 16 minutes on 8 cores), and `bash .ci/run` repeats the whole of CI from a clean build.
 
 The tests of the trim procedure, the measurement code and the bench driver run with:
 
