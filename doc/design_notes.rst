@@ -2387,6 +2387,12 @@ no peak.
      - 4.88 at 29.4
      - 16.72 at 18.1
 
+With the collector row wound the other way at all three corners (``VARTWA_SPIRAL_SENSE=mirrored
+signoff sim signoff/vartwa.toml sp --corner typ,slow,fast --samples 0``), mu from 0.1 to
+60 GHz is 1.017 to 1.020 on the trimmed code and on codes 0 and 15, and every sp row holds:
+the least S21 is 10.88 dB at slow, the flatness 1.05 dB at fast, S11 -10.45 dB and S22
+-9.96 dB at fast.
+
 ``make skin`` on the same design (sp bench, three corners, trimmed, both inductor forms)
 gives the table below. Every binding row is met with the skin-effect form too.
 
