@@ -112,22 +112,20 @@ stack 2 6 26.2 17.6 28.7 21.8
 rect metal6 24.6 17.6 26.2 21.8
 stack 1 5 20.0 14.9 25.5 16.6
 
-# RCE's lower row to ground: vias to the plane, and a strap to RE's ground row
+# RCE's lower row to ground: vias to the plane, and a strap down to RE's
+# ground row, which runs on under it
 rect {metal1 metal2} 13.72 13.97 18.2 14.33
 rect via1 13.9 14.05 18.0 14.25
 rect via2 13.9 14.05 18.0 14.25
 rect metal1 21.6 11.0 25.68 14.33
-rect {metal1 metal2} 21.38 11.0 25.68 11.45
-rect via1 21.6 11.12 25.5 11.32
-rect via2 21.6 11.12 25.5 11.32
-rect via3 21.6 11.12 25.5 11.32
 
 # ---------------------------------------------------------------- ground VSS
-# RE and RDMP contact rows
-rect {metal1 metal2} 1.42 11.0 21.38 11.45
-rect via1 1.6 11.12 21.2 11.32
-rect via2 1.6 11.12 21.2 11.32
-rect via3 1.6 11.12 21.2 11.32
+# RE and RDMP contact rows; RE's row runs on under RCE's strap, with its own
+# cuts beyond RE's end
+rect {metal1 metal2} 1.42 11.0 25.68 11.45
+foreach {x1 x2} {1.6 21.2 21.6 25.5} {
+    rect {via1 via2 via3} $x1 11.12 $x2 11.32
+}
 
 rect {metal1 metal2} 1.42 32.52 21.38 32.92
 rect via1 1.6 32.62 21.2 32.82

@@ -178,6 +178,7 @@ BOTTOM = {metal: GEOMETRY[f"{metal}_bottom"] for metal in METALS}
 THICK  = {metal: GEOMETRY[f"{metal}_thickness"] for metal in METALS}
 PLANE_TOP  = BOTTOM["metal4"] + THICK["metal4"]
 GAP_METAL1 = BOTTOM["metal3"] - BOTTOM["metal1"] - THICK["metal1"]    # Metal1 top to the plane above it
+GAP_METAL2 = BOTTOM["metal3"] - BOTTOM["metal2"] - THICK["metal2"]    # Metal2 top to the plane above it
 GAP_TOP1   = BOTTOM["topmetal1"] - PLANE_TOP
 GAP_TOP2   = BOTTOM["topmetal2"] - PLANE_TOP
 LOOP = {
@@ -196,7 +197,7 @@ LOOP = {
         ("bar",   BOTTOM["topmetal1"] - BOTTOM["metal1"], 3.4),   # stack TopMetal1 to Metal1
     ],
     "peaking": [
-        ("strip", 4.20, BOTTOM["metal3"] - BOTTOM["metal2"] - THICK["metal2"], THICK["metal2"], 8.0),
+        ("strip", 4.20, GAP_METAL2, THICK["metal2"], 8.0),             # emitter strip out to the E stack
         ("bar",   BOTTOM["topmetal1"] - BOTTOM["metal2"], 2.5),   # E stack Metal2 to TopMetal1
         ("bar",   BOTTOM["metal5"] - BOTTOM["metal1"], 1.7),      # PK stack Metal5 to Metal1
     ],
