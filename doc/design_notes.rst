@@ -2068,7 +2068,9 @@ core's 0.24 mm², and either would move the low-end gain tilt that the terminati
 balanced for (section 4.2). At slow, the supply path with 100 pF at the pin gives
 +11.33 dB and the path alone -2.54 dB, and mu and the least S21 move by less than
 0.004 dB with the path in place. No decoupling was added, and the supply rejection below
-1 GHz is left to the chip's VCC network (datasheet, section 8.3). The design target
+1 GHz is left to the chip's VCC network, which must hold the supply at the VCC pin free of
+resonance above about 40 MHz, the band included: a resonance of the supply path inside the
+band notches S21 at its frequency (datasheet, section 8.3). The design target
 psrr_target holds the gain at -10 dB or less from 1 to 20 GHz, where the macro itself sets
 it. A target over the whole sweep is not set, because the choke and the DC blocks that
 set the peak also set the lower band edge.
@@ -2110,13 +2112,16 @@ the trimmed code, reading the replica current with IREP at 2.5 V. It takes each 
 capacitance from an AC run at 1 MHz with every pin low and then every pin high. It then
 runs the transients: VCC ramps from 0 V in 1 us and in 100 ns, code changes from 7 to 8
 and from 0 to 15, and TEST high and low, each with 1 ns pin edges and its final value
-from an operating point. The datasheet's levels are the worst of the fifteen runs
+from an operating point. The datasheet's trim-pin levels are the worst of the fifteen runs
 (three corners, each at its own point and at 2.25 and 2.75 V and -40 and 85 C), rounded
-outwards, without mismatch. For a trim pin they are where every DAC leg lies within a
-tenth of a step of its off or full weight (0.39 and 1.59 V in the run that set them), so
-that a level inside them leaves the trim's accuracy as it is. For TEST they lie 0.4 V
-under the lowest 10 % point and 0.2 V over the highest 90 % point (1.63 and 1.91 V). The
-chip drives these pins from logic on VCC, so the levels leave it wide room.
+outwards, without mismatch. They are where every DAC leg lies within a tenth of a step of
+its off or full weight (0.39 and 1.59 V in the run that set them), so that a level inside
+them leaves the trim's accuracy as it is. The chip drives these pins from logic on VCC, so
+the levels leave it wide room. TEST's levels are the rails. Its 10 % and 90 % points are
+read on the replica current only, and they do not bound the gain cells' current: S1
+(VBB to RRB, gate TEST) conducts before the TEST inverter takes TESTB low and opens S2, so
+a level between the rails loads VBB through S1, RRB and S2 to VSS. A high level under VCC
+also lowers the replica reading.
 
 No pin has a pull-up or pull-down, and none was added. A pull-down on TEST would give an
 open pad the safe state (replica off, IREP's path open), and a long hv NMOS with its gate

@@ -334,7 +334,8 @@ user (U5, U8).
 The macro on its faithful view was run at the crossings, on a second set of mismatch
 seeds, with an estimate of the spirals' coupling and with the skin-effect form of the line
 inductors. Every binding row held, and the faults below concern margin and what the view
-left out. V5 is not covered yet and stands in signoff/pending.
+left out, and V7 the datasheet's statements. V5 is not covered yet and stands in
+signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -399,3 +400,9 @@ left out. V5 is not covered yet and stands in signoff/pending.
        layout/spirals.py; requirements.txt holds exactly the imported packages.
      - tests/test_geometry.py (both readers, bad tables); tests/test_requirements.py;
        the layout and the sign-off run from the one table; design notes section 5.8.
+   * - V7
+     - The datasheet set TEST levels inside the rails, kept a curves table of the earlier
+       cell, spared the band in its decoupling rule and named no ground condition.
+     - medium
+     - Sections 4, 6, 8.1 and 8.3 rewritten.
+     - ``make curves``.

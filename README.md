@@ -98,7 +98,7 @@ The line spirals' mutual inductance is carried in `design/spice/vartwa.spice` as
 
 ## Trim
 
-The tester holds IREP at 2.5 V, sets TEST high and reads the replica current at each of the 16 codes at 2.5 V and 25 C. `python3 -m vartwa.trim READINGS.csv 1.667e-3` then returns the code whose reading lies nearest the target, the residual and a range flag. The target of 1.667 mA is the replica current at code 7 on the typical corner, taken from the schematic in the sp bench of `signoff run`; the extracted core reads 1.667 mA there, with its drawn wiring carried. The code holds across supply and temperature. Currents are given in A, and a target or reading outside 0.1 to 10 mA (a value in mA, say) is refused with exit status 2. A pick at code 0 or 15 that lies more than half a step from the target is printed with the range flag set and exit status 3, and that part must not be shipped with it (datasheet, section 9).
+The tester holds IREP at 2.5 V, sets TEST to VCC and reads the replica current at each of the 16 codes at 2.5 V and 25 C. `python3 -m vartwa.trim READINGS.csv 1.667e-3` then returns the code whose reading lies nearest the target, the residual and a range flag. The target of 1.667 mA is the replica current at code 7 on the typical corner, taken from the schematic in the sp bench of `signoff run`; the extracted core reads 1.667 mA there, with its drawn wiring carried. The code holds across supply and temperature. Currents are given in A, and a target or reading outside 0.1 to 10 mA (a value in mA, say) is refused with exit status 2. A pick at code 0 or 15 that lies more than half a step from the target is printed with the range flag set and exit status 3, and that part must not be shipped with it (datasheet, section 9).
 
 ## Ports
 
