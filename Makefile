@@ -142,7 +142,7 @@ rcview: netlists layout
 curves: netlists layout
 	rm -rf build/curves
 	-VARTWA_CURVES=1 signoff sim signoff/vartwa.toml sp noise p1db --corner typ,slow,fast --samples 0 -j $(JOBS) --out build/curves
-	python3 -m vartwa.curves build/curves doc/curves
+	python3 -m vartwa.curves build/curves doc/curves --datasheet doc/datasheet.rst
 
 psrr: netlists layout
 	rm -rf build/psrr

@@ -515,7 +515,10 @@ The datasheet's power-up table gave a ramp V_CE of 1.363 V, copied from a run on
 design before the re-centring, while the row ramp_vce of the current run gives 1.350 V.
 Every datasheet table that comes from a bench run is now written by a script from that
 run's logs (``doc/bench_tables.py``, with the results, model and pin tables as before),
-and ``make results`` writes them all from one sign-off run.
+and ``make results`` writes them all from one sign-off run. The typical curves' band
+table had stayed hand-copied and kept the figures of the cell before section 16 after its
+plots were redrawn; ``make curves`` now writes it with its group-delay sentence
+(``python3 -m vartwa.curves --datasheet``).
 
 4.29 A ringing bypass slowed the transient benches
 -------------------------------------------------

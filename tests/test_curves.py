@@ -155,3 +155,42 @@ def test_low_sweep_without_its_corner_fails(tmp_path, capsys):
     write_sparams(tmp_path / "runs/spec/sp/typ/sparams_low.csv", LOW, flat)
     assert curves.main([str(tmp_path / "runs"), str(tmp_path / "png")]) == 2
     assert "never 3 dB" in capsys.readouterr().err
+
+
+# ---------------------------------------------------------------- datasheet table
+def test_datasheet_table_of_known_runs(tmp_path):
+    make_runs(tmp_path / "runs")
+    document = tmp_path / "datasheet.rst"
+    document.write_text((CASES / "datasheet.rst").read_text())
+    assert curves.main([str(tmp_path / "runs"), str(tmp_path / "png"), "--datasheet", str(document)]) == 0
+    text = document.read_text()
+    assert text.startswith("6. Typical curves\n") and text.endswith("\nText after the table.\n")
+    assert "old table" not in text
+    body = text.split(curves.TABLE_BEGIN)[1].split(curves.TABLE_END)[0]
+    cells = [line.strip(" *-") for line in body.split("\n") if line.strip().startswith(("* -", "- "))]
+    rows = {cells[i]: cells[i + 1:i + 4] for i in range(4, len(cells), 4)}
+    # S21 of 4 is 12.04 dB; a first-order corner sits where the high-pass is 3 dB under it;
+    # the slow corner's delay falls by 16 ps and the fast one's rises by 4 ps over 1 to 20 GHz
+    assert rows["slow"] == ["12.04", f"{25 / math.sqrt(10 ** 0.3 - 1):.0f}", "16.0"]
+    assert rows["fast"] == ["12.04", f"{60 / math.sqrt(10 ** 0.3 - 1):.0f}", "4.0"]
+    assert rows["typ"][2] == "10.0"
+    assert "between 52 and 61 ps (typ), 33 and 47 ps (slow) and 51 and 54 ps (fast)" in " ".join(body.split())
+    assert max(len(line) for line in body.split("\n")) <= 90
+
+
+@pytest.mark.parametrize("case", ["datasheet_two_tables.rst", None])
+def test_datasheet_without_one_pair_of_markers_fails(tmp_path, capsys, case):
+    make_runs(tmp_path / "runs")
+    document = tmp_path / "datasheet.rst"
+    text = (CASES / case).read_text() if case else "6. Typical curves\n\nNo table here.\n"
+    document.write_text(text)
+    assert curves.main([str(tmp_path / "runs"), str(tmp_path / "png"), "--datasheet", str(document)]) == 2
+    assert "no single pair of curves table markers" in capsys.readouterr().err
+    assert document.read_text() == text
+
+
+def test_missing_datasheet_fails(tmp_path, capsys):
+    make_runs(tmp_path / "runs")
+    assert curves.main([str(tmp_path / "runs"), str(tmp_path / "png"), "--datasheet",
+                        str(tmp_path / "missing.rst")]) == 2
+    assert "curves:" in capsys.readouterr().err

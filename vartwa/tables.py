@@ -4,6 +4,7 @@
 
 import csv
 import math
+from pathlib import Path
 
 import numpy as np
 
@@ -57,3 +58,13 @@ def read_table(path, header):
         values.append(numbers)
     array = np.array(values)
     return {name: array[:, index] for index, name in enumerate(header)}
+
+
+def splice_between(document, begin, end, body, what):
+    """Put body between the one pair of marker lines begin and end in a document."""
+    text = Path(document).read_text()
+    if text.count(begin) != 1 or text.count(end) != 1 or text.index(begin) > text.index(end):
+        raise TableError(f"{document} has no single pair of {what} markers")
+    head, rest = text.split(begin, 1)
+    tail = rest.split(end, 1)[1]
+    Path(document).write_text(head + begin + "\n\n" + body + "\n\n" + end + tail)

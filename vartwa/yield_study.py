@@ -19,6 +19,7 @@ from .bench import BAND, PASS_S21, REPLICA_TARGET, TOP
 from .crossings import RunError
 from .curves import HEIGHT, WIDTH, save
 from .ngspice import SimulationError
+from .tables import TableError, splice_between
 
 CODES       = range(16)
 DRAWS       = 10000
@@ -224,12 +225,10 @@ def datasheet_table(result):
 
 
 def splice(result, document):
-    text = Path(document).read_text()
-    if text.count(TABLE_BEGIN) != 1 or text.count(TABLE_END) != 1 or text.index(TABLE_BEGIN) > text.index(TABLE_END):
-        raise StudyError(f"{document} has no single pair of yield table markers")
-    head, rest = text.split(TABLE_BEGIN, 1)
-    tail = rest.split(TABLE_END, 1)[1]
-    Path(document).write_text(head + TABLE_BEGIN + "\n\n" + datasheet_table(result) + "\n\n" + TABLE_END + tail)
+    try:
+        splice_between(document, TABLE_BEGIN, TABLE_END, datasheet_table(result), "yield table")
+    except TableError as error:
+        raise StudyError(str(error)) from None
 
 
 def plot(result, path):

@@ -84,7 +84,7 @@ The command benches take `VARTWA_CELL_DTEMP`, in kelvin, which raises the gain c
 
 The settle bench (`python3 -m vartwa.bench settle`) gives the settling of the gain-cell and replica currents after power-up, a trim change and TEST, and the input levels and capacitance of TRIM3 to TRIM0 and TEST. No row reads it, so `signoff run` leaves it out. `make settle` runs it at the three corners and at the supply and temperature ends, and writes the datasheet's control-pin and settling tables from those runs.
 
-`make curves` runs the sp, noise and p1db benches at the three corners with `VARTWA_CURVES=1`, which adds a logarithmic sp sweep from 10 MHz to 1 GHz and a noise sweep from 1 to 20 GHz, and redraws the typical curves in `doc/curves/` with `python3 -m vartwa.curves`. It prints the lower corner frequency, the group-delay spread from 1 to 20 GHz, the least and greatest group delay from 3 to 20 GHz and the delay at 1 GHz of each corner, with the datasheet's group-delay sentence built from them, and keeps them in `build/curves/figures.txt`. The plots carry the limits of `signoff/vartwa.toml` and the file it includes, each over the band where its row is taken.
+`make curves` runs the sp, noise and p1db benches at the three corners with `VARTWA_CURVES=1`, which adds a logarithmic sp sweep from 10 MHz to 1 GHz and a noise sweep from 1 to 20 GHz, and redraws the typical curves in `doc/curves/` with `python3 -m vartwa.curves`. It prints the lower corner frequency, the group-delay spread from 1 to 20 GHz, the least and greatest group delay from 3 to 20 GHz and the delay at 1 GHz of each corner, with the datasheet's group-delay sentence built from them, keeps them in `build/curves/figures.txt`, and writes the datasheet's table of the mean S21, lower corner and group-delay spread with that sentence (`--datasheet doc/datasheet.rst`). The plots carry the limits of `signoff/vartwa.toml` and the file it includes, each over the band where its row is taken.
 
 The model (`vartwa/model.py`) gives S21, S11, S22 and the noise figure from the gain expression, with its parameters from block simulations of the extracted core that the model bench (`python3 -m vartwa.bench model`, the bench `model` of `signoff/vartwa.toml`) makes in the same run as the whole macro. `make yield` runs the large yield study on the model: the model bench at the slow corner for every trim code and on 100 mismatch samples (with `VARTWA_RECORD=1`, which keeps each run's block simulations in `record.npz`), then 10000 draws through the trim procedure with `python3 -m vartwa.yield_study`, which prints the yield, the S21 distribution and the largest trim residual, writes the datasheet's yield table and redraws `doc/curves/yield.png`. It takes about 15 minutes at `JOBS=6`.
 
