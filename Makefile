@@ -35,8 +35,11 @@ LAYOUTS      := $(LAYOUT_CELLS:%=build/layout/%.mag)
 
 layout: $(LAYOUTS)
 
+# Magic exits 0 when a script stops on an error, so the old .mag goes first:
+# a script that stops leaves no .mag, and the test below fails the build.
 build/layout/%.mag: layout/%.tcl layout/common.tcl layout/pcells.py
 	@mkdir -p build/layout
+	rm -f $@
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../$< > $*.log 2>&1 < /dev/null
 	@test -s $@ || { tail -20 build/layout/$*.log; exit 1; }
 

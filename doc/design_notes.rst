@@ -532,6 +532,31 @@ took 15 s with 2.5 ohm, 16 s with 4.5 ohm and 81 s with 0.6 ohm, and mu at fast 
 holds with the coupling in either sense up to about 5 ohm (section 16.1). RDMP is now a
 5 um rsil of 2.5 ohm.
 
+4.30 A stopped layout script left a stale view that the build took
+-------------------------------------------------------------------
+
+In one CI run the planted fault vcas_divider_length was not caught: the vce_budget runs
+gave no value, because Magic could not write the core's GDS from vartwa_bias_dev.gds. The
+fault's build had rewritten that file but kept the bias cell's old .mag files, whose GDS
+offsets no longer matched, and had not rebuilt the bias generator or the core. The kit's
+PyCell library writes each preprocessed module to the temporary folder under a fixed name
+and deletes it after loading. Two KLayout runs at once lose each other's file, and the
+loser prints an error on stderr with exit status 0. Fifteen rounds of four KLayout runs at
+once in one temporary folder gave the error once. The planted faults are built side by
+side, and two of them run KLayout. Tcl's exec takes any stderr output as an error, so a
+layout script stops after KLayout has written the devices' GDS (shown with an error
+printed on purpose from layout/pcells.py), which fits what the failed build left. Magic
+exits 0 when its script stops, and make took the old .mag as built. The fix has two parts:
+
+- Each KLayout run gets a temporary folder of its own (``pcells`` in layout/common.tcl, which
+  every leaf script with kit devices calls).
+- The Makefile removes a leaf's .mag before its script runs, so a script that stops fails
+  the build.
+
+tests/test_layout_build.py runs both: a stopping script with an old .mag fails make and
+leaves none, and two leaves' KLayout runs get separate folders that are gone afterwards.
+The rebuilt .mag files equal those built before the change, timestamps aside.
+
 5. Layout
 =========
 

@@ -49,12 +49,25 @@ proc place {name x y} {
     getcell $name child 0 0
 }
 
-# Kit devices from KLayout's PCells, read back as read-only cells. Each
-# entry is "NAME PCELL k=v ...". A .mag left by an earlier run would be
-# loaded and painted over, so the leaf's old files go first.
-proc devices {leaf entries} {
-    exec env KLAYOUT_PATH=$::env(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz \
+# Writes the kit devices of a leaf into ${leaf}_dev.gds from KLayout's PCells.
+# Each entry is "NAME PCELL k=v ...". The kit's PyCell library writes each
+# preprocessed module under a fixed name in the temporary folder and deletes
+# it after loading, so KLayout runs at once in one folder (builds side by
+# side) can lose each other's file; each run has a folder of its own.
+proc pcells {leaf entries} {
+    set tmp [file normalize ${leaf}_tmp]
+    file delete -force $tmp
+    file mkdir $tmp
+    exec env TMPDIR=$tmp KLAYOUT_PATH=$::env(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz \
         -r ../../layout/pcells.py -rd out=${leaf}_dev.gds -rd devices=[join $entries {; }]
+    file delete -force $tmp
+}
+
+# Kit devices from KLayout's PCells, read back as read-only cells. A .mag
+# left by an earlier run would be loaded and painted over, so the leaf's old
+# files go first.
+proc devices {leaf entries} {
+    pcells $leaf $entries
     foreach old [glob -nocomplain ${leaf}.mag ${leaf}_*.mag] { file delete $old }
     gds readonly true
     gds rescale false

@@ -4,6 +4,9 @@
 
 set leaf vartwa_bias
 
+# Its pcells procedure; the drawing procedures below replace common.tcl's.
+source ../../layout/common.tcl
+
 proc rect {layers x1 y1 x2 y2} {
     box values $x1 $y1 $x2 $y2
     foreach layer $layers { paint $layer }
@@ -25,14 +28,13 @@ proc via {x y {levels 1}} {
 
 # ---------------------------------------------------------------- kit devices
 # MP1 is drawn as two halves of 33 fingers on either side of MP0.
-set devices [join [list \
+set devices [list \
     "${leaf}_mp1 pmosHV w=330u l=1u ng=33" \
     "${leaf}_mp0 pmosHV w=40u l=1u ng=4" \
     "${leaf}_npn npn13G2 Nx=1" \
     "${leaf}_ptap ptap1 w=0.5u l=5u" \
-    "${leaf}_r rppd w=1u l=3.99u b=0"] {; }]
-exec env KLAYOUT_PATH=$env(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz \
-    -r ../../layout/pcells.py -rd out=${leaf}_dev.gds -rd devices=$devices
+    "${leaf}_r rppd w=1u l=3.99u b=0"]
+pcells $leaf $devices
 
 # A .mag left by an earlier run would be loaded and painted over.
 foreach old [glob -nocomplain ${leaf}.mag ${leaf}_*.mag] { file delete $old }
