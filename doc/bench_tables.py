@@ -7,6 +7,9 @@ import sys
 from dataclasses import dataclass
 from pathlib import Path
 
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from vartwa.tables import TableError, splice_between  # noqa: E402
+
 CORNERS = ("typ", "slow", "fast")
 ROOT    = Path(__file__).resolve().parent.parent
 MACRO   = ROOT / "design/spice/vartwa.spice"
@@ -95,10 +98,6 @@ TABLES = {
         ("Largest V_CE of any HBT over the ramp, TEST low (V)",     "vce_ramp_peak_v",     3),
     ), kind="extremes"),
 }
-
-
-class TableError(ValueError):
-    pass
 
 
 def markers(name, bench=None):
@@ -329,17 +328,7 @@ def splice(name, run, document):
 
 
 def splice_body(name, bench, body, document):
-    splice_between(*markers(name, bench), body, document, f"{name} table")
-
-
-def splice_between(begin, end, body, document, what):
-    """Put body between the one pair of marker lines begin and end in a document."""
-    text = Path(document).read_text()
-    if text.count(begin) != 1 or text.count(end) != 1 or text.index(begin) > text.index(end):
-        raise TableError(f"{document} has no single pair of {what} markers")
-    head, rest = text.split(begin, 1)
-    tail = rest.split(end, 1)[1]
-    Path(document).write_text(head + begin + "\n\n" + body + "\n\n" + end + tail)
+    splice_between(document, *markers(name, bench), body, f"{name} table")
 
 
 def main(argv=None):

@@ -43,7 +43,7 @@ def table(run):
 
 
 def splice(run, document):
-    splice_between(BEGIN, END, table(run), document, "model table")
+    splice_between(document, BEGIN, END, table(run), "model table")
 
 
 def main(argv=None):

@@ -4,7 +4,7 @@
 
 set leaf vartwa_bias
 
-# Its pcells procedure; the drawing procedures below replace common.tcl's.
+# Its devices procedure; the drawing procedures below replace common.tcl's.
 source ../../layout/common.tcl
 
 proc rect {layers x1 y1 x2 y2} {
@@ -34,15 +34,7 @@ set devices [list \
     "${leaf}_npn npn13G2 Nx=1" \
     "${leaf}_ptap ptap1 w=0.5u l=5u" \
     "${leaf}_r rppd w=1u l=3.99u b=0"]
-pcells $leaf $devices
-
-# A .mag left by an earlier run would be loaded and painted over.
-foreach old [glob -nocomplain ${leaf}.mag ${leaf}_*.mag] { file delete $old }
-
-gds readonly true
-gds rescale false
-gds read ${leaf}_dev.gds
-load $leaf -silent
+devices $leaf $devices
 
 # ---------------------------------------------------------------- PMOS mirror
 # Even strips are sources on VCC and odd strips drains, at 1.38 um pitch.
