@@ -557,6 +557,40 @@ tests/test_layout_build.py runs both: a stopping script with an old .mag fails m
 leaves none, and two leaves' KLayout runs get separate folders that are gone afterwards.
 The rebuilt .mag files equal those built before the change, timestamps aside.
 
+4.31 Wide Metal5 plates 0.3 um apart
+------------------------------------
+
+In the gain cell, CPC's Metal5 bottom plate (VSS, 11.7 um wide with the PCell's
+enclosure of the MIM) stood 0.3 um above CCB's (CBD, 21.2 um wide) over its whole width,
+where rule M5.f asks 0.6 um beside a line wider than 10 um over a run of more than 10 um;
+the core repeated it in each of its six cells. CPC, its TopMetal1 pad and TopVia2 cuts to
+the C strip, and its ground pad with the Via3 and Via4 cuts under it now stand 0.3 um
+higher (``layout/vartwa_cell.tcl``), so the plates are 0.6 um apart. CPC's Metal5 ends
+0.9 um above the cell's 72 um edge, in the core's empty notch over the row, and the
+strip from CPC's TopVia2 to the C pin is 5.4 um (``vartwa/wiring.py``).
+
+The sign-off's DRC did not show it. It runs the kit's KLayout deck, which takes rules
+M1.e, M1.f, Mn.e and Mn.f as a separation between a metal and the part of it that is
+wider than the rule's width. Run as the sign-off runs it on a test layout, the deck
+flagged a 2 um Metal5 line 0.3 um below a 20 um plate over 20 um but not two 20 um plates
+0.3 um apart. ``python3 -m vartwa.wide_space GDS`` checks the four rules on each cell
+of a GDS file, flat with its subcells, with the kit's values from its rule table: a pair of
+facing edges closer than the space, projecting more than the run, where one edge bounds
+a wide line over more than the run. ``tests/test_wide_space.py`` runs it on known
+layouts and on every cell of the drawn core (``build/layout/vartwa_core.gds``) in ``make
+test``. On the core as drawn before the move it found the one place in vartwa_cell at
+(12.32, 60.75) and six in vartwa_core, and nothing in the other 60 cells; on the core as
+drawn now it finds nothing.
+
+The sp bench at typ (``signoff sim signoff/vartwa.toml sp --corner typ --samples 0``)
+on the extraction before and after the move gave S21, S11 and S22 within 0.001 dB and
+the flatness 0.3585 and 0.3588 dB. The tables that ``make results`` writes (the README's
+and the datasheet's results, with the datasheet's model, parts, supply, supply rejection,
+power-up and open-item tables) were written again from a ``signoff run`` after the move.
+The other benches were not run again: the datasheet's typical curves and their table,
+its stress, control-pin, settling, long-run and yield tables, and the figures in these
+notes that name other runs are of the cell as drawn before the move.
+
 5. Layout
 =========
 
@@ -677,7 +711,8 @@ along, so they carry nothing. The sp bench prints S21 at 22 GHz (1.1 times the b
 edge), where tap inductance would show first; the figures are in section 11.
 
 The core is signed off alone by ``signoff run signoff/vartwa_core.toml``: zero DRC
-errors in the kit's deck, an LVS match against ``design/spice/vartwa_core.spice`` over
+errors in the kit's deck (with ``tests/test_wide_space.py`` for the wide-line spacing
+rules, section 4.31), an LVS match against ``design/spice/vartwa_core.spice`` over
 the leaves, and rows on the core's quiescent currents from ``benches/core.sp``. The
 planted layout fault ``tests/faults/core_vcas_bridge.patch`` leaves one Metal2 bridge of
 the VCAS bus out and is caught by LVS.
@@ -959,8 +994,8 @@ their values are listed below, with the terminal where each is inserted.
    * - collector_pad
      - CPC's four TopVia2 and the strip from there to the C pin
      - CPC's top plate
-     - 0.289
-     - 0.568
+     - 0.288
+     - 0.567
      - 0.134
 
 Of the emitter path, RE's ground rows alone give 0.375 ohm (typical), 0.833 ohm (high)
@@ -2495,8 +2530,8 @@ to 1050 for the cell of section 11.
 16.5 The design targets on the re-sized cell
 --------------------------------------------
 
-In the last ``signoff run`` the stretch rows s21_target (10.90 dB at slow), s11_target
-(-10.50 dB at fast) and s22_target (-10.03 dB at fast) are met, and flatness_target is
+In the last ``signoff run`` the stretch rows s21_target (10.91 dB at slow), s11_target
+(-10.49 dB at fast) and s22_target (-10.03 dB at fast) are met, and flatness_target is
 missed at fast (1.06 dB against 1.0 dB). Three attempts were made on copies of the
 final extraction, each with the sp bench at slow in both forms and at fast and typ:
 

@@ -39,7 +39,9 @@ place ${leaf}_tap  [expr {$qx - 2.65}] [expr {$q1y + 3.08}]
 place ${leaf}_rdmp 1.4  33.0
 place ${leaf}_rcb  20.0 35.2
 place ${leaf}_ccb  1.4  40.0
-place ${leaf}_cpc  7.07 61.5
+# CPC's Metal5 plate, on VSS, stands 0.6 um above CCB's, on CBD: both plates
+# are wider than 10 um and run side by side for more than 10 um (rule M5.f).
+place ${leaf}_cpc  7.07 61.8
 place ${leaf}_ce   6.8  11.6
 place ${leaf}_rce  13.7 14.4
 
@@ -76,8 +78,8 @@ rect metal2 4.0 28.75 18.8 30.8
 rect via1 4.2 28.9 18.6 29.1
 stack 2 7 9.1 28.75 13.7 32.2
 rect metal7 9.1 28.75 13.7 $height
-rect metal6 7.4 62.3 15.4 70.3
-rect via6 9.47 64.4 13.33 68.26
+rect metal6 7.4 62.6 15.4 70.6
+rect via6 9.47 64.7 13.33 68.56
 
 # ---------------------------------------------------------------- cascode base CB
 # The path from Q2's base to its bypass is as wide as the neighbours allow:
@@ -143,9 +145,9 @@ rect metal5 9.2 0.4 13.8 9.85
 rect via4 10.4 1.0 13.4 9.25
 rect via3 10.4 1.0 13.4 9.25
 
-rect metal5 1.0 61.4 6.6 71.26
-rect via4 1.4 62.0 5.0 70.66
-rect via3 1.4 62.0 5.0 70.66
+rect metal5 1.0 61.7 6.6 71.56
+rect via4 1.4 62.3 5.0 70.96
+rect via3 1.4 62.3 5.0 70.96
 
 # ---------------------------------------------------------------- ports
 rect metal6 1.0 0 9.25 0.5

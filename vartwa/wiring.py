@@ -149,7 +149,7 @@ PATHS = {
     ],
     "collector_pad": [
         ("topvia2",   1 / 4),              # CPC's top plate up to the collector strip
-        ("topmetal2", 5.7 / 4.6),          # strip from there to the C pin
+        ("topmetal2", 5.4 / 4.6),          # strip from there to the C pin
     ],
     # One device of the bias side's matched row (reference and replica), from
     # layout/vartwa_biasgen.tcl: its emitter path drops to its 129 ohm resistor,

@@ -25,20 +25,20 @@ Figures from `signoff run signoff/vartwa.toml` (signoff 1.6c, verdict PASS). Sou
 
 | Name | Row | Limit | Worst | Unit | Where | Least | Greatest | Status | Source |
 |---|---|---|---|---|---|---|---|---|---|
-| s21 | S21, least from 1 to 20 GHz | at least 9 | 10.904 | dB | slow | 10.904 | 13.636 | met | extracted layout |
-| flatness | Gain flatness, half the S21 spread from 1 to 20 GHz | at most 1.5 | 1.0567 | dB | fast | 0.35849 | 1.0567 | met | extracted layout |
-| s11 | S11, greatest from 1 to 20 GHz | at most -8 | -10.495 | dB | fast | -12.334 | -10.495 | met | extracted layout |
-| s22 | S22, greatest from 1 to 20 GHz | at most -8 | -10.029 | dB | fast | -11.476 | -10.029 | met | extracted layout |
+| s21 | S21, least from 1 to 20 GHz | at least 9 | 10.906 | dB | slow | 10.906 | 13.636 | met | extracted layout |
+| flatness | Gain flatness, half the S21 spread from 1 to 20 GHz | at most 1.5 | 1.0573 | dB | fast | 0.35888 | 1.0573 | met | extracted layout |
+| s11 | S11, greatest from 1 to 20 GHz | at most -8 | -10.494 | dB | fast | -12.335 | -10.494 | met | extracted layout |
+| s22 | S22, greatest from 1 to 20 GHz | at most -8 | -10.027 | dB | fast | -11.475 | -10.027 | met | extracted layout |
 | mu | Stability factor mu, least from 0.1 to 60 GHz, at the trimmed code | at least 1 | 1.0168 |  | slow | 1.0168 | 1.0199 | met | extracted layout |
 | mu_code_ends | Stability factor mu, least from 0.1 to 60 GHz, at trim codes 0 and 15 | at least 1 | 1.0168 |  | slow trim_code=15 | 1.0168 | 1.0199 | met | extracted layout |
-| noise_figure | Noise figure at 10 GHz from .noise, source at 290 K | at most 7 | 5.5463 | dB | slow | 3.1282 | 5.5463 | met | extracted layout |
+| noise_figure | Noise figure at 10 GHz from .noise, source at 290 K | at most 7 | 5.546 | dB | slow | 3.128 | 5.546 | met | extracted layout |
 | yield | Share of 50 fixed-seed mismatch samples, each trimmed, with S21 of 8 dB or more from 1 to 20 GHz | at least 0.9 | 1 |  | slow temp=85 vdd=2.25, mean of 50 samples | 1 | 1 | met | extracted layout |
 | power | Supply power with TEST low, quiescent, from a transient after power-up | at most 65 | 56.793 | mW | typ | 56.793 | 56.793 | met | extracted layout |
 | vce_max | Largest quiescent collector-emitter voltage of any HBT with TEST low, at 2.75 V and 85 C | at most 1.5 | 1.3436 | V | slow temp=85 vdd=2.75 | 1.3177 | 1.3436 | met | extracted layout |
-| function_typ | Transient gain of a 10 GHz tone at -25 dBm between 50-ohm ports, whole circuit | at least 9 | 13.447 |  | typ | 13.447 | 13.447 | met | extracted layout |
-| function | Transient gain of a 10 GHz tone at -25 dBm between 50-ohm ports, whole circuit | at least 9 | 11.717 |  | slow | 11.717 | 15.358 | met | extracted layout |
-| model_s21 | Largest S21 difference between the model and the transistors from 1 to 20 GHz | at most 1 | 0.26816 | dB | slow | 0.26312 | 0.26816 | met | model |
-| p1db | Output 1-dB compression point at 5 GHz, in transient | at least -5 | 5.7953 | dBm | slow | 5.7953 | 7.0601 | met (stretch) | extracted layout |
+| function_typ | Transient gain of a 10 GHz tone at -25 dBm between 50-ohm ports, whole circuit | at least 9 | 13.448 |  | typ | 13.448 | 13.448 | met | extracted layout |
+| function | Transient gain of a 10 GHz tone at -25 dBm between 50-ohm ports, whole circuit | at least 9 | 11.718 |  | slow | 11.718 | 15.358 | met | extracted layout |
+| model_s21 | Largest S21 difference between the model and the transistors from 1 to 20 GHz | at most 1 | 0.26804 | dB | slow | 0.26298 | 0.26804 | met | model |
+| p1db | Output 1-dB compression point at 5 GHz, in transient | at least -5 | 5.7959 | dBm | slow | 5.7959 | 7.0585 | met (stretch) | extracted layout |
 | model_yield | Model pass less transistor pass on each of the 50 samples of the row yield; the mean is the yield gap | at least -0.05, at most 0.05 | 0 |  | slow temp=85 vdd=2.25, mean of 50 samples | 0 | 0 | met (stretch) | model |
 | iref_headroom | VCC less the IREF pin voltage, at the lowest supply and both temperature ends | at least 0.5 | 0.92935 | V | slow temp=85 vdd=2.25 | 0.92935 | 1.0416 | met | extracted layout |
 | test_shift | Change of the mean gain-cell current when TEST goes high | at most 0.5 | 0.34694 | % | slow | 0.03902 | 0.34694 | met | extracted layout |
@@ -53,11 +53,11 @@ Figures from `signoff run signoff/vartwa.toml` (signoff 1.6c, verdict PASS). Sou
 | dac_step | Largest trim step over the code-7 replica current | at most 0.05 | 0.044853 |  | fast | 0.044677 | 0.044853 | met | extracted layout |
 | dac_step_least | Smallest trim step over the code-7 replica current | at least 0.03 | 0.043344 |  | slow | 0.043344 | 0.044231 | met | extracted layout |
 | dac_monotonic_ends | Every trim step positive, at 2.25 V and both temperature ends | at least 1 | 1 |  | slow temp=-40 | 1 | 1 | met | extracted layout |
-| model_s21_least | The model's own least S21 from 1 to 20 GHz, on the block simulations of the extraction | at least 9 | 10.729 | dB | slow | 10.729 | 13.692 | met | model |
-| s21_target | Design target: S21, least from 1 to 20 GHz, at the slow corner | at least 10.5 | 10.904 | dB | slow | 10.904 | 10.904 | met (stretch) | extracted layout |
-| flatness_target | Design target: gain flatness, half the S21 spread from 1 to 20 GHz | at most 1 | 1.0567 | dB | fast | 0.35849 | 1.0567 | missed (stretch) | extracted layout |
-| s11_target | Design target: S11, greatest from 1 to 20 GHz | at most -10 | -10.495 | dB | fast | -12.334 | -10.495 | met (stretch) | extracted layout |
-| s22_target | Design target: S22, greatest from 1 to 20 GHz | at most -10 | -10.029 | dB | fast | -11.476 | -10.029 | met (stretch) | extracted layout |
+| model_s21_least | The model's own least S21 from 1 to 20 GHz, on the block simulations of the extraction | at least 9 | 10.73 | dB | slow | 10.73 | 13.692 | met | model |
+| s21_target | Design target: S21, least from 1 to 20 GHz, at the slow corner | at least 10.5 | 10.906 | dB | slow | 10.906 | 10.906 | met (stretch) | extracted layout |
+| flatness_target | Design target: gain flatness, half the S21 spread from 1 to 20 GHz | at most 1 | 1.0573 | dB | fast | 0.35888 | 1.0573 | missed (stretch) | extracted layout |
+| s11_target | Design target: S11, greatest from 1 to 20 GHz | at most -10 | -10.494 | dB | fast | -12.335 | -10.494 | met (stretch) | extracted layout |
+| s22_target | Design target: S22, greatest from 1 to 20 GHz | at most -10 | -10.027 | dB | fast | -11.475 | -10.027 | met (stretch) | extracted layout |
 | psrr_target | Design target: gain from VCC to RFOUT, greatest from 1 to 20 GHz, 50-ohm ports | at most -10 | -13.062 | dB | slow | -14.053 | -13.062 | met (stretch) | extracted layout |
 
 <!-- end of results -->
@@ -75,6 +75,8 @@ Besides the macro's configuration, three configurations of kind analog sign off 
 The tests of the trim procedure, the measurement code and the bench driver run with:
 
     make test
+
+They include the kit's wide-line spacing rules M1.e, M1.f, Mn.e and Mn.f on every cell of the drawn core (`python3 -m vartwa.wide_space build/layout/vartwa_core.gds`), because the kit's deck that `signoff run` uses does not flag two lines that are both wider than a rule's width (design notes, section 4.31), so `make test` needs `make layout` first, as its target has.
 
 `make results` writes the table of the last `signoff run` into this README and into the datasheet, with the datasheet's other tables that come from that run (model agreement, external parts, supply current, supply rejection and power-up) and its list of open items from `signoff/pending`. It reads `build/signoff/vartwa/`, so it needs a finished `make signoff` (`RUN` names another run's folder), and it stops with a message when there is none. `make pins` writes the core's pin table into the datasheet from its layout. `make sim BENCH=sp CORNER=typ` runs one bench at one corner, and `make sizing` repeats the cell-count study of the design notes. `make layout` draws the leaves and the core (it prints the terminations' taps and the core's shared ground and supply resistances at each corner in `build/layout/vartwa_core.log`), `make pictures` renders `layout/vartwa_core.png`, and `make spirals` prints the kit's inductor PCell that each line section needs at the cell pitch. `make coupling` (`python3 -m vartwa.coupling`) computes the mutual inductance of the spirals as `layout/spirals.csv` places them, rewrites the macro's K lines and the datasheet's placement table, and prints every pair's M and k. The benches take the coupling's sense from `VARTWA_SPIRAL_SENSE`: unset or `drawn` is the product, `mirrored` flips every base-to-collector K (a collector row wound the other way) and `off` removes every K, for comparisons only. `python3 -m vartwa.wiring` prints the gain cell's own wiring as it is added to the extraction.
 
@@ -121,7 +123,7 @@ The macro's ports are listed below in the order of its SPICE subcircuit.
 |---|---|
 | design/xschem | leaf cells as xschem schematics |
 | design/spice | the macro, the core, the bias side and the lumped inductor models, hand-written SPICE |
-| vartwa | trim procedure, measurement code, ngspice driver, command benches, the drawn cells' own wiring added to the extraction, model and its block simulations, yield and sizing studies, curves and Touchstone writer, resistance-extraction classifier |
+| vartwa | trim procedure, measurement code, ngspice driver, command benches, the drawn cells' own wiring added to the extraction, model and its block simulations, yield and sizing studies, curves and Touchstone writer, resistance-extraction classifier, wide-line spacing check |
 | benches | plain ngspice decks, the crossings and the resistance-extracted view configurations |
 | layout | Magic scripts of the drawn cells and the core, the PCell placer, the shared drawing procedures, the spiral sizing script and a picture of the core |
 | signoff | sign-off configurations, the locked limits and the list of open items |
