@@ -84,13 +84,15 @@ def test_the_command_exits_1_with_findings_and_0_without(tmp_path, capsys):
 
 
 def test_a_missing_or_garbled_file_or_an_unknown_cell_cannot_be_checked(tmp_path, capsys):
+    garbled = tmp_path / "garbled.gds"
+    garbled.write_bytes((CASES / "garbled_stream.txt").read_bytes())
     with pytest.raises(wide_space.CheckError, match="no such file"):
         wide_space.check_file(tmp_path / "absent.gds")
     with pytest.raises(wide_space.CheckError):
-        wide_space.check_file(CASES / "garbled.gds")
+        wide_space.check_file(garbled)
     with pytest.raises(wide_space.CheckError, match="no cell nokit_cell"):
         wide_space.check_file(build("plates.txt", tmp_path), ["nokit_cell"])
-    assert wide_space.main([str(CASES / "garbled.gds")]) == 2
+    assert wide_space.main([str(garbled)]) == 2
     assert "wide_space:" in capsys.readouterr().err
 
 
