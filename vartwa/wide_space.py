@@ -24,6 +24,8 @@ import os
 import sys
 from pathlib import Path
 
+import klayout.db as db
+
 # GDS layer of each metal's drawing, as the kit's deck reads it.
 METALS = {1: (8, 0), 2: (10, 0), 3: (30, 0), 4: (50, 0), 5: (67, 0)}
 
@@ -60,8 +62,6 @@ def kit_rules(pdk_root=None):
 
 def findings(region, width, run, space, dbu):
     """Centres (x, y) in um of the rule's findings on one merged metal region."""
-    import klayout.db as db
-
     to_dbu = lambda value: int(round(value / dbu))
     wide = region.sized(-to_dbu(width / 2)).sized(to_dbu(width / 2))
     wide_edges = wide.edges() & region.edges()
@@ -78,24 +78,23 @@ def findings(region, width, run, space, dbu):
 
 def check_cell(layout, cell, rules):
     """Findings of every rule on one cell, flat with its subcells: {rule: centres}."""
-    import klayout.db as db
-
+    regions = {}
+    for metal, layer in METALS.items():
+        index = layout.find_layer(*layer)
+        if index is not None:
+            regions[metal] = db.Region(cell.begin_shapes_rec(index))
+            regions[metal].merge()
     result = {}
     for name, metal, width, run, space in rules:
-        index = layout.find_layer(*METALS[metal])
-        if index is None:
+        if metal not in regions:
             continue
-        region = db.Region(cell.begin_shapes_rec(index))
-        region.merge()
-        found = findings(region, width, run, space, layout.dbu)
+        found = findings(regions[metal], width, run, space, layout.dbu)
         if found:
             result[name] = found
     return result
 
 
 def read_layout(path):
-    import klayout.db as db
-
     path = Path(path)
     if not path.is_file():
         raise CheckError(f"{path}: no such file")
@@ -123,7 +122,7 @@ def check_file(path, cells=None, rules=None):
     return result
 
 
-def describe(rule, width, run, space):
+def describe(width, run, space):
     return (f"Min. space beside a line wider than {width} um, over a run of more than "
             f"{run} um, is {space} um")
 
@@ -137,7 +136,7 @@ def report(result, rules):
             centres = result[cell][rule]
             shown = ", ".join(f"({x:g}, {y:g})" for x, y in centres[:3])
             more = f" and {len(centres) - 3} more" if len(centres) > 3 else ""
-            lines.append(f"{cell}/{rule}: {len(centres)} of '{describe(rule, *sizes[rule])}' "
+            lines.append(f"{cell}/{rule}: {len(centres)} of '{describe(*sizes[rule])}' "
                          f"at {shown}{more}")
     return lines
 
